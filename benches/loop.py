@@ -210,7 +210,7 @@ def loop_deck(path: Path, header: Path, netlist: Path, vvp: Path, vdd: float, fi
         "",
         "* STATIC CONTROLS",
     ]
-    statics = {"en": 1, "icp_trim1": 0, "icp_trim0": 1}
+    statics = {"en_bias": 1, "en": 1, "icp_trim1": 0, "icp_trim0": 1}
     statics.update({f"band{4 - index}": bit for index, bit in enumerate(band_bits)})
     statics.update({f"preset{2 - index}": bit for index, bit in enumerate(preset_bits)})
     for name, bit in statics.items():
@@ -243,7 +243,7 @@ def loop_deck(path: Path, header: Path, netlist: Path, vvp: Path, vdd: float, fi
     lines.append("alogic_out [" + " ".join(f"d{index}" for index in range(21)) + "] ["
                  + " ".join(analog) + "] from_logic")
 
-    ports = ("ref fb vctrl clk_out_p clk_out_n vlow vhigh en rst_div rst_pfd hold preset_en "
+    ports = ("ref fb vctrl clk_out_p clk_out_n vlow vhigh en_bias en rst_div rst_pfd hold preset_en "
              "band4 band3 band2 band1 band0 preset2 preset1 preset0 icp_trim1 icp_trim0 sel "
              + " ".join(f"wa{index}" for index in reversed(range(10))) + " "
              + " ".join(f"wb{index}" for index in reversed(range(10))) + " VDD VSS")

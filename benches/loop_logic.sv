@@ -46,22 +46,32 @@ module loop_logic #(
     endcase
   end
 
-  orange_sweep_logic logic_core (
-    .ref_clk   (ref_clk),
-    .rst_n     (rst_n),
-    .reg_addr  (reg_addr),
-    .reg_wdata (reg_wdata),
-    .reg_write (reg_write),
-    .reg_rdata (),
-    .word_a    (word_a),
-    .word_b    (word_b),
-    .sel       (sel),
-    .band      (),
-    .preset    (),
-    .icp_trim  (),
-    .standby   (),
-    .lock      (),
-    .cal_fail  ()
+  // RESET SYNCHRONISER
+  logic [1:0] reset_pipe;
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) reset_pipe <= 2'b00;
+    else        reset_pipe <= {reset_pipe[0], 1'b1};
+
+  spread_path logic_core (
+    .ref_clk       (ref_clk),
+    .rst_n         (reset_pipe[1]),
+    .run           (1'b1),
+    .reg_addr      (reg_addr),
+    .reg_wdata     (reg_wdata),
+    .reg_write     (reg_write),
+    .reg_rdata     (),
+    .lock          (1'b0),
+    .cal_fail      (1'b0),
+    .state         (4'd0),
+    .standby       (),
+    .band_override (),
+    .band          (),
+    .preset        (),
+    .icp_trim      (),
+    .update        (),
+    .word_a        (word_a),
+    .word_b        (word_b),
+    .sel           (sel)
   );
 
 endmodule

@@ -21,17 +21,9 @@ module orange_sweep_logic (
 
   logic [1:0] reset_pipe;
   logic       rst_sync_n;
-  logic       update;
   logic       run;
-  logic       spread_en;
-  logic       mode_request;
-  logic       m_hold;
-  logic [3:0] m_hold_value;
-  logic [3:0] m;
-  logic       fallback;
-  logic       aligned;
-  logic [4:0] pi_step;
-  logic [4:0] fallback_step;
+  logic       update;
+  logic       band_override;
 
   // RESET SYNCHRONISER
   always_ff @(posedge ref_clk or negedge rst_n)
@@ -47,77 +39,27 @@ module orange_sweep_logic (
   assign lock     = 1'b0;
   assign cal_fail = 1'b0;
 
-  // REGISTERS
-  registers registers (
+  // SPREADING PATH
+  spread_path spread_path (
     .ref_clk       (ref_clk),
     .rst_n         (rst_sync_n),
+    .run           (run),
     .reg_addr      (reg_addr),
     .reg_wdata     (reg_wdata),
     .reg_write     (reg_write),
     .reg_rdata     (reg_rdata),
     .lock          (lock),
     .cal_fail      (cal_fail),
-    .active_mode   (fallback),
-    .spread_en     (spread_en),
-    .mode          (mode_request),
+    .state         (4'd0),
     .standby       (standby),
-    .m_hold        (m_hold),
-    .m_hold_value  (m_hold_value),
-    .band_override (),
+    .band_override (band_override),
     .band          (band),
     .preset        (preset),
-    .icp_trim      (icp_trim)
-  );
-
-  // UPDATE PHASE
-  ref_divider ref_divider (
-    .ref_clk (ref_clk),
-    .rst_n   (rst_sync_n),
-    .sel     (sel),
-    .update  (update)
-  );
-
-  // PROFILE
-  profile profile (
-    .ref_clk      (ref_clk),
-    .rst_n        (rst_sync_n),
-    .update       (update),
-    .spread_en    (spread_en),
-    .m_hold       (m_hold),
-    .m_hold_value (m_hold_value),
-    .mode_request (mode_request),
-    .m            (m),
-    .mode         (fallback)
-  );
-
-  // MODULATORS
-  pi_modulator pi_modulator (
-    .ref_clk (ref_clk),
-    .rst_n   (rst_sync_n),
-    .enable  (update && run && !fallback),
-    .m       (m),
-    .step    (pi_step)
-  );
-
-  fallback_modulator fallback_modulator (
-    .ref_clk (ref_clk),
-    .rst_n   (rst_sync_n),
-    .enable  (update && run && fallback && aligned),
-    .m       (m),
-    .step    (fallback_step)
-  );
-
-  // CODE WORDS
-  code_sequencer code_sequencer (
-    .ref_clk  (ref_clk),
-    .rst_n    (rst_sync_n),
-    .update   (update),
-    .run      (run),
-    .fallback (fallback),
-    .step     (fallback ? fallback_step : pi_step),
-    .aligned  (aligned),
-    .word_a   (word_a),
-    .word_b   (word_b)
+    .icp_trim      (icp_trim),
+    .update        (update),
+    .word_a        (word_a),
+    .word_b        (word_b),
+    .sel           (sel)
   );
 
 endmodule

@@ -11,6 +11,7 @@ module registers (
   input  logic       lock,
   input  logic       cal_fail,
   input  logic       active_mode,
+  input  logic [3:0] state,
   output logic       spread_en,
   output logic       mode,          // 0 PI, 1 fallback
   output logic       standby,
@@ -60,7 +61,7 @@ module registers (
       ADDR_BAND:   reg_rdata = {band_override, 2'd0, band};
       ADDR_PRESET: reg_rdata = {5'd0, preset};
       ADDR_ICP:    reg_rdata = {6'd0, icp_trim};
-      ADDR_STATUS: reg_rdata = {5'd0, active_mode, cal_fail, lock};
+      ADDR_STATUS: reg_rdata = {state, 1'b0, active_mode, cal_fail, lock};
       default:     reg_rdata = 8'd0;
     endcase
 

@@ -1,12 +1,12 @@
 * orange_sweep_analog: analog top level
 .subckt orange_sweep_analog ref fb vctrl clk_out_p clk_out_n vlow vhigh
-+ en rst_div rst_pfd hold preset_en band4 band3 band2 band1 band0 preset2 preset1 preset0
++ en_bias en rst_div rst_pfd hold preset_en band4 band3 band2 band1 band0 preset2 preset1 preset0
 + icp_trim1 icp_trim0 sel
 + wa9 wa8 wa7 wa6 wa5 wa4 wa3 wa2 wa1 wa0 wb9 wb8 wb7 wb6 wb5 wb4 wb3 wb2 wb1 wb0
 + VDD VSS
 
 * BIAS
-xbias en preset2 preset1 preset0 ibias_vco ibias_div2 ibias_pi ibias_out iref_cp vpreset vref_lo vref_hi
+xbias en_bias preset2 preset1 preset0 ibias_vco ibias_div2 ibias_pi ibias_out iref_cp vpreset vref_lo vref_hi
 + VDD VSS bias
 
 * LOOP

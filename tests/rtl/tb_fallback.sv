@@ -95,7 +95,7 @@ module tb_fallback;
       end
     end
     if (counting) updates++;
-    in_fallback   = dut.fallback;
+    in_fallback   = dut.spread_path.fallback;
     previous_code = code_b;
   end
 
@@ -142,7 +142,7 @@ module tb_fallback;
     write_register(4'd0, 8'b0000_1001);
     repeat (100) @(posedge sel);
     write_register(4'd0, 8'b0000_1011);
-    wait (dut.fallback === 1'b1);
+    wait (dut.spread_path.fallback === 1'b1);
     repeat (4) @(posedge sel);
     $display("  fallback entered at code %0d, aligned in %0d updates", entry_code, alignment_updates);
     check("fallback entered from a code between quadrature phases", entry_code % 8 != 0,
