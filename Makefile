@@ -28,19 +28,23 @@ clean:
 	rm -rf build
 
 # TESTS AND SIGN-OFF
+# Every configuration in signoff/ runs whole, and the worst exit status wins.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 .PHONY: ci signoff pending
 test: all
 	python3 -m pytest -q
 
 signoff: all
-	signoff run signoff/orange_sweep.toml
+	for config in $(CONFIGS); do signoff run $$config; done
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
 ci: test
-	signoff run signoff/orange_sweep.toml; status=$$?; $(MAKE) -s pending; exit $$status
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	$(MAKE) -s pending; exit $$status
 
 # PLOTS
 .PHONY: loop-plot

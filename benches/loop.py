@@ -1,6 +1,8 @@
 #!/usr/bin/env python3
 
 import argparse
+import importlib
+import math
 import os
 import re
 import subprocess
@@ -21,48 +23,126 @@ F_REF = 125e6
 T_REF = 1 / F_REF
 M_HELD = 15
 F_TARGET = F_VCO * (1 - M_HELD / 3072)
+CODES_PER_FB_CYCLE = 384    # 32 codes per 1.5 GHz cycle, 12 of those per fb period
 PRESET_LEVELS = [0.85 + level * 0.25 / 7 for level in range(8)]
 LOCK_LIMIT = {"pi": 100e-12, "fallback": 400e-12}
-T_STEP = 1 / F_VCO / 50
 INITIAL_ERROR = 1e-9
 LOCK_BUDGET = 1500e-9
 WINDOW_FREQUENCY = 1024e-9
 WINDOW_PHASE = 500e-9
 RUN_LENGTH = LOCK_BUDGET + WINDOW_FREQUENCY + 2 * T_REF
 C_LOAD_OUT = "150f"
+EDGE = 50e-12
 
-# BENCH TIMELINE
-T_LOGIC_RESET = 4e-9
-T_DIVIDER_RELEASE = 40e-9
-T_PRERUN = 60e-9
+# FILTER AS DRAWN
+R_FILTER = 27e3
+C1_FILTER = 19.2e-12
+C2_FILTER = 0.42e-12
+I_PUMP = 100e-6
 
-# SETTLING RUN: the oscillator and the feedback divider path are behavioural, fitted to the
-# block figures of the corner. The whole transistor loop costs about two CPU-hours per
-# microsecond, so it runs twelve reference cycles from near lock instead.
-SETTLING_STAND_INS = ["vco", "coil", "outbuf", "div2", "pi", "cml2cmos", "tspc_div2", "tspc_div3",
-                      "retime"]
-TRANSISTOR_CYCLES = 12
+# TIMELINE
+T_LOGIC_RESET = 2.5e-9
+FIRST_REF = 1e-9
+SETTLING_START_EDGE = 8
+T_REF_FAST = 3e-9            # reference period before a whole-netlist loop starts
+MIN_SETUP_EDGES = 7          # ref edges the logic needs after reset to hold m = 15
+T_DIVIDER_RELEASE = 16e-9
+T_FREQUENCY_WINDOW = 12e-9   # VCO frequency before the first fb edge
+
+# STEPS
+# The transistor runs resolve the 3 GHz tank with 50 steps a cycle. The stand-in's fastest
+# signal is fb, so its step is set by the PFD and pump edges.
+T_STEP = 1 / F_VCO / 50
+T_STEP_STANDIN = 20e-12
+FB_SHARPNESS = 40
+R_FB = 50
+C_RETIME_CLOCKS = "50f"  # ten retime flop clock pins, about 5 fF each
+R_BIAS_LOAD = "15k"      # stands for the diode inputs of the mirrors the stand-in removes
+
+TRANSISTOR_CYCLES = 13
 TRANSISTOR_ERROR = 0.3e-9
 POWER_CYCLES = 5
+SHRINK_FACTOR = 0.9
+OLD_STAND_INS = ["vco", "coil", "outbuf", "div2", "pi", "cml2cmos", "tspc_div2", "tspc_div3", "retime"]
+
+SAVED = ["v(ref)", "v(fb)", "v(vctrl)", "v(hold)", "i(vdd)"]
+PI_LINES = ["xdut.sign_i", "xdut.sign_q"] + [f"xdut.weight{index}" for index in range(8)]
+TRANSISTOR_SAVED = SAVED + ["v(xdut.vco_p)", "v(xdut.vco_n)", "v(xdut.xlpf.c1top)"] + \
+    [f"v({line})" for line in PI_LINES]
+STANDIN_SAVED = SAVED + ["v(phase)", "v(codes)"]
 
 
 class SimulationError(RuntimeError):
     pass
 
 
-def run_ngspice(deck: Path) -> str:
-    log = deck.with_suffix(".log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent,
-                                stdout=handle, stderr=subprocess.STDOUT)
+FAILURES = ("Error:", "error:", "Timestep too small", "simulation(s) aborted", "doAnalyses: TRAN",
+            "failed!")
+
+
+def spiceinit(folder: Path) -> dict:
+    environment = dict(os.environ)
+    if "SPICE_USERINIT_DIR" not in environment:
+        (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+        environment["SPICE_USERINIT_DIR"] = str(folder)
+    return environment
+
+
+def check_log(log: Path, deck: Path) -> str:
     text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited {result.returncode} on {deck.name}, see {log}")
-    for pattern in ("Error:", "error:", "Timestep too small", "simulation(s) aborted",
-                    "doAnalyses: TRAN"):
+    for pattern in FAILURES:
         if pattern in text:
             raise SimulationError(f"ngspice reported '{pattern}' on {deck.name}, see {log}")
     return text
+
+
+def run_ngspice(deck: Path) -> str:
+    log = deck.with_suffix(".log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, env=spiceinit(deck.parent),
+                                stdout=handle, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise SimulationError(f"ngspice exited {result.returncode} on {deck.name}, see {log}")
+    return check_log(log, deck)
+
+
+def cpu_seconds(log: Path) -> float:
+    times = re.findall(r"Total analysis time \(seconds\)\s*=\s*([0-9.]+)", log.read_text(errors="replace"))
+    return sum(float(value) for value in times)
+
+
+class Session:
+    """ngspice in pipe mode, so the bench can stop a run, look at it and go on."""
+
+    def __init__(self, deck: Path):
+        self.deck = deck
+        self.log = deck.with_suffix(".log")
+        self.marks = 0
+        self.process = subprocess.Popen(["ngspice", "-p", deck.name], cwd=deck.parent, env=spiceinit(deck.parent),
+                                        stdin=subprocess.PIPE, stdout=open(self.log, "w"),
+                                        stderr=subprocess.STDOUT, text=True)
+
+    def send(self, *commands: str) -> None:
+        self.process.stdin.write("\n".join(commands) + "\n")
+        self.process.stdin.flush()
+
+    def wait(self) -> None:
+        self.marks += 1
+        mark = self.deck.parent / f"{self.deck.stem}.mark{self.marks}"
+        mark.unlink(missing_ok=True)
+        self.send(f"shell touch {mark.name}")
+        while not mark.exists():
+            if self.process.poll() is not None:
+                raise SimulationError(f"ngspice stopped early on {self.deck.name}, see {self.log}")
+            time.sleep(0.5)
+        check_log(self.log, self.deck)
+
+    def close(self) -> None:
+        self.send("quit")
+        self.process.stdin.close()
+        if self.process.wait() != 0:
+            raise SimulationError(f"ngspice exited {self.process.returncode} on {self.deck.name}, see {self.log}")
+        check_log(self.log, self.deck)
 
 
 # NETLIST ASSEMBLY
@@ -74,33 +154,26 @@ def subcircuits(text: str) -> dict:
     return blocks
 
 
-def assemble_netlist(netlist: Path, behavioural: list, work: Path, name: str = "netlist_mixed",
-                     vco_fit: dict = None) -> Path:
+def old_standin_netlist(netlist: Path, work: Path, fit: dict) -> Path:
     text = netlist.read_text()
-    if not behavioural:
-        return netlist
     stand_ins = (ROOT / "benches" / "behavioural.spice").read_text()
-    if vco_fit:
-        stand_ins = re.sub(r"^\.param beh_f0=.*$",
-                           f".param beh_f0={vco_fit['f0']:.6e} beh_kvco={vco_fit['kvco']:.6e} "
-                           f"beh_v0={vco_fit['v0']:.5f}", stand_ins, flags=re.M)
+    stand_ins = re.sub(r"^\.param beh_f0=.*$", f".param beh_f0={fit['f0']:.6e} beh_kvco={fit['kvco']:.6e} "
+                       f"beh_v0={fit['v0']:.5f}", stand_ins, flags=re.M)
     models = "\n".join(line for line in stand_ins.splitlines() if line.lower().startswith(".model"))
     replacements = subcircuits(stand_ins)
     cells = subcircuits(text)
-    for block in behavioural:
-        if block not in replacements:
-            raise SystemExit(f"no behavioural stand-in for {block}")
+    for block in OLD_STAND_INS:
         if block in cells:
             text = text.replace(cells[block], "")
         text += "\n" + replacements[block] + "\n"
-    out = work / f"{name}.spice"
+    out = work / "netlist_old_standin.spice"
     out.write_text(models + "\n" + text)
     return out
 
 
 # BLOCK FIGURES
 
-def block_figures(header: Path, netlist: Path, work: Path, vdd: float) -> dict:
+def band_figures(header: Path, netlist: Path, work: Path, vdd: float) -> dict:
     def frequency(band, vctrl):
         return vco_char.tuning_curve(str(header), str(netlist), str(work / "vco"), band, [vctrl], vdd)[0]
 
@@ -110,7 +183,6 @@ def block_figures(header: Path, netlist: Path, work: Path, vdd: float) -> dict:
     for bit in (4, 3, 2, 1, 0):
         trial = band | (1 << bit)
         fast = frequency(trial, PRESET_LEVELS[-1]) > F_TARGET
-        # keep the bit when the trial band is still fast (raising) or would still be fast (lowering)
         if raises and not fast:
             band = trial
         if not raises and fast:
@@ -119,7 +191,7 @@ def block_figures(header: Path, netlist: Path, work: Path, vdd: float) -> dict:
         band = min(band + 1, 31)
 
     # TUNING CURVE IN THE CHOSEN BAND
-    grid = [0.55, 0.65, 0.75, 0.85, 0.95, 1.05, 1.15, 1.25]
+    grid = [0.45, 0.55, 0.65, 0.75, 0.85, 0.95, 1.05, 1.15, 1.25, 1.35]
     curve = vco_char.tuning_curve(str(header), str(netlist), str(work / "vco"), band, grid, vdd)
     vctrl_lock = float(np.interp(F_TARGET, curve, grid))
     if not grid[0] < vctrl_lock < grid[-1] or np.any(np.diff(curve) <= 0):
@@ -127,30 +199,46 @@ def block_figures(header: Path, netlist: Path, work: Path, vdd: float) -> dict:
     slopes = np.diff(curve) / np.diff(grid)
     kvco = float(np.interp(vctrl_lock, (np.array(grid[1:]) + np.array(grid[:-1])) / 2, slopes))
 
-    # PRESET REFINEMENT, LOWEST LEVEL STILL FAST
+    # VARACTOR LOAD ON VCTRL AT THE LOCK POINT
+    c_vco = vco_char.vctrl_load_farad(str(header), str(netlist), str(work / "load"), band, vctrl_lock, vdd)
+    if not 0 < c_vco < 10e-12:
+        raise SimulationError(f"the VCO's load on vctrl reads {c_vco * 1e15:.1f} fF")
+
     level = next((index for index, value in enumerate(PRESET_LEVELS) if value >= vctrl_lock), 7)
-    return {"band": band, "vctrl_lock": vctrl_lock, "kvco": kvco, "preset": level,
+    return {"band": band, "vctrl_lock": vctrl_lock, "kvco": kvco, "preset": level, "c_vco": c_vco,
             "curve": list(zip(grid, curve))}
 
 
-def fit_behavioural_vco(header: Path, work: Path, fit: dict, vdd: float) -> dict:
-    """Rescales the stand-in oscillator so that it meets the measured tuning at this time step."""
-    stand_ins = assemble_netlist(Path(os.devnull), ["vco"], work, "vco_fit_netlist", fit)
+def pi_law(header: Path, netlist: Path, work: Path) -> list:
+    """Phase of each interpolator code in codes, from the pi bench's deck at this corner."""
+    folder = work / "pi"
+    folder.mkdir(parents=True, exist_ok=True)
+    body = (ROOT / "benches" / "pi.sp").read_text().splitlines()
+    deck = folder / "pi_law.sp"
+    deck.write_text("\n".join([body[0], f".include {header}", f".include {netlist}", *body[1:]]) + "\n")
+    text = run_ngspice(deck)
+    errors = {}
+    for match in re.finditer(r"^code (\d+) phase \S+ error (\S+)", text, re.M):
+        errors[int(match.group(1))] = float(match.group(2))
+    if sorted(errors) != list(range(32)):
+        raise SimulationError(f"the pi deck gave {len(errors)} of 32 code phases, see {deck.with_suffix('.log')}")
+    # error is the delay in codes plus the code, so a code advances the output by code - error
+    return [code - errors[code] + errors[0] for code in range(32)]
+
+
+def fit_old_vco(header: Path, work: Path, fit: dict, vdd: float) -> dict:
+    """Rescales the 3 GHz stand-in oscillator so that it meets the measured tuning at this time step."""
+    stand_ins = work / "vco_fit_netlist.spice"
+    text = (ROOT / "benches" / "behavioural.spice").read_text()
+    text = re.sub(r"^\.param beh_f0=.*$", f".param beh_f0={fit['f0']:.6e} beh_kvco={fit['kvco']:.6e} "
+                  f"beh_v0={fit['v0']:.5f}", text, flags=re.M)
+    stand_ins.write_text(text)
     deck = work / "vco_fit.sp"
     points = (fit["v0"], fit["v0"] + 0.1)
     save = work / "vco_fit.txt"
-    lines = [
-        "* behavioural oscillator fit",
-        f".include {stand_ins}",
-        f"vdd VDD 0 {vdd}",
-        "vctrl vctrl 0 0",
-        "xvco vctrl 0 0 0 0 0 VDD outp outn ibias VDD 0 vco",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "set numdgt=15",
-    ]
+    lines = ["* behavioural oscillator fit", f".include {stand_ins}", f"vdd VDD 0 {vdd}", "vctrl vctrl 0 0",
+             "xvco vctrl 0 0 0 0 0 VDD outp outn ibias VDD 0 vco", ".control", "set num_threads=1",
+             "set wr_singlescale", "set wr_vecnames", "set numdgt=15"]
     for index, vctrl in enumerate(points):
         lines += [f"alter vctrl dc={vctrl:.5f}", f"tran {T_STEP:.4e} 12e-9 0 {T_STEP:.4e}",
                   f"wrdata {save}.{index} v(outp) v(outn)", "destroy all", "reset"]
@@ -160,14 +248,12 @@ def fit_behavioural_vco(header: Path, work: Path, fit: dict, vdd: float) -> dict
     measured = []
     for index in range(len(points)):
         data = measure.read_wrdata(f"{save}.{index}")
-        measured.append(measure.mean_frequency(data["time"], data["v(outp)"] - data["v(outn)"], 0.0,
-                                               4e-9, 11e-9))
-    scale_f0 = fit["f0"] / measured[0]
+        measured.append(measure.mean_frequency(data["time"], data["v(outp)"] - data["v(outn)"], 0.0, 4e-9, 11e-9))
     kvco = (measured[1] - measured[0]) / 0.1
-    return {"f0": fit["f0"] * scale_f0, "kvco": fit["kvco"] * fit["kvco"] / kvco, "v0": fit["v0"]}
+    return {"f0": fit["f0"] * fit["f0"] / measured[0], "kvco": fit["kvco"] * fit["kvco"] / kvco, "v0": fit["v0"]}
 
 
-# LOOP DECK
+# LOGIC
 
 def logic_vvp(mode: str, work: Path) -> Path:
     vvp = work / f"loop_logic_{mode}.vvp"
@@ -184,15 +270,182 @@ def bits(value: int, width: int) -> list:
     return [(value >> index) & 1 for index in reversed(range(width))]
 
 
-def loop_deck(path: Path, header: Path, netlist: Path, vvp: Path, vdd: float, figures: dict,
-              ref_delay: float, t_loop_start: float, t_stop: float, save: Path) -> None:
+# DECK PARTS
+
+def ref_pwl(edges: list, vdd: float) -> str:
+    """Reference pulses rising at the given times, high for half of the time to the next."""
+    points = ["0 0"]
+    for edge, following in zip(edges, list(edges[1:]) + [edges[-1] + T_REF]):
+        high = min(T_REF, following - edge) / 2
+        points += [f"{edge:.6e} 0", f"{edge + EDGE:.6e} {vdd}", f"{edge + high:.6e} {vdd}",
+                   f"{edge + high + EDGE:.6e} 0"]
+    return " ".join(points)
+
+
+def setup_edges(edges: list, t_loop_start: float) -> int:
+    return len([edge for edge in edges if T_LOGIC_RESET < edge < t_loop_start - T_REF / 2])
+
+
+def step_pwl(start: float, end: float, at: float) -> str:
+    return f"0 {start} {at:.6e} {start} {at + EDGE:.6e} {end}"
+
+
+def stimulus(figures: dict, vdd: float, edges: list, t_release: float, t_divider: float) -> list:
     band_bits = bits(figures["band"], 5)
     preset_bits = bits(figures["preset"], 3)
-    vic = figures["vpreset"]
-    common = figures.get("vco_common", vdd / 2)
-    release = t_loop_start - T_REF / 2
     level = lambda bit: f"{vdd * bit:.3f}"
+    lines = [
+        "* SUPPLY",
+        f"vdd VDD 0 {vdd}",
+        "vss VSS 0 0",
+        "",
+        "* REFERENCE",
+        f"vref ref_src 0 pwl({ref_pwl(edges, vdd)})",
+        "rref ref_src ref 100",
+        "",
+        "* STATIC CONTROLS",
+    ]
+    statics = {"en_bias": 1, "en": 1, "icp_trim1": 0, "icp_trim0": 1, "preset_en": 0}
+    statics.update({f"band{4 - index}": bit for index, bit in enumerate(band_bits)})
+    statics.update({f"preset{2 - index}": bit for index, bit in enumerate(preset_bits)})
+    for name, bit in statics.items():
+        lines.append(f"v_{name} {name}_src 0 {level(bit)}")
+        lines.append(f"r_{name} {name}_src {name} 1k")
 
+    # The filter starts charged to the lock point, so the preset switch stays open.
+    lines += ["", "* SEQUENCE"]
+    for name, start, end, at in (("rst_div", vdd, 0, t_divider), ("rst_pfd", vdd, 0, t_release),
+                                 ("hold", vdd, 0, t_release), ("run", 0, vdd, t_release),
+                                 ("rst_n", 0, vdd, T_LOGIC_RESET)):
+        lines += [f"v_{name} {name}_src 0 pwl({step_pwl(start, end, at)})", f"r_{name} {name}_src {name} 1k"]
+    lines += ["c_rst_n rst_n 0 5f", "c_run run 0 5f"]
+    return lines
+
+
+def logic_lines(vvp: Path, vdd: float) -> list:
+    analog = ["sel"] + [f"wb{index}" for index in reversed(range(10))] + \
+             [f"wa{index}" for index in reversed(range(10))]
+    count = [f"count{index}" for index in reversed(range(16))]
+    digital = [f"d_{name}" for name in count + analog]
+    return [
+        "",
+        "* LOGIC",
+        "* One threshold: an unknown band between two would give the logic two posedges per edge.",
+        ".model to_logic adc_bridge(in_low={0} in_high={0} rise_delay=10p fall_delay=10p)".format(vdd / 2),
+        f".model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef={vdd / 2} t_rise=50p t_fall=50p "
+        "input_load=1e-15)",
+        ".model to_count dac_bridge(out_low=0 out_high=1 out_undef=0.5 t_rise=50p t_fall=50p input_load=1e-15)",
+        "alogic_in [ref rst_n run fb] [d_ref d_rst_n d_run d_fb] to_logic",
+        f".model logic_model d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=100p",
+        "alogic [d_ref d_rst_n d_run d_fb] [" + " ".join(digital) + "] logic_model",
+        "alogic_out [" + " ".join(digital[16:]) + "] [" + " ".join(analog) + "] from_logic",
+        "alogic_count [" + " ".join(digital[:16]) + "] [" + " ".join(count) + "] to_count",
+    ]
+
+
+def control(saved: list) -> list:
+    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
+            "save " + " ".join(saved)]
+
+
+# PHASE-DOMAIN STAND-IN
+
+def standin_deck(path: Path, header: Path, netlist: Path, vvp: Path, vdd: float, figures: dict, law: list,
+                 edges: list, t_release: float, t_fb_first: float, t_stop: float, start: dict,
+                 save: Path) -> None:
+    """Transistor PFD, pump, filter and bias; the oscillator and divider path as fb's phase."""
+    curve = figures["curve"]
+    slope_low = (curve[1][1] - curve[0][1]) / (curve[1][0] - curve[0][0])
+    slope_high = (curve[-1][1] - curve[-2][1]) / (curve[-1][0] - curve[-2][0])
+    points = [(0.0, curve[0][1] - slope_low * curve[0][0])] + list(curve) + \
+             [(vdd, curve[-1][1] + slope_high * (vdd - curve[-1][0]))]
+    frequency = "pwl(v(vctrl), " + ", ".join(f"{v:.4f}, {f - F_VCO:.6e}" for v, f in points) + ")"
+    law_points = [(code, law[code]) for code in range(32)] + [(32, 32 + law[0])]
+    code_phase = "pwl(" + "+".join(f"{1 << index}*v(count{index})" for index in range(5)) + ", " + \
+                 ", ".join(f"{code}, {value:.5f}" for code, value in law_points) + ")"
+    turns = "+".join(f"{1 << (index - 5)}*v(count{index})" for index in range(5, 16))
+
+    # The phase is held until the pump is released, and the VCO's drift over the time from
+    # there to the first edge is taken out of its start value.
+    f_start = float(np.interp(start["vctrl"], [v for v, _ in points], [f for _, f in points]))
+    phase0 = -F_REF * t_fb_first - (f_start - F_VCO) / 24 * (t_fb_first - t_release)
+    phase0 -= math.floor(phase0)
+
+    lines = [
+        "* orange_sweep loop, phase-domain oscillator and divider path",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        *stimulus(figures, vdd, edges, t_release, 0.0),
+        *logic_lines(vvp, vdd),
+        "",
+        "* LOOP ON TRANSISTORS",
+        "xbias en_bias preset2 preset1 preset0 ibias_vco ibias_div2 ibias_pi ibias_out iref_cp vpreset vref_lo "
+        "vref_hi VDD VSS bias",
+        *(f"rload_{name} {name} VSS {R_BIAS_LOAD}" for name in ("ibias_vco", "ibias_div2", "ibias_pi", "ibias_out")),
+        "xpfd ref fb rst_pfd up up_b dn dn_b VDD VSS pfd",
+        "xcp up up_b dn dn_b vctrl iref_cp vref_lo vref_hi hold preset_en vpreset icp_trim1 icp_trim0 vlow vhigh "
+        "VDD VSS cp",
+        "xlpf vctrl VSS lpf",
+        "Cwire_vctrl vctrl VSS 10f",
+        "Cwire_ref ref VSS 10f",
+        "",
+        "* OSCILLATOR AND DIVIDER PATH",
+        f"cvaractor vctrl VSS {figures['c_vco']:.4e}",
+        "cphase phase 0 1",
+        "rphase phase 0 1e12",
+        f"bphase 0 phase i = (1 - v(hold)/{vdd}) * {frequency} / 24",
+        f"bcodes codes 0 v = 32*({turns}) + {code_phase}",
+        f"bfb fb_drive VSS v = {vdd / 2}*(1 + tanh({FB_SHARPNESS}*(cos(6.283185307*({F_REF:.6e}*time + v(phase) "
+        f"+ v(codes)/{CODES_PER_FB_CYCLE} - 0.333333333)) + 0.5)))",
+        f"rfb fb_drive fb {R_FB}",
+        "Cwire_fb fb VSS 20f",
+        f"cretime fb VSS {C_RETIME_CLOCKS}",
+        "",
+        "* START",
+        f".ic v(vctrl)={start['vctrl']:.5f} v(xlpf.c1top)={start['c1top']:.5f} v(phase)={phase0:.9f}",
+        "",
+        *control(STANDIN_SAVED),
+        f"tran {T_STEP_STANDIN / 10:.4e} {t_stop:.6e} 0 {T_STEP_STANDIN:.4e}",
+        f"wrdata {save} " + " ".join(STANDIN_SAVED),
+        ".endc",
+        ".end",
+    ]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def settling_edges(count: int) -> list:
+    return [FIRST_REF + index * T_REF for index in range(count)]
+
+
+def run_settling(name: str, header: Path, netlist: Path, vvp: Path, vdd: float, figures: dict, law: list,
+                 work: Path, initial_error: float, length: float):
+    edges = settling_edges(SETTLING_START_EDGE + int(length / T_REF) + 3)
+    t_loop_start = edges[SETTLING_START_EDGE] + EDGE / 2
+    t_stop = t_loop_start + length
+    deck = work / f"{name}.sp"
+    save = work / f"{name}.txt"
+    start = {"vctrl": figures["vctrl_lock"], "c1top": figures["vctrl_lock"]}
+    standin_deck(deck, header, netlist, vvp, vdd, figures, law, edges, t_loop_start - T_REF / 2,
+                 t_loop_start + initial_error, t_stop, start, save)
+    run_ngspice(deck)
+    return read_run(save, STANDIN_SAVED), t_loop_start, t_stop, cpu_seconds(deck.with_suffix(".log"))
+
+
+def read_run(save: Path, names: list) -> dict:
+    return measure.read_wrdata(str(save), names)
+
+
+# WHOLE NETLIST RUNS
+
+def transistor_deck(path: Path, header: Path, netlist: Path, vvp: Path, vdd: float, figures: dict,
+                    edges: list, far: float, extra: list) -> None:
+    common = vco_char.CM_GUESS * vdd
+    vic = figures["vctrl_lock"]
+    ports = ("ref fb vctrl clk_out_p clk_out_n vlow vhigh en_bias en rst_div rst_pfd hold preset_en "
+             "band4 band3 band2 band1 band0 preset2 preset1 preset0 icp_trim1 icp_trim0 sel "
+             + " ".join(f"wa{index}" for index in reversed(range(10))) + " "
+             + " ".join(f"wb{index}" for index in reversed(range(10))) + " VDD VSS")
     lines = [
         "* orange_sweep closed loop",
         f".include {header}",
@@ -200,174 +453,323 @@ def loop_deck(path: Path, header: Path, netlist: Path, vvp: Path, vdd: float, fi
         f".include {ROOT / 'spice' / 'coil.spice'}",
         f".include {ROOT / 'spice' / 'orange_sweep_analog.spice'}",
         "",
-        "* SUPPLY",
-        "vdd VDD 0 {vdd}",
-        "vss VSS 0 0",
-        "",
-        "* REFERENCE",
-        f"vref ref_src 0 pulse(0 {{vdd}} {ref_delay:.6e} 50p 50p {T_REF / 2 - 50e-12:.6e} {T_REF:.6e})",
-        "rref ref_src ref 100",
-        "",
-        "* STATIC CONTROLS",
-    ]
-    statics = {"en_bias": 1, "en": 1, "icp_trim1": 0, "icp_trim0": 1}
-    statics.update({f"band{4 - index}": bit for index, bit in enumerate(band_bits)})
-    statics.update({f"preset{2 - index}": bit for index, bit in enumerate(preset_bits)})
-    for name, bit in statics.items():
-        lines.append(f"v_{name} {name}_src 0 {level(bit)}")
-        lines.append(f"r_{name} {name}_src {name} 1k")
-
-    lines += ["", "* SEQUENCE"]
-    falling = lambda name, t: (f"v_{name} {name}_src 0 pwl(0 {{vdd}} {t:.6e} {{vdd}} {t + 50e-12:.6e} 0)",
-                               f"r_{name} {name}_src {name} 1k")
-    lines += falling("rst_div", T_DIVIDER_RELEASE)
-    for name in ("rst_pfd", "hold"):
-        lines += falling(name, release)
-    # The filter starts charged to the measured lock point, so the preset switch stays open.
-    lines += [f"v_preset_en preset_en_src 0 0", "r_preset_en preset_en_src preset_en 1k"]
-    lines += [f"v_rst_n rst_n_src 0 pwl(0 0 {T_LOGIC_RESET:.6e} 0 {T_LOGIC_RESET + 50e-12:.6e} {{vdd}})",
-              "r_rst_n rst_n_src rst_n 1k", "c_rst_n rst_n 0 5f"]
-
-    lines += [
-        "",
-        "* LOGIC",
-        "* One threshold: an unknown band between two would give the logic two posedges per edge.",
-        ".model to_logic adc_bridge(in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p)",
-        ".model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef=0.9 t_rise=50p t_fall=50p input_load=1e-15)",
-        "aref_in [ref rst_n] [ref_d rst_n_d] to_logic",
-        f".model logic_model d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=100p",
-        "alogic [ref_d rst_n_d] [" + " ".join(f"d{index}" for index in range(21)) + "] logic_model",
-    ]
-    # d_cosim lists the most significant bit first: dout = {sel, word_b[9:0], word_a[9:0]}
-    analog = ["sel"] + [f"wb{index}" for index in reversed(range(10))] + [f"wa{index}" for index in reversed(range(10))]
-    lines.append("alogic_out [" + " ".join(f"d{index}" for index in range(21)) + "] ["
-                 + " ".join(analog) + "] from_logic")
-
-    ports = ("ref fb vctrl clk_out_p clk_out_n vlow vhigh en_bias en rst_div rst_pfd hold preset_en "
-             "band4 band3 band2 band1 band0 preset2 preset1 preset0 icp_trim1 icp_trim0 sel "
-             + " ".join(f"wa{index}" for index in reversed(range(10))) + " "
-             + " ".join(f"wb{index}" for index in reversed(range(10))) + " VDD VSS")
-    lines += [
+        *stimulus(figures, vdd, edges, far, T_DIVIDER_RELEASE),
+        *logic_lines(vvp, vdd),
         "",
         "* DEVICE UNDER TEST",
         f"xdut {ports} orange_sweep_analog",
         f"cload_p clk_out_p VSS {C_LOAD_OUT}",
         f"cload_n clk_out_n VSS {C_LOAD_OUT}",
+        *extra,
         "",
         "* START",
         # The tank starts at its oscillating common mode, because a step there reaches the
         # varactors through their coupling caps and detunes the VCO for some 30 ns.
         f".ic v(vctrl)={vic:.4f} v(xdut.xlpf.c1top)={vic:.4f} v(xdut.vco_p)={common + 0.1:.3f} "
         f"v(xdut.vco_n)={common - 0.1:.3f}",
-        # initial code 0: signs low, every weight high
-        ".ic v(xdut.sign_i)=0 v(xdut.sign_q)=0 "
-        + " ".join(f"v(xdut.weight{index})={vdd:.2f}" for index in range(8)),
-        "",
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "set numdgt=15",
-        "save v(ref) v(fb) v(xdut.vco_p) v(xdut.vco_n) v(vctrl) i(vdd)",
-        f"tran {T_STEP:.4e} {t_stop:.6e} 0 {T_STEP:.4e}",
-        f"wrdata {save} v(ref) v(fb) v(xdut.vco_p) v(xdut.vco_n) v(vctrl) i(vdd)",
-        ".endc",
+        # code 0: signs low, every weight high
+        ".ic v(xdut.sign_i)=0 v(xdut.sign_q)=0 " + " ".join(f"v(xdut.weight{index})={vdd:.2f}" for index in range(8)),
         ".end",
     ]
     path.write_text("\n".join(lines) + "\n")
 
 
-def read_run(save: Path) -> dict:
-    data = measure.read_wrdata(str(save), ["v(ref)", "v(fb)", "v(xdut.vco_p)", "v(xdut.vco_n)",
-                                           "v(vctrl)", "i(vdd)"])
-    return data
+def realign(edges: list, t_now: float, t_loop_start: float, count: int) -> list:
+    """Keeps the ref edges already under way and moves the rest so that one rises at t_loop_start."""
+    kept = [edge for edge in edges if edge <= t_now]
+    free = max([t_now] + [edge + T_REF / 2 + EDGE for edge in kept]) + 0.5e-9
+    first = t_loop_start - EDGE / 2
+    first -= math.floor((first - free) / T_REF) * T_REF
+    moved = [first + index * T_REF for index in range(count - len(kept))]
+    return kept + moved
 
 
-def loop_figures(data: dict, t_loop_start: float, t_stop: float, mode: str, vdd: float) -> dict:
-    figures = {}
+def run_whole(name: str, header: Path, netlist: Path, vvp: Path, vdd: float, figures: dict, work: Path,
+              initial_error: float, length: float, extra: list = ()):
+    """One run that stops at the first fb edge, then moves the reference so fb starts late by initial_error."""
+    # Before the loop starts the reference runs fast, so the logic's register set-up fits in
+    # the VCO's start-up. The PFD is held in reset and the codes stand still meanwhile.
+    count = int((T_DIVIDER_RELEASE + 4 * T_REF + length) / T_REF) + 12
+    edges = [FIRST_REF + index * T_REF_FAST for index in range(count)]
+    far = 1.0
+    deck = work / f"{name}.sp"
+    transistor_deck(deck, header, netlist, vvp, vdd, figures, edges, far, list(extra))
+    save = work / f"{name}.txt"
+    probe = work / f"{name}_start.txt"
+    for path in (save, probe):
+        path.unlink(missing_ok=True)
+    session = Session(deck)
+    session.send(*control(TRANSISTOR_SAVED)[1:], f"stop when time > {T_DIVIDER_RELEASE:.6e}",
+                 f"tran {T_STEP:.4e} {far:.3e} 0 {T_STEP:.4e}", "delete all",
+                 f"stop when v(fb) > {vdd / 2}", "resume", "delete all",
+                 f"wrdata {probe} v(fb) v(xdut.vco_p) v(xdut.vco_n)")
+    session.wait()
+
+    # FIRST FB EDGE AND VCO FREQUENCY
+    data = measure.read_wrdata(str(probe), ["v(fb)", "v(xdut.vco_p)", "v(xdut.vco_n)"])
+    t = data["time"]
+    fb_edges = measure.crossings(t, data["v(fb)"], vdd / 2, "rise")
+    fb_edges = fb_edges[fb_edges > T_DIVIDER_RELEASE]
+    if fb_edges.size == 0:
+        raise SimulationError(f"no fb edge after the divider release in {deck.name}")
+    t_first = float(fb_edges[-1])
+    window = (max(t_first - T_FREQUENCY_WINDOW, 2e-9), t_first - 0.5e-9)
+    f_vco = measure.mean_frequency(t, data["v(xdut.vco_p)"] - data["v(xdut.vco_n)"], 0.0, *window)
+
+    # The first compared edge is the first fb edge to come that leaves the logic set up and in
+    # the same update phase as in the stand-in's own runs.
+    t_now = float(t[-1])
+    settling = settling_edges(SETTLING_START_EDGE + 1)
+    parity = setup_edges(settling, settling[-1] + EDGE / 2) % 2
+    for periods in range(1, 5):
+        t_loop_start = t_first + periods * 24 / f_vco - initial_error
+        moved = realign(edges, t_now, t_loop_start, count)
+        before = setup_edges(moved, t_loop_start)
+        if before >= MIN_SETUP_EDGES and before % 2 == parity:
+            break
+    else:
+        raise SimulationError(f"no loop start after {t_first * 1e9:.2f} ns leaves the logic set up")
+    t_release = t_loop_start - T_REF / 2
+    t_stop = t_loop_start + length
+    session.send(f"alter @vref[pwl] = [ {ref_pwl(moved, vdd)} ]",
+                 f"alter @v_rst_pfd[pwl] = [ {step_pwl(vdd, 0, t_release)} ]",
+                 f"alter @v_hold[pwl] = [ {step_pwl(vdd, 0, t_release)} ]",
+                 f"alter @v_run[pwl] = [ {step_pwl(0, vdd, t_release)} ]",
+                 f"stop when time > {t_stop:.6e}", "resume",
+                 f"wrdata {save} " + " ".join(TRANSISTOR_SAVED))
+    session.wait()
+    session.close()
+    run = {"edges": moved, "t_release": t_release, "f_vco_start": f_vco}
+    return read_run(save, TRANSISTOR_SAVED), t_loop_start, t_stop, cpu_seconds(deck.with_suffix(".log")), run
+
+
+# FIGURES
+
+def pfd_errors(data: dict, t_loop_start: float, t_stop: float, vdd: float):
     t = data["time"]
     ref_edges = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
     fb_edges = measure.crossings(t, data["v(fb)"], vdd / 2, "rise")
-    ref_edges = ref_edges[ref_edges > t_loop_start - T_REF / 4]
-    times, errors = measure.phase_error(ref_edges, fb_edges)
+    ref_edges = ref_edges[(ref_edges > t_loop_start - T_REF / 4) & (ref_edges < t_stop - T_REF / 4)]
+    return measure.phase_error(ref_edges, fb_edges)
+
+
+def code_steps(t: np.ndarray, codes: np.ndarray, fb_edges: np.ndarray) -> np.ndarray:
+    return np.diff(np.round(np.interp(fb_edges, t, codes)))
+
+
+def settling_figures(data: dict, t_loop_start: float, t_stop: float, mode: str, vdd: float) -> dict:
+    figures = {}
+    t = data["time"]
+    times, errors = pfd_errors(data, t_loop_start, t_stop, vdd)
     figures["initial_error_ps"] = f"{errors[0] * 1e12:.1f}"
 
-    # The windows end one reference period early, so rising crossings bracket them.
+    # The windows end one reference period early, so whole periods bracket them.
     t_end = t_stop - T_REF
     keep = times <= t_end
     times, errors = times[keep], errors[keep]
     lock = measure.lock_time(times, errors, LOCK_LIMIT[mode])
     if lock is not None and lock <= t_end - WINDOW_FREQUENCY:
         figures["lock_ns"] = f"{(lock - t_loop_start) * 1e9:.1f}"
-    phase_error = measure.peak_abs(times, errors, t_end - WINDOW_PHASE)
-    figures["phase_error_ps"] = f"{phase_error * 1e12:.1f}"
+    figures["phase_error_ps"] = f"{measure.peak_abs(times, errors, t_end - WINDOW_PHASE) * 1e12:.1f}"
 
-    differential = data["v(xdut.vco_p)"] - data["v(xdut.vco_n)"]
-    frequency = measure.mean_frequency(t, differential, 0.0, t_end - WINDOW_FREQUENCY, t_end)
+    # The VCO's phase is 3 GHz times time plus 24 times the stand-in's phase in fb cycles.
+    phase = np.interp([t_end - WINDOW_FREQUENCY, t_end], t, data["v(phase)"])
+    frequency = F_VCO + 24 * (phase[1] - phase[0]) / WINDOW_FREQUENCY
     figures["fout_ppm"] = f"{(frequency / F_VCO - 1) * 1e6:.1f}"
-    power = measure.mean_power(t, data["i(vdd)"], vdd, t_end - WINDOW_FREQUENCY, t_end)
-    figures["power_mw"] = f"{power * 1e3:.3f}"
     window = (t >= t_end - WINDOW_FREQUENCY) & (t <= t_end)
     figures["vctrl_final_v"] = f"{float(np.mean(data['v(vctrl)'][window])):.4f}"
+
+    # CODE STEPS AT THE INTERPOLATOR
+    fb_edges = measure.crossings(t, data["v(fb)"], vdd / 2, "rise")
+    steps = code_steps(t, data["v(codes)"], fb_edges[fb_edges > t_loop_start - T_REF])
+    figures["code_step_max"] = f"{int(np.max(steps)):d}"
+    early = fb_edges[(fb_edges > t_loop_start) & (fb_edges < t_loop_start + 4 * T_REF)]
+    figures["codes_first_4_cycles"] = f"{int(round(np.interp(early[-1], t, data['v(codes)']))):d}"
     return figures
 
 
-# TRANSISTOR RUN
+def old_settling_figures(data: dict, t_loop_start: float, t_stop: float, mode: str, vdd: float) -> dict:
+    figures = {}
+    t = data["time"]
+    times, errors = pfd_errors(data, t_loop_start, t_stop, vdd)
+    figures["initial_error_ps"] = f"{errors[0] * 1e12:.1f}"
+    t_end = t_stop - T_REF
+    keep = times <= t_end
+    times, errors = times[keep], errors[keep]
+    lock = measure.lock_time(times, errors, LOCK_LIMIT[mode])
+    if lock is not None and lock <= t_end - WINDOW_FREQUENCY:
+        figures["lock_ns"] = f"{(lock - t_loop_start) * 1e9:.1f}"
+    figures["phase_error_ps"] = f"{measure.peak_abs(times, errors, t_end - WINDOW_PHASE) * 1e12:.1f}"
+    differential = data["v(xdut.vco_p)"] - data["v(xdut.vco_n)"]
+    frequency = measure.mean_frequency(t, differential, 0.0, t_end - WINDOW_FREQUENCY, t_end)
+    figures["fout_ppm"] = f"{(frequency / F_VCO - 1) * 1e6:.1f}"
+    return figures
+
 
 def transistor_figures(data: dict, t_loop_start: float, t_stop: float, vdd: float) -> dict:
     t = data["time"]
-    ref_edges = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
+    times, errors = pfd_errors(data, t_loop_start, t_stop, vdd)
     fb_edges = measure.crossings(t, data["v(fb)"], vdd / 2, "rise")
-    window = (ref_edges > t_loop_start - T_REF / 4) & (ref_edges < t_stop - T_REF / 4)
-    ref_edges = ref_edges[window]
-    fb_window = fb_edges[(fb_edges > t_loop_start - T_REF / 2) & (fb_edges < t_stop - T_REF / 4)]
-    times, errors = measure.phase_error(ref_edges, fb_edges)
+    fb_edges = fb_edges[(fb_edges > times[0] - T_REF / 2) & (fb_edges < t_stop)]
 
-    # The error starts with fb late, so over the first cycles the pump must raise vctrl.
+    # VCO CYCLES PER FB PERIOD
+    # The code in force at each fb rise is the one the retime flops loaded at the fall before.
+    levels = np.array([np.interp(fb_edges, t, data[f"v({line})"]) for line in PI_LINES]) > vdd / 2
+    codes = measure.unwrap_codes(measure.decode_pi_words(levels[0], levels[1], levels[2:].T))
+    vco_edges = measure.crossings(t, data["v(xdut.vco_p)"] - data["v(xdut.vco_n)"], 0.0, "rise")
+    cycles = measure.cycles_between(vco_edges, fb_edges)
+    count_error = measure.count_error(cycles, np.diff(codes))
+    worst = float(np.max(np.abs(count_error)))
+
+    # CORRECTION ON THE PFD ERROR
+    # The modulator's own advance is taken out of the error, leaving the phase that the VCO's
+    # frequency has gained, which the loop must shrink.
+    paired = np.searchsorted(fb_edges, times + errors - 1e-12)
+    paired = np.clip(paired, 0, fb_edges.size - 1)
+    advanced = codes[paired] - codes[0]
+    residual = measure.modulator_free_error(times, errors, advanced, F_TARGET, T_REF)
     vctrl = data["v(vctrl)"]
-    early = times[min(3, len(times) - 1)]
-    rise = float(np.interp(early, t, vctrl) - np.interp(times[0], t, vctrl))
+    rise = float(np.interp(times[min(3, len(times) - 1)], t, vctrl) - np.interp(times[0], t, vctrl))
+    shrunk = np.mean(np.abs(residual[-3:])) < SHRINK_FACTOR * abs(residual[0])
     power = measure.mean_power(t, data["i(vdd)"], vdd, t_stop - T_REF / 4 - POWER_CYCLES * T_REF,
                                t_stop - T_REF / 4)
     return {
-        "transistor_count_error": f"{abs(len(fb_window) - len(ref_edges))}",
-        "transistor_correction": "1" if np.sign(rise) == np.sign(errors[0]) != 0 else "0",
+        "transistor_count_error": f"{round(worst):d}",
+        "transistor_count_residual": f"{worst:.3f}",
+        "transistor_periods": f"{cycles.size:d}",
+        "transistor_codes_advanced": f"{int(codes[-1] - codes[0]):d}",
+        "transistor_correction": "1" if (np.sign(rise) == np.sign(errors[0]) != 0 and shrunk) else "0",
         "transistor_error_first_ps": f"{errors[0] * 1e12:.1f}",
         "transistor_error_last_ps": f"{errors[-1] * 1e12:.1f}",
+        "transistor_residual_last_ps": f"{np.mean(residual[-3:]) * 1e12:.1f}",
         "transistor_vctrl_rise_mv": f"{rise * 1e3:.2f}",
         "power_mw": f"{power * 1e3:.3f}",
     }
 
 
-def run_loop(name: str, header: Path, netlist: Path, vvp: Path, vdd: float, figures: dict,
-             work: Path, initial_error: float, length: float):
-    """Pre-run to the first feedback edge, then the loop from a set initial phase error."""
-    deck = work / f"{name}_prerun.sp"
-    save = work / f"{name}_prerun.txt"
-    loop_deck(deck, header, netlist, vvp, vdd, figures, 0.0, T_PRERUN + T_REF, T_PRERUN, save)
-    run_ngspice(deck)
-    data = read_run(save)
-    fb_edges = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
-    fb_edges = fb_edges[fb_edges > T_DIVIDER_RELEASE]
-    if fb_edges.size == 0:
-        raise SimulationError(f"no feedback edge after the divider release in {deck.name}")
-    t_loop_start = float(fb_edges[0]) - initial_error
-    t_stop = t_loop_start + length
+# IDEAL LINEAR LOOP
 
-    # The tank runs some MHz slower in the loop than on its bench, where an ideal source holds
-    # vctrl, so the preset is moved by the frequency the pre-run shows before the divider starts.
+def ideal_loop(times: np.ndarray, codes_at: np.ndarray, c2: float, kvco: float, initial_error: float,
+               length: float, step: float = 2e-12):
+    """Charge-pump loop with the drawn filter, the nominal pump and the measured gain; fb's phase in
+    cycles moves by the VCO and by the codes that the settling run loaded."""
+    n = int(length / step)
+    v1 = v2 = 0.0
+    phase = -F_REF * initial_error
+    up = down = False
+    ref_next = 0.0
+    ref_count = 0
+    fb_next = None
+    ref_times, errors = [], []
+    last_fb = None
+    pending = None
+    code_index = 0
+    code = 0.0
+    for index in range(n):
+        now = index * step
+        while code_index < times.size and times[code_index] <= now:
+            code = codes_at[code_index]
+            code_index += 1
+        current = I_PUMP * ((1.0 if up else 0.0) - (1.0 if down else 0.0))
+        v2 += step * (current - (v2 - v1) / R_FILTER) / c2
+        v1 += step * (v2 - v1) / (R_FILTER * C1_FILTER)
+        phase += step * (F_TARGET - F_VCO + kvco * v2) / 24
+        x = F_REF * (now + step) + phase + code / CODES_PER_FB_CYCLE
+        if last_fb is not None and math.floor(x) > math.floor(last_fb):
+            fb_time = now + step * (math.floor(x) - last_fb) / (x - last_fb)
+            down = True
+            if pending is not None:
+                ref_times.append(pending)
+                errors.append(fb_time - pending)
+                pending = None
+            else:
+                fb_next = fb_time
+        last_fb = x
+        if now + step > ref_next >= now:
+            up = True
+            if fb_next is not None and ref_next - fb_next < T_REF / 2:
+                ref_times.append(ref_next)
+                errors.append(fb_next - ref_next)
+                fb_next = None
+            else:
+                pending = ref_next
+            ref_count += 1
+            ref_next = ref_count * T_REF
+        if up and down:
+            up = down = False
+    return np.array(ref_times), np.array(errors)
+
+
+def ideal_comparison(data: dict, t_loop_start: float, t_stop: float, vdd: float, figures: dict) -> dict:
+    times, errors = pfd_errors(data, t_loop_start, t_stop, vdd)
     t = data["time"]
-    window = (T_DIVIDER_RELEASE - 20e-9, T_DIVIDER_RELEASE - 2e-9)
-    frequency = measure.mean_frequency(t, data["v(xdut.vco_p)"] - data["v(xdut.vco_n)"], 0.0, *window)
-    figures = dict(figures)
-    figures["vpreset"] += (F_TARGET - frequency) / figures["kvco"]
-    print(f"{name}_vctrl_preset_v = {figures['vpreset']:.4f}")
+    fb_edges = measure.crossings(t, data["v(fb)"], vdd / 2, "rise")
+    fb_edges = fb_edges[fb_edges > t_loop_start]
+    codes = np.round(np.interp(fb_edges, t, data["v(codes)"]))
+    # codes change a few ns before each fb edge, at the fall
+    changes = fb_edges - 3e-9 - t_loop_start
+    ideal_times, ideal_errors = ideal_loop(changes, codes, C2_FILTER + figures["c_vco"], figures["kvco"],
+                                           errors[0], min(t_stop - t_loop_start, 1.2e-6))
+    count = min(ideal_errors.size, errors.size)
+    gap = errors[:count] - ideal_errors[:count]
+    offset = times[:count] - times[0]
+    early = (offset > T_REF / 2) & (offset < 200e-9)
+    tail = offset > 1e-6
+    result = {"ideal_gap_early_pct": f"{100 * np.max(np.abs(gap[early])) / abs(errors[0]):.1f}"}
+    if np.any(tail):
+        result["ideal_gap_tail_ps"] = f"{np.max(np.abs(gap[tail])) * 1e12:.1f}"
+    return result, (offset, errors[:count], ideal_errors[:count])
 
-    deck = work / f"{name}.sp"
-    save = work / f"{name}.txt"
-    loop_deck(deck, header, netlist, vvp, vdd, figures, t_loop_start % T_REF, t_loop_start, t_stop, save)
+
+# STAND-IN CHECK
+
+def run_standin_check(header: Path, netlist: Path, vvp: Path, vdd: float, figures: dict, law: list, work: Path,
+                      whole: dict, transistor: dict, t_loop_start: float, t_stop: float):
+    t = whole["time"]
+    fb_edges = measure.crossings(t, whole["v(fb)"], vdd / 2, "rise")
+    fb_edges = fb_edges[(fb_edges > t_loop_start - T_REF / 2) & (fb_edges < t_stop)]
+    t_release = transistor["t_release"]
+    start = {"vctrl": float(np.interp(t_release, t, whole["v(vctrl)"])),
+             "c1top": float(np.interp(t_release, t, whole["v(xdut.xlpf.c1top)"]))}
+    deck = work / "standin_check.sp"
+    save = work / "standin_check.txt"
+    standin_deck(deck, header, netlist, vvp, vdd, figures, law, transistor["edges"], t_release,
+                 float(fb_edges[0]), t_stop, start, save)
     run_ngspice(deck)
-    return read_run(save), t_loop_start, t_stop
+    data = read_run(save, STANDIN_SAVED)
+    standin_edges = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
+    standin_edges = standin_edges[standin_edges > t_loop_start - T_REF / 2][:fb_edges.size]
+    if standin_edges.size != fb_edges.size:
+        raise SimulationError(f"the stand-in gave {standin_edges.size} fb edges against {fb_edges.size}")
+    difference = standin_edges - fb_edges
+    return {"standin_error_ps": f"{np.max(np.abs(difference)) * 1e12:.1f}",
+            "standin_cpu_s": f"{cpu_seconds(deck.with_suffix('.log')):.0f}"}
+
+
+# MODEL
+
+def model_comparison(data: dict, t_loop_start: float, t_stop: float, vdd: float, figures: dict, mode: str,
+                     work: Path) -> dict:
+    """Runs the model's step response from the settling run's start when the model runner exists."""
+    try:
+        model_run = importlib.import_module("orange_sweep.model_run")
+        model_params = importlib.import_module("orange_sweep.model_params")
+    except ImportError as error:
+        print(f"loop bench: no model to compare ({error})", file=sys.stderr)
+        return {}
+    params = model_params.measure_parameters(Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
+                                             vdd, work / "model")
+    times, errors = pfd_errors(data, t_loop_start, t_stop, vdd)
+    model_times, model_errors = model_run.step_response(params, work / "model", mode, float(errors[0]),
+                                                         figures["vctrl_lock"], figures["band"],
+                                                         float(times[-1] - times[0]))
+    model_times = np.asarray(model_times)
+    model_errors = np.asarray(model_errors)
+    offset = times - times[0]
+    inside = offset <= model_times[-1] - model_times[0]
+    expected = np.interp(offset[inside], model_times - model_times[0], model_errors)
+    gap = np.max(np.abs(errors[inside] - expected))
+    return {"model_error_pct": f"{100 * gap / abs(errors[0]):.1f}"}
 
 
 # MAIN
@@ -375,16 +777,10 @@ def run_loop(name: str, header: Path, netlist: Path, vvp: Path, vdd: float, figu
 def main() -> int:
     parser = argparse.ArgumentParser()
     parser.add_argument("--mode", choices=["pi", "fallback"], required=True)
-    parser.add_argument("--any-corner", action="store_true", help="run away from tt as well")
-    parser.add_argument("--whole", action="store_true",
-                        help="also settle on whole transistors (hours of CPU)")
+    parser.add_argument("--old-standin", action="store_true",
+                        help="also run the 3 GHz behavioural stand-in from the same start (about an hour)")
     args = parser.parse_args()
 
-    corner = os.environ.get("SIGNOFF_CORNER", "tt")
-    # Away from tt the bench prints no figure, so those rows fail as not measured.
-    if corner != "tt" and not args.any_corner:
-        print(f"loop bench: the loop is run at tt only for now, not at {corner}", file=sys.stderr)
-        return 0
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     work = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "loop")) / args.mode
@@ -393,40 +789,56 @@ def main() -> int:
     started = time.time()
 
     # BLOCK FIGURES
-    figures = block_figures(header, netlist, work, vdd)
-    figures["vpreset"] = figures["vctrl_lock"]
-    figures["vco_common"] = vco_char.CM_GUESS * vdd
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        band_job = pool.submit(band_figures, header, netlist, work, vdd)
+        law_job = pool.submit(pi_law, header, netlist, work)
+        figures = band_job.result()
+        law = law_job.result()
     print(f"kvco_mhz_v = {figures['kvco'] / 1e6:.2f}")
     print(f"vctrl_lock_v = {figures['vctrl_lock']:.4f}")
+    print(f"c_vco_ff = {figures['c_vco'] * 1e15:.1f}")
     print(f"band = {figures['band']}")
+    print(f"pi_law_worst_codes = {max(abs(value - code) for code, value in enumerate(law)):.3f}")
     vvp = logic_vvp(args.mode, work)
 
-    # SETTLING RUN AND TRANSISTOR RUN, IN PARALLEL
-    fit = fit_behavioural_vco(header, work, {"f0": F_TARGET, "kvco": figures["kvco"],
-                                             "v0": figures["vctrl_lock"]}, vdd)
-    settling_netlist = assemble_netlist(netlist, SETTLING_STAND_INS, work, "netlist_settling", fit)
-    jobs = {
-        "settling": (settling_netlist, INITIAL_ERROR, RUN_LENGTH),
-        "transistor": (netlist, TRANSISTOR_ERROR, TRANSISTOR_CYCLES * T_REF + T_REF / 2),
-    }
-    if args.whole:
-        jobs["whole"] = (netlist, INITIAL_ERROR, RUN_LENGTH)
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
-        futures = {name: pool.submit(run_loop, name, header, job[0], vvp, vdd, figures, work, job[1], job[2])
-                   for name, job in jobs.items()}
-        results = {name: future.result() for name, future in futures.items()}
-
-    data, t_loop_start, t_stop = results["settling"]
-    for name, value in loop_figures(data, t_loop_start, t_stop, args.mode, vdd).items():
-        if name != "power_mw":
+    # SETTLING RUN AND TRANSISTOR RUN
+    jobs = {}
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        jobs["settling"] = pool.submit(run_settling, "settling", header, netlist, vvp, vdd, figures, law, work,
+                                       INITIAL_ERROR, RUN_LENGTH)
+        jobs["transistor"] = pool.submit(run_whole, "transistor", header, netlist, vvp, vdd, figures, work,
+                                         TRANSISTOR_ERROR, TRANSISTOR_CYCLES * T_REF + T_REF / 2)
+        if args.old_standin:
+            fit = fit_old_vco(header, work, {"f0": F_TARGET, "kvco": figures["kvco"], "v0": figures["vctrl_lock"]},
+                              vdd)
+            old = old_standin_netlist(netlist, work, fit)
+            jobs["old"] = pool.submit(run_whole, "old_standin", header, old, vvp, vdd, figures, work,
+                                      INITIAL_ERROR, RUN_LENGTH, [f"cvaractor vctrl VSS {figures['c_vco']:.4e}"])
+        settling, t_start, t_stop, settling_cpu = jobs["settling"].result()
+        for name, value in settling_figures(settling, t_start, t_stop, args.mode, vdd).items():
             print(f"{name} = {value}")
-    data, t_loop_start, t_stop = results["transistor"]
-    for name, value in transistor_figures(data, t_loop_start, t_stop, vdd).items():
-        print(f"{name} = {value}")
-    if args.whole:
-        data, t_loop_start, t_stop = results["whole"]
-        for name, value in loop_figures(data, t_loop_start, t_stop, args.mode, vdd).items():
-            print(f"whole_{name} = {value}")
+        print(f"settling_cpu_s = {settling_cpu:.0f}")
+        ideal, _ = ideal_comparison(settling, t_start, t_stop, vdd, figures)
+        for name, value in ideal.items():
+            print(f"{name} = {value}")
+        for name, value in model_comparison(settling, t_start, t_stop, vdd, figures, args.mode, work).items():
+            print(f"{name} = {value}")
+
+        whole, w_start, w_stop, transistor_cpu, transistor = jobs["transistor"].result()
+        print(f"transistor_fvco_start_mhz = {transistor['f_vco_start'] / 1e6:.2f}")
+        for name, value in transistor_figures(whole, w_start, w_stop, vdd).items():
+            print(f"{name} = {value}")
+        print(f"transistor_cpu_s = {transistor_cpu:.0f}")
+        for name, value in run_standin_check(header, netlist, vvp, vdd, figures, law, work, whole, transistor,
+                                             w_start, w_stop).items():
+            print(f"{name} = {value}")
+
+        if args.old_standin:
+            old_data, o_start, o_stop, old_cpu, _ = jobs["old"].result()
+            for name, value in old_settling_figures(old_data, o_start, o_stop, args.mode, vdd).items():
+                print(f"old_standin_{name} = {value}")
+            print(f"old_standin_cpu_s = {old_cpu:.0f}")
+
     usage = os.times()
     print(f"cpu_s = {usage.user + usage.system + usage.children_user + usage.children_system:.0f}")
     print(f"wall_s = {time.time() - started:.0f}")

@@ -1,24 +1,28 @@
+// Loop bench wrapper: the spreading path set up for m = 15, and the retimed code count.
 `timescale 1ns/1ps
 
 module loop_logic #(
   parameter int MODE = 0            // 0 PI, 1 fallback
 ) (
-  input  logic [1:0]  din,          // {ref_clk, rst_n}
-  output logic [20:0] dout          // {sel, word_b, word_a}
+  input  logic [3:0]  din,          // {ref_clk, rst_n, run, fb}
+  output logic [36:0] dout          // {count[15:0], sel, word_b, word_a}
 );
 
-  logic       ref_clk;
-  logic       rst_n;
-  logic       sel;
-  logic [9:0] word_a;
-  logic [9:0] word_b;
-  logic [2:0] setup_count;          // ref cycles since rst_n rose
-  logic [3:0] reg_addr;
-  logic [7:0] reg_wdata;
-  logic       reg_write;
+  logic        ref_clk;
+  logic        rst_n;
+  logic        run;
+  logic        fb;
+  logic        sel;
+  logic [9:0]  word_a;
+  logic [9:0]  word_b;
+  logic [15:0] count;               // codes loaded at the PI, unwrapped
+  logic [2:0]  setup_count;         // ref cycles since rst_n rose
+  logic [3:0]  reg_addr;
+  logic [7:0]  reg_wdata;
+  logic        reg_write;
 
-  assign {ref_clk, rst_n} = din;
-  assign dout = {sel, word_b, word_a};
+  assign {ref_clk, rst_n, run, fb} = din;
+  assign dout = {count, sel, word_b, word_a};
 
   // REGISTER SET-UP
   // The writes wait two ref cycles for the logic's reset synchroniser, then
@@ -52,10 +56,18 @@ module loop_logic #(
     if (!rst_n) reset_pipe <= 2'b00;
     else        reset_pipe <= {reset_pipe[0], 1'b1};
 
+  // RUN SYNCHRONISER
+  // The bench raises run half a ref period before the loop starts, so one flop
+  // is enough and the codes hold code 0 until then.
+  logic run_sync;
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) run_sync <= 1'b0;
+    else        run_sync <= run;
+
   spread_path logic_core (
     .ref_clk       (ref_clk),
     .rst_n         (reset_pipe[1]),
-    .run           (1'b1),
+    .run           (run_sync),
     .reg_addr      (reg_addr),
     .reg_wdata     (reg_wdata),
     .reg_write     (reg_write),
@@ -74,19 +86,41 @@ module loop_logic #(
     .sel           (sel)
   );
 
+  // RETIMED CODE COUNT
+  // The retime flops take word A while sel is high and word B while it is low,
+  // on each fb fall. The phase-domain stand-in sums this count, which gains 32
+  // for every turn of the interpolator, as the feedback divider does.
+  logic [9:0] retimed;
+  logic [3:0] level;
+  logic       odd;
+  logic [2:0] offset;
+  logic [4:0] code;
+  logic [4:0] advance;
+
+  assign retimed = sel ? word_a : word_b;
+  assign level   = 4'($countones(retimed[7:0]));
+  assign odd     = retimed[9] ^ retimed[8];
+  assign offset  = odd ? level[2:0] : 3'(4'd8 - level);
+  assign code    = {retimed[8], odd, offset};
+  assign advance = code - count[4:0];
+
+  always_ff @(negedge fb or negedge rst_n)
+    if (!rst_n) count <= 16'd0;
+    else        count <= count + {11'd0, advance};
+
 endmodule
 
 // The loop decks pick a mode by naming one of these as the top level.
 module loop_logic_pi (
-  input  logic [1:0]  din,
-  output logic [20:0] dout
+  input  logic [3:0]  din,
+  output logic [36:0] dout
 );
   loop_logic #(.MODE(0)) mode_pi (.din(din), .dout(dout));
 endmodule
 
 module loop_logic_fallback (
-  input  logic [1:0]  din,
-  output logic [20:0] dout
+  input  logic [3:0]  din,
+  output logic [36:0] dout
 );
   loop_logic #(.MODE(1)) mode_fallback (.din(din), .dout(dout));
 endmodule

@@ -74,6 +74,7 @@ let cycles = 3
 let phase = vector(32)*0
 let iq_lag = vector(32)*0
 let swing = vector(32)*0
+let missing = 0
 
 * phase of outp - outn against ip - in, per code
 let k = 0
@@ -81,9 +82,19 @@ while k < 32
   let tbegin = t0 + k*tcode + tsettle
   let m = 1
   while m <= cycles
+    * A failed meas keeps its old value and an open-ended one finds a later code's
+    * crossing, so each result is cleared first and must fall inside its own cycle.
+    let t_i = -1
+    let t_q = -1
+    let t_out = -1
     meas tran t_i when v_i=0 rise=$&m td=$&tbegin
     meas tran t_q when v_q=0 rise=$&m td=$&tbegin
     meas tran t_out when v_out=0 rise=$&m td=$&tbegin
+    let t_limit = tbegin + m*period
+    if t_i < tbegin or t_q < tbegin or t_out < tbegin or t_i > t_limit or t_q > t_limit or t_out > t_limit
+      echo missing crossing at code $&k cycle $&m
+      let missing = missing + 1
+    end
     let delay = t_out - t_i
     let lag = t_i - t_q
     if m eq 1
@@ -96,7 +107,11 @@ while k < 32
     let m = m + 1
   end
   let tend = tbegin + cycles*period
+  let out_pp = -1
   meas tran out_pp pp v_out from=$&tbegin to=$&tend
+  if out_pp < 0
+    let missing = missing + 1
+  end
   let swing[k] = out_pp
   let k = k + 1
 end
@@ -142,11 +157,15 @@ meas tran i_pi avg i(vdd_pi) from=$&t0 to=$&tstop
 let div2_power_mw = -i_div2*vsupply*1e3
 let pi_power_mw = -i_pi*vsupply*1e3
 
-print inl_codes
-print step_min_codes
-print iq_error_deg
 print div2_power_mw
 print pi_power_mw
-print swing_min_mvppd
+if missing > 0
+  echo pi bench: $&missing measures found no crossing and no linearity figure is printed
+else
+  print inl_codes
+  print step_min_codes
+  print iq_error_deg
+  print swing_min_mvppd
+end
 .endc
 .end

@@ -5,6 +5,7 @@ module profile (
   input  logic       ref_clk,
   input  logic       rst_n,
   input  logic       update,
+  input  logic       run,            // codes move, else m waits at 0 or M_HOLD
   input  logic       spread_en,
   input  logic       m_hold,
   input  logic [3:0] m_hold_value,
@@ -38,6 +39,11 @@ module profile (
         m      <= m_hold_value;
         dwell  <= 6'd0;
         rising <= 1'b1;
+      end else if (!run) begin
+        m      <= 4'd0;
+        dwell  <= 6'd0;
+        rising <= 1'b1;
+        mode   <= mode_request;
       end else if (stopping) begin
         if (m == 4'd0) begin
           mode   <= mode_request;

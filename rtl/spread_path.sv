@@ -18,6 +18,7 @@ module spread_path (
   output logic [2:0] preset,
   output logic [1:0] icp_trim,
   output logic       update,         // the next ref_clk edge is an update edge
+  output logic       m_zero,         // spreading at rest
   output logic [9:0] word_a,         // {sign_i, sign_q, weight[7:0]}, taken while sel is high
   output logic [9:0] word_b,         // taken while sel is low
   output logic       sel
@@ -65,11 +66,16 @@ module spread_path (
   );
 
   // PROFILE
+  // A standby request ramps m to 0 like a cleared spread_en, and the profile
+  // waits at m = 0 while the codes are still.
+  assign m_zero = m == 4'd0;
+
   profile profile (
     .ref_clk      (ref_clk),
     .rst_n        (rst_n),
     .update       (update),
-    .spread_en    (spread_en),
+    .run          (run),
+    .spread_en    (spread_en && !standby),
     .m_hold       (m_hold),
     .m_hold_value (m_hold_value),
     .mode_request (mode_request),

@@ -6,14 +6,19 @@ import numpy as np
 import pytest
 
 from orange_sweep.measure import (
+    count_error,
     crossings,
+    cycles_between,
+    decode_pi_words,
     lock_time,
     mean_frequency,
     mean_power,
+    modulator_free_error,
     peak_abs,
     phase_error,
     read_wrdata,
     ref_spur_dbc,
+    unwrap_codes,
 )
 
 PS = 1e-12
@@ -363,3 +368,117 @@ def test_mean_power_bad_input():
         mean_power(t, np.ones(11), None, 0.1, 0.9)
     with pytest.raises(ValueError):
         mean_power(t, None, 1.8, 0.1, 0.9)
+
+
+# INTERPOLATOR CODES
+
+def encode(code):
+    # the inverse of the decode, written from pi_decode.sv
+    quadrant, offset = divmod(code, 8)
+    level = offset if quadrant & 1 else 8 - offset
+    sign_i = (quadrant >> 1) ^ (quadrant & 1)
+    sign_q = quadrant >> 1
+    return sign_i, sign_q, [index < level for index in range(8)]
+
+
+def words(codes):
+    encoded = [encode(code) for code in codes]
+    return ([word[0] for word in encoded], [word[1] for word in encoded], [word[2] for word in encoded])
+
+
+def test_decode_every_code():
+    assert list(decode_pi_words(*words(range(32)))) == list(range(32))
+
+
+def test_decode_quadrant_signs():
+    # code 8 is +Q (sign_i high, no I weight) and code 24 is -Q
+    assert list(decode_pi_words([1, 0], [0, 1], [[False] * 8, [False] * 8])) == [8, 24]
+
+
+@pytest.mark.parametrize("weights", [[True, False, True] + [False] * 5, [False] + [True] * 7])
+def test_decode_rejects_broken_thermometer(weights):
+    with pytest.raises(ValueError, match="thermometer"):
+        decode_pi_words([0], [0], [weights])
+
+
+def test_decode_rejects_empty_weight_in_even_quadrant():
+    with pytest.raises(ValueError, match="no code"):
+        decode_pi_words([0], [0], [[False] * 8])
+
+
+def test_decode_rejects_mismatched_lengths():
+    with pytest.raises(ValueError):
+        decode_pi_words([0, 0], [0], [[True] * 8])
+
+
+def test_unwrap_codes_through_a_turn():
+    assert list(unwrap_codes([28, 30, 31, 1, 9, 17, 25, 1])) == [28, 30, 31, 33, 41, 49, 57, 65]
+
+
+def test_unwrap_codes_backwards():
+    assert list(unwrap_codes([1, 31, 30])) == [1, -1, -2]
+
+
+@pytest.mark.parametrize("codes", [[0, 32], [0, 1.5], [-1, 0], [], [0, float("nan")]])
+def test_unwrap_codes_bad_input(codes):
+    with pytest.raises(ValueError):
+        unwrap_codes(codes)
+
+
+# VCO CYCLES PER FEEDBACK PERIOD
+
+def test_cycles_between_fractional():
+    vco = np.arange(200) * 1 / 3e9 + 7 * PS
+    fb = np.array([10.25, 33.75, 58.0]) / 3e9 + 7 * PS
+    assert cycles_between(vco, fb) == pytest.approx([23.5, 24.25])
+
+
+def test_cycles_between_must_be_bracketed():
+    vco = np.arange(50) / 3e9
+    with pytest.raises(ValueError, match="bracketed"):
+        cycles_between(vco, np.array([1, 60]) / 3e9)
+
+
+def test_count_error_sees_a_lost_edge():
+    # a period that advances 8 codes holds 23.5 cycles, and 25.5 when a 1.5 GHz edge is lost
+    assert count_error([23.5, 25.5, 24.0], [8, 8, 0]) == pytest.approx([0, 2, 0])
+
+
+def test_count_error_sign_of_the_code_step():
+    # advancing codes shorten the period, so 24.5 cycles with 8 codes advanced is one cycle over
+    assert count_error([24.5], [8]) == pytest.approx([1.0])
+    assert count_error([22.5], [-8]) == pytest.approx([-2.0])
+
+
+def test_count_error_lengths():
+    with pytest.raises(ValueError, match="periods"):
+        count_error([24, 24], [0])
+
+
+def test_modulator_free_error_removes_the_advance():
+    # a VCO held at f with the codes advancing at their mean rate leaves the error where it began
+    f = 3e9 * (1 - 15 / 3072)
+    t_ref = 8 * NS
+    k = np.arange(12)
+    codes = np.floor(k * 15 / 8)
+    errors = 300 * PS + k * (24 / f - t_ref) - codes / (16 * f)
+    residual = modulator_free_error(k * t_ref, errors, codes, f, t_ref)
+    assert residual == pytest.approx(np.full(12, 300 * PS), abs=1e-15)
+
+
+def test_modulator_free_error_keeps_the_correction():
+    # an fb edge 10 ps earlier each period than the modulator explains is the loop's own gain
+    f = 3e9 * (1 - 15 / 3072)
+    t_ref = 8 * NS
+    k = np.arange(5)
+    codes = 2 * k
+    errors = 300 * PS - 10 * PS * k + k * (24 / f - t_ref) - codes / (16 * f)
+    residual = modulator_free_error(k * t_ref, errors, codes, f, t_ref)
+    assert residual == pytest.approx(300 * PS - 10 * PS * k, abs=1e-15)
+
+
+def test_modulator_free_error_bad_input():
+    with pytest.raises(ValueError):
+        modulator_free_error([0, 8 * NS], [0, 0], [0], 3e9, 8 * NS)
+    with pytest.raises(ValueError):
+        modulator_free_error([0, 8 * NS], [0, 0], [0, 1], 0, 8 * NS)

@@ -249,3 +249,72 @@ def mean_power(t, i_supply, vdd, t_start, t_stop):
     values = np.interp(times, t, power)
     energy = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))
     return float(energy / (t_stop - t_start))
+
+
+# INTERPOLATOR CODES
+
+def decode_pi_words(sign_i, sign_q, weights):
+    # weights holds one row per sample, weight0 first, as booleans
+    sign_i = np.asarray(sign_i, dtype=bool)
+    sign_q = np.asarray(sign_q, dtype=bool)
+    weights = np.asarray(weights, dtype=bool)
+    if weights.ndim != 2 or weights.shape[1] != 8 or weights.shape[0] == 0:
+        raise ValueError("weights must have one row of 8 lines per sample")
+    if not sign_i.shape == sign_q.shape == (weights.shape[0],):
+        raise ValueError("sign_i, sign_q and weights must have the same number of samples")
+    level = weights.sum(axis=1)
+    thermometer = np.arange(8)[None, :] < level[:, None]
+    if np.any(weights != thermometer):
+        bad = int(np.flatnonzero(np.any(weights != thermometer, axis=1))[0])
+        raise ValueError(f"sample {bad} is not a thermometer weight: {weights[bad].astype(int)}")
+    odd = sign_i ^ sign_q
+    offset = np.where(odd, level, 8 - level)
+    if np.any(offset > 7):
+        bad = int(np.flatnonzero(offset > 7)[0])
+        raise ValueError(f"sample {bad} holds no code (signs {int(sign_i[bad])}{int(sign_q[bad])}, level 0)")
+    return 8 * (2 * sign_q.astype(int) + odd.astype(int)) + offset
+
+
+def unwrap_codes(codes):
+    codes = _array(codes, "codes")
+    if np.any((codes < 0) | (codes > 31) | (codes != np.round(codes))):
+        raise ValueError("codes must be whole numbers from 0 to 31")
+    # steps are taken within half a turn, either way
+    steps = (np.diff(codes) + 16) % 32 - 16
+    return np.concatenate(([codes[0]], codes[0] + np.cumsum(steps)))
+
+
+# VCO CYCLES PER FEEDBACK PERIOD
+
+def cycles_between(vco_edges, fb_edges):
+    vco = _increasing(vco_edges, "vco_edges")
+    fb = _increasing(fb_edges, "fb_edges")
+    if fb.size < 2:
+        raise ValueError("need at least two fb edges")
+    if fb[0] < vco[0] or fb[-1] > vco[-1]:
+        raise ValueError("the fb edges are not bracketed by VCO edges")
+    # whole and fractional cycles, so the count does not depend on where fb falls in a cycle
+    return np.diff(np.interp(fb, vco, np.arange(vco.size, dtype=float)))
+
+
+def count_error(cycles, code_steps):
+    # One code moves fb by a sixteenth of a VCO cycle, so an fb period that advances by n codes
+    # holds 24 - n/16 VCO cycles, and a lost 1.5 GHz edge reads as 2 more.
+    cycles = _array(cycles, "cycles")
+    code_steps = _array(code_steps, "code_steps")
+    if cycles.size != code_steps.size:
+        raise ValueError(f"{cycles.size} periods but {code_steps.size} code steps")
+    return cycles - (24 - code_steps / 16)
+
+
+def modulator_free_error(times, errors, codes_advanced, f_vco, t_ref):
+    # PFD error with the codes' own advance taken out, against a VCO held at f_vco, so what is
+    # left is the phase that the VCO's frequency has gained since the first edge.
+    times, errors = _pairs(times, errors)
+    codes = _array(codes_advanced, "codes_advanced")
+    if codes.size != times.size:
+        raise ValueError(f"{times.size} edges but {codes.size} code counts")
+    f_vco = _number(f_vco, "f_vco", positive=True)
+    t_ref = _number(t_ref, "t_ref", positive=True)
+    periods = np.round((times - times[0]) / t_ref)
+    return errors + (codes - codes[0]) / (16 * f_vco) - periods * (24 / f_vco - t_ref)

@@ -16,7 +16,7 @@ module tb_fallback;
 
   fallback_modulator modulator (.ref_clk(ref_clk), .rst_n(rst_n), .enable(enable), .m(m), .step(step));
 
-  // WHOLE LOGIC
+  // SPREADING PATH, CODES RUNNING
   logic [3:0] reg_addr  = 4'd0;
   logic [7:0] reg_wdata = 8'd0;
   logic       reg_write = 1'b0;
@@ -25,22 +25,27 @@ module tb_fallback;
   logic [9:0] word_b;
   logic       sel;
 
-  orange_sweep_logic dut (
-    .ref_clk   (ref_clk),
-    .rst_n     (rst_n),
-    .reg_addr  (reg_addr),
-    .reg_wdata (reg_wdata),
-    .reg_write (reg_write),
-    .reg_rdata (reg_rdata),
-    .word_a    (word_a),
-    .word_b    (word_b),
-    .sel       (sel),
-    .band      (),
-    .preset    (),
-    .icp_trim  (),
-    .standby   (),
-    .lock      (),
-    .cal_fail  ()
+  spread_path dut (
+    .ref_clk       (ref_clk),
+    .rst_n         (rst_n),
+    .run           (1'b1),
+    .reg_addr      (reg_addr),
+    .reg_wdata     (reg_wdata),
+    .reg_write     (reg_write),
+    .reg_rdata     (reg_rdata),
+    .lock          (1'b1),
+    .cal_fail      (1'b0),
+    .state         (4'd7),
+    .standby       (),
+    .band_override (),
+    .band          (),
+    .preset        (),
+    .icp_trim      (),
+    .update        (),
+    .m_zero        (),
+    .word_a        (word_a),
+    .word_b        (word_b),
+    .sel           (sel)
   );
 
   task automatic write_register(input logic [3:0] addr, input logic [7:0] data);
@@ -95,7 +100,7 @@ module tb_fallback;
       end
     end
     if (counting) updates++;
-    in_fallback   = dut.spread_path.fallback;
+    in_fallback   = dut.fallback;
     previous_code = code_b;
   end
 
@@ -142,7 +147,7 @@ module tb_fallback;
     write_register(4'd0, 8'b0000_1001);
     repeat (100) @(posedge sel);
     write_register(4'd0, 8'b0000_1011);
-    wait (dut.spread_path.fallback === 1'b1);
+    wait (dut.fallback === 1'b1);
     repeat (4) @(posedge sel);
     $display("  fallback entered at code %0d, aligned in %0d updates", entry_code, alignment_updates);
     check("fallback entered from a code between quadrature phases", entry_code % 8 != 0,

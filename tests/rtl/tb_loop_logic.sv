@@ -6,11 +6,20 @@ module tb_loop_logic;
 
   logic        ref_clk = 1'b0;
   logic        rst_n   = 1'b0;
-  logic [20:0] dout_pi;
-  logic [20:0] dout_fallback;
+  logic        run     = 1'b0;
+  logic        fb      = 1'b0;
+  logic [36:0] dout_pi;
+  logic [36:0] dout_fallback;
 
-  loop_logic_pi       pi       (.din({ref_clk, rst_n}), .dout(dout_pi));
-  loop_logic_fallback fallback (.din({ref_clk, rst_n}), .dout(dout_fallback));
+  loop_logic_pi       pi       (.din({ref_clk, rst_n, run, fb}), .dout(dout_pi));
+  loop_logic_fallback fallback (.din({ref_clk, rst_n, run, fb}), .dout(dout_fallback));
+
+  // FEEDBACK
+  // fb rises 0.5 ns after each ref edge and falls 5.33 ns after it, as near lock.
+  always @(posedge ref_clk) begin
+    #0.5  fb = 1'b1;
+    #4.83 fb = 1'b0;
+  end
 
   // Reference edges at 2 ns + 8k ns, as in the loop decks
   initial begin
@@ -27,9 +36,11 @@ module tb_loop_logic;
   // word A while sel is high and word B while it is low.
   int  codes_pi [$];
   int  codes_fallback [$];
+  int  counts_pi [$];
+  int  counts_fallback [$];
   real first_sample_ns = -1.0;
 
-  function automatic int retimed(input logic [20:0] dout);
+  function automatic int retimed(input logic [36:0] dout);
     return word_to_code(dout[20] ? dout[9:0] : dout[19:10]);
   endfunction
 
@@ -39,6 +50,9 @@ module tb_loop_logic;
       if (first_sample_ns < 0.0) first_sample_ns = $realtime;
       codes_pi.push_back(retimed(dout_pi));
       codes_fallback.push_back(retimed(dout_fallback));
+      #0.1;
+      counts_pi.push_back(dout_pi[36:21]);
+      counts_fallback.push_back(dout_fallback[36:21]);
     end
   end
 
@@ -77,6 +91,10 @@ module tb_loop_logic;
     int largest;
     int bad;
     int misaligned;
+    int run_sample;
+    int held;
+    int unwrapped;
+    int miscounted;
 
     #21 rst_n = 1'b1;
 
@@ -92,7 +110,42 @@ module tb_loop_logic;
           fallback.mode_fallback.logic_core.m == 4'd15 && fallback.mode_fallback.logic_core.fallback,
           $sformatf("m = %0d, fallback %b", fallback.mode_fallback.logic_core.m, fallback.mode_fallback.logic_core.fallback));
 
+    // RUN
+    // run rises half a ref period before the loop starts, as in the loop decks.
+    repeat (11) @(posedge ref_clk);
+    #4 run = 1'b1;
+    run_sample = codes_pi.size();
     repeat (1100) @(posedge ref_clk);
+
+    held = 0;
+    for (int k = 0; k < run_sample; k++)
+      if (codes_pi[k] != 0 || codes_fallback[k] != 0) held++;
+    check("codes hold code 0 until run rises", held == 0, $sformatf("%0d samples moved", held));
+    halves(1'b0, 2, first, advance, largest, bad);
+    check("PI codes move within two updates of run", first >= run_sample && first <= run_sample + 4,
+          $sformatf("first move at sample %0d, run at %0d", first, run_sample));
+    halves(1'b1, 2, first, advance, largest, bad);
+    check("fallback codes move within 10 updates of run", first >= run_sample && first <= run_sample + 20,
+          $sformatf("first move at sample %0d, run at %0d", first, run_sample));
+
+    // COUNT
+    // The count gains each retimed half step, so it must equal the codes summed.
+    unwrapped = 0;
+    miscounted = 0;
+    for (int k = 1; k < codes_pi.size(); k++) begin
+      unwrapped += (codes_pi[k] - codes_pi[k - 1] + 32) % 32;
+      if (counts_pi[k] != unwrapped) miscounted++;
+    end
+    check("PI count follows the retimed codes", miscounted == 0 && unwrapped > 1000,
+          $sformatf("%0d samples wrong, %0d codes", miscounted, unwrapped));
+    unwrapped = 0;
+    miscounted = 0;
+    for (int k = 1; k < codes_fallback.size(); k++) begin
+      unwrapped += (codes_fallback[k] - codes_fallback[k - 1] + 32) % 32;
+      if (counts_fallback[k] != unwrapped) miscounted++;
+    end
+    check("fallback count follows the retimed codes", miscounted == 0 && unwrapped > 1000,
+          $sformatf("%0d samples wrong, %0d codes", miscounted, unwrapped));
 
     // PI MODE
     // 64 updates are 128 halves and must advance exactly 240 codes.
@@ -100,9 +153,6 @@ module tb_loop_logic;
     $display("  PI: first move %0.2f ns, %0d codes in 64 updates, largest half %0d",
              first_sample_ns + 8.0 * first, advance, largest);
     check("PI retimed words are valid", bad == 0, $sformatf("%0d bad", bad));
-    check("PI codes move within 80 ns of reset release",
-          first >= 0 && first_sample_ns + 8.0 * first - 21.0 <= 80.0,
-          $sformatf("first move at sample %0d", first));
     check("PI mean step 3.75 codes per update", advance == 240, $sformatf("%0d codes", advance));
     check("PI halves at most 2 codes", largest <= 2, $sformatf("largest %0d", largest));
 

@@ -9,6 +9,7 @@ module tb_profile;
   logic       ref_clk      = 1'b0;
   logic       rst_n        = 1'b0;
   logic       update       = 1'b1;
+  logic       run          = 1'b1;
   logic       spread_en    = 1'b0;
   logic       m_hold       = 1'b0;
   logic [3:0] m_hold_value = 4'd0;
@@ -20,6 +21,7 @@ module tb_profile;
     .ref_clk      (ref_clk),
     .rst_n        (rst_n),
     .update       (update),
+    .run          (run),
     .spread_en    (spread_en),
     .m_hold       (m_hold),
     .m_hold_value (m_hold_value),
@@ -148,6 +150,32 @@ module tb_profile;
       if (m != triangle(k + 1)) mismatches++;
     end
     check("spreading restarts from m = 0", mismatches == 0, $sformatf("%0d mismatches", mismatches));
+
+    // CODES STILL
+    // With run low m waits at 0 and a mode request applies at once, so the
+    // spread starts from m = 0 when the codes start.
+    while (m != 4'd9) next_update();
+    @(negedge ref_clk);
+    run          = 1'b0;
+    mode_request = 1'b1;
+    next_update();
+    check("run low returns m to 0 at once", m == 4'd0, $sformatf("m = %0d", m));
+    check("run low applies a mode request at once", mode == 1'b1, $sformatf("mode %0d", mode));
+    count = 0;
+    repeat (300) begin
+      next_update();
+      if (m != 4'd0) count++;
+    end
+    check("m stays 0 while run is low", count == 0, $sformatf("%0d updates off 0", count));
+    @(negedge ref_clk);
+    run = 1'b1;
+    mismatches = 0;
+    for (int k = 0; k < 200; k++) begin
+      next_update();
+      if (m != triangle(k + 1)) mismatches++;
+    end
+    check("spreading starts from m = 0 when run rises", mismatches == 0,
+          $sformatf("%0d mismatches", mismatches));
 
     summary();
     $finish;

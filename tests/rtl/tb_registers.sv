@@ -10,13 +10,21 @@ module tb_registers;
   logic [7:0] reg_wdata = 8'd0;
   logic       reg_write = 1'b0;
   logic [7:0] reg_rdata;
+  logic       fb        = 1'b0;
+  logic       vlow      = 1'b0;
+  logic       vhigh     = 1'b0;
+  logic       en_bias;
+  logic       en;
+  logic       rst_div;
+  logic       rst_pfd;
+  logic       hold;
+  logic       preset_en;
+  logic [2:0] preset;
+  logic [4:0] band;
+  logic [1:0] icp_trim;
+  logic       sel;
   logic [9:0] word_a;
   logic [9:0] word_b;
-  logic       sel;
-  logic [4:0] band;
-  logic [2:0] preset;
-  logic [1:0] icp_trim;
-  logic       standby;
   logic       lock;
   logic       cal_fail;
 
@@ -38,6 +46,11 @@ module tb_registers;
     reg_addr = addr;
     #1 data = reg_rdata;
   endtask
+
+  // Bits compared on read: STATUS carries the sequencer state in its upper bits
+  function automatic logic [7:0] compared(input int addr, input logic [7:0] data);
+    return addr == 5 ? data & 8'h0F : data;
+  endfunction
 
   // Writable bits of CTRL, M_HOLD, BAND, PRESET, ICP and STATUS
   function automatic logic [7:0] writable(input int addr);
@@ -72,7 +85,7 @@ module tb_registers;
     detail     = "";
     for (int addr = 0; addr < 6; addr++) begin
       read_register(addr[3:0], data);
-      if (data !== (addr == 4 ? 8'h01 : 8'h00)) begin
+      if (compared(addr, data) !== (addr == 4 ? 8'h01 : 8'h00)) begin
         if (mismatches == 0)
           detail = $sformatf("address %0d reads %h", addr, data);
         mismatches++;
@@ -90,7 +103,7 @@ module tb_registers;
         pattern = addr == 0 ? pattern_of(p) & 8'hFC : pattern_of(p);
         write_register(addr[3:0], pattern);
         read_register(addr[3:0], data);
-        if (data !== (pattern & writable(addr))) begin
+        if (compared(addr, data) !== (pattern & writable(addr))) begin
           if (mismatches == 0)
             detail = $sformatf("address %0d wrote %h, read %h", addr, pattern, data);
           mismatches++;
@@ -108,27 +121,23 @@ module tb_registers;
     check("addresses 6 to 15 read 0", mismatches == 0, $sformatf("%0d addresses", mismatches));
 
     // OUTPUTS
-    write_register(4'd0, 8'b0000_0100);
-    write_register(4'd2, 8'b1001_0110);
-    write_register(4'd3, 8'd5);
     write_register(4'd4, 8'd3);
-    check("standby follows CTRL bit 2", standby === 1'b1, $sformatf("%b", standby));
-    check("band follows BAND bits 4:0", band === 5'b10110, $sformatf("%b", band));
-    check("preset follows its register", preset === 3'd5, $sformatf("%0d", preset));
     check("icp_trim follows ICP", icp_trim === 2'b11, $sformatf("%b", icp_trim));
-    check("lock and cal_fail read 0", lock === 1'b0 && cal_fail === 1'b0,
-          $sformatf("%b %b", lock, cal_fail));
+    check("lock reads 0 with fb idle", lock === 1'b0, $sformatf("%b", lock));
 
     // STATUS
     // With spreading off the mode change applies on the next update, and
-    // STATUS bit 2 reports the active mode.
+    // STATUS bit 2 reports the active mode. The sequencer state in the upper
+    // bits moves on its own, so only the lower bits are compared.
     write_register(4'd0, 8'b0000_0010);
     repeat (4) @(posedge ref_clk);
     read_register(4'd5, data);
-    check("STATUS shows the active mode", data === 8'b0000_0100, $sformatf("%b", data));
+    check("STATUS shows the active mode", data[3:0] === 4'b0100, $sformatf("%b", data));
+    check("STATUS shows the sequencer state", data[7:4] === dut.sequencer.state,
+          $sformatf("%b against %b", data[7:4], dut.sequencer.state));
     write_register(4'd5, 8'h00);
     read_register(4'd5, data);
-    check("STATUS is read-only", data === 8'b0000_0100, $sformatf("%b", data));
+    check("STATUS is read-only", data[3:0] === 4'b0100, $sformatf("%b", data));
 
     summary();
     $finish;

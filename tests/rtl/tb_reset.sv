@@ -10,13 +10,21 @@ module tb_reset;
   logic [7:0] reg_wdata = 8'bx;      // idle bus, never written
   logic       reg_write = 1'b0;
   logic [7:0] reg_rdata;
+  logic       fb        = 1'b0;
+  logic       vlow      = 1'b0;
+  logic       vhigh     = 1'b0;
+  logic       en_bias;
+  logic       en;
+  logic       rst_div;
+  logic       rst_pfd;
+  logic       hold;
+  logic       preset_en;
+  logic [2:0] preset;
+  logic [4:0] band;
+  logic [1:0] icp_trim;
+  logic       sel;
   logic [9:0] word_a;
   logic [9:0] word_b;
-  logic       sel;
-  logic [4:0] band;
-  logic [2:0] preset;
-  logic [1:0] icp_trim;
-  logic       standby;
   logic       lock;
   logic       cal_fail;
 
@@ -26,9 +34,9 @@ module tb_reset;
 
   // $isunknown on a concatenation misreads in Icarus 13, so the outputs are
   // gathered into one vector first.
-  logic [42:0] all_outputs;
-  assign all_outputs = {reg_rdata, word_a, word_b, sel, band, preset, icp_trim,
-                        standby, lock, cal_fail};
+  logic [47:0] all_outputs;
+  assign all_outputs = {reg_rdata, en_bias, en, rst_div, rst_pfd, hold, preset_en, preset, band,
+                        icp_trim, sel, word_a, word_b, lock, cal_fail};
 
   function automatic bit outputs_known();
     return !$isunknown(all_outputs);
@@ -36,8 +44,9 @@ module tb_reset;
 
   function automatic bit outputs_at_reset();
     return word_a === 10'b00_1111_1111 && word_b === 10'b00_1111_1111 && sel === 1'b0 &&
-           band === 5'd0 && preset === 3'd0 && icp_trim === 2'b01 && standby === 1'b0 &&
-           lock === 1'b0 && cal_fail === 1'b0 && reg_rdata === 8'd0;
+           band === 5'd0 && preset === 3'd7 && icp_trim === 2'b01 && en_bias === 1'b0 &&
+           en === 1'b0 && rst_div === 1'b1 && rst_pfd === 1'b1 && hold === 1'b1 &&
+           preset_en === 1'b1 && lock === 1'b0 && cal_fail === 1'b0 && reg_rdata === 8'd0;
   endfunction
 
   initial begin
@@ -72,6 +81,7 @@ module tb_reset;
           $sformatf("word_a %b word_b %b rdata %b", word_a, word_b, reg_rdata));
 
     // RUNNING
+    // fb stays low, so the sequencer searches while the registers are written.
     reg_write = 1'b1;
     reg_addr  = 4'd1;
     reg_wdata = 8'd15;
@@ -87,7 +97,7 @@ module tb_reset;
       #1;
       if (!outputs_known()) unknown_updates++;
     end
-    check("no output unknown over 200 spreading updates", unknown_updates == 0,
+    check("no output unknown over 200 updates", unknown_updates == 0,
           $sformatf("%0d updates", unknown_updates));
 
     // RESET WHILE RUNNING
@@ -96,6 +106,9 @@ module tb_reset;
     #0.1;
     check("reset while spreading returns the outputs at once", outputs_at_reset(),
           $sformatf("word_a %b word_b %b sel %b", word_a, word_b, sel));
+    check("reset while running opens the loop and holds the divider",
+          rst_div === 1'b1 && rst_pfd === 1'b1 && hold === 1'b1 && preset_en === 1'b1,
+          $sformatf("rst_div %b rst_pfd %b hold %b preset_en %b", rst_div, rst_pfd, hold, preset_en));
 
     summary();
     $finish;

@@ -1,0 +1,112 @@
+// Analog part of orange-sweep as real-number models, with the ports of the analog top level.
+`timescale 1s/1fs
+
+module orange_sweep_analog_model (
+  input  logic       ref_clk,
+  input  logic       en_bias,
+  input  logic       en,
+  input  logic       rst_div,
+  input  logic       rst_pfd,
+  input  logic       hold,
+  input  logic       preset_en,
+  input  logic [2:0] preset,
+  input  logic [4:0] band,
+  input  logic [1:0] icp_trim,
+  input  logic       sel,
+  input  logic [9:0] word_a,
+  input  logic [9:0] word_b,
+  input  logic [1:0] force_rail,      // 01 holds vctrl at ground, 10 at VDD
+  input  logic [2:0] restart_phase,   // eighths of a 1.5 GHz cycle, taken at each VCO start
+  output logic       fb,
+  output logic       vlow,
+  output logic       vhigh
+);
+
+  model_parameters parameters ();
+
+  logic up, dn;
+  real  i_pump, vctrl, v_preset, v_tie, vdd_v;
+  logic tie;
+  int   trajectory, request, reached;
+  real  v_line, v_slope, v_decay, tau, t_start;
+  real  phase_target, phase_reached;
+  logic waiting, align, running;
+
+  initial vdd_v = parameters.value("vdd_v");
+
+  // PRESET LADDER AND SWITCH
+  // Eight taps from 0.85 to 1.10 V, alive while the bias is on.
+  assign v_preset = 0.85 + preset * 0.25 / 7.0;
+  assign tie      = (force_rail != 2'b00) || (preset_en && en_bias);
+  assign v_tie    = (force_rail == 2'b01) ? 0.0 : (force_rail == 2'b10) ? vdd_v : v_preset;
+
+  // LOOP
+  pfd_model phase_detector (
+    .ref_clk (ref_clk),
+    .fb      (fb),
+    .rst     (rst_pfd),
+    .up      (up),
+    .dn      (dn)
+  );
+
+  cp_model pump (
+    .up       (up),
+    .dn       (dn),
+    .hold     (hold),
+    .en_bias  (en_bias),
+    .icp_trim (icp_trim),
+    .vctrl    (vctrl),
+    .i_pump   (i_pump),
+    .vlow     (vlow),
+    .vhigh    (vhigh)
+  );
+
+  lpf_model filter (
+    .i_pump     (i_pump),
+    .tie        (tie),
+    .v_tie      (v_tie),
+    .ref_clk    (ref_clk),
+    .vctrl      (vctrl),
+    .trajectory (trajectory),
+    .v_line     (v_line),
+    .v_slope    (v_slope),
+    .v_decay    (v_decay),
+    .tau        (tau),
+    .t_start    (t_start)
+  );
+
+  vco_model oscillator (
+    .en            (en),
+    .band          (band),
+    .restart_phase (restart_phase),
+    .trajectory    (trajectory),
+    .v_line        (v_line),
+    .v_slope       (v_slope),
+    .v_decay       (v_decay),
+    .tau           (tau),
+    .t_start       (t_start),
+    .waiting       (waiting),
+    .align         (align),
+    .phase_target  (phase_target),
+    .request       (request),
+    .reached       (reached),
+    .phase_reached (phase_reached),
+    .running       (running)
+  );
+
+  dividers_model feedback (
+    .rst_div       (rst_div),
+    .sel           (sel),
+    .word_a        (word_a),
+    .word_b        (word_b),
+    .running       (running),
+    .reached       (reached),
+    .phase_reached (phase_reached),
+    .waiting       (waiting),
+    .align         (align),
+    .phase_target  (phase_target),
+    .request       (request),
+    .fb            (fb)
+  );
+
+endmodule

@@ -1,0 +1,551 @@
+import math
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, vco_char
+
+ROOT = Path(__file__).resolve().parents[2]
+PI_DECK = ROOT / "benches" / "pi.sp"
+
+F_TARGET = 3.0e9
+F_REF = 125e6
+T_REF = 1 / F_REF
+CODES = 32
+SEARCH_LEVEL = 1.10                 # preset level 7, where the band search races
+KVCO_POINTS = (0.62, 1.10)
+VCO_LEVELS = tuple(round(0.30 + 0.10 * index, 2) for index in range(13))
+PUMP_LEVELS = tuple(round(0.30 + 0.05 * index, 2) for index in range(26))
+MISMATCH_RANGE = (0.45, 1.25)
+
+# VCO STAIRCASE
+# One transient per band steps vctrl through every level. The varactor gates recover from each
+# step through their bias resistors in a few ns, so the staircase reads up to 0.1 % below a
+# fresh start at the same level (band 16 at tt, both ways).
+T_WARM = 4e-9
+T_LEVEL = 1.7e-9
+T_COUNT = 1.33e-9                   # four VCO cycles at the end of each level
+T_VCTRL_EDGE = 0.1e-9
+R_VCTRL = 100                       # source resistance into the filter's vctrl node
+VCTRL_TOLERANCE = 5e-3
+
+# FILTER
+F_FILTER = 300e3                    # near 1/(2 pi R C1), where R and C1 both show
+# VCO START
+T_EN = 1e-9
+T_START_RUN = 40e-9
+KICK_CHARGE = 1e-15                 # a small asymmetry stands in for the noise that starts the tank
+START_AMPLITUDE = 0.9
+START_FREQUENCY = 1e-3
+# DIVIDER RELEASE
+F_PI = 1.5e9
+T_RELEASE = 6.9 / F_PI
+# PFD
+T_EDGE = 30e-12
+R_SOURCE = 300
+PFD_PERIODS = 6
+
+FAILURE = re.compile(r"^(?!code ).*(\berror\b|Timestep too small|simulation\(s\) aborted|no such vector|"
+                     r"Too (few|many) parameters|failed!).*$", re.M | re.I)
+
+
+class ParameterError(RuntimeError):
+    pass
+
+
+# FILES
+
+def read_temperature(header):
+    match = re.search(r"^\s*\.temp\s+(\S+)", Path(header).read_text(), re.M | re.I)
+    if not match:
+        raise ParameterError(f"{header} sets no .temp")
+    return float(match.group(1))
+
+
+def read_parameters(path):
+    """name value pairs of model_params.txt, comments skipped."""
+    values = {}
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        fields = line.split()
+        if len(fields) != 2:
+            raise ParameterError(f"{path}:{number}: expected 'name value', got {line!r}")
+        try:
+            value = float(fields[1])
+        except ValueError:
+            raise ParameterError(f"{path}:{number}: {fields[1]!r} is not a number") from None
+        if not math.isfinite(value) or fields[0] in values:
+            raise ParameterError(f"{path}:{number}: bad or repeated value for {fields[0]}")
+        values[fields[0]] = value
+    return values
+
+
+def write_table(path, header, rows, formats):
+    lines = [f"# {header}"]
+    lines += [" ".join(format(value, spec) for value, spec in zip(row, formats)) for row in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+# MEASUREMENTS
+
+def staircase_frequencies(time, difference, ends, count=T_COUNT):
+    """Mean frequency over the last `count` seconds before each end."""
+    frequencies = []
+    for end in ends:
+        try:
+            frequencies.append(measure.mean_frequency(time, difference, 0.0, end - count, end))
+        except ValueError as error:
+            raise ParameterError(f"no frequency before {end * 1e9:.2f} ns: {error}") from None
+    return np.array(frequencies)
+
+
+def lock_point(table, target=F_TARGET, level=SEARCH_LEVEL):
+    """The slowest band still above target at the search level, and where it meets target."""
+    fast = {band: curve for band, curve in table.items() if np.interp(level, *curve) > target}
+    if not fast:
+        raise ParameterError(f"no band is above {target / 1e9:g} GHz at {level:g} V")
+    band = min(fast, key=lambda band: np.interp(level, *fast[band]))
+    levels, frequencies = (np.asarray(values, dtype=float) for values in fast[band])
+    if np.any(np.diff(frequencies) <= 0):
+        raise ParameterError(f"band {band} does not rise with vctrl")
+    if frequencies[0] > target:
+        raise ParameterError(f"band {band} is above {target / 1e9:g} GHz at {levels[0]:g} V")
+    return band, float(np.interp(target, frequencies, levels))
+
+
+def local_slope(levels, frequencies, vctrl):
+    """df/dv at vctrl from a parabola through the three nearest points."""
+    levels = np.asarray(levels, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if levels.size < 3 or levels.size != frequencies.size or np.any(np.diff(levels) <= 0):
+        raise ParameterError("the slope needs three or more increasing levels with a frequency each")
+    if not levels[0] <= vctrl <= levels[-1]:
+        raise ParameterError(f"{vctrl:g} V is outside {levels[0]:g} to {levels[-1]:g} V")
+    centre = int(np.clip(np.argmin(np.abs(levels - vctrl)), 1, levels.size - 2))
+    a, b, _ = np.polyfit(levels[centre - 1:centre + 2], frequencies[centre - 1:centre + 2], 2)
+    return float(2 * a * vctrl + b)
+
+
+def filter_values(frequency, current, inner):
+    """R, C1, C2 of the filter from one AC point, 1 V on vctrl.
+
+    current is the complex current into vctrl and inner the complex voltage on the top of C1.
+    """
+    omega = 2 * math.pi * frequency
+    current, inner = complex(current), complex(inner)
+    if inner == 0 or current == 0:
+        raise ParameterError("the filter's AC response is zero")
+    time_constant = ((1 - inner) / inner).imag / omega
+    resistance = (1 - inner).real / current.real
+    if not (time_constant > 0 and resistance > 0):
+        raise ParameterError(f"the filter response gives R = {resistance:g} and RC1 = {time_constant:g}")
+    c2 = (current.imag - (1 - inner).imag / resistance) / omega
+    return resistance, time_constant / resistance, c2
+
+
+def reset_width(time, up, dn, level, start):
+    both = np.minimum(up, dn)
+    rises = measure.crossings(time, both, level, "rise")
+    falls = measure.crossings(time, both, level, "fall")
+    widths = []
+    for rise in rises[rises >= start]:
+        later = falls[falls > rise]
+        if later.size and later[0] - rise < T_REF / 2:
+            widths.append(later[0] - rise)
+    if not widths:
+        raise ParameterError(f"no reset pulse after {start * 1e9:g} ns")
+    return float(np.mean(widths))
+
+
+def pump_mismatch(levels, up, down, span=MISMATCH_RANGE):
+    levels, up, down = (np.asarray(values, dtype=float) for values in (levels, up, down))
+    if min(up.min(), down.min()) <= 0:
+        raise ParameterError("a pump current is zero or reversed")
+    inside = (levels >= span[0] - 1e-9) & (levels <= span[1] + 1e-9)
+    if not np.any(inside):
+        raise ParameterError(f"no pump point in {span[0]:g} to {span[1]:g} V")
+    return 100 * float(np.max(np.abs(up - down)[inside] / (0.5 * (up + down)[inside])))
+
+
+def start_time(time, difference, enable, amplitude=START_AMPLITUDE, tolerance=START_FREQUENCY):
+    """From enable until the swing reaches `amplitude` of its end value and the cycle
+    frequency stays within `tolerance` of its mean over the last quarter."""
+    rises = measure.crossings(time, difference, 0.0, "rise")
+    rises = rises[rises > enable]
+    if rises.size < 12:
+        raise ParameterError(f"the VCO makes only {rises.size} cycles after enable")
+    peaks = np.array([np.max(difference[(time >= first) & (time < second)])
+                      for first, second in zip(rises[:-1], rises[1:])])
+    frequency = 1 / np.diff(rises)
+    tail = max(3, frequency.size // 4)
+    final_peak, final_frequency = np.mean(peaks[-tail:]), np.mean(frequency[-tail:])
+    grown = np.flatnonzero(peaks >= amplitude * final_peak)
+    off = np.flatnonzero(np.abs(frequency / final_frequency - 1) > tolerance)
+    if not grown.size or (off.size and off[-1] >= frequency.size - tail):
+        raise ParameterError("the VCO has not settled by the end of the start run")
+    settled = rises[off[-1] + 1] if off.size else rises[0]
+    return float(max(rises[grown[0]], settled) - enable)
+
+
+def pi_phases(text):
+    """Output advance of each code in codes, from the echo lines of benches/pi.sp.
+
+    The deck prints each code's output delay behind div2's I output in codes, and a higher code
+    advances the output, so the advance is the negated delay, unwrapped to lie near the code
+    and with its mean offset from the code removed.
+    """
+    found = {}
+    for match in re.finditer(r"^code\s+(\d+)\s+phase\s+(\S+)", text, re.M):
+        code = int(match.group(1))
+        try:
+            found[code] = float(match.group(2))
+        except ValueError:
+            raise ParameterError(f"code {code}: phase {match.group(2)!r} is not a number") from None
+        if not math.isfinite(found[code]):
+            raise ParameterError(f"code {code}: phase is not finite")
+    if sorted(found) != list(range(CODES)):
+        raise ParameterError(f"the interpolator run printed phases for {len(found)} of {CODES} codes")
+    codes = np.arange(CODES)
+    error = np.array([-found[code] for code in codes]) - codes
+    error -= CODES * np.round((error - error[0]) / CODES)
+    error -= np.mean(error)
+    return codes + error
+
+
+# NGSPICE
+
+def _run(deck, lines):
+    deck.parent.mkdir(parents=True, exist_ok=True)
+    deck.write_text("\n".join(lines) + "\n")
+    environment = dict(os.environ)
+    if "SPICE_USERINIT_DIR" not in environment:
+        (deck.parent / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+        environment["SPICE_USERINIT_DIR"] = str(deck.parent)
+    log = deck.with_suffix(".log")
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=environment,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if result.returncode != 0:
+        raise ParameterError(f"ngspice exited with {result.returncode} on {deck}, see {log}")
+    failure = FAILURE.search(text)
+    if failure:
+        raise ParameterError(f"ngspice failed on {deck}: {failure.group(0).strip()[:200]}, see {log}")
+    return text
+
+
+def _waveform(path):
+    try:
+        return {name.lower(): values for name, values in measure.read_wrdata(path).items()}
+    except (OSError, ValueError) as error:
+        raise ParameterError(f"no usable waveform in {path}: {error}") from None
+
+
+def _cells(netlist, needed):
+    text = Path(netlist).read_text()
+    found = {name.lower() for name in re.findall(r"^\s*\.subckt\s+(\S+)", text, re.M | re.I)}
+    missing = [name for name in needed if name not in found]
+    if missing:
+        raise ParameterError(f"{netlist} has no subcircuit {', '.join(missing)}")
+
+
+def _head(header, netlist, title):
+    return [f"* {title}", f'.include "{Path(header).resolve()}"', f'.include "{Path(netlist).resolve()}"', ""]
+
+
+def _control(saved):
+    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {saved}"]
+
+
+def _bias(tag, vdd, loads=("vco", "div2", "pi", "out")):
+    lines = [f"xbias_{tag} en_{tag} lo lo hi ibias_vco_{tag} ibias_div2_{tag} ibias_pi_{tag} ibias_out_{tag} "
+             f"iref_{tag} vpreset_{tag} vref_lo_{tag} vref_hi_{tag} vdd_bias 0 bias",
+             f"ven_{tag} en_{tag} 0 {vdd:g}"]
+    for name in loads:
+        lines.append(f"xdiode_{name}_{tag} ibias_{name}_{tag} ibias_{name}_{tag} 0 0 "
+                     "sky130_fd_pr__nfet_01v8 W=10 L=1")
+    return lines
+
+
+# VCO TABLE
+
+def _staircase_source(levels):
+    points = [f"0 {levels[0]:g}"]
+    for index in range(1, len(levels)):
+        start = T_WARM + (index - 1) * T_LEVEL
+        points.append(f"{start:.4e} {levels[index - 1]:g} {start + T_VCTRL_EDGE:.4e} {levels[index]:g}")
+    return (f"vvctrl vctrl_source 0 pwl({' '.join(points)})\n"
+            f"rvctrl vctrl_source vctrl {R_VCTRL}\n"
+            "xlpf vctrl 0 lpf\n"
+            "Cwire_vctrl vctrl 0 10f")
+
+
+def _level_ends(count):
+    return [T_WARM + index * T_LEVEL for index in range(count)]
+
+
+def vco_table(header, netlist, vdd, work, bands=range(vco_char.BANDS), levels=VCO_LEVELS):
+    _cells(netlist, ("vco", "outbuf", "lpf"))
+    work.mkdir(parents=True, exist_ok=True)
+    stop = _level_ends(len(levels))[-1]
+    circuit = vco_char._circuit(header, netlist, vdd, _staircase_source(levels))
+    saved = "v(vco_p) v(vco_n) v(vctrl)"
+    lines = ["* vco tuning staircase, every band", *circuit, *_control(saved)]
+    files = {}
+    for band in bands:
+        files[band] = work / f"band{band:02d}.txt"
+        files[band].unlink(missing_ok=True)
+        lines += [*(f"alter vband{bit} dc={level:g}" for bit, level in zip((4, 3, 2, 1, 0),
+                                                                          vco_char._band_levels(band, vdd))),
+                  f"tran {vco_char.T_STEP:g} {stop:g} 0 {vco_char.T_STEP:g}",
+                  f"wrdata {files[band].name} {saved}",
+                  *vco_char._next_start(T_WARM - T_COUNT, T_WARM)]
+    lines += ["quit", ".endc", ".end"]
+    _run(work / "vco_table.sp", lines)
+
+    table = {}
+    for band, path in files.items():
+        data = _waveform(path)
+        vco_char._edges(data, T_WARM - T_COUNT, path)
+        time, difference = data["time"], data["v(vco_p)"] - data["v(vco_n)"]
+        ends = _level_ends(len(levels))
+        for level, end in zip(levels, ends):
+            held = vco_char._mean(time, data["v(vctrl)"], end - T_COUNT, end)
+            if abs(held - level) > VCTRL_TOLERANCE:
+                raise ParameterError(f"band {band}: vctrl is {held:.4f} V, not {level:g} V, before {end * 1e9:.2f} ns")
+        table[band] = (np.array(levels), staircase_frequencies(time, difference, ends))
+    return table
+
+
+# PUMP, LEAKAGE
+
+def pump_sweep(header, netlist, vdd, work, band, vctrl_lock, levels=PUMP_LEVELS):
+    _cells(netlist, ("cp", "bias", "vco", "lpf"))
+    path = work / "pump.txt"
+    path.unlink(missing_ok=True)
+    lines = [*_head(header, netlist, "pump currents and hold leakage"),
+             f"vdd_cp vdd_cp 0 {vdd:g}", f"vdd_bias vdd_bias 0 {vdd:g}", f"vdd_vco vdd_vco 0 {vdd:g}",
+             f"vhi hi 0 {vdd:g}", "vlo lo 0 0", f"vsweep vsweep 0 {vctrl_lock:g}", "",
+             "* UP ONLY, DOWN ONLY",
+             "vup vsweep vctrl_u 0",
+             "xcp_u hi lo lo hi vctrl_u iref_u vref_lo_u vref_hi_u lo lo vpreset_u lo hi vlow_u vhigh_u vdd_cp 0 cp",
+             *_bias("u", vdd),
+             "vdn vsweep vctrl_d 0",
+             "xcp_d lo hi hi lo vctrl_d iref_d vref_lo_d vref_hi_d lo lo vpreset_d lo hi vlow_d vhigh_d vdd_cp 0 cp",
+             *_bias("d", vdd), "",
+             "* HOLD, WITH THE FILTER AND THE VCO ON VCTRL",
+             "vhold vsweep vctrl_h 0",
+             "xcp_h lo hi lo hi vctrl_h iref_h vref_lo_h vref_hi_h hi lo vpreset_h lo hi vlow_h vhigh_h vdd_cp 0 cp",
+             *_bias("h", vdd, ("div2", "pi", "out")),
+             "xlpf_h vctrl_h 0 lpf",
+             "xvco_h vctrl_h " + " ".join("hi" if band >> bit & 1 else "lo" for bit in (4, 3, 2, 1, 0))
+             + " hi vco_p vco_n ibias_vco_h vdd_vco 0 vco",
+             "xcoil_h vco_p vco_n coil_ct coil",
+             f'.include "{vco_char.COIL}"',
+             *(f"Cload_{name} {name} 0 5f" for name in ("vlow_u", "vhigh_u", "vlow_d", "vhigh_d", "vlow_h", "vhigh_h")),
+             *_control("v(vsweep) i(vup) i(vdn) i(vhold)"),
+             f"dc vsweep {levels[0]:g} {levels[-1] + 1e-3:g} {levels[1] - levels[0]:g}",
+             f"wrdata {path.name} v(vsweep) i(vup) i(vdn) i(vhold)", "quit", ".endc", ".end"]
+    _run(work / "pump.sp", lines)
+    data = _waveform(path)
+    swept = data["v(vsweep)"]
+    if swept.size != len(levels) or np.max(np.abs(swept - np.array(levels))) > 1e-6:
+        raise ParameterError(f"the pump sweep returned {swept.size} points, not {len(levels)}")
+    # A source reads current flowing into its + node, so a pump driving vctrl up reads negative.
+    up, down = -data["i(vup)"], data["i(vdn)"]
+    leak = float(np.interp(vctrl_lock, swept, -data["i(vhold)"]))
+    return swept, up, down, leak
+
+
+# FILTER
+
+def filter_parameters(header, netlist, vdd, work, vctrl):
+    _cells(netlist, ("lpf",))
+    path = work / "filter.txt"
+    path.unlink(missing_ok=True)
+    lines = [*_head(header, netlist, "filter values by AC"),
+             f"vac vctrl 0 dc {vctrl:g} ac 1", "xlpf vctrl 0 lpf",
+             *_control("i(vac) v(xlpf.c1top)"),
+             f"ac lin 1 {F_FILTER:g} {F_FILTER:g}",
+             "let current_re = -real(i(vac))", "let current_im = -imag(i(vac))",
+             "let inner_re = real(v(xlpf.c1top))", "let inner_im = imag(v(xlpf.c1top))",
+             "print current_re current_im inner_re inner_im", "quit", ".endc", ".end"]
+    text = _run(work / "filter.sp", lines)
+    values = {}
+    for name in ("current_re", "current_im", "inner_re", "inner_im"):
+        match = re.search(rf"^{name}\s*=\s*(\S+)", text, re.M)
+        if not match:
+            raise ParameterError(f"the filter run printed no {name}")
+        values[name] = float(match.group(1))
+    return filter_values(F_FILTER, complex(values["current_re"], values["current_im"]),
+                         complex(values["inner_re"], values["inner_im"]))
+
+
+# PFD RESET
+
+def pfd_reset(header, netlist, vdd, work, c_vco, vctrl):
+    _cells(netlist, ("pfd", "cp", "lpf", "bias"))
+    path = work / "pfd.txt"
+    path.unlink(missing_ok=True)
+    stop = 1e-9 + PFD_PERIODS * T_REF
+    lines = [*_head(header, netlist, "pfd reset pulse in lock"),
+             f"vdd_pfd vdd_pfd 0 {vdd:g}", f"vdd_cp vdd_cp 0 {vdd:g}", f"vdd_bias vdd_bias 0 {vdd:g}",
+             f"vhi hi 0 {vdd:g}", "vlo lo 0 0",
+             f"vref_source ref_source 0 pulse(0 {vdd:g} 1n {T_EDGE:g} {T_EDGE:g} {T_REF / 2 - T_EDGE:g} {T_REF:g})",
+             f"vfb_source fb_source 0 pulse(0 {vdd:g} 1n {T_EDGE:g} {T_EDGE:g} {2 * T_REF / 3 - T_EDGE:g} {T_REF:g})",
+             f"rref ref_source ref {R_SOURCE}", f"rfb fb_source fb {R_SOURCE}",
+             "Cwire_ref ref 0 10f", "Cwire_fb fb 0 20f",
+             "xpfd ref fb lo up up_b dn dn_b vdd_pfd 0 pfd",
+             "xcp up up_b dn dn_b vctrl iref_a vref_lo_a vref_hi_a lo lo vpreset_a lo hi vlow vhigh vdd_cp 0 cp",
+             "xlpf vctrl 0 lpf", f"Cload_vco vctrl 0 {c_vco:g}", "Cload_vlow vlow 0 5f", "Cload_vhigh vhigh 0 5f",
+             *_bias("a", vdd),
+             f".ic v(vctrl)={vctrl:g} v(xlpf.c1top)={vctrl:g}",
+             *_control("v(up) v(dn)"), "option method=trap",
+             f"tran 5p {stop:g} 0 20p", f"wrdata {path.name} v(up) v(dn)", "quit", ".endc", ".end"]
+    _run(work / "pfd.sp", lines)
+    data = _waveform(path)
+    return reset_width(data["time"], data["v(up)"], data["v(dn)"], vdd / 2, stop - (PFD_PERIODS - 2) * T_REF)
+
+
+# VCO START
+
+def vco_start(header, netlist, vdd, work, band, vctrl):
+    _cells(netlist, ("vco", "outbuf", "lpf"))
+    path = work / "start.txt"
+    path.unlink(missing_ok=True)
+    source = (f"vvctrl vctrl_source 0 {vctrl:g}\nrvctrl vctrl_source vctrl {R_VCTRL}\n"
+              "xlpf vctrl 0 lpf\nCwire_vctrl vctrl 0 10f")
+    lines = []
+    for line in vco_char._circuit(header, netlist, vdd, source):
+        if line.startswith("ven "):
+            line = (f"ven en_source 0 pwl(0 0 {T_EN:g} 0 {T_EN + 50e-12:g} {vdd:g})\n"
+                    "ren en_source en 1k")
+        elif line.startswith("ikick "):
+            line = f"ikick vco_n vco_p pulse(0 {KICK_CHARGE / 50e-12:g} {T_EN:g} 10p 10p 40p 1)"
+        elif line.startswith((".ic ", ".param cm_start")):
+            continue
+        lines.append(line)
+    saved = "v(vco_p) v(vco_n) v(en)"
+    lines = ["* vco start from enable", *lines, *_control(saved),
+             *(f"alter vband{bit} dc={level:g}" for bit, level in zip((4, 3, 2, 1, 0), vco_char._band_levels(band, vdd))),
+             f"tran {vco_char.T_STEP:g} {T_START_RUN:g} 0 {vco_char.T_STEP:g}",
+             f"wrdata {path.name} {saved}", "quit", ".endc", ".end"]
+    _run(work / "start.sp", lines)
+    data = _waveform(path)
+    enable = measure.crossings(data["time"], data["v(en)"], vdd / 2, "rise")
+    if enable.size != 1:
+        raise ParameterError(f"enable crosses mid-supply {enable.size} times in the start run")
+    return start_time(data["time"], data["v(vco_p)"] - data["v(vco_n)"], enable[0])
+
+
+# DIVIDER RELEASE
+
+def div12_latency(header, netlist, vdd, work):
+    _cells(netlist, ("cml2cmos", "tspc_div2", "tspc_div3", "retime"))
+    path = work / "div12.txt"
+    path.unlink(missing_ok=True)
+    stop = T_RELEASE + 16 / F_PI
+    sine = f"tanh(10*sin(2*pi*{F_PI:g}*time))"
+    lines = [*_head(header, netlist, "div12 release to first fb"),
+             f"vdd_cml vdd_cml 0 {vdd:g}", f"vdd_div vdd_div 0 {vdd:g}",
+             "* The interpolator output node: a limited sine through 300 ohm and 100 fF.",
+             f"bsource_p source_p 0 v = 1.5 + {0.2 / math.tanh(10):.6f}*{sine}",
+             f"bsource_n source_n 0 v = 1.5 - {0.2 / math.tanh(10):.6f}*{sine}",
+             "rsource_p source_p inp 300", "rsource_n source_n inn 300",
+             "csource_p inp 0 100f", "csource_n inn 0 100f",
+             f"vreset reset_drive 0 pwl(0 {vdd:g} {T_RELEASE:.5e} {vdd:g} {T_RELEASE + 40e-12:.5e} 0)",
+             "rreset reset_drive rst 200",
+             f"ven en 0 {vdd:g}", f"vdata d_a 0 {vdd:g}", "vsel sel 0 0",
+             "xconverter inp inn clk1 en vdd_cml 0 cml2cmos",
+             "xdiv2a clk1 rst clk2 clk2_b vdd_div 0 tspc_div2",
+             "xdiv2b clk2 rst clk3 clk3_b vdd_div 0 tspc_div2",
+             "xdiv3 clk3 rst fb fb_b vdd_div 0 tspc_div3",
+             "* one retime flop and 35 fF for the pfd and the other nine retime clocks",
+             "xretime d_a sel sel fb code vdd_div 0 retime", "cfb fb 0 35f", "ccode code 0 8f",
+             *_control("v(rst) v(fb) v(clk1)"),
+             f"tran 1p {stop:.5e} 0 6.7p", f"wrdata {path.name} v(rst) v(fb) v(clk1)", "quit", ".endc", ".end"]
+    _run(work / "div12.sp", lines)
+    data = _waveform(path)
+    time = data["time"]
+    release = measure.crossings(time, data["v(rst)"], vdd / 2, "fall")
+    if release.size != 1:
+        raise ParameterError(f"rst falls through mid-supply {release.size} times")
+    fb = measure.crossings(time, data["v(fb)"], vdd / 2, "rise")
+    fb = fb[fb > release[0]]
+    if not fb.size:
+        raise ParameterError("fb never rises after the divider release")
+    clock = measure.crossings(time, data["v(clk1)"], vdd / 2, "rise")
+    counted = clock[(clock > release[0]) & (clock < fb[0])]
+    return float(fb[0] - release[0]), int(counted.size), float(fb[0] - counted[-1]) if counted.size else math.nan
+
+
+# INTERPOLATOR
+
+def pi_table(header, netlist, work):
+    _cells(netlist, ("div2", "pi", "cml2cmos"))
+    deck = PI_DECK.read_text().splitlines()
+    lines = [deck[0], f'.include "{Path(header).resolve()}"', f'.include "{Path(netlist).resolve()}"', *deck[1:]]
+    return pi_phases(_run(work / "pi.sp", lines))
+
+
+# FOLDER
+
+def measure_parameters(header, netlist, vdd, work):
+    header, netlist, work = Path(header), Path(netlist), Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    vdd = float(vdd)
+    temperature = read_temperature(header)
+    runs = work / "runs"
+
+    table = vco_table(header, netlist, vdd, runs / "vco")
+    band, vctrl_lock = lock_point(table)
+    kvco = [local_slope(*table[band], point) for point in KVCO_POINTS]
+    c_vco = vco_char.vctrl_load_farad(header, netlist, runs / "load", band, vctrl_lock, vdd)
+    if not 0 < c_vco < 5e-12:
+        raise ParameterError(f"the VCO's vctrl load of {c_vco:g} F is not plausible")
+    start = vco_start(header, netlist, vdd, runs / "start", band, vctrl_lock)
+    resistance, c1, c2 = filter_parameters(header, netlist, vdd, runs / "filter", vctrl_lock)
+    levels, up, down, leak = pump_sweep(header, netlist, vdd, runs / "pump", band, vctrl_lock)
+    mismatch = pump_mismatch(levels, up, down)
+    reset = pfd_reset(header, netlist, vdd, runs / "pfd", c_vco, vctrl_lock)
+    latency, cycles, last_edge = div12_latency(header, netlist, vdd, runs / "div12")
+    phases = pi_table(header, netlist, runs / "pi")
+
+    parameters = [
+        ("r_ohm", resistance, ".6g"), ("c1_f", c1, ".6e"), ("c2_f", c2, ".6e"), ("c_vco_f", c_vco, ".6e"),
+        ("leak_a", leak, ".6e"), ("pfd_reset_s", reset, ".6e"), ("mismatch_pct", mismatch, ".4f"),
+        ("vco_start_s", start, ".6e"), ("div12_latency_s", latency, ".6e"),
+        ("kvco_low_hz_v", kvco[0], ".6e"), ("kvco_high_hz_v", kvco[1], ".6e"),
+        ("vctrl_lock_v", vctrl_lock, ".5f"), ("band_lock", band, "d"),
+        ("temp_c", temperature, "g"), ("vdd_v", vdd, "g"),
+    ]
+    notes = [
+        f"# block parameters at {temperature:g} C and {vdd:g} V, schematic",
+        "# c2_f is the drawn C2 with the filter cell's own wire load",
+        "# c_vco_f and leak_a are taken at vctrl_lock_v in band_lock",
+        "# leak_a: pump in hold with the filter and the enabled VCO on vctrl, positive charges vctrl up",
+        "# mismatch_pct: largest |i_up - i_dn| over their mean, "
+        f"{MISMATCH_RANGE[0]:g} to {MISMATCH_RANGE[1]:g} V",
+        f"# vco_start_s: from en to {START_AMPLITUDE:.0%} of the final swing and the cycle frequency "
+        f"within {START_FREQUENCY:.1%} of its end value",
+        f"# div12_latency_s: from the divider release (rst_div falling) to the first fb rise, "
+        f"{F_PI / 1e9:g} GHz input, {cycles} input rises counted, fb {last_edge * 1e12:.0f} ps after the last",
+        f"# kvco at {KVCO_POINTS[0]:g} and {KVCO_POINTS[1]:g} V in band_lock, the slowest band above "
+        f"{F_TARGET / 1e9:g} GHz at {SEARCH_LEVEL:g} V",
+    ]
+    lines = notes + [f"{name} {format(value, spec)}" for name, value, spec in parameters]
+    (work / "model_params.txt").write_text("\n".join(lines) + "\n")
+
+    write_table(work / "vco_table.txt", "band vctrl_v f_hz, staircase of vctrl through 100 ohm into the filter",
+                [(band_, level, frequency) for band_, (levels_, frequencies) in sorted(table.items())
+                 for level, frequency in zip(levels_, frequencies)], ("d", ".2f", ".6e"))
+    write_table(work / "pump_table.txt", "vctrl_v i_up_a i_dn_a, trim 01, magnitudes",
+                list(zip(levels, up, down)), (".2f", ".6e", ".6e"))
+    write_table(work / "pi_table.txt", "code phase_codes, output advance in codes with the mean offset removed",
+                list(zip(range(CODES), phases)), ("d", ".4f"))
+    return work
