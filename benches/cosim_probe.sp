@@ -8,16 +8,21 @@ vref ref_src 0 pulse(0 1.8 2n 30p 30p 3.97n 8n)
 rref ref_src ref 200
 cref ref 0 20f
 vrst rst_n 0 pwl(0 0 21n 0 21.05n 1.8)
+vrun run 0 pwl(0 0 21n 0 21.05n 1.8)
+* fb rises 0.5 ns after each ref edge and falls 5.33 ns after it, as near lock
+vfb fb 0 pulse(0 1.8 2.5n 30p 30p 4.8n 8n)
 
 * LOGIC
-aadc [ref rst_n] [ref_d rst_n_d] adc_in
+aadc [ref rst_n run fb] [ref_d rst_n_d run_d fb_d] adc_in
 .model adc_in adc_bridge(in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p)
 
-* d_cosim lists a vector port MSB first (din = {ref_clk, rst_n}, dout = {sel, word_b, word_a}).
+* d_cosim lists a vector port MSB first (din = {ref_clk, rst_n, run, fb},
+* dout = {count[9:0], sel, word_b, word_a}). The count is left unconnected here.
 * Its outputs lag by 1 ns unless delay is given, so delay is set near a flop's clock-to-q.
 * The top level loop_logic_pi holds m = 15 in PI mode (loop_logic_fallback for the fallback mode).
-alogic [ref_d rst_n_d]
-+ [sel_d bsi_d bsq_d bw7_d bw6_d bw5_d bw4_d bw3_d bw2_d bw1_d bw0_d
+alogic [ref_d rst_n_d run_d fb_d]
++ [c9 c8 c7 c6 c5 c4 c3 c2 c1 c0
++  sel_d bsi_d bsq_d bw7_d bw6_d bw5_d bw4_d bw3_d bw2_d bw1_d bw0_d
 +  asi_d asq_d aw7_d aw6_d aw5_d aw4_d aw3_d aw2_d aw1_d aw0_d] logic_pi
 .model logic_pi d_cosim simulation="ivlng" sim_args=["build/cosim_probe/loop_logic_pi.vvp"] delay=100p
 

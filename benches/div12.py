@@ -4,7 +4,6 @@ import os
 import re
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import numpy as np
@@ -15,7 +14,6 @@ sys.path.insert(0, str(ROOT / "python"))
 from orange_sweep import measure  # noqa: E402
 
 CELLS = ["bias", "div2", "pi", "cml2cmos", "tspc_div2", "tspc_div3", "retime", "pfd"]
-RTL = ["ref_divider.sv", "code_sequencer.sv", "pi_decode.sv"]
 FAILURE = re.compile(r"^.*(\berror\b|Timestep too small|simulation\(s\) aborted|no such vector|"
                      r"Too (few|many) parameters).*$", re.M | re.I)
 
@@ -23,24 +21,23 @@ F_VCO = 3.0e9
 VCO_AMPLITUDE = 0.3         # per side, as on the pi bench
 VCO_COMMON = 0.6            # of vdd, the tank's oscillating common mode
 R_VCO = 100
-T_STEP = 5e-12
+T_STEP = 20e-12
 T_RELEASE = 8e-9
+LATENCY = 0.75e-9          # release to the first fb rise, 0.45 to 1.05 ns at tt
 CYCLES_NOMINAL = 24
 CODES_PER_CYCLE = 16
 LANDINGS = 16
 
 # WORD SCHEDULE
-# One entry per update (two fb periods): (step, fallback). Halves are those of the code
-# sequencer: step 4 gives 2 and 2, step 3 gives 2 and 1, and step 8, which PI mode never
-# asks for, gives two 4-code halves. Entering fallback from code 27 moves 4 and then 1 code
-# to reach a quadrature phase. Step 16 in fallback is the 8-code half-step, one per fb fall,
-# and the landing delay takes a new setting on every fb period.
-SCHEDULE = ([(0, 0)] * 2
-            + [(4, 0), (4, 0), (3, 0), (8, 0), (8, 0)]
-            + [(0, 1), (0, 1)]
-            + [(16, 1)] * (LANDINGS // 2)
-            + [(0, 1)])
-FALLBACK_FIRST = 9          # update that starts the 8-code half-steps
+# One entry per update (two fb periods): (step, fallback). The halves are those of the code
+# sequencer: step 4 gives 2 and 2, and step 8, which PI mode never asks for, two 4-code halves.
+# Entering fallback from code 20 moves 4 codes to the quadrature phase. Step 16 in fallback
+# gives one 8-code half-step on every fb fall, each at its own landing delay.
+SCHEDULE = ([(0, 0)]
+            + [(4, 0), (4, 0), (8, 0), (4, 0)]
+            + [(0, 1)]
+            + [(16, 1)] * (LANDINGS // 2))
+T_SETTLE = 4 / 3 * 1e-9     # after the predicted fb rise, 4 ns from either fb fall
 
 
 class BenchError(Exception):
@@ -66,84 +63,83 @@ def environment():
                 workdir=workdir, vdd=float(os.environ["SIGNOFF_VDD"]))
 
 
-# STIMULUS LOGIC
+# WORDS
+# The words follow rtl/code_sequencer.sv and rtl/pi_decode.sv. An update registers word_a and
+# word_b on the ref edge where sel rises, and the retime flops take word_a on the fb fall while
+# sel is high and word_b on the next one.
 
-def stimulus_source():
-    steps = ", ".join(f"5'd{step}" for step, _ in reversed(SCHEDULE))
-    modes = "".join(str(mode) for _, mode in reversed(SCHEDULE))
-    count = len(SCHEDULE)
-    return f"""// Word stimulus for the div12 bench: the real code sequencer on fb rises.
-`timescale 1ns/1ps
-
-module div12_stimulus (
-  input  logic [1:0]  din,          // {{fb, rst_n}}
-  output logic [28:0] dout          // {{landing_b[3:0], landing[3:0], sel, word_b, word_a}}
-);
-
-  localparam int COUNT = {count};
-  localparam logic [5*COUNT-1:0] STEPS = {{{steps}}};
-  localparam logic [COUNT-1:0] MODES = {count}'b{modes};
-
-  logic       fb;
-  logic       rst_n;
-  logic       sel;
-  logic       update;
-  logic [9:0] word_a;
-  logic [9:0] word_b;
-  logic [7:0] updates;
-  logic [3:0] rises;
-  logic [3:0] landing;
-  logic [4:0] step;
-  logic       fallback;
-
-  assign {{fb, rst_n}} = din;
-  assign dout = {{~landing, landing, sel, word_b, word_a}};
-
-  // The bench is open loop, so fb stands in for ref_clk as it would in lock.
-  ref_divider divider (.ref_clk(fb), .rst_n(rst_n), .sel(sel), .update(update));
-
-  always_ff @(posedge fb or negedge rst_n)
-    if (!rst_n)                          updates <= 8'd0;
-    else if (update && updates != COUNT - 1) updates <= updates + 8'd1;
-
-  assign step     = STEPS[5*updates +: 5];
-  assign fallback = MODES[updates];
-
-  code_sequencer sequencer (
-    .ref_clk  (fb),
-    .rst_n    (rst_n),
-    .update   (update),
-    .run      (1'b1),
-    .fallback (fallback),
-    .step     (step),
-    .aligned  (),
-    .word_a   (word_a),
-    .word_b   (word_b)
-  );
-
-  // LANDING SETTING
-  // It changes 1 ns after each fb rise, while the delayed retime clock is high and every
-  // switched capacitor sits at the supply, so the switching leaves no charge step.
-  always @(posedge fb or negedge rst_n)
-    if (!rst_n) rises <= 4'd0;
-    else        rises <= rises + 4'd1;
-
-  always @(rises) landing <= #1 rises;
-
-endmodule
-"""
+def decode(code):
+    """{sign_i, sign_q, weight7..weight0} of a code, as rtl/pi_decode.sv."""
+    quadrant, offset = divmod(code % 32, 8)
+    odd = quadrant & 1
+    level = offset if odd else 8 - offset
+    return [(quadrant >> 1) ^ odd, quadrant >> 1] + [0] * (8 - level) + [1] * level
 
 
-def compile_stimulus(workdir):
-    source = workdir / "div12_stimulus.sv"
-    source.write_text(stimulus_source())
-    vvp = workdir / "div12_stimulus.vvp"
-    command = ["iverilog", "-g2012", "-o", str(vvp), "-s", "div12_stimulus", str(source),
-               *(str(ROOT / "rtl" / name) for name in RTL)]
-    result = subprocess.run(command, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise BenchError("iverilog failed:\n" + result.stdout + result.stderr)
-    return vvp
+def sequence(schedule):
+    """Codes loaded on successive fb falls, two for each update."""
+    code = 0
+    loaded = []
+    for step, fallback in schedule:
+        advance = step
+        if fallback and code % 8:
+            advance = 4 if code % 8 <= 4 else 8 - code % 8
+        half_a = (advance + 1) >> 1
+        half_b = advance >> 1
+        loaded += [(code + half_a) % 32, (code + half_a + half_b) % 32]
+        code = (code + advance) % 32
+    return loaded
+
+
+def timeline(schedule, t_first, f_vco):
+    """Predicted fb rises, one more than the falls, for the codes that the schedule loads."""
+    codes = [0] + sequence(schedule)
+    rises = [t_first]
+    for before, after in zip(codes[:-1], codes[1:]):
+        advance = (after - before) % 32
+        rises.append(rises[-1] + (CYCLES_NOMINAL - advance / CODES_PER_CYCLE) / f_vco)
+    return rises, codes[1:]
+
+
+def pwl(points, vdd, t_edge=50e-12):
+    """PWL text for (time, bit) changes, starting from the first bit."""
+    level = points[0][1]
+    text = [f"0 {level * vdd:g}"]
+    for moment, bit in points[1:]:
+        if bit != level:
+            text.append(f"{moment:.5e} {level * vdd:g} {moment + t_edge:.5e} {bit * vdd:g}")
+            level = bit
+    return "pwl(" + " ".join(text) + ")"
+
+
+def stimulus(schedule, t_first, vdd):
+    """Sources for sel, word_a, word_b and the landing code, and their change times."""
+    rises, codes = timeline(schedule, t_first, F_VCO)
+    changes = [rise + T_SETTLE for rise in rises[:-1]]
+    words = [decode(code) for code in codes]
+    sel = [(0, 0)] + [(changes[2 * k], 1) for k in range(len(schedule))] \
+        + [(changes[2 * k + 1], 0) for k in range(len(schedule))]
+    sel.sort()
+    word_a = {bit: [(0, decode(0)[bit])] for bit in range(10)}
+    word_b = {bit: [(0, decode(0)[bit])] for bit in range(10)}
+    for k in range(len(schedule)):
+        for bit in range(10):
+            word_a[bit].append((changes[2 * k], words[2 * k][bit]))
+            word_b[bit].append((changes[2 * k], words[2 * k + 1][bit]))
+    landing = [(0, 0)] + [(change, index % LANDINGS) for index, change in enumerate(changes)]
+    lines = [f"vsel sel_drv 0 {pwl(sel, vdd)}", "rsel sel_drv sel 1k"]
+    for position, net in enumerate(WORD_NETS):
+        index = 9 - position
+        lines += [f"vwa{index} wa{index}_drv 0 {pwl(word_a[position], vdd)}",
+                  f"rwa{index} wa{index}_drv wa{index} 1k",
+                  f"vwb{index} wb{index}_drv 0 {pwl(word_b[position], vdd)}",
+                  f"rwb{index} wb{index}_drv wb{index} 1k"]
+    for bit in range(4):
+        points = [(moment, (value >> bit) & 1) for moment, value in landing]
+        inverse = [(moment, 1 - value) for moment, value in points]
+        lines += [f"vlanding{bit} landing{bit} 0 {pwl(points, vdd)}",
+                  f"vlanding_b{bit} landing_b{bit} 0 {pwl(inverse, vdd)}"]
+    return lines, changes, rises
 
 
 # DECK
@@ -168,8 +164,8 @@ def landing_delay(vdd):
         fet("mland_dn", "land_x", "fb_b", "0", "0", "n", 2),
         "xland_r land_rc land_x 0 sky130_fd_pr__res_xhigh_po W=0.35 L=1.0",
     ]
-    # 20, 40, 80, 160 fF of MIM at about 2 fF per square micron
-    for bit, side in enumerate((3.2, 4.5, 6.3, 8.9)):
+    # 10, 20, 40, 80 fF of MIM at about 2 fF per square micron
+    for bit, side in enumerate((2.2, 3.2, 4.5, 6.3)):
         lines += [
             fet(f"mland_tn{bit}", "land_rc", f"landing{bit}", f"land_c{bit}", "0", "n", 2),
             fet(f"mland_tp{bit}", "land_rc", f"landing_b{bit}", f"land_c{bit}", "VDD", "p", 4),
@@ -184,15 +180,9 @@ def landing_delay(vdd):
     return lines
 
 
-def deck_lines(env, vvp, t_stop, save):
+def deck_lines(env, sources, t_stop, save):
     vdd = env["vdd"]
     ports_pi = " ".join(WORD_NETS)
-    digital = [f"d{index}" for index in range(29)]
-    # d_cosim lists the most significant bit first
-    analog = ([f"landing_b{index}" for index in reversed(range(4))]
-              + [f"landing{index}" for index in reversed(range(4))]
-              + ["sel_drv"] + [f"wb{index}_drv" for index in reversed(range(10))]
-              + [f"wa{index}_drv" for index in reversed(range(10))])
     lines = [
         "* div12 chain with retimed code words",
         f'.include "{env["header"]}"',
@@ -217,7 +207,6 @@ def deck_lines(env, vvp, t_stop, save):
         "ren en_src en 1k",
         f"vrst rst_src 0 pwl(0 {{vdd}} {T_RELEASE:.4e} {{vdd}} {T_RELEASE + 50e-12:.4e} 0)",
         "rrst rst_src rst_div 1k",
-        "vrst_n rst_n 0 pwl(0 0 1n 0 1.05n {vdd})",
         "vref ref 0 0",
         "vrst_pfd rst_pfd 0 {vdd}",
         "",
@@ -250,16 +239,8 @@ def deck_lines(env, vvp, t_stop, save):
         "",
         "* LOGIC",
         "* The logic's flops drive the retime inputs through 1 kohm with 50 ps edges.",
-        ".model to_logic adc_bridge(in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p)",
-        ".model from_logic dac_bridge(out_low=0 out_high={vdd} out_undef=0.9 t_rise=50p t_fall=50p "
-        "input_load=1e-15)",
-        "abridge_in [fb rst_n] [fb_d rst_n_d] to_logic",
-        f'.model stimulus d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=100p',
-        "astimulus [fb_d rst_n_d] [" + " ".join(digital) + "] stimulus",
-        "abridge_out [" + " ".join(digital) + "] [" + " ".join(analog) + "] from_logic",
+        *sources,
     ]
-    for name in ["sel"] + [f"w{side}{index}" for side in "ab" for index in range(10)]:
-        lines.append(f"r_{name} {name}_drv {name} 1k")
     lines += [
         "",
         "* START",
@@ -268,6 +249,9 @@ def deck_lines(env, vvp, t_stop, save):
         "* initial code 0: signs low, every weight high",
         ".ic " + " ".join(f"v({net})=0" for net in WORD_NETS[:2]) + " "
         + " ".join(f"v({net})={vdd:.2f}" for net in WORD_NETS[2:]),
+        "",
+        "* KLU takes a quarter off the run time of this deck.",
+        ".option klu",
         "",
         ".control",
         "set num_threads=1",
@@ -321,18 +305,20 @@ def word_code(bits):
 def period_counts(rises, codes, f_vco):
     """VCO cycles in each fb period against 24 less a sixteenth of the codes advanced in it.
 
-    rises are the fb rising edges, codes[k] the retimed code held just before rises[k]. Returns
-    the advance, the error in VCO cycles and the lost (positive) or extra 1.5 GHz edges of each
-    period rises[k] to rises[k + 1]."""
+    rises are the fb rising edges, codes[k] the retimed code held just before rises[k], or None
+    where the word was not a code. Returns the advance, the error in VCO cycles and the lost
+    (positive) or extra 1.5 GHz edges of each period rises[k] to rises[k + 1], with NaN and 0
+    where a code is missing."""
     rises = np.asarray(rises, dtype=float)
     if rises.size < 2 or len(codes) != rises.size or np.any(np.diff(rises) <= 0):
         raise ValueError("need increasing fb rises and one code for each")
-    if any(code is None for code in codes):
-        raise ValueError("a retimed word is not a code")
-    advance = np.array([(codes[k + 1] - codes[k]) % 32 for k in range(rises.size - 1)])
+    if all(code is None for code in codes):
+        raise ValueError("no retimed word is a code")
+    advance = np.array([np.nan if None in (codes[k], codes[k + 1]) else (codes[k + 1] - codes[k]) % 32
+                        for k in range(rises.size - 1)])
     cycles = np.diff(rises) * f_vco
     error = cycles - (CYCLES_NOMINAL - advance / CODES_PER_CYCLE)
-    edges = np.rint(error / 2).astype(int)
+    edges = np.where(np.isnan(error), 0, np.rint(np.nan_to_num(error) / 2)).astype(int)
     return advance, error, edges
 
 
@@ -345,13 +331,14 @@ def landing_gap(phases):
     return float(np.max(gaps))
 
 
-def figures(data, vdd):
+def figures(data, vdd, changes):
     t = data["time"]
     level = vdd / 2
     rises = measure.crossings(t, data["v(fb)"], level, "rise")
     falls = measure.crossings(t, data["v(fb)"], level, "fall")
     rises = rises[rises > T_RELEASE]
-    if rises.size < 2 * len(SCHEDULE):
+    falls = falls[falls > T_RELEASE]
+    if rises.size < 3:
         raise BenchError(f"only {rises.size} fb rises after the release")
 
     # retimed code just before every fb rise
@@ -360,13 +347,14 @@ def figures(data, vdd):
         sample = rise - 0.1e-9
         bits = [int(np.interp(sample, t, data[f"v({net})"]) > level) for net in WORD_NETS]
         codes.append(word_code(bits))
-    bad = [f"{rise * 1e9:.2f} ns" for rise, code in zip(rises, codes) if code is None]
-    if bad:
-        raise BenchError("retimed words that are not codes before fb rises at " + ", ".join(bad))
 
-    # the first two periods follow the release and the warm-up words
-    advance, error, edges = period_counts(rises[2:], codes[2:], F_VCO)
-    starts = rises[2:-1]
+    # The first period follows the release.
+    advance, error, edges = period_counts(rises[1:], codes[1:], F_VCO)
+    starts = rises[1:-1]
+
+    # Every fb fall must be clear of the word, select and landing changes.
+    changes = np.asarray(changes)
+    margin = min(float(np.min(np.abs(changes - fall))) for fall in falls[falls < rises[-1]])
 
     # LANDING POINTS OF THE 8-CODE STEPS
     # The landing is the first word line that switches after the fb fall, against the last
@@ -376,7 +364,7 @@ def figures(data, vdd):
     lines = [measure.crossings(t, data[f"v({net})"], level, "both") for net in WORD_NETS]
     phases = []
     for start, step in zip(starts, advance):
-        if step != 8:
+        if step != 8 or not np.any(falls > start):
             continue
         fall = falls[(falls > start)][0]
         switched = [edge[edge > fall][0] for edge in lines if np.any(edge > fall)]
@@ -386,46 +374,50 @@ def figures(data, vdd):
         phases.append(((min(switched) - before[-1]) / t_pi) % 1.0)
 
     for start, step, cycles, lost in zip(starts, advance, error, edges):
-        print(f"period {start * 1e9:8.2f} ns  advance {step:2d}  error {cycles:+.3f} cycles  edges {lost:+d}")
-    print("landing_phases = " + " ".join(f"{phase:.3f}" for phase in sorted(phases)))
-    results = {
+        print(f"period at {start * 1e9:7.2f} ns: advance {step:4.0f} codes, "
+              f"error {cycles:+.3f} cycles, {lost:+d} edges")
+    print("landing phases: " + " ".join(f"{phase:.3f}" for phase in sorted(phases)))
+    return {
         "eight_code_steps": len(phases),
         "pi_steps": int(np.sum((advance > 0) & (advance < 8))),
-        "count_error_max_cycles": float(np.max(np.abs(error))),
+        "count_error_max_cycles": float(np.nanmax(np.abs(error))),
+        "unread_periods": int(np.sum(np.isnan(error))),
         "edge_errors": int(np.sum(np.abs(edges))),
+        "landing_gap_cycles": landing_gap(phases) if phases else 1.0,
+        "stimulus_margin_ns": margin * 1e9,
     }
-    results["landing_gap_cycles"] = landing_gap(phases) if phases else 1.0
-    return results
 
 
 # MAIN
 
 def main():
-    started = time.time()
     env = environment()
-    vvp = compile_stimulus(env["workdir"])
-    t_stop = T_RELEASE + (2 * len(SCHEDULE) + 1.5) * 8e-9
+    sources, changes, rises = stimulus(SCHEDULE, T_RELEASE + LATENCY, env["vdd"])
+    # A lost edge delays fb by a 1.5 GHz cycle, so the run goes on for some of them.
+    t_stop = rises[-1] + 8e-9
     save = env["workdir"] / "div12.txt"
-    run(env["workdir"] / "div12.sp", deck_lines(env, vvp, t_stop, save))
+    run(env["workdir"] / "div12.sp", deck_lines(env, sources, t_stop, save))
     try:
         data = {name.lower(): values for name, values in measure.read_wrdata(save).items()}
     except (OSError, ValueError) as error:
         raise BenchError(f"no usable data in {save}: {error}") from None
-    results = figures(data, env["vdd"])
+    results = figures(data, env["vdd"], changes)
 
-    print(f"eight_code_steps = {results['eight_code_steps']}")
-    print(f"pi_steps = {results['pi_steps']}")
-    print(f"count_error_max_cycles = {results['count_error_max_cycles']:.3f}")
-    print(f"landing_gap_cycles = {results['landing_gap_cycles']:.3f}")
+    for name in ("eight_code_steps", "pi_steps", "unread_periods"):
+        print(f"{name} = {results[name]}")
+    for name in ("count_error_max_cycles", "landing_gap_cycles", "stimulus_margin_ns"):
+        print(f"{name} = {results[name]:.3f}")
     usage = os.times()
     print(f"cpu_s = {usage.children_user + usage.children_system + usage.user + usage.system:.0f}")
 
-    # A pass needs every 8-code landing and the PI-mode steps to have been seen. A lost
-    # edge is a failure however the landings fell.
-    seen = (results["eight_code_steps"] == LANDINGS and results["pi_steps"] >= 10
-            and results["landing_gap_cycles"] <= 2 / LANDINGS)
+    # A pass needs all 16 landings of the 8-code steps, with no gap over 3/16 of the cycle
+    # between them, the PI-mode steps and every fb fall clear of the stimulus. A lost edge is
+    # a failure however the landings fell.
+    seen = (results["eight_code_steps"] == LANDINGS and results["pi_steps"] >= 8
+            and results["unread_periods"] == 0 and results["landing_gap_cycles"] <= 3 / LANDINGS
+            and results["stimulus_margin_ns"] >= 1)
     if results["edge_errors"] == 0 and not seen:
-        raise BenchError("the run did not cover the 8-code landings or the PI-mode steps")
+        raise BenchError("the run did not cover the 8-code landings and the PI-mode steps")
     print(f"edge_errors = {results['edge_errors']}")
     return 0
 

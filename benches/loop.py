@@ -24,6 +24,7 @@ T_REF = 1 / F_REF
 M_HELD = 15
 F_TARGET = F_VCO * (1 - M_HELD / 3072)
 CODES_PER_FB_CYCLE = 384    # 32 codes per 1.5 GHz cycle, 12 of those per fb period
+COUNT_BITS = 10
 PRESET_LEVELS = [0.85 + level * 0.25 / 7 for level in range(8)]
 LOCK_LIMIT = {"pi": 100e-12, "fallback": 400e-12}
 INITIAL_ERROR = 1e-9
@@ -43,33 +44,32 @@ I_PUMP = 100e-6
 # TIMELINE
 T_LOGIC_RESET = 2.5e-9
 FIRST_REF = 1e-9
-SETTLING_START_EDGE = 8
-T_REF_FAST = 3e-9            # reference period before a whole-netlist loop starts
+SETTLING_START_EDGE = 9      # an update edge, so the codes move from the first fb period
+T_REF_FAST = 2e-9            # reference period before a whole-netlist loop starts
 MIN_SETUP_EDGES = 7          # ref edges the logic needs after reset to hold m = 15
-T_DIVIDER_RELEASE = 16e-9
-T_FREQUENCY_WINDOW = 12e-9   # VCO frequency before the first fb edge
+T_DIVIDER_RELEASE = 8e-9
+T_FREQUENCY_WINDOW = 12e-9   # VCO frequency before the second fb edge
 
 # STEPS
 # The transistor runs resolve the 3 GHz tank with 50 steps a cycle. The stand-in's fastest
 # signal is fb, so its step is set by the PFD and pump edges.
 T_STEP = 1 / F_VCO / 50
-T_STEP_STANDIN = 20e-12
+T_STEP_STANDIN = 100e-12
 FB_SHARPNESS = 40
 R_FB = 50
 C_RETIME_CLOCKS = "50f"  # ten retime flop clock pins, about 5 fF each
 R_BIAS_LOAD = "15k"      # stands for the diode inputs of the mirrors the stand-in removes
 
-TRANSISTOR_CYCLES = 13
+TRANSISTOR_CYCLES = 11
 TRANSISTOR_ERROR = 0.3e-9
 POWER_CYCLES = 5
 SHRINK_FACTOR = 0.9
-OLD_STAND_INS = ["vco", "coil", "outbuf", "div2", "pi", "cml2cmos", "tspc_div2", "tspc_div3", "retime"]
 
 SAVED = ["v(ref)", "v(fb)", "v(vctrl)", "v(hold)", "i(vdd)"]
 PI_LINES = ["xdut.sign_i", "xdut.sign_q"] + [f"xdut.weight{index}" for index in range(8)]
 TRANSISTOR_SAVED = SAVED + ["v(xdut.vco_p)", "v(xdut.vco_n)", "v(xdut.xlpf.c1top)"] + \
     [f"v({line})" for line in PI_LINES]
-STANDIN_SAVED = SAVED + ["v(phase)", "v(codes)"]
+STANDIN_SAVED = SAVED + ["v(phase)", "v(codes)", "v(count)", "v(xlpf.c1top)"]
 
 
 class SimulationError(RuntimeError):
@@ -77,7 +77,7 @@ class SimulationError(RuntimeError):
 
 
 FAILURES = ("Error:", "error:", "Timestep too small", "simulation(s) aborted", "doAnalyses: TRAN",
-            "failed!")
+            "failed!", "too many args")
 
 
 def spiceinit(folder: Path) -> dict:
@@ -96,19 +96,30 @@ def check_log(log: Path, deck: Path) -> str:
     return text
 
 
+CPU_SECONDS = {}
+
+
+def reap(process: subprocess.Popen, deck: Path) -> int:
+    # wait4 gives this child's own CPU time, while other runs go on in other threads
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    CPU_SECONDS[deck] = usage.ru_utime + usage.ru_stime
+    return process.returncode
+
+
 def run_ngspice(deck: Path) -> str:
     log = deck.with_suffix(".log")
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, env=spiceinit(deck.parent),
-                                stdout=handle, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise SimulationError(f"ngspice exited {result.returncode} on {deck.name}, see {log}")
+        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=deck.parent, env=spiceinit(deck.parent),
+                                   stdout=handle, stderr=subprocess.STDOUT)
+        returncode = reap(process, deck)
+    if returncode != 0:
+        raise SimulationError(f"ngspice exited {returncode} on {deck.name}, see {log}")
     return check_log(log, deck)
 
 
 def cpu_seconds(log: Path) -> float:
-    times = re.findall(r"Total analysis time \(seconds\)\s*=\s*([0-9.]+)", log.read_text(errors="replace"))
-    return sum(float(value) for value in times)
+    return CPU_SECONDS[log.with_suffix(".sp")]
 
 
 class Session:
@@ -140,35 +151,9 @@ class Session:
     def close(self) -> None:
         self.send("quit")
         self.process.stdin.close()
-        if self.process.wait() != 0:
+        if reap(self.process, self.deck) != 0:
             raise SimulationError(f"ngspice exited {self.process.returncode} on {self.deck.name}, see {self.log}")
         check_log(self.log, self.deck)
-
-
-# NETLIST ASSEMBLY
-
-def subcircuits(text: str) -> dict:
-    blocks = {}
-    for match in re.finditer(r"^\.subckt\s+(\S+).*?^\.ends\b[^\n]*", text, re.S | re.M | re.I):
-        blocks[match.group(1).lower()] = match.group(0)
-    return blocks
-
-
-def old_standin_netlist(netlist: Path, work: Path, fit: dict) -> Path:
-    text = netlist.read_text()
-    stand_ins = (ROOT / "benches" / "behavioural.spice").read_text()
-    stand_ins = re.sub(r"^\.param beh_f0=.*$", f".param beh_f0={fit['f0']:.6e} beh_kvco={fit['kvco']:.6e} "
-                       f"beh_v0={fit['v0']:.5f}", stand_ins, flags=re.M)
-    models = "\n".join(line for line in stand_ins.splitlines() if line.lower().startswith(".model"))
-    replacements = subcircuits(stand_ins)
-    cells = subcircuits(text)
-    for block in OLD_STAND_INS:
-        if block in cells:
-            text = text.replace(cells[block], "")
-        text += "\n" + replacements[block] + "\n"
-    out = work / "netlist_old_standin.spice"
-    out.write_text(models + "\n" + text)
-    return out
 
 
 # BLOCK FIGURES
@@ -226,33 +211,6 @@ def pi_law(header: Path, netlist: Path, work: Path) -> list:
     return [code - errors[code] + errors[0] for code in range(32)]
 
 
-def fit_old_vco(header: Path, work: Path, fit: dict, vdd: float) -> dict:
-    """Rescales the 3 GHz stand-in oscillator so that it meets the measured tuning at this time step."""
-    stand_ins = work / "vco_fit_netlist.spice"
-    text = (ROOT / "benches" / "behavioural.spice").read_text()
-    text = re.sub(r"^\.param beh_f0=.*$", f".param beh_f0={fit['f0']:.6e} beh_kvco={fit['kvco']:.6e} "
-                  f"beh_v0={fit['v0']:.5f}", text, flags=re.M)
-    stand_ins.write_text(text)
-    deck = work / "vco_fit.sp"
-    points = (fit["v0"], fit["v0"] + 0.1)
-    save = work / "vco_fit.txt"
-    lines = ["* behavioural oscillator fit", f".include {stand_ins}", f"vdd VDD 0 {vdd}", "vctrl vctrl 0 0",
-             "xvco vctrl 0 0 0 0 0 VDD outp outn ibias VDD 0 vco", ".control", "set num_threads=1",
-             "set wr_singlescale", "set wr_vecnames", "set numdgt=15"]
-    for index, vctrl in enumerate(points):
-        lines += [f"alter vctrl dc={vctrl:.5f}", f"tran {T_STEP:.4e} 12e-9 0 {T_STEP:.4e}",
-                  f"wrdata {save}.{index} v(outp) v(outn)", "destroy all", "reset"]
-    lines += [".endc", ".end"]
-    deck.write_text("\n".join(lines) + "\n")
-    run_ngspice(deck)
-    measured = []
-    for index in range(len(points)):
-        data = measure.read_wrdata(f"{save}.{index}")
-        measured.append(measure.mean_frequency(data["time"], data["v(outp)"] - data["v(outn)"], 0.0, 4e-9, 11e-9))
-    kvco = (measured[1] - measured[0]) / 0.1
-    return {"f0": fit["f0"] * fit["f0"] / measured[0], "kvco": fit["kvco"] * fit["kvco"] / kvco, "v0": fit["v0"]}
-
-
 # LOGIC
 
 def logic_vvp(mode: str, work: Path) -> Path:
@@ -272,11 +230,14 @@ def bits(value: int, width: int) -> list:
 
 # DECK PARTS
 
-def ref_pwl(edges: list, vdd: float) -> str:
-    """Reference pulses rising at the given times, high for half of the time to the next."""
+def pulse_highs(edges: list) -> list:
+    return [min(T_REF, following - edge) / 2 for edge, following in zip(edges, list(edges[1:]) + [edges[-1] + T_REF])]
+
+
+def ref_pwl(edges: list, vdd: float, highs: list = None) -> str:
+    """Reference pulses rising at the given times, by default high for half of the time to the next."""
     points = ["0 0"]
-    for edge, following in zip(edges, list(edges[1:]) + [edges[-1] + T_REF]):
-        high = min(T_REF, following - edge) / 2
+    for edge, high in zip(edges, highs or pulse_highs(edges)):
         points += [f"{edge:.6e} 0", f"{edge + EDGE:.6e} {vdd}", f"{edge + high:.6e} {vdd}",
                    f"{edge + high + EDGE:.6e} 0"]
     return " ".join(points)
@@ -287,10 +248,11 @@ def setup_edges(edges: list, t_loop_start: float) -> int:
 
 
 def step_pwl(start: float, end: float, at: float) -> str:
-    return f"0 {start} {at:.6e} {start} {at + EDGE:.6e} {end}"
+    return f"0 {start} {at:.9e} {start} {at + EDGE:.9e} {end}"
 
 
-def stimulus(figures: dict, vdd: float, edges: list, t_release: float, t_divider: float) -> list:
+def stimulus(figures: dict, vdd: float, edges: list, t_release: float, t_divider: float,
+             highs: list = None) -> list:
     band_bits = bits(figures["band"], 5)
     preset_bits = bits(figures["preset"], 3)
     level = lambda bit: f"{vdd * bit:.3f}"
@@ -300,7 +262,7 @@ def stimulus(figures: dict, vdd: float, edges: list, t_release: float, t_divider
         "vss VSS 0 0",
         "",
         "* REFERENCE",
-        f"vref ref_src 0 pwl({ref_pwl(edges, vdd)})",
+        f"vref ref_src 0 pwl({ref_pwl(edges, vdd, highs)})",
         "rref ref_src ref 100",
         "",
         "* STATIC CONTROLS",
@@ -322,12 +284,12 @@ def stimulus(figures: dict, vdd: float, edges: list, t_release: float, t_divider
     return lines
 
 
-def logic_lines(vvp: Path, vdd: float) -> list:
+def logic_lines(vvp: Path, vdd: float, words: bool) -> list:
     analog = ["sel"] + [f"wb{index}" for index in reversed(range(10))] + \
              [f"wa{index}" for index in reversed(range(10))]
-    count = [f"count{index}" for index in reversed(range(16))]
+    count = [f"count{index}" for index in reversed(range(COUNT_BITS))]
     digital = [f"d_{name}" for name in count + analog]
-    return [
+    lines = [
         "",
         "* LOGIC",
         "* One threshold: an unknown band between two would give the logic two posedges per edge.",
@@ -338,9 +300,11 @@ def logic_lines(vvp: Path, vdd: float) -> list:
         "alogic_in [ref rst_n run fb] [d_ref d_rst_n d_run d_fb] to_logic",
         f".model logic_model d_cosim simulation=\"ivlng\" sim_args=[\"{vvp}\"] delay=100p",
         "alogic [d_ref d_rst_n d_run d_fb] [" + " ".join(digital) + "] logic_model",
-        "alogic_out [" + " ".join(digital[16:]) + "] [" + " ".join(analog) + "] from_logic",
-        "alogic_count [" + " ".join(digital[:16]) + "] [" + " ".join(count) + "] to_count",
+        "alogic_count [" + " ".join(digital[:COUNT_BITS]) + "] [" + " ".join(count) + "] to_count",
     ]
+    if words:
+        lines.append("alogic_out [" + " ".join(digital[COUNT_BITS:]) + "] [" + " ".join(analog) + "] from_logic")
+    return lines
 
 
 def control(saved: list) -> list:
@@ -352,7 +316,7 @@ def control(saved: list) -> list:
 
 def standin_deck(path: Path, header: Path, netlist: Path, vvp: Path, vdd: float, figures: dict, law: list,
                  edges: list, t_release: float, t_fb_first: float, t_stop: float, start: dict,
-                 save: Path) -> None:
+                 save: Path, highs: list = None) -> None:
     """Transistor PFD, pump, filter and bias; the oscillator and divider path as fb's phase."""
     curve = figures["curve"]
     slope_low = (curve[1][1] - curve[0][1]) / (curve[1][0] - curve[0][0])
@@ -363,7 +327,7 @@ def standin_deck(path: Path, header: Path, netlist: Path, vvp: Path, vdd: float,
     law_points = [(code, law[code]) for code in range(32)] + [(32, 32 + law[0])]
     code_phase = "pwl(" + "+".join(f"{1 << index}*v(count{index})" for index in range(5)) + ", " + \
                  ", ".join(f"{code}, {value:.5f}" for code, value in law_points) + ")"
-    turns = "+".join(f"{1 << (index - 5)}*v(count{index})" for index in range(5, 16))
+    turns = "+".join(f"{1 << (index - 5)}*v(count{index})" for index in range(5, COUNT_BITS))
 
     # The phase is held until the pump is released, and the VCO's drift over the time from
     # there to the first edge is taken out of its start value.
@@ -376,8 +340,8 @@ def standin_deck(path: Path, header: Path, netlist: Path, vvp: Path, vdd: float,
         f".include {header}",
         f".include {netlist}",
         "",
-        *stimulus(figures, vdd, edges, t_release, 0.0),
-        *logic_lines(vvp, vdd),
+        *stimulus(figures, vdd, edges, t_release, T_LOGIC_RESET, highs),
+        *logic_lines(vvp, vdd, False),
         "",
         "* LOOP ON TRANSISTORS",
         "xbias en_bias preset2 preset1 preset0 ibias_vco ibias_div2 ibias_pi ibias_out iref_cp vpreset vref_lo "
@@ -396,6 +360,7 @@ def standin_deck(path: Path, header: Path, netlist: Path, vvp: Path, vdd: float,
         "rphase phase 0 1e12",
         f"bphase 0 phase i = (1 - v(hold)/{vdd}) * {frequency} / 24",
         f"bcodes codes 0 v = 32*({turns}) + {code_phase}",
+        "bcount count 0 v = " + "+".join(f"{1 << index}*v(count{index})" for index in range(COUNT_BITS)),
         f"bfb fb_drive VSS v = {vdd / 2}*(1 + tanh({FB_SHARPNESS}*(cos(6.283185307*({F_REF:.6e}*time + v(phase) "
         f"+ v(codes)/{CODES_PER_FB_CYCLE} - 0.333333333)) + 0.5)))",
         f"rfb fb_drive fb {R_FB}",
@@ -439,7 +404,7 @@ def read_run(save: Path, names: list) -> dict:
 # WHOLE NETLIST RUNS
 
 def transistor_deck(path: Path, header: Path, netlist: Path, vvp: Path, vdd: float, figures: dict,
-                    edges: list, far: float, extra: list) -> None:
+                    edges: list, far: float) -> None:
     common = vco_char.CM_GUESS * vdd
     vic = figures["vctrl_lock"]
     ports = ("ref fb vctrl clk_out_p clk_out_n vlow vhigh en_bias en rst_div rst_pfd hold preset_en "
@@ -454,13 +419,12 @@ def transistor_deck(path: Path, header: Path, netlist: Path, vvp: Path, vdd: flo
         f".include {ROOT / 'spice' / 'orange_sweep_analog.spice'}",
         "",
         *stimulus(figures, vdd, edges, far, T_DIVIDER_RELEASE),
-        *logic_lines(vvp, vdd),
+        *logic_lines(vvp, vdd, True),
         "",
         "* DEVICE UNDER TEST",
         f"xdut {ports} orange_sweep_analog",
         f"cload_p clk_out_p VSS {C_LOAD_OUT}",
         f"cload_n clk_out_n VSS {C_LOAD_OUT}",
-        *extra,
         "",
         "* START",
         # The tank starts at its oscillating common mode, because a step there reaches the
@@ -474,18 +438,22 @@ def transistor_deck(path: Path, header: Path, netlist: Path, vvp: Path, vdd: flo
     path.write_text("\n".join(lines) + "\n")
 
 
-def realign(edges: list, t_now: float, t_loop_start: float, count: int) -> list:
-    """Keeps the ref edges already under way and moves the rest so that one rises at t_loop_start."""
+def realign(edges: list, t_now: float, t_loop_start: float, count: int, extra: bool) -> list:
+    """Keeps the ref edges already under way and moves the rest so that one rises at t_loop_start,
+    with one more edge in the gap before it when extra is set."""
     kept = [edge for edge in edges if edge <= t_now]
-    free = max([t_now] + [edge + T_REF / 2 + EDGE for edge in kept]) + 0.5e-9
+    highs = pulse_highs(edges)[:len(kept)]
+    free = max([t_now] + [edge + high + EDGE for edge, high in zip(kept, highs)]) + 0.5e-9
     first = t_loop_start - EDGE / 2
     first -= math.floor((first - free) / T_REF) * T_REF
-    moved = [first + index * T_REF for index in range(count - len(kept))]
-    return kept + moved
+    inserted = [free] if extra and first - free > 2e-9 else []
+    moved = inserted + [first + index * T_REF for index in range(count - len(kept) - len(inserted))]
+    # pulses under way keep their width, so the source does not jump when the run goes on
+    return kept + moved, highs + pulse_highs(moved)
 
 
 def run_whole(name: str, header: Path, netlist: Path, vvp: Path, vdd: float, figures: dict, work: Path,
-              initial_error: float, length: float, extra: list = ()):
+              initial_error: float, length: float):
     """One run that stops at the first fb edge, then moves the reference so fb starts late by initial_error."""
     # Before the loop starts the reference runs fast, so the logic's register set-up fits in
     # the VCO's start-up. The PFD is held in reset and the codes stand still meanwhile.
@@ -493,7 +461,7 @@ def run_whole(name: str, header: Path, netlist: Path, vvp: Path, vdd: float, fig
     edges = [FIRST_REF + index * T_REF_FAST for index in range(count)]
     far = 1.0
     deck = work / f"{name}.sp"
-    transistor_deck(deck, header, netlist, vvp, vdd, figures, edges, far, list(extra))
+    transistor_deck(deck, header, netlist, vvp, vdd, figures, edges, far)
     save = work / f"{name}.txt"
     probe = work / f"{name}_start.txt"
     for path in (save, probe):
@@ -502,16 +470,27 @@ def run_whole(name: str, header: Path, netlist: Path, vvp: Path, vdd: float, fig
     session.send(*control(TRANSISTOR_SAVED)[1:], f"stop when time > {T_DIVIDER_RELEASE:.6e}",
                  f"tran {T_STEP:.4e} {far:.3e} 0 {T_STEP:.4e}", "delete all",
                  f"stop when v(fb) > {vdd / 2}", "resume", "delete all",
-                 f"wrdata {probe} v(fb) v(xdut.vco_p) v(xdut.vco_n)")
+                 f"wrdata {probe} v(fb)")
     session.wait()
 
-    # FIRST FB EDGE AND VCO FREQUENCY
+    # SECOND FB EDGE AND VCO FREQUENCY
+    # The first fb fall loads code 0 into the retime flops, so fb's period is steady from
+    # its second edge on.
+    data = measure.read_wrdata(str(probe), ["v(fb)"])
+    fb_edges = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
+    fb_edges = fb_edges[fb_edges > T_DIVIDER_RELEASE]
+    if fb_edges.size == 0:
+        raise SimulationError(f"no fb edge after the divider release in {deck.name}")
+    session.send(f"stop when time > {fb_edges[-1] + 0.75 * T_REF:.6e}", "resume", "delete all",
+                 f"stop when v(fb) > {vdd / 2}", "resume", "delete all",
+                 f"wrdata {probe} v(fb) v(xdut.vco_p) v(xdut.vco_n)")
+    session.wait()
     data = measure.read_wrdata(str(probe), ["v(fb)", "v(xdut.vco_p)", "v(xdut.vco_n)"])
     t = data["time"]
     fb_edges = measure.crossings(t, data["v(fb)"], vdd / 2, "rise")
     fb_edges = fb_edges[fb_edges > T_DIVIDER_RELEASE]
-    if fb_edges.size == 0:
-        raise SimulationError(f"no fb edge after the divider release in {deck.name}")
+    if fb_edges.size < 2:
+        raise SimulationError(f"fb did not rise twice after the divider release in {deck.name}")
     t_first = float(fb_edges[-1])
     window = (max(t_first - T_FREQUENCY_WINDOW, 2e-9), t_first - 0.5e-9)
     f_vco = measure.mean_frequency(t, data["v(xdut.vco_p)"] - data["v(xdut.vco_n)"], 0.0, *window)
@@ -521,9 +500,9 @@ def run_whole(name: str, header: Path, netlist: Path, vvp: Path, vdd: float, fig
     t_now = float(t[-1])
     settling = settling_edges(SETTLING_START_EDGE + 1)
     parity = setup_edges(settling, settling[-1] + EDGE / 2) % 2
-    for periods in range(1, 5):
+    for periods, extra in ((1, False), (1, True), (2, False), (2, True), (3, False), (3, True)):
         t_loop_start = t_first + periods * 24 / f_vco - initial_error
-        moved = realign(edges, t_now, t_loop_start, count)
+        moved, highs = realign(edges, t_now, t_loop_start, count, extra)
         before = setup_edges(moved, t_loop_start)
         if before >= MIN_SETUP_EDGES and before % 2 == parity:
             break
@@ -531,7 +510,7 @@ def run_whole(name: str, header: Path, netlist: Path, vvp: Path, vdd: float, fig
         raise SimulationError(f"no loop start after {t_first * 1e9:.2f} ns leaves the logic set up")
     t_release = t_loop_start - T_REF / 2
     t_stop = t_loop_start + length
-    session.send(f"alter @vref[pwl] = [ {ref_pwl(moved, vdd)} ]",
+    session.send(f"alter @vref[pwl] = [ {ref_pwl(moved, vdd, highs)} ]",
                  f"alter @v_rst_pfd[pwl] = [ {step_pwl(vdd, 0, t_release)} ]",
                  f"alter @v_hold[pwl] = [ {step_pwl(vdd, 0, t_release)} ]",
                  f"alter @v_run[pwl] = [ {step_pwl(0, vdd, t_release)} ]",
@@ -539,8 +518,15 @@ def run_whole(name: str, header: Path, netlist: Path, vvp: Path, vdd: float, fig
                  f"wrdata {save} " + " ".join(TRANSISTOR_SAVED))
     session.wait()
     session.close()
-    run = {"edges": moved, "t_release": t_release, "f_vco_start": f_vco}
-    return read_run(save, TRANSISTOR_SAVED), t_loop_start, t_stop, cpu_seconds(deck.with_suffix(".log")), run
+    data = read_run(save, TRANSISTOR_SAVED)
+
+    # ngspice refuses a long alter with no error status, so the reference is checked
+    ref_edges = measure.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
+    first = ref_edges[ref_edges > t_loop_start - T_REF / 4]
+    if first.size == 0 or abs(first[0] - t_loop_start) > 0.1e-9:
+        raise SimulationError(f"the reference did not move to the loop start in {deck.name}")
+    run = {"edges": moved, "highs": highs, "t_release": t_release, "f_vco_start": f_vco}
+    return data, t_loop_start, t_stop, cpu_seconds(deck.with_suffix(".log")), run
 
 
 # FIGURES
@@ -580,29 +566,13 @@ def settling_figures(data: dict, t_loop_start: float, t_stop: float, mode: str, 
     figures["vctrl_final_v"] = f"{float(np.mean(data['v(vctrl)'][window])):.4f}"
 
     # CODE STEPS AT THE INTERPOLATOR
+    if np.max(data["v(count)"]) > (1 << COUNT_BITS) - 32:
+        raise SimulationError("the retimed code count ran past its width")
     fb_edges = measure.crossings(t, data["v(fb)"], vdd / 2, "rise")
-    steps = code_steps(t, data["v(codes)"], fb_edges[fb_edges > t_loop_start - T_REF])
+    steps = code_steps(t, data["v(count)"], fb_edges[fb_edges > t_loop_start - T_REF])
     figures["code_step_max"] = f"{int(np.max(steps)):d}"
     early = fb_edges[(fb_edges > t_loop_start) & (fb_edges < t_loop_start + 4 * T_REF)]
-    figures["codes_first_4_cycles"] = f"{int(round(np.interp(early[-1], t, data['v(codes)']))):d}"
-    return figures
-
-
-def old_settling_figures(data: dict, t_loop_start: float, t_stop: float, mode: str, vdd: float) -> dict:
-    figures = {}
-    t = data["time"]
-    times, errors = pfd_errors(data, t_loop_start, t_stop, vdd)
-    figures["initial_error_ps"] = f"{errors[0] * 1e12:.1f}"
-    t_end = t_stop - T_REF
-    keep = times <= t_end
-    times, errors = times[keep], errors[keep]
-    lock = measure.lock_time(times, errors, LOCK_LIMIT[mode])
-    if lock is not None and lock <= t_end - WINDOW_FREQUENCY:
-        figures["lock_ns"] = f"{(lock - t_loop_start) * 1e9:.1f}"
-    figures["phase_error_ps"] = f"{measure.peak_abs(times, errors, t_end - WINDOW_PHASE) * 1e12:.1f}"
-    differential = data["v(xdut.vco_p)"] - data["v(xdut.vco_n)"]
-    frequency = measure.mean_frequency(t, differential, 0.0, t_end - WINDOW_FREQUENCY, t_end)
-    figures["fout_ppm"] = f"{(frequency / F_VCO - 1) * 1e6:.1f}"
+    figures["codes_first_4_cycles"] = f"{int(round(np.interp(early[-1], t, data['v(count)']))):d}"
     return figures
 
 
@@ -650,7 +620,7 @@ def transistor_figures(data: dict, t_loop_start: float, t_stop: float, vdd: floa
 # IDEAL LINEAR LOOP
 
 def ideal_loop(times: np.ndarray, codes_at: np.ndarray, c2: float, kvco: float, initial_error: float,
-               length: float, step: float = 2e-12):
+               length: float, pump: float = I_PUMP, step: float = 2e-12):
     """Charge-pump loop with the drawn filter, the nominal pump and the measured gain; fb's phase in
     cycles moves by the VCO and by the codes that the settling run loaded."""
     n = int(length / step)
@@ -670,7 +640,7 @@ def ideal_loop(times: np.ndarray, codes_at: np.ndarray, c2: float, kvco: float, 
         while code_index < times.size and times[code_index] <= now:
             code = codes_at[code_index]
             code_index += 1
-        current = I_PUMP * ((1.0 if up else 0.0) - (1.0 if down else 0.0))
+        current = pump * ((1.0 if up else 0.0) - (1.0 if down else 0.0))
         v2 += step * (current - (v2 - v1) / R_FILTER) / c2
         v1 += step * (v2 - v1) / (R_FILTER * C1_FILTER)
         phase += step * (F_TARGET - F_VCO + kvco * v2) / 24
@@ -700,7 +670,8 @@ def ideal_loop(times: np.ndarray, codes_at: np.ndarray, c2: float, kvco: float, 
     return np.array(ref_times), np.array(errors)
 
 
-def ideal_comparison(data: dict, t_loop_start: float, t_stop: float, vdd: float, figures: dict) -> dict:
+def ideal_comparison(data: dict, t_loop_start: float, t_stop: float, vdd: float, figures: dict,
+                     pump: float = I_PUMP, name: str = "ideal") -> dict:
     times, errors = pfd_errors(data, t_loop_start, t_stop, vdd)
     t = data["time"]
     fb_edges = measure.crossings(t, data["v(fb)"], vdd / 2, "rise")
@@ -709,16 +680,27 @@ def ideal_comparison(data: dict, t_loop_start: float, t_stop: float, vdd: float,
     # codes change a few ns before each fb edge, at the fall
     changes = fb_edges - 3e-9 - t_loop_start
     ideal_times, ideal_errors = ideal_loop(changes, codes, C2_FILTER + figures["c_vco"], figures["kvco"],
-                                           errors[0], min(t_stop - t_loop_start, 1.2e-6))
+                                           errors[0], min(t_stop - t_loop_start, 1.2e-6), pump)
     count = min(ideal_errors.size, errors.size)
     gap = errors[:count] - ideal_errors[:count]
     offset = times[:count] - times[0]
     early = (offset > T_REF / 2) & (offset < 200e-9)
     tail = offset > 1e-6
-    result = {"ideal_gap_early_pct": f"{100 * np.max(np.abs(gap[early])) / abs(errors[0]):.1f}"}
+    result = {f"{name}_gap_early_pct": f"{100 * np.max(np.abs(gap[early])) / abs(errors[0]):.1f}"}
     if np.any(tail):
-        result["ideal_gap_tail_ps"] = f"{np.max(np.abs(gap[tail])) * 1e12:.1f}"
+        result[f"{name}_gap_tail_ps"] = f"{np.max(np.abs(gap[tail])) * 1e12:.1f}"
     return result, (offset, errors[:count], ideal_errors[:count])
+
+
+def pump_charge_ratio(data: dict, t_loop_start: float, t_stop: float, vdd: float, figures: dict,
+                      cycles: int = 10) -> float:
+    """Charge that reached the drawn filter in each of the first cycles, over Icp times the PFD error."""
+    times, errors = pfd_errors(data, t_loop_start, t_stop, vdd)
+    c2 = C2_FILTER + figures["c_vco"] + 20e-15
+    charge = C1_FILTER * data["v(xlpf.c1top)"] + c2 * data["v(vctrl)"]
+    # taken half a nanosecond before each ref edge, when the pump is off
+    sampled = np.interp(times[:cycles + 1] - 0.5e-9, data["time"], charge)
+    return float(np.sum(np.diff(sampled)) / (I_PUMP * np.sum(errors[:cycles])))
 
 
 # STAND-IN CHECK
@@ -734,7 +716,7 @@ def run_standin_check(header: Path, netlist: Path, vvp: Path, vdd: float, figure
     deck = work / "standin_check.sp"
     save = work / "standin_check.txt"
     standin_deck(deck, header, netlist, vvp, vdd, figures, law, transistor["edges"], t_release,
-                 float(fb_edges[0]), t_stop, start, save)
+                 float(fb_edges[0]), t_stop, start, save, transistor["highs"])
     run_ngspice(deck)
     data = read_run(save, STANDIN_SAVED)
     standin_edges = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
@@ -777,8 +759,6 @@ def model_comparison(data: dict, t_loop_start: float, t_stop: float, vdd: float,
 def main() -> int:
     parser = argparse.ArgumentParser()
     parser.add_argument("--mode", choices=["pi", "fallback"], required=True)
-    parser.add_argument("--old-standin", action="store_true",
-                        help="also run the 3 GHz behavioural stand-in from the same start (about an hour)")
     args = parser.parse_args()
 
     header = Path(os.environ["SIGNOFF_HEADER"])
@@ -808,21 +788,27 @@ def main() -> int:
                                        INITIAL_ERROR, RUN_LENGTH)
         jobs["transistor"] = pool.submit(run_whole, "transistor", header, netlist, vvp, vdd, figures, work,
                                          TRANSISTOR_ERROR, TRANSISTOR_CYCLES * T_REF + T_REF / 2)
-        if args.old_standin:
-            fit = fit_old_vco(header, work, {"f0": F_TARGET, "kvco": figures["kvco"], "v0": figures["vctrl_lock"]},
-                              vdd)
-            old = old_standin_netlist(netlist, work, fit)
-            jobs["old"] = pool.submit(run_whole, "old_standin", header, old, vvp, vdd, figures, work,
-                                      INITIAL_ERROR, RUN_LENGTH, [f"cvaractor vctrl VSS {figures['c_vco']:.4e}"])
         settling, t_start, t_stop, settling_cpu = jobs["settling"].result()
         for name, value in settling_figures(settling, t_start, t_stop, args.mode, vdd).items():
             print(f"{name} = {value}")
         print(f"settling_cpu_s = {settling_cpu:.0f}")
-        ideal, _ = ideal_comparison(settling, t_start, t_stop, vdd, figures)
-        for name, value in ideal.items():
-            print(f"{name} = {value}")
-        for name, value in model_comparison(settling, t_start, t_stop, vdd, figures, args.mode, work).items():
-            print(f"{name} = {value}")
+        # The ideal loop is run with the nominal pump, and again with the charge the pump really
+        # delivered in the first cycles.
+        ratio = pump_charge_ratio(settling, t_start, t_stop, vdd, figures)
+        print(f"pump_charge_ratio = {ratio:.3f}")
+        for pump, label in ((I_PUMP, "ideal"), (ratio * I_PUMP, "ideal_delivered")):
+            for name, value in ideal_comparison(settling, t_start, t_stop, vdd, figures, pump, label)[0].items():
+                print(f"{name} = {value}")
+        if args.mode == "pi":
+            # A model that cannot run leaves model_error_pct unprinted, so its row fails, while
+            # the loop's own figures still stand.
+            try:
+                model = model_comparison(settling, t_start, t_stop, vdd, figures, args.mode, work)
+            except Exception as error:  # noqa: BLE001
+                print(f"loop bench: the model comparison failed: {error}", file=sys.stderr)
+                model = {}
+            for name, value in model.items():
+                print(f"{name} = {value}")
 
         whole, w_start, w_stop, transistor_cpu, transistor = jobs["transistor"].result()
         print(f"transistor_fvco_start_mhz = {transistor['f_vco_start'] / 1e6:.2f}")
@@ -832,12 +818,6 @@ def main() -> int:
         for name, value in run_standin_check(header, netlist, vvp, vdd, figures, law, work, whole, transistor,
                                              w_start, w_stop).items():
             print(f"{name} = {value}")
-
-        if args.old_standin:
-            old_data, o_start, o_stop, old_cpu, _ = jobs["old"].result()
-            for name, value in old_settling_figures(old_data, o_start, o_stop, args.mode, vdd).items():
-                print(f"old_standin_{name} = {value}")
-            print(f"old_standin_cpu_s = {old_cpu:.0f}")
 
     usage = os.times()
     print(f"cpu_s = {usage.user + usage.system + usage.children_user + usage.children_system:.0f}")

@@ -5,7 +5,7 @@ module loop_logic #(
   parameter int MODE = 0            // 0 PI, 1 fallback
 ) (
   input  logic [3:0]  din,          // {ref_clk, rst_n, run, fb}
-  output logic [36:0] dout          // {count[15:0], sel, word_b, word_a}
+  output logic [30:0] dout          // {count[9:0], sel, word_b, word_a}
 );
 
   logic        ref_clk;
@@ -15,7 +15,7 @@ module loop_logic #(
   logic        sel;
   logic [9:0]  word_a;
   logic [9:0]  word_b;
-  logic [15:0] count;               // codes loaded at the PI, unwrapped
+  logic [9:0]  count;               // codes loaded at the PI, unwrapped
   logic [2:0]  setup_count;         // ref cycles since rst_n rose
   logic [3:0]  reg_addr;
   logic [7:0]  reg_wdata;
@@ -56,18 +56,10 @@ module loop_logic #(
     if (!rst_n) reset_pipe <= 2'b00;
     else        reset_pipe <= {reset_pipe[0], 1'b1};
 
-  // RUN SYNCHRONISER
-  // The bench raises run half a ref period before the loop starts, so one flop
-  // is enough and the codes hold code 0 until then.
-  logic run_sync;
-  always_ff @(posedge ref_clk or negedge rst_n)
-    if (!rst_n) run_sync <= 1'b0;
-    else        run_sync <= run;
-
   spread_path logic_core (
     .ref_clk       (ref_clk),
     .rst_n         (reset_pipe[1]),
-    .run           (run_sync),
+    .run           (run),            // raised between ref edges by the bench
     .reg_addr      (reg_addr),
     .reg_wdata     (reg_wdata),
     .reg_write     (reg_write),
@@ -89,7 +81,9 @@ module loop_logic #(
   // RETIMED CODE COUNT
   // The retime flops take word A while sel is high and word B while it is low,
   // on each fb fall. The phase-domain stand-in sums this count, which gains 32
-  // for every turn of the interpolator, as the feedback divider does.
+  // for every turn of the interpolator, as the feedback divider does. It is ten
+  // bits wide because d_cosim hangs with more than 32 outputs, and it does not
+  // wrap within 4 us at m = 15.
   logic [9:0] retimed;
   logic [3:0] level;
   logic       odd;
@@ -105,22 +99,22 @@ module loop_logic #(
   assign advance = code - count[4:0];
 
   always_ff @(negedge fb or negedge rst_n)
-    if (!rst_n) count <= 16'd0;
-    else        count <= count + {11'd0, advance};
+    if (!rst_n) count <= 10'd0;
+    else        count <= count + {5'd0, advance};
 
 endmodule
 
 // The loop decks pick a mode by naming one of these as the top level.
 module loop_logic_pi (
   input  logic [3:0]  din,
-  output logic [36:0] dout
+  output logic [30:0] dout
 );
   loop_logic #(.MODE(0)) mode_pi (.din(din), .dout(dout));
 endmodule
 
 module loop_logic_fallback (
   input  logic [3:0]  din,
-  output logic [36:0] dout
+  output logic [30:0] dout
 );
   loop_logic #(.MODE(1)) mode_fallback (.din(din), .dout(dout));
 endmodule

@@ -23,6 +23,7 @@ R_SOURCE = 300                   # ohm, same for ref and fb
 # of 5 ps steps in a quarter of the time.
 T_MAX = 20e-12
 VCTRL_LOCK = 0.9
+T_CLEAR = 0.5e-9                 # PFD reset released before the first edge at 1 ns
 
 F_TARGET = 3e9
 BANDS = 32
@@ -32,6 +33,8 @@ MAX_CURVES = 4
 
 PUMP_RANGE = (0.45, 1.25)
 PUMP_STEP = 0.1
+TRIM_CODES = ("00", "01", "10", "11")
+TRIM_NOMINAL = "01"                # 100 uA at tt
 LEAK_TEMP = 125
 SUPPLIES = ("vdd_pfd", "vdd_cp", "vdd_bias")
 
@@ -172,8 +175,15 @@ def locked_pump(env, load):
         "Cwire_ref ref 0 10f",
         "Cwire_fb fb 0 10f",
         "",
+        "* PFD CLEAR",
+        "* The operating point can leave either flop set, and the pulse it would give then kicks vctrl",
+        "* for longer than the run, so the PFD is cleared through its own reset first.",
+        f"vrst_source rst_source 0 pwl(0 {vdd:g} {T_CLEAR:g} {vdd:g} {T_CLEAR + T_EDGE:g} 0)",
+        f"rrst rst_source rst {R_SOURCE}",
+        "Cwire_rst rst 0 5f",
+        "",
         "* LOOP",
-        "xpfd ref fb lo up up_b dn dn_b vdd_pfd 0 pfd",
+        "xpfd ref fb rst up up_b dn dn_b vdd_pfd 0 pfd",
         "xcp up up_b dn dn_b vctrl iref_a vref_lo_a vref_hi_a lo lo vpreset_a lo hi vlow vhigh vdd_cp 0 cp",
         "xlpf vctrl 0 lpf",
         f"Cload_vco vctrl 0 {load:g}",
@@ -221,24 +231,34 @@ def pump_dc(env):
             f"vhi hi 0 {vdd:g}", "vlo lo 0 0", f"vsweep vsweep 0 {VCTRL_LOCK:g}", ""]
     control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
 
-    # UP ONLY AND DOWN ONLY
+    # UP ONLY AND DOWN ONLY, EVERY TRIM CODE
     path = env["workdir"] / "mismatch.txt"
     path.unlink(missing_ok=True)
+    pumps, probes = [], []
+    for code in TRIM_CODES:
+        trim = " ".join("hi" if bit == "1" else "lo" for bit in code)
+        for side, steering in (("up", "hi lo lo hi"), ("dn", "lo hi hi lo")):
+            tag = f"{side}{code}"
+            pumps += [f"v{tag} vsweep vctrl_{tag} 0",
+                      f"xcp_{tag} {steering} vctrl_{tag} iref_{tag} vref_lo_{tag} vref_hi_{tag} lo lo vpreset_{tag} "
+                      f"{trim} vlow_{tag} vhigh_{tag} vdd_cp 0 cp",
+                      *bias_lines(tag, "vdd_bias", vdd)]
+            probes.append(f"i(v{tag})")
     run(env["workdir"] / "mismatch.sp", [
-        "* pump currents, up only and down only", *head,
-        "vup vsweep vctrl_u 0",
-        "xcp_u hi lo lo hi vctrl_u iref_u vref_lo_u vref_hi_u lo lo vpreset_u lo hi vlow_u vhigh_u vdd_cp 0 cp",
-        *bias_lines("u", "vdd_bias", vdd),
-        "vdn vsweep vctrl_d 0",
-        "xcp_d lo hi hi lo vctrl_d iref_d vref_lo_d vref_hi_d lo lo vpreset_d lo hi vlow_d vhigh_d vdd_cp 0 cp",
-        *bias_lines("d", "vdd_bias", vdd),
-        *control, sweep, f"wrdata {path.name} v(vsweep) i(vup) i(vdn)", "quit", ".endc", ".end"])
+        "* pump currents, up only and down only", *head, *pumps,
+        *control, sweep, f"wrdata {path.name} v(vsweep) {' '.join(probes)}", "quit", ".endc", ".end"])
     currents = waveform(path)
-    # The up pump drives current out of vctrl_u into the source, which ngspice reads as negative.
-    up, down = -currents["i(vup)"], currents["i(vdn)"]
-    if min(up.min(), down.min()) <= 0:
-        raise BenchError("a pump current is zero or reversed")
-    mismatch = np.abs(up - down) / (0.5 * (up + down))
+    mismatch, icp = {}, None
+    for code in TRIM_CODES:
+        # The up pump drives current out of vctrl into the source, which ngspice reads as negative.
+        up, down = -currents[f"i(vup{code})"], currents[f"i(vdn{code})"]
+        if min(up.min(), down.min()) <= 0:
+            raise BenchError(f"a pump current is zero or reversed at trim code {code}")
+        mismatch[code] = 100 * float(np.max(np.abs(up - down) / (0.5 * (up + down))))
+        if code == TRIM_NOMINAL:
+            icp = float(np.interp(VCTRL_LOCK, currents["v(vsweep)"], 0.5 * (up + down)))
+    print("# pump mismatch by trim code: " + ", ".join(f"{code} {value:.2f} %" for code, value in mismatch.items()),
+          file=sys.stderr)
 
     # HOLD AT 125 C
     path = env["workdir"] / "leak.txt"
@@ -252,8 +272,7 @@ def pump_dc(env):
     if f"TEMP = {LEAK_TEMP:.6f}" not in text:
         raise BenchError(f"the leakage sweep did not run at {LEAK_TEMP} C")
     leak = np.abs(waveform(path)["i(vhold)"])
-    icp = float(np.interp(VCTRL_LOCK, currents["v(vsweep)"], 0.5 * (up + down)))
-    return 100 * float(mismatch.max()), icp, float(leak.max())
+    return max(mismatch.values()), icp, float(leak.max())
 
 
 # FIGURES

@@ -1,7 +1,7 @@
 * pi: interpolator linearity over 32 codes, driven by div2 at 3 GHz
 
 .param fvco=3e9 avco=0.3 rvco=100
-.param t0=3n tcode=3n tedge=30p tsettle=0.9n
+.param t0=3n tcode=5.5n tedge=30p tsettle=2.8n
 .csparam t0={t0} tcode={tcode} tsettle={tsettle} fvco={fvco} vsupply={vdd}
 .option method=trap
 
@@ -83,14 +83,15 @@ while k < 32
   let m = 1
   while m <= cycles
     * A failed meas keeps its old value and an open-ended one finds a later code's
-    * crossing, so each result is cleared first and must fall inside its own cycle.
+    * crossing, so each result is cleared first and must come within one cycle of its
+    * own. One spare cycle allows for a crossing that falls on td, which meas skips.
     let t_i = -1
     let t_q = -1
     let t_out = -1
     meas tran t_i when v_i=0 rise=$&m td=$&tbegin
     meas tran t_q when v_q=0 rise=$&m td=$&tbegin
     meas tran t_out when v_out=0 rise=$&m td=$&tbegin
-    let t_limit = tbegin + m*period
+    let t_limit = tbegin + (m + 1)*period
     if t_i < tbegin or t_q < tbegin or t_out < tbegin or t_i > t_limit or t_q > t_limit or t_out > t_limit
       echo missing crossing at code $&k cycle $&m
       let missing = missing + 1

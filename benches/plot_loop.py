@@ -51,12 +51,11 @@ def main() -> int:
             return 1
         t, vctrl, times, errors, _ = phase_track(path, args.vdd)
         start = times[0]
-        style = "-" if times.size > 40 else "o-"
         for column, (low, high) in enumerate(((start, start + FIRST), (times[-1] - TAIL, times[-1]))):
             if column == 1 and times[-1] - start < 2 * TAIL:
                 continue
             keep = (times >= low) & (times <= high)
-            axes[0, column].plot((times[keep] - start) * 1e9, errors[keep] * 1e12, style, markersize=3,
+            axes[0, column].plot((times[keep] - start) * 1e9, errors[keep] * 1e12, "o-", markersize=2,
                                  label=LABELS.get(name, name))
             inside = (t >= low) & (t <= high)
             axes[1, column].plot((t[inside] - start) * 1e9, vctrl[inside], "-", linewidth=0.8)

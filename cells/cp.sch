@@ -153,25 +153,25 @@ C {lab_pin.sym} 1440 760 0 0 {name=l86 lab=e3b}
 C {lab_pin.sym} 1480 790 0 0 {name=l87 lab=VSS}
 C {lab_pin.sym} 1480 760 0 0 {name=l88 lab=VSS}
 T {nmos of the same inverter} 1500 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 760 0 0 {name=Mpr L=1 W=5 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 760 0 0 {name=Mpr L=1 W=5 nf=1 mult=16 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1900 730 0 0 {name=l89 lab=VDD}
 C {lab_pin.sym} 1860 760 0 0 {name=l90 lab=vbp}
 C {lab_pin.sym} 1900 790 0 0 {name=l91 lab=pr1}
 C {lab_pin.sym} 1900 760 0 0 {name=l92 lab=VDD}
 T {1/4 of the up source, same density} 1920 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 760 0 0 {name=Mprc L=0.5 W=5 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 760 0 0 {name=Mprc L=0.5 W=5 nf=1 mult=16 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2320 730 0 0 {name=l93 lab=pr1}
 C {lab_pin.sym} 2280 760 0 0 {name=l94 lab=vbpc}
 C {lab_pin.sym} 2320 790 0 0 {name=l95 lab=vbp}
 C {lab_pin.sym} 2320 760 0 0 {name=l96 lab=VDD}
 T {cascode, holds Mpr at the source's Vds} 2340 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 980 0 0 {name=Mpk L=1 W=5 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 980 0 0 {name=Mpk L=1 W=5 nf=1 mult=16 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 950 0 0 {name=l97 lab=VDD}
 C {lab_pin.sym} 180 980 0 0 {name=l98 lab=vbp}
 C {lab_pin.sym} 220 1010 0 0 {name=l99 lab=pk1}
 C {lab_pin.sym} 220 980 0 0 {name=l100 lab=VDD}
 T {copy of the trimmed current for the down side} 240 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 980 0 0 {name=Mpkc L=0.5 W=5 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 980 0 0 {name=Mpkc L=0.5 W=5 nf=1 mult=16 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 640 950 0 0 {name=l101 lab=pk1}
 C {lab_pin.sym} 600 980 0 0 {name=l102 lab=vbpc}
 C {lab_pin.sym} 640 1010 0 0 {name=l103 lab=vbn}
@@ -201,7 +201,7 @@ C {lab_pin.sym} 2280 980 0 0 {name=l118 lab=vbpc}
 C {lab_pin.sym} 2320 1010 0 0 {name=l119 lab=vbpc}
 C {lab_pin.sym} 2320 980 0 0 {name=l120 lab=VDD}
 T {sets vbpc for about 0.25 V across the sources} 2340 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1200 0 0 {name=Mpb L=1 W=7 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 1200 0 0 {name=Mpb L=1 W=7 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 1170 0 0 {name=l121 lab=VDD}
 C {lab_pin.sym} 180 1200 0 0 {name=l122 lab=vbp}
 C {lab_pin.sym} 220 1230 0 0 {name=l123 lab=vbnc}
@@ -213,13 +213,13 @@ C {lab_pin.sym} 600 1200 0 0 {name=l126 lab=vbnc}
 C {lab_pin.sym} 640 1230 0 0 {name=l127 lab=VSS}
 C {lab_pin.sym} 640 1200 0 0 {name=l128 lab=VSS}
 T {sets vbnc for about 0.25 V across the sinks} 660 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 1200 0 0 {name=Mps L=1 W=5 nf=1 mult=32 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1040 1200 0 0 {name=Mps L=1 W=5.03 nf=1 mult=64 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1060 1170 0 0 {name=l129 lab=VDD}
 C {lab_pin.sym} 1020 1200 0 0 {name=l130 lab=vbp}
 C {lab_pin.sym} 1060 1230 0 0 {name=l131 lab=pc1}
 C {lab_pin.sym} 1060 1200 0 0 {name=l132 lab=VDD}
-T {up source 100 uA, Vov about 0.14 V} 1080 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 1200 0 0 {name=Mpc L=0.5 W=5 nf=1 mult=32 model=pfet_01v8_lvt spiceprefix=X}
+T {up source 100 uA, 64 units at half density for headroom at 1.25 V on a 1.71 V supply. W is 0.6 % over the 4:1 ratio, which centres its droop on the sink's current} 1080 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 1200 0 0 {name=Mpc L=0.5 W=5 nf=1 mult=64 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1480 1170 0 0 {name=l133 lab=pc1}
 C {lab_pin.sym} 1440 1200 0 0 {name=l134 lab=vbpc}
 C {lab_pin.sym} 1480 1230 0 0 {name=l135 lab=upc}
@@ -457,7 +457,7 @@ C {lab_pin.sym} 180 2740 0 0 {name=l288 lab=l1}
 C {lab_pin.sym} 220 2770 0 0 {name=l289 lab=VSS}
 C {lab_pin.sym} 220 2740 0 0 {name=l290 lab=VSS}
 T {mirror load} 240 2680 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 2740 0 0 {name=Mlt L=1 W=5 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 2740 0 0 {name=Mlt L=1 W=5 nf=1 mult=2 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 640 2710 0 0 {name=l291 lab=VDD}
 C {lab_pin.sym} 600 2740 0 0 {name=l292 lab=vbp}
 C {lab_pin.sym} 640 2770 0 0 {name=l293 lab=ltail}

@@ -21,10 +21,10 @@ module cp_model (
   localparam real V_LOW   = 0.5;    // window comparator thresholds
   localparam real V_HIGH  = 1.2;
 
-  real up_table [0:POINTS-1];
-  real down_table [0:POINTS-1];
-  real leak_a;
-  real vdd_v;
+  real  up_table [0:POINTS-1];
+  real  down_table [0:POINTS-1];
+  real  leak_a;
+  real  vdd_v;
   logic ready = 1'b0;
 
   // TABLE
@@ -88,6 +88,16 @@ module cp_model (
     return down_table[0] * v / V_FIRST;
   endfunction
 
+  // Leakage is taken at the lock point. It fades out towards the rail it pulls to
+  // in the same way as the pump currents, because no junction leaks past its rail.
+  function automatic real leakage(input real v);
+    real v_last;
+    v_last = V_FIRST + (POINTS - 1) * V_STEP;
+    if (leak_a < 0.0 && v < V_FIRST) return (v <= 0.0) ? 0.0 : leak_a * v / V_FIRST;
+    if (leak_a > 0.0 && v > v_last) return (v >= vdd_v) ? 0.0 : leak_a * (vdd_v - v) / (vdd_v - v_last);
+    return leak_a;
+  endfunction
+
   // Trim units of the cell: 20, 25, 28 and 31 against 25 at code 01, where the sweep is taken.
   function automatic real trim(input logic [1:0] code);
     case (code)
@@ -110,7 +120,7 @@ module cp_model (
     end
     assert (source >= 0.0 && sink >= 0.0)
       else $error("cp_model: negative pump current (up %g A, down %g A) at %g V", source, sink, vctrl);
-    i_pump = leak_a + source - sink;
+    i_pump = leakage(vctrl) + source - sink;
   end
 
   // WINDOW COMPARATORS

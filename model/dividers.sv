@@ -18,12 +18,13 @@ module dividers_model (
 
   model_parameters parameters ();
 
-  localparam int FB_HIGH = 8;         // PI cycles of 12, two of three last-stage cycles
+  localparam int  FB_HIGH        = 8;            // PI cycles of 12, two of three last-stage cycles
+  localparam real RELEASE_LEAD_S = 0.1 / 1.5e9;
 
   real  phase_table [0:31];           // interpolator output phase of each code, in codes
   real  latency_s;                    // from a PI output edge to the fb edge
   int   code;                         // unwrapped: one count per code advanced
-  real  pi_edge;                     // PI output edge count of the latest fb rise
+  real  pi_edge;                      // PI output edge count of the latest fb rise
   logic started;                      // a first rise has been found since release
   int   transition;                   // 2 k + level of the latest fb transition
   int   first_valid;
@@ -39,9 +40,11 @@ module dividers_model (
     int    seen [0:31];
     real   p;
 
-    latency_s = parameters.value("div12_latency_s");
+    // div12_latency_s runs from a release 0.1 PI cycle ahead of an input edge to the first
+    // fb rise, so that lead is taken off to leave the delay from a PI edge.
+    latency_s = parameters.value("div12_latency_s") - RELEASE_LEAD_S;
     if (!(latency_s >= 0.0 && latency_s < 2.6e-9))
-      $fatal(1, "dividers_model: div12_latency_s = %g s is out of range", latency_s);
+      $fatal(1, "dividers_model: div12_latency_s gives %g s from a PI edge to fb", latency_s);
     file = parameters.table_file("pi_table");
     fd   = parameters.open(file);
     for (int k = 0; k < 32; k++) seen[k] = 0;
@@ -96,14 +99,15 @@ module dividers_model (
 
   // RETIME FLOPS
   function automatic int decode(input logic [9:0] word);
-    logic       sign_i, sign_q, odd;
-    int         level, offset;
+    logic sign_i, sign_q, odd;
+    int   level, offset;
     sign_i = word[9];
     sign_q = word[8];
     level  = 0;
     for (int i = 0; i < 8; i++) level += word[i];
     for (int i = 0; i < 7; i++)
-      assert (word[i] || !word[i+1]) else $error("dividers_model: weight %b is not a thermometer code", word[7:0]);
+      assert (word[i] || !word[i+1])
+        else $error("dividers_model: weight %b is not a thermometer code", word[7:0]);
     odd    = sign_i ^ sign_q;
     offset = odd ? level : 8 - level;
     assert (offset < 8) else $error("dividers_model: word %b has no code", word);
@@ -145,7 +149,7 @@ module dividers_model (
       waiting = 1'b0;
       if (!started) begin
         pi_edge    = $floor(phase_reached / 2.0 + code_phase(code) / 32.0 + 0.5);
-        started = 1'b1;
+        started    = 1'b1;
         transition = first_valid - 1;
       end
       transition = transition + 1;

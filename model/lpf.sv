@@ -20,36 +20,36 @@ module lpf_model (
   localparam real REFRESH_S = 200e-12;  // vctrl step while the pump runs
   localparam real PUMPING_A = 1e-6;
 
-  real r, c1, c2, c_total, c_series, vdd_v;
-  real v1;                   // C1 top plate at t_start
-  real v2;                   // vctrl at t_start
-  real current;
+  real  r, c1, c2, c_total, c_series, vdd_v;
+  real  v1;                  // C1 top plate at t_start
+  real  v2;                  // vctrl at t_start
+  real  current;
   logic tied;
-  real v_held;
+  real  v_held;
   logic pumping;
   logic ready = 1'b0;
 
   initial begin
     real v0;
-    r  = parameters.value("r_ohm");
-    c1 = parameters.value("c1_f");
-    c2 = parameters.value("c2_f") + parameters.value("c_vco_f");
+    r     = parameters.value("r_ohm");
+    c1    = parameters.value("c1_f");
+    c2    = parameters.value("c2_f") + parameters.value("c_vco_f");
     vdd_v = parameters.value("vdd_v");
     if (!(r > 0.0 && c1 > 0.0 && c2 > 0.0 && vdd_v > 0.0))
       $fatal(1, "lpf_model: R, C1, C2 and VDD must be positive");
     c_total  = c1 + c2;
     c_series = c1 * c2 / c_total;
     if (!$value$plusargs("vctrl0=%f", v0)) v0 = 0.0;
-    v1      = v0;
-    v2      = v0;
-    current = 0.0;
-    tied    = 1'b0;
-    v_held  = 0.0;
-    t_start = 0.0;
+    v1         = v0;
+    v2         = v0;
+    current    = 0.0;
+    tied       = 1'b0;
+    v_held     = 0.0;
+    t_start    = 0.0;
     trajectory = 0;
     publish_law();
-    vctrl = v2;
-    ready = 1'b1;
+    vctrl      = v2;
+    ready      = 1'b1;
   end
 
   // NETWORK
@@ -92,12 +92,17 @@ module lpf_model (
 
   // EVENTS
   always @(i_pump, tie, v_tie) begin
-    real v_c1;
+    real v1_now, v2_now;
     wait (ready);
-    v_c1    = c1_voltage_at($realtime);
-    v2      = vctrl_at($realtime);
-    v1      = v_c1;
-    t_start = $realtime;
+    // Re-anchor only when time has moved. A second event at the same instant would
+    // otherwise round vctrl by one ulp and re-trigger the pump model forever.
+    if ($realtime != t_start) begin
+      v1_now  = c1_voltage_at($realtime);
+      v2_now  = vctrl_at($realtime);
+      v1      = v1_now;
+      v2      = v2_now;
+      t_start = $realtime;
+    end
     current = i_pump;
     tied    = tie;
     v_held  = v_tie;

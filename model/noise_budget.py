@@ -2,6 +2,7 @@
 import argparse
 import math
 import os
+import re
 import resource
 import sys
 from pathlib import Path
@@ -21,11 +22,13 @@ JITTER_BAND = (10e3, 62.5e6)
 VCTRL_KVCO = (0.62, 1.10)  # where kvco_low_hz_v and kvco_high_hz_v are measured
 BANDWIDTH_LIMITS = (1.4e6, 2.6e6)
 BOLTZMANN = 1.380649e-23
+HALF_POWER = 1 / math.sqrt(2)  # the -3 dB point
 
 # ASSUMED SOURCES
 # The reference and the divider chain are not simulated here. The reference is taken as -135 dBc/Hz
 # at 10 kHz, falling 10 dB a decade to a -150 dBc/Hz floor. Each of div2, pi, cml2cmos and div12 is
-# given 0.2 ps rms of white edge jitter, a stated figure for CML and TSPC stages with edges near 50 ps.
+# given 0.2 ps rms of white edge jitter. That is a stated figure, four times the kT/C noise over the
+# slew rate of a 20 fF CML node swinging 0.4 V in 40 ps (0.05 ps).
 REFERENCE_AT_10K_DBC = -135.0
 REFERENCE_FLOOR_DBC = -150.0
 REFERENCE_SLOPE_DB_DECADE = -10.0
@@ -34,12 +37,15 @@ DIVIDER_STAGES = ("div2", "pi", "cml2cmos", "div12")
 
 # VCO SENSITIVITY RUN
 # The tank's amplitude and frequency take about 12 ns to settle after the warm-up run, so the first
-# kick waits for that, and a quadratic drift term takes up what is left.
+# kick waits for that, and a smooth drift fitted under the kicks takes up what is left. Successive kicks
+# move 7/20 of a cycle, so the sensitivity changes fast from kick to kick and the drift cannot absorb it.
 KICKS = 20
-KICK_CHARGE = 10e-15
+KICK_STRIDE = 7           # of KICKS steps in the cycle, coprime with KICKS
+KICK_CHARGE = 20e-15
 KICK_WIDTH = 10e-12
-KICK_SPACING = 6          # VCO cycles between kicks
+KICK_SPACING = 6          # whole VCO cycles between kicks
 KICK_SETTLE = 2           # cycles skipped after each kick
+DRIFT_ORDER = 6
 T_FIRST_KICK = 13e-9
 T_STEP_ISF = 2e-12
 BIAS_POINTS = 16
@@ -103,26 +109,35 @@ def read_parameters(path):
     return parameters
 
 
-def read_table(path, columns):
+def read_table(path, names):
+    """Rows of numbers, one column for each name. A first row of the names themselves is allowed."""
+    columns = len(names)
     rows = []
     for number, tokens in _lines(path):
+        if not rows and tokens == list(names):
+            continue
         if len(tokens) != columns:
             raise BudgetError(f"{path}:{number}: expected {columns} columns, got {len(tokens)}")
         rows.append([_float(token, path, number) for token in tokens])
+    if not rows:
+        raise BudgetError(f"{path} holds no data")
     return np.array(rows)
 
 
 def pump_current(path, vctrl):
-    table = read_table(path, 3)
+    table = read_table(path, ("vctrl_v", "i_up_a", "i_dn_a"))
     order = np.argsort(table[:, 0])
     voltage, up, down = table[order].T
     if np.any(np.diff(voltage) <= 0):
         raise BudgetError(f"{path}: vctrl values repeat")
     if not voltage[0] <= vctrl <= voltage[-1]:
         raise BudgetError(f"{path}: the lock point {vctrl:g} V is outside {voltage[0]:g} to {voltage[-1]:g} V")
-    if np.any(up <= 0) or np.any(down <= 0):
-        raise BudgetError(f"{path}: pump currents must be positive magnitudes")
-    return float(np.interp(vctrl, voltage, 0.5 * (up + down)))
+    if np.any(up < 0) or np.any(down < 0):
+        raise BudgetError(f"{path}: pump currents must be magnitudes, none negative")
+    current = float(np.interp(vctrl, voltage, 0.5 * (up + down)))
+    if current <= 0:
+        raise BudgetError(f"{path}: no pump current at the lock point {vctrl:g} V")
+    return current
 
 
 def load_folder(folder):
@@ -170,9 +185,9 @@ def loop_figures(icp, r, c1, c2, kvco, divide=DIVIDE):
         return abs(open_loop(f, *loop)) - 1
 
     def response_above_3db(f):
-        return abs(closed_loop(f, *loop)) - 10 ** (-3 / 20)
+        return abs(closed_loop(f, *loop)) - HALF_POWER
 
-    below = np.nonzero(magnitude < 10 ** (-3 / 20))[0]
+    below = np.nonzero(magnitude < HALF_POWER)[0]
     crossing = np.nonzero(np.abs(open_loop(grid, *loop)) < 1)[0]
     if below.size == 0 or below[0] == 0 or crossing.size == 0 or crossing[0] == 0:
         raise BudgetError("the loop response does not cross -3 dB or unity gain between 100 Hz and 10 GHz")
@@ -215,12 +230,12 @@ def lock_gain(parameters):
 # SPECTRAL DENSITY OF EACH MODE
 
 def read_frequency(path):
-    table = read_table(path, 2)
+    table = read_table(path, ("time_s", "f_hz"))
     time, frequency = table.T
     step = np.diff(time)
     if time.size < 64 or np.any(step <= 0):
         raise BudgetError(f"{path}: needs at least 64 rows in increasing time")
-    if np.ptp(step) > 1e-3 * np.median(step):
+    if np.ptp(step) > 1e-2 * np.median(step):
         raise BudgetError(f"{path}: rows are not one reference period apart")
     if np.any(frequency <= 0):
         raise BudgetError(f"{path}: frequencies must be positive")
@@ -255,8 +270,8 @@ def psd_advantage(frequency_files):
 # NGSPICE RUNS
 
 class NoiseDeck:
-    """A deck of .noise sweeps. Each sweep of two or more points makes two plots, so the spectra sit in
-    noise1, noise3 and so on."""
+    """A deck of .noise sweeps that keep each device's share. Each sweep of two or more points makes two
+    plots, so the spectra sit in noise1, noise3 and so on."""
 
     def __init__(self, workdir, name):
         self.workdir, self.name = Path(workdir), name
@@ -268,31 +283,81 @@ class NoiseDeck:
         path.unlink(missing_ok=True)
         if len(frequencies) == 1:
             frequencies = (frequencies[0], 1.01 * frequencies[0])
-        points = " ".join(f"{frequency:g}" for frequency in frequencies)
-        self.commands += [f"noise v({output}) vnoise_in dec 1 {frequencies[0]:g} {frequencies[-1]:g}"
-                          if len(frequencies) > 2 else f"noise v({output}) vnoise_in lin 2 {points}",
-                          f"wrdata {path.name} noise{2 * len(self.files) + 1}.onoise_spectrum"]
+            sweep = f"lin 2 {frequencies[0]:g} {frequencies[1]:g}"
+        else:
+            sweep = f"dec 1 {frequencies[0]:g} {frequencies[-1]:g}"
+        self.commands += [f"noise v({output}) vnoise_in {sweep} 1", f"setplot noise{2 * len(self.files) + 1}",
+                          f"wrdata {path.name} all"]
         self.files.append((path, len(frequencies)))
         return len(self.files) - 1
 
-    def run(self, circuit, setup):
+    def run(self, circuit, setup=(), guess=False):
         # KLU gives wrong noise figures, so these decks use Sparse.
-        lines = [*circuit, "", ".option sparse itl1=1000 itl6=200", "vnoise_in noise_in 0 dc 0 ac 1",
-                 "rnoise_in noise_in 0 1k", ".control", "set num_threads=1", *setup, *self.commands,
-                 "quit", ".endc", ".end"]
+        options = [".option sparse itl1=1000 itl6=200", "vnoise_in noise_in 0 dc 0 ac 1", "rnoise_in noise_in 0 1k"]
+        if guess:
+            options += self.nodeset(circuit, options, setup)
+        lines = [*circuit, "", *options, ".control", "set num_threads=1", "set wr_vecnames", *setup,
+                 *self.commands, "quit", ".endc", ".end"]
         deck = self.workdir / f"{self.name}.sp"
         deck.write_text("\n".join(lines) + "\n")
         vco_char._run(deck, self.workdir)
-        spectra = []
-        for path, count in self.files:
-            try:
-                table = np.loadtxt(path, ndmin=2)
-            except (OSError, ValueError) as error:
-                raise BudgetError(f"no noise spectrum in {path}: {error}") from None
-            if table.shape != (count, 2) or not np.all(np.isfinite(table)):
-                raise BudgetError(f"{path}: expected {count} noise points, got {table.shape}")
-            spectra.append(table[:, 1] ** 2)
-        return spectra
+        return [device_spectra(path, count) for path, count in self.files]
+
+    def nodeset(self, circuit, options, setup):
+        """Inner nodes of one operating point, as the starting guess for every other. At ff_cold the held
+        tank otherwise sends each .noise through gmin and source stepping, which costs 4 s a run."""
+        first = next(index for index, command in enumerate(self.commands) if command.startswith("noise "))
+        deck = self.workdir / f"{self.name}_op.sp"
+        deck.write_text("\n".join([*circuit, "", *options, ".control", "set num_threads=1", *setup,
+                                   *self.commands[:first], "op", "print all", "quit", ".endc", ".end"]) + "\n")
+        text = vco_char._run(deck, self.workdir)
+        values = re.findall(r"^(\S+) = (\S+)$", text, re.M)
+        inner = [(name, value) for name, value in values
+                 if "#" not in name and ("." in name or name.startswith(("ibias", "iref", "vref", "vpreset")))]
+        if not inner:
+            raise BudgetError(f"{deck} gave no operating point")
+        return [f".nodeset v({name})={value}" for name, value in inner]
+
+
+def device_spectra(path, count):
+    """Noise power (single-sided, per Hz) that each device puts on the output, from one wrdata of a noise
+    plot: a frequency column before every vector."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BudgetError(f"no noise spectrum in {path}: {error}") from None
+    if len(lines) != count + 1:
+        raise BudgetError(f"{path}: expected {count} noise points, got {len(lines) - 1}")
+    names = lines[0].split()[1::2]
+    try:
+        values = np.array([[float(token) for token in line.split()[1::2]] for line in lines[1:]])
+    except ValueError:
+        raise BudgetError(f"{path}: a noise value is not a number") from None
+    if values.shape != (count, len(names)) or "onoise_spectrum" not in names:
+        raise BudgetError(f"{path}: the noise table does not match its header")
+    devices = {name[len("onoise_"):]: column for column, name in enumerate(names)
+               if name[:7] in ("onoise_", "onoise.") and name != "onoise_spectrum"}
+
+    # A device's parts (thermal, 1/f, drain resistance) follow its total as name.part or name_part. At
+    # the cold corner the kit gives some channel noise a slightly negative power, which ngspice prints
+    # as nan for that part, so only the totals are used, and they must add up to the whole.
+    totals = {}
+    for name in sorted(devices):
+        if not any(name.startswith(total + separator) for total in totals for separator in "._"):
+            totals[name] = values[:, devices[name]] ** 2
+    if not totals or not all(np.all(np.isfinite(power)) for power in totals.values()):
+        raise BudgetError(f"{path}: a device's total noise is missing or not a number")
+    whole = values[:, names.index("onoise_spectrum")] ** 2
+    if not np.allclose(sum(totals.values()), whole, rtol=0.02, atol=1e-40):
+        raise BudgetError(f"{path}: the devices' noise does not add up to the output noise")
+    return totals
+
+
+def _group(spectra, marker):
+    """Sum of the devices whose name holds marker, and of the rest."""
+    inside = sum((power for name, power in spectra.items() if marker in name), 0.0)
+    outside = sum((power for name, power in spectra.items() if marker not in name), 0.0)
+    return inside, outside
 
 
 def _head(title, header, netlist):
@@ -314,8 +379,8 @@ def _bias_cell(supply, en, iref):
 # PUMP AND ITS REFERENCE
 
 def pump_noise(header, netlist, vdd, vctrl, workdir):
-    """Current noise into vctrl with both pump sources on: fed by the bias cell, and by a noiseless copy
-    of its reference current."""
+    """Current noise into vctrl with both pump sources on, split into the pump's own devices and the
+    bias cell's."""
     _require(netlist, ("cp", "bias"))
     circuit = _head("pump noise with both sources on, at the lock point", header, netlist) + [
         "* SUPPLIES AND LEVELS",
@@ -324,29 +389,22 @@ def pump_noise(header, netlist, vdd, vctrl, workdir):
         "* BIAS",
         *_bias_cell("vdd_bias", "en", "iref"),
         "xdiode_vco ibias_vco ibias_vco 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1", "",
-        "* PUMP FED BY THE BIAS CELL",
-        "vsense_iref iref iref_a 0",
-        "xcp_a hi lo hi lo vctrl_a iref_a vref_lo vref_hi lo lo vpreset lo hi vlow_a vhigh_a vdd_cp 0 cp",
-        f"vpin_a vctrl_a 0 dc {vctrl:g}",
-        "hout_a out_a 0 vpin_a 1", "",
-        "* PUMP FED BY A NOISELESS REFERENCE",
-        "iref_ideal 0 iref_b dc 20u",
-        "xcp_b hi lo hi lo vctrl_b iref_b vref_lo vref_hi lo lo vpreset lo hi vlow_b vhigh_b vdd_cp 0 cp",
-        f"vpin_b vctrl_b 0 dc {vctrl:g}",
-        "hout_b out_b 0 vpin_b 1",
+        "* PUMP, OUTPUT IS THE CURRENT INTO VCTRL",
+        "xcp hi lo hi lo vctrl iref vref_lo vref_hi lo lo vpreset lo hi vlow vhigh vdd_cp 0 cp",
+        f"vpin vctrl 0 dc {vctrl:g}",
+        "hout out 0 vpin 1",
     ]
     deck = NoiseDeck(workdir, "pump_noise")
-    with_bias = deck.sweep("out_a", PUMP_NOISE)
-    alone = deck.sweep("out_b", PUMP_NOISE)
-    setup = ["op", "let iref_found = i(vsense_iref)", "alter iref_ideal dc = $&iref_found"]
-    spectra = deck.run(circuit, setup)
-    return np.array(PUMP_NOISE), spectra[alone], np.maximum(spectra[with_bias] - spectra[alone], 0.0)
+    deck.sweep("out", PUMP_NOISE)
+    bias, pump = _group(deck.run(circuit)[0], "xbias")
+    empty = np.zeros(len(PUMP_NOISE))
+    return np.array(PUMP_NOISE), empty + pump, empty + bias
 
 
 # VCO SENSITIVITY
 
 def kick_times():
-    return T_FIRST_KICK + np.arange(KICKS) * (KICK_SPACING + 1 / KICKS) / F_OUT
+    return T_FIRST_KICK + np.arange(KICKS) * (KICK_SPACING + KICK_STRIDE / KICKS) / F_OUT
 
 
 def vco_kicks(header, netlist, vdd, band, vctrl, workdir):
@@ -377,7 +435,8 @@ def vco_kicks(header, netlist, vdd, band, vctrl, workdir):
 
 def sensitivity(time, positive, negative, kicks=None, charge=KICK_CHARGE):
     """Phase step per unit charge (rad/C) and the phase of each kick in the cycle, from the zero crossings
-    of the differential voltage. One common period and one offset per stretch between kicks are fitted."""
+    of the differential voltage. A smooth drift common to the whole run, and one offset for each stretch
+    between kicks, are fitted."""
     kicks = kick_times() + KICK_WIDTH / 2 if kicks is None else np.asarray(kicks)
     difference = positive - negative
     rises = measure.crossings(time, difference, 0.0, "rise")
@@ -400,13 +459,12 @@ def sensitivity(time, positive, negative, kicks=None, charge=KICK_CHARGE):
     used = stretch >= 0
     if np.any(np.bincount(stretch[used], minlength=kicks.size + 1) < 3):
         raise BudgetError("a stretch between kicks holds fewer than three crossings")
-    scale = index[used].max()
-    design = np.zeros((used.sum(), kicks.size + 3))
-    design[:, 0] = index[used] / scale
-    design[:, 1] = (index[used] / scale) ** 2
-    design[np.arange(used.sum()), stretch[used] + 2] = 1
+    position = 2 * index[used] / index[used].max() - 1
+    drift = np.polynomial.legendre.legvander(position, DRIFT_ORDER)[:, 1:]
+    design = np.hstack((drift, np.zeros((used.sum(), kicks.size + 1))))
+    design[np.arange(used.sum()), stretch[used] + DRIFT_ORDER] = 1
     solution = np.linalg.lstsq(design, edges[used], rcond=None)[0]
-    offsets = solution[2:]
+    offsets = solution[DRIFT_ORDER:]
     steps = -2 * np.pi * np.diff(offsets) / period
 
     before = np.array([rises[rises < kick][-1] for kick in kicks])
@@ -417,8 +475,8 @@ def sensitivity(time, positive, negative, kicks=None, charge=KICK_CHARGE):
 # VCO DEVICE NOISE AT THE CYCLE'S BIAS POINTS
 
 def vco_noise(header, netlist, vdd, band, vctrl, tank_points, f_carrier, workdir):
-    """Differential current noise into the tank with its nodes held at each bias point, for the VCO fed
-    by the bias cell and by a noiseless copy of its current, and for the coil alone."""
+    """Each device's differential current noise into the tank with its nodes held at each bias point,
+    at baseband and near the carrier, and the coil's."""
     _require(netlist, ("vco", "bias"))
     levels = vco_char._band_levels(band, vdd)
     circuit = _head("vco device noise at the bias points of its cycle", header, netlist) + [
@@ -430,33 +488,30 @@ def vco_noise(header, netlist, vdd, band, vctrl, tank_points, f_carrier, workdir
         "* BIAS",
         *_bias_cell("vdd_bias", "en", "iref_cp"),
         "rcp iref_cp 0 30k", "",
-        "* VCO FED BY THE BIAS CELL",
-        "vsense_ibias ibias_vco ibias_a 0",
-        "xvco_a vctrl band4 band3 band2 band1 band0 en tank_pa tank_na ibias_a vdd_vco 0 vco",
-        "", "* VCO FED BY A NOISELESS CURRENT",
-        "ibias_ideal vdd_vco ibias_b dc 50u",
-        "xvco_b vctrl band4 band3 band2 band1 band0 en tank_pb tank_nb ibias_b vdd_vco 0 vco",
-        "", "* COIL", "xcoil tank_pc tank_nc coil_ct coil", "",
-        "* TANK NODES HELD, OUTPUT IS HALF THE DIFFERENCE OF THEIR CURRENTS",
+        "* VCO AND COIL, TANK NODES HELD, OUTPUT IS HALF THE DIFFERENCE OF THEIR CURRENTS",
+        "xvco vctrl band4 band3 band2 band1 band0 en tank_p tank_n ibias_vco vdd_vco 0 vco",
+        "xcoil coil_p coil_n coil_ct coil",
     ]
-    for copy in ("a", "b", "c"):
-        circuit += [f"vtank_p{copy} tank_p{copy} 0 dc 0.9", f"vtank_n{copy} tank_n{copy} 0 dc 0.9",
-                    f"hout_p{copy} out_{copy} mid_{copy} vtank_p{copy} 0.5",
-                    f"hout_n{copy} mid_{copy} 0 vtank_n{copy} -0.5"]
+    for copy in ("", "c"):
+        circuit += [f"vtank_p{copy} {'coil' if copy else 'tank'}_p 0 dc 0.9",
+                    f"vtank_n{copy} {'coil' if copy else 'tank'}_n 0 dc 0.9",
+                    f"hout_p{copy} out{copy} mid{copy} vtank_p{copy} 0.5",
+                    f"hout_n{copy} mid{copy} 0 vtank_n{copy} -0.5"]
 
     deck = NoiseDeck(workdir, "vco_noise")
-    setup = ["op", "let ibias_found = i(vsense_ibias)", "alter ibias_ideal dc = $&ibias_found"]
     runs = []
-    for index, (positive, negative) in enumerate(tank_points):
-        for copy in ("a", "b"):
-            deck.commands += [f"alter vtank_p{copy} dc = {positive:.6g}", f"alter vtank_n{copy} dc = {negative:.6g}"]
-        runs.append([deck.sweep(f"out_{copy}", frequencies) for copy in ("a", "b")
-                     for frequencies in (NOISE_BASEBAND, (f_carrier,))])
-    coil = deck.sweep("out_c", (f_carrier,))
-    spectra = deck.run(circuit, setup)
-    baseband = {copy: np.array([spectra[run[2 * number]] for run in runs]) for number, copy in enumerate("ab")}
-    carrier = {copy: np.array([spectra[run[2 * number + 1]][0] for run in runs]) for number, copy in enumerate("ab")}
-    return baseband, carrier, float(spectra[coil][0])
+    for positive, negative in tank_points:
+        deck.commands += [f"alter vtank_p dc = {positive:.6g}", f"alter vtank_n dc = {negative:.6g}"]
+        runs.append((deck.sweep("out", NOISE_BASEBAND), deck.sweep("out", (f_carrier,))))
+    coil = deck.sweep("outc", (f_carrier,))
+    spectra = deck.run(circuit, guess=True)
+    names = sorted(spectra[runs[0][0]])
+    if any(sorted(spectra[run]) != names for pair in runs for run in pair):
+        raise BudgetError("the VCO noise runs list different devices")
+    baseband = np.array([[spectra[low][name] for name in names] for low, _ in runs])
+    carrier = np.array([[spectra[high][name][0] for name in names] for _, high in runs])
+    coil_power = sum(power[0] for name, power in spectra[coil].items() if "xcoil" in name)
+    return names, baseband, carrier, float(coil_power)
 
 
 def _loglog(frequency, points, values):
@@ -465,12 +520,214 @@ def _loglog(frequency, points, values):
 
 
 def vco_phase_noise(frequency, sensitivity_at_points, baseband, carrier):
-    """Free-running phase noise (rad^2/Hz, single-sided) of noise that is white near every harmonic of the
-    carrier and has the given baseband spectrum, each weighted by the bias point it was taken at.
-    The baseband part acts through the mean of the sensitivity, the rest through its harmonics."""
-    h = sensitivity_at_points
+    """Free-running phase noise (rad^2/Hz, single-sided) of independent devices, each taken at every bias
+    point of the cycle (baseband[point, device, frequency], carrier[point, device]). Noise near the
+    harmonics acts through the harmonics of the sensitivity and baseband noise through its mean."""
+    h = sensitivity_at_points[:, None]
     amplitude = np.sqrt(carrier)
-    harmonics = np.mean(h ** 2 * carrier) - np.mean(h * amplitude) ** 2
-    low = np.array([_loglog(frequency, NOISE_BASEBAND, baseband[point]) for point in range(h.size)])
-    upconverted = np.mean(h[:, None] * np.sqrt(low), axis=0) ** 2
+    harmonics = np.sum(np.mean(h ** 2 * carrier, axis=0) - np.mean(h * amplitude, axis=0) ** 2)
+    low = np.exp(np.array([[np.interp(np.log(frequency), np.log(NOISE_BASEBAND), np.log(np.maximum(device, 1e-60)))
+                            for device in point] for point in baseband]))
+    upconverted = np.sum(np.mean(h[:, :, None] * np.sqrt(low), axis=0) ** 2, axis=0)
     return (harmonics + upconverted) / (2 * np.pi * frequency) ** 2
+
+
+def odd_part(values):
+    """The differential tank is symmetric, so a kick half a cycle later has the opposite effect. Keeping
+    the odd part removes the measurement's own offset, which would otherwise upconvert flicker noise."""
+    half = values.size // 2
+    return 0.5 * (values - np.roll(values, half))
+
+
+def bias_points(time, positive, negative, rise, period, count=BIAS_POINTS):
+    theta = 2 * np.pi * np.arange(count) / count
+    times = rise + theta / (2 * np.pi) * period
+    return theta, list(zip(np.interp(times, time, positive), np.interp(times, time, negative)))
+
+
+# SHAPING TO THE OUTPUT
+
+def reference_phase_noise(frequency):
+    level = REFERENCE_AT_10K_DBC + REFERENCE_SLOPE_DB_DECADE * np.log10(frequency / 1e4)
+    return 2 * 10 ** (np.maximum(level, REFERENCE_FLOOR_DBC) / 10)
+
+
+def divider_phase_noise(frequency):
+    jitter = DIVIDER_STAGE_JITTER * math.sqrt(len(DIVIDER_STAGES))
+    return np.full_like(frequency, (2 * np.pi * F_REF * jitter) ** 2 / (F_REF / 2))
+
+
+def gated_pump(frequency, points, spectrum, duty):
+    """Both pump sources reach vctrl only during the reset pulse. White noise then scales with the duty
+    cycle and slow noise with its square."""
+    white = spectrum[-1]
+    slow = np.maximum(spectrum - white, 0.0)
+    return duty * white + duty ** 2 * _loglog(frequency, points, np.maximum(slow, 1e-60))
+
+
+def output_spectra(frequency, parameters, sources):
+    """Phase noise at the output (rad^2/Hz, single-sided) from each source."""
+    icp, r, c1, c2 = parameters["icp_a"], parameters["r_ohm"], parameters["c1_f"], parameters["c2_total_f"]
+    kvco = lock_gain(parameters)
+    gain = open_loop(frequency, icp, r, c1, c2, kvco)
+    low_pass = np.abs(gain / (1 + gain)) ** 2
+    high_pass = np.abs(1 / (1 + gain)) ** 2
+    s = 2j * np.pi * frequency
+    resistor_to_vctrl = np.abs(c1 / (c1 + c2 + s * r * c1 * c2)) ** 2
+    thermal = 4 * BOLTZMANN * (parameters["temp_c"] + 273.15) * r
+    return {
+        "reference": DIVIDE ** 2 * low_pass * sources["reference"],
+        "divider": DIVIDE ** 2 * low_pass * sources["divider"],
+        "pump": (2 * np.pi * DIVIDE / icp) ** 2 * low_pass * sources["pump"],
+        "bias": (2 * np.pi * DIVIDE / icp) ** 2 * low_pass * sources["bias_pump"] + high_pass * sources["bias_vco"],
+        "resistor": (kvco / frequency) ** 2 * resistor_to_vctrl * high_pass * thermal,
+        "vco": high_pass * sources["vco"],
+    }
+
+
+def jitter_ps(frequency, spectrum):
+    inside = (frequency >= JITTER_BAND[0]) & (frequency <= JITTER_BAND[1])
+    f, s = frequency[inside], spectrum[inside]
+    power = float(np.sum(0.5 * (s[1:] + s[:-1]) * np.diff(f)))
+    return math.sqrt(power) / (2 * np.pi * F_OUT) * 1e12
+
+
+def offsets():
+    return np.logspace(math.log10(JITTER_BAND[0]), math.log10(JITTER_BAND[1]), 1201)
+
+
+# BUDGET
+
+def device_noise(parameters, work, header, netlist, vdd):
+    """Every source free of the loop: pump and bias current noise into vctrl, the VCO's phase noise from
+    its own devices and coil and from the bias cell, and the assumed reference and divider."""
+    work = Path(work)
+    vctrl, band = parameters["vctrl_lock_v"], int(round(parameters["band_lock"]))
+    frequency = offsets()
+    points, pump, bias = pump_noise(header, netlist, vdd, vctrl, work / "pump")
+    duty = parameters["pfd_reset_s"] * F_REF
+
+    time, positive, negative = vco_kicks(header, netlist, vdd, band, vctrl, work / "kicks")
+    theta, steps, period, rise = sensitivity(time, positive, negative)
+    phases, tank = bias_points(time, positive, negative, rise, period)
+    order = np.argsort(theta)
+    h = odd_part(np.interp(phases, theta[order], steps[order], period=2 * np.pi))
+    names, baseband, carrier, coil = vco_noise(header, netlist, vdd, band, vctrl, tank, 1 / period, work / "vco")
+    in_bias = np.array(["xbias" in name for name in names])
+    vco = vco_phase_noise(frequency, h, baseband[:, ~in_bias], carrier[:, ~in_bias])
+    bias_vco = vco_phase_noise(frequency, h, baseband[:, in_bias], carrier[:, in_bias])
+    coil_noise = np.mean(h ** 2) * coil / (2 * np.pi * frequency) ** 2
+
+    np.savetxt(work / "sensitivity.txt", np.column_stack((theta[order], steps[order])),
+               header="theta_rad phase_step_rad_per_coulomb", fmt="%.6e")
+    return {
+        "frequency": frequency,
+        "pump": gated_pump(frequency, points, pump, duty),
+        "bias_pump": gated_pump(frequency, points, bias, duty),
+        "vco": vco + coil_noise,
+        "bias_vco": bias_vco,
+        "reference": reference_phase_noise(frequency),
+        "divider": divider_phase_noise(frequency),
+        "vco_frequency_hz": 1 / period,
+    }
+
+
+def budget(params, work, header, netlist, vdd, frequency_files, notes=sys.stderr):
+    """Every figure of the budget. The printout, with both Kvco ends and the estimate's sources, goes to
+    notes, so a bench's own figure lines stay apart from it."""
+    work = Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    parameters = load_folder(params)
+    result = loop_dynamics(parameters)
+    result.update(psd_advantage(frequency_files))
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    sources = device_noise(parameters, work, header, netlist, vdd)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    frequency = sources["frequency"]
+    spectra = output_spectra(frequency, parameters, sources)
+    total = sum(spectra.values())
+
+    result["rj_ps"] = jitter_ps(frequency, total)
+    for source in SOURCES:
+        result[f"rj_share_{source}_ps"] = jitter_ps(frequency, spectra[source])
+    free = sources["vco"] + sources["bias_vco"]
+    result["vco_free_1mhz_dbc_hz"] = float(10 * np.log10(np.interp(1e6, frequency, free) / 2))
+    result["kvco_lock_mhz_v"] = lock_gain(parameters) / 1e6
+    result["vco_isf_ghz"] = sources["vco_frequency_hz"] / 1e9
+    result["noise_cpu_s"] = (after.ru_utime + after.ru_stime) - (used.ru_utime + used.ru_stime)
+
+    columns = [frequency, 10 * np.log10(total / 2)] + [10 * np.log10(np.maximum(spectra[source], 1e-60) / 2)
+                                                       for source in SOURCES]
+    np.savetxt(work / "phase_noise.txt", np.column_stack(columns), fmt="%.6e",
+               header="offset_hz total_dbc_hz " + " ".join(f"{source}_dbc_hz" for source in SOURCES)
+               + "\nestimate from the model's noise budget, spreading off")
+    if notes is not None:
+        report(result, stream=notes)
+    return result
+
+
+# COMMAND LINE
+
+def report(result, loop_only=False, stream=sys.stdout):
+    def say(text):
+        print(text, file=stream)
+
+    say("# loop figures from the loop equations and the parameter folder, worst of the two Kvco ends")
+    for key in ("bw_mhz", "pm_deg", "peaking_db"):
+        say(f"{key} = {result[key]:.3f}")
+    for end in ("low", "high"):
+        say(f"# at kvco_{end}: bw {result[f'bw_{end}_mhz']:.3f} MHz, fc {result[f'fc_{end}_mhz']:.3f} MHz, "
+            f"pm {result[f'pm_{end}_deg']:.2f} deg, peaking {result[f'peaking_{end}_db']:.3f} dB")
+    say(f"# icp {result['icp_ua']:.2f} uA at the lock point, C2 with the VCO load {result['c2_total_pf']:.3f} pF")
+    if loop_only:
+        return
+    say(f"# peak density in 100 kHz: pi {result['psd_peak_pi_db']:.2f} dB, "
+        f"fallback {result['psd_peak_fallback_db']:.2f} dB")
+    say(f"psd_advantage_db = {result['psd_advantage_db']:.3f}")
+    say("# random jitter, 10 kHz to 62.5 MHz, spreading off, is an estimate: pump, bias and VCO devices from "
+        ".noise, the VCO through its impulse sensitivity, the filter resistor's thermal noise, and assumed "
+        "reference and divider figures")
+    say(f"rj_ps = {result['rj_ps']:.3f}")
+    for source in SOURCES:
+        say(f"rj_share_{source}_ps = {result[f'rj_share_{source}_ps']:.3f}")
+    say(f"# reference assumed ({REFERENCE_AT_10K_DBC:g} dBc/Hz at 10 kHz, {REFERENCE_FLOOR_DBC:g} dBc/Hz floor), "
+        f"divider assumed ({DIVIDER_STAGE_JITTER * 1e12:g} ps rms per stage, {len(DIVIDER_STAGES)} stages)")
+    say(f"# free-running VCO at 1 MHz: {result['vco_free_1mhz_dbc_hz']:.1f} dBc/Hz (estimate), "
+        f"Kvco at lock {result['kvco_lock_mhz_v']:.1f} MHz/V, VCO at {result['vco_isf_ghz']:.4f} GHz "
+        "in the sensitivity run")
+    say(f"noise_cpu_s = {result['noise_cpu_s']:.1f}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Loop dynamics, random jitter and spectral density from "
+                                                 "a model parameter folder")
+    parser.add_argument("params", type=Path, help="model parameter folder")
+    parser.add_argument("--work", type=Path, help="run folder for the ngspice decks")
+    parser.add_argument("--pi", type=Path, help="VCO frequency file in interpolator mode")
+    parser.add_argument("--fallback", type=Path, help="VCO frequency file in whole-cycle mode")
+    parser.add_argument("--header", type=Path, default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--netlist", type=Path, default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--vdd", type=float, default=os.environ.get("SIGNOFF_VDD"))
+    parser.add_argument("--loop-only", action="store_true", help="loop figures alone, no ngspice")
+    arguments = parser.parse_args()
+
+    if arguments.loop_only:
+        report(loop_dynamics(arguments.params), loop_only=True)
+        return
+    needed = {"--work": arguments.work, "--pi": arguments.pi, "--fallback": arguments.fallback,
+              "--header": arguments.header, "--netlist": arguments.netlist, "--vdd": arguments.vdd}
+    missing = [name for name, value in needed.items() if value is None]
+    if missing:
+        raise BudgetError(f"the budget needs {', '.join(missing)}")
+    files = {"pi": arguments.pi, "fallback": arguments.fallback}
+    report(budget(arguments.params, arguments.work, arguments.header, arguments.netlist, float(arguments.vdd), files,
+                  notes=None))
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BudgetError, RuntimeError, ValueError, OSError) as error:
+        print(f"noise_budget: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -100,7 +100,7 @@ module start_bench;
         pause_until = $realtime + periods * T_REF + T_REF / 2.0;
         repeat (4) @(posedge ref_clk);
         write_register(4'd0, 8'b0000_0000);
-        $fdisplay(record, "wake %.15e %0d", $realtime - T_REF - 1e-9, phase);
+        $fdisplay(record, "wake %.15e %0d", $realtime - 1e-9, phase);
         #(WAKE_WINDOW_S);
         $fdisplay(record, "window %.15e", $realtime);
         wait_for_lock(10e-6);
@@ -119,6 +119,7 @@ module start_bench;
   always @(posedge dut.analog.fb) $fdisplay(record, "fb %.15e", $realtime);
   always @(lock) $fdisplay(record, "lock %.15e %0d", $realtime, lock);
   always @(posedge cal_fail) $fdisplay(record, "cal_fail %.15e", $realtime);
+  always @(negedge dut.rst_div) $fdisplay(record, "release %.15e", $realtime);
   always @(dut.band) $fdisplay(record, "band %.15e %0d", $realtime, dut.band);
   always @(dut.preset) $fdisplay(record, "preset %.15e %0d", $realtime, dut.preset);
 

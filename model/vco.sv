@@ -26,7 +26,7 @@ module vco_model (
   localparam int  POINTS  = 13;       // 0.30 to 1.50 V
   localparam real V_FIRST = 0.30;
   localparam real V_STEP  = 0.10;
-  localparam real CHUNK_S = 1e-9;      // integration step
+  localparam real CHUNK_S = 1e-9;     // integration step
 
   real frequency_table [0:BANDS*POINTS-1];
   real start_s;
@@ -144,6 +144,13 @@ module vco_model (
     phase = phase_anchor;
     h     = CHUNK_S;
     f0    = rate(t);
+    if (!(f0 > 0.0) || target - phase > 1e6)
+      $fatal(1, "vco_model: no hit for a target %g cycles ahead at %g Hz", target - phase, f0);
+    if (slope == 0.0 && decay == 0.0) begin
+      u = (target > phase) ? (target - phase) / f0 : 0.0;
+      hit <= #(t + u - $realtime) generation;
+      return;
+    end
     forever begin
       if (target - phase <= 0.0) begin
         u = 0.0;
@@ -223,6 +230,7 @@ module vco_model (
     end
 
   always @(negedge en) begin
+    wait (ready);
     anchor_now();
     running = 1'b0;
     start_epoch++;

@@ -1,8 +1,10 @@
+import importlib.util
 import re
 import shutil
 import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -46,3 +48,72 @@ def test_rtl_bench(bench, tmp_path):
     passed, failed = map(int, summaries[-1])
     assert not failures and failed == 0, "\n".join(failures) or output
     assert passed > 0, output
+
+
+# LOGIC BENCH MEASUREMENTS
+
+def logic_bench():
+    spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def linear_table(top_hz, step_hz=12e6, kvco_hz_v=80e6):
+    grid = np.array([0.30 + 0.10 * step for step in range(13)])
+    return np.array([top_hz - step_hz * band + kvco_hz_v * (grid - 1.10) for band in range(32)])
+
+
+def test_race_threshold_sign_and_size():
+    bench = logic_bench()
+    assert bench.race_threshold(0.0) == pytest.approx(3e9)
+    # fb late by 1.024 ns over a 1.024 us race: the VCO must be 0.1 % fast to win
+    assert bench.race_threshold(1.024e-9) == pytest.approx(3e9 / 0.999, rel=1e-9)
+    assert bench.race_threshold(-1.024e-9) == pytest.approx(3e9 / 1.001, rel=1e-9)
+
+
+def test_calibration_known_table():
+    bench = logic_bench()
+    table = linear_table(3.2e9)
+    # band 16 is 8 MHz fast at 1.10 V and band 17 4 MHz slow; band 16 passes 3 GHz at 1.00 V
+    assert bench.calibration(table, 3e9) == (16, 5)
+    assert bench.calibration(table, 3.003e9) == (16, 6)
+    assert bench.calibration(linear_table(2.9e9), 3e9) == (0, 7)
+
+
+def test_allowed_calibrations_cover_the_start_window():
+    bench = logic_bench()
+    table = linear_table(3.2e9 - 7.5e6)       # band 16 0.5 MHz fast, band 17 11.5 MHz slow at 1.10 V
+    # fb late by 0 to 0.67 ns: the threshold rises by up to 2 MHz, so band 16 may drop
+    late = {"latency": 0.0, "lead": 0}
+    assert {band for band, _ in bench.allowed_calibrations(table, late)} == {15, 16}
+    # fb early by 3.3 to 4 ns: the threshold falls by 9.7 to 11.7 MHz, so band 17 may pass
+    early = {"latency": 0.0, "lead": 1}
+    assert {band for band, _ in bench.allowed_calibrations(table, early)} == {16, 17}
+
+
+def test_vco_table_reader_rejects_bad_input(tmp_path):
+    bench = logic_bench()
+    good = [f"{band} {0.3 + 0.1 * step:.2f} 3.0e9" for band in range(32) for step in range(13)]
+    path = tmp_path / "table.txt"
+    path.write_text("\n".join(good) + "\n")
+    assert bench.read_table(path).shape == (32, 13)
+    path.write_text("\n".join(good[:-1]) + "\n")
+    with pytest.raises(bench.BenchError):
+        bench.read_table(path)
+    path.write_text("\n".join(good[:-1] + ["31 1.50 3.0e9 extra"]) + "\n")
+    with pytest.raises(bench.BenchError):
+        bench.read_table(path)
+    path.write_text("\n".join(good[:-1] + ["31 1.55 3.0e9"]) + "\n")
+    with pytest.raises(bench.BenchError):
+        bench.read_table(path)
+
+
+def test_simulator_errors_are_told_from_checks_and_figures():
+    bench = logic_bench()
+    assert bench.simulator_error("ERROR: model/lpf.sv:118: lpf_model: vctrl = 1.9 V is outside the rails")
+    assert bench.simulator_error("%load/v error: Net arg not a signal?")
+    assert bench.simulator_error("FATAL: model/vco.sv:70: vco_model: bad line")
+    assert not bench.simulator_error("PASS phase error under 100 ps while locked")
+    assert not bench.simulator_error("FAIL CLOSE start error under 4 ns: 5.1 ns")
+    assert not bench.simulator_error("close_error_ns = 0.606")

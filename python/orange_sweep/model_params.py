@@ -22,27 +22,37 @@ PUMP_LEVELS = tuple(round(0.30 + 0.05 * index, 2) for index in range(26))
 MISMATCH_RANGE = (0.45, 1.25)
 
 # VCO STAIRCASE
-# One transient per band steps vctrl through every level. The varactor gates recover from each
-# step through their bias resistors in a few ns, so the staircase reads up to 0.1 % below a
-# fresh start at the same level (band 16 at tt, both ways).
-T_WARM = 4e-9
-T_LEVEL = 1.7e-9
-T_COUNT = 1.33e-9                   # four VCO cycles at the end of each level
+# One transient per band steps vctrl through every level. The varactor gates settle through their
+# bias network over some 200 ns, which no staircase can wait for, so the table reads low. At tt it
+# read 3.5 MHz (0.12 %) below the VCO settled for 250 ns at band_lock and vctrl_lock.
+T_WARM = 3e-9
+T_LEVEL = 1.0e-9
+T_COUNT = 0.667e-9                  # two VCO cycles at the end of each level
+T_TAIL = 0.4e-9                     # one more cycle, so a rise closes the last count
 T_VCTRL_EDGE = 0.1e-9
-R_VCTRL = 100                       # source resistance into the filter's vctrl node
+R_VCTRL = 10                        # source resistance into the filter's vctrl node
 VCTRL_TOLERANCE = 5e-3
 
 # FILTER
 F_FILTER = 300e3                    # near 1/(2 pi R C1), where R and C1 both show
+
 # VCO START
 T_EN = 1e-9
-T_START_RUN = 40e-9
-KICK_CHARGE = 1e-15                 # a small asymmetry stands in for the noise that starts the tank
+T_START_RUN = 250e-9
+# The varactor bias network takes some 200 ns to settle after enable. The run counts settling
+# against its own end frequency, so twice the table's time step serves: the step's frequency
+# error is a near-constant factor that drops out.
+T_START_STEP = 2 * vco_char.T_STEP
+# Devices are silent in transient, so a 20 nA sine near the tank frequency, from enable on, stands
+# in for the noise that starts the tank. It could pull the running tank by about 1 kHz.
+SEED_CURRENT = 20e-9
 START_AMPLITUDE = 0.9
 START_FREQUENCY = 1e-3
+
 # DIVIDER RELEASE
 F_PI = 1.5e9
 T_RELEASE = 6.9 / F_PI
+
 # PFD
 T_EDGE = 30e-12
 R_SOURCE = 300
@@ -83,6 +93,39 @@ def read_parameters(path):
             raise ParameterError(f"{path}:{number}: bad or repeated value for {fields[0]}")
         values[fields[0]] = value
     return values
+
+
+def read_table(path, columns):
+    rows = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        fields = line.split()
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise ParameterError(f"{path}:{number}: {line!r} is not {columns} numbers") from None
+        if len(row) != columns or not all(math.isfinite(value) for value in row):
+            raise ParameterError(f"{path}:{number}: {line!r} is not {columns} numbers")
+        rows.append(row)
+    if not rows:
+        raise ParameterError(f"{path} holds no rows")
+    return np.array(rows)
+
+
+def read_pump_table(path):
+    rows = read_table(path, 3)
+    if np.any(np.diff(rows[:, 0]) <= 0):
+        raise ParameterError(f"{path}: vctrl does not increase")
+    return rows[:, 0], rows[:, 1], rows[:, 2]
+
+
+def pump_current(pump, vctrl):
+    levels, up, down = pump
+    if not levels[0] <= vctrl <= levels[-1]:
+        raise ParameterError(f"{vctrl:g} V is outside the pump table")
+    return float(np.interp(vctrl, levels, 0.5 * (np.asarray(up) + np.asarray(down))))
 
 
 def write_table(path, header, rows, formats):
@@ -173,23 +216,24 @@ def pump_mismatch(levels, up, down, span=MISMATCH_RANGE):
 
 
 def start_time(time, difference, enable, amplitude=START_AMPLITUDE, tolerance=START_FREQUENCY):
-    """From enable until the swing reaches `amplitude` of its end value and the cycle
-    frequency stays within `tolerance` of its mean over the last quarter."""
+    """From enable until the swing reaches `amplitude` of its end value and every later cycle
+    stays within `tolerance` of the end frequency, the mean over the last eighth of the cycles."""
     rises = measure.crossings(time, difference, 0.0, "rise")
     rises = rises[rises > enable]
-    if rises.size < 12:
+    if rises.size < 16:
         raise ParameterError(f"the VCO makes only {rises.size} cycles after enable")
     peaks = np.array([np.max(difference[(time >= first) & (time < second)])
                       for first, second in zip(rises[:-1], rises[1:])])
     frequency = 1 / np.diff(rises)
-    tail = max(3, frequency.size // 4)
-    final_peak, final_frequency = np.mean(peaks[-tail:]), np.mean(frequency[-tail:])
-    grown = np.flatnonzero(peaks >= amplitude * final_peak)
-    off = np.flatnonzero(np.abs(frequency / final_frequency - 1) > tolerance)
-    if not grown.size or (off.size and off[-1] >= frequency.size - tail):
-        raise ParameterError("the VCO has not settled by the end of the start run")
+    tail = frequency.size // 8
+    final = np.mean(frequency[-tail:])
+    drift = np.mean(frequency[-2 * tail:-tail]) / final - 1
+    if abs(drift) > tolerance / 5:
+        raise ParameterError(f"the VCO frequency still moves {drift:+.3%} over the last quarter of the start run")
+    grown = np.flatnonzero(peaks >= amplitude * np.mean(peaks[-tail:]))
+    off = np.flatnonzero(np.abs(frequency / final - 1) > tolerance)
     settled = rises[off[-1] + 1] if off.size else rises[0]
-    return float(max(rises[grown[0]], settled) - enable)
+    return float(max(rises[grown[0]], settled) - enable), float(final)
 
 
 def pi_phases(text):
@@ -292,7 +336,7 @@ def _level_ends(count):
 def vco_table(header, netlist, vdd, work, bands=range(vco_char.BANDS), levels=VCO_LEVELS):
     _cells(netlist, ("vco", "outbuf", "lpf"))
     work.mkdir(parents=True, exist_ok=True)
-    stop = _level_ends(len(levels))[-1]
+    stop = _level_ends(len(levels))[-1] + T_TAIL
     circuit = vco_char._circuit(header, netlist, vdd, _staircase_source(levels))
     saved = "v(vco_p) v(vco_n) v(vctrl)"
     lines = ["* vco tuning staircase, every band", *circuit, *_control(saved)]
@@ -324,12 +368,12 @@ def vco_table(header, netlist, vdd, work, bands=range(vco_char.BANDS), levels=VC
 
 # PUMP, LEAKAGE
 
-def pump_sweep(header, netlist, vdd, work, band, vctrl_lock, levels=PUMP_LEVELS):
-    _cells(netlist, ("cp", "bias", "vco", "lpf"))
+def pump_sweep(header, netlist, vdd, work, vctrl_lock, levels=PUMP_LEVELS):
+    _cells(netlist, ("cp", "bias", "lpf"))
     path = work / "pump.txt"
     path.unlink(missing_ok=True)
     lines = [*_head(header, netlist, "pump currents and hold leakage"),
-             f"vdd_cp vdd_cp 0 {vdd:g}", f"vdd_bias vdd_bias 0 {vdd:g}", f"vdd_vco vdd_vco 0 {vdd:g}",
+             f"vdd_cp vdd_cp 0 {vdd:g}", f"vdd_bias vdd_bias 0 {vdd:g}",
              f"vhi hi 0 {vdd:g}", "vlo lo 0 0", f"vsweep vsweep 0 {vctrl_lock:g}", "",
              "* UP ONLY, DOWN ONLY",
              "vup vsweep vctrl_u 0",
@@ -338,15 +382,11 @@ def pump_sweep(header, netlist, vdd, work, band, vctrl_lock, levels=PUMP_LEVELS)
              "vdn vsweep vctrl_d 0",
              "xcp_d lo hi hi lo vctrl_d iref_d vref_lo_d vref_hi_d lo lo vpreset_d lo hi vlow_d vhigh_d vdd_cp 0 cp",
              *_bias("d", vdd), "",
-             "* HOLD, WITH THE FILTER AND THE VCO ON VCTRL",
+             "* HOLD, WITH THE FILTER ON VCTRL",
              "vhold vsweep vctrl_h 0",
              "xcp_h lo hi lo hi vctrl_h iref_h vref_lo_h vref_hi_h hi lo vpreset_h lo hi vlow_h vhigh_h vdd_cp 0 cp",
-             *_bias("h", vdd, ("div2", "pi", "out")),
+             *_bias("h", vdd),
              "xlpf_h vctrl_h 0 lpf",
-             "xvco_h vctrl_h " + " ".join("hi" if band >> bit & 1 else "lo" for bit in (4, 3, 2, 1, 0))
-             + " hi vco_p vco_n ibias_vco_h vdd_vco 0 vco",
-             "xcoil_h vco_p vco_n coil_ct coil",
-             f'.include "{vco_char.COIL}"',
              *(f"Cload_{name} {name} 0 5f" for name in ("vlow_u", "vhigh_u", "vlow_d", "vhigh_d", "vlow_h", "vhigh_h")),
              *_control("v(vsweep) i(vup) i(vdn) i(vhold)"),
              f"dc vsweep {levels[0]:g} {levels[-1] + 1e-3:g} {levels[1] - levels[0]:g}",
@@ -426,14 +466,16 @@ def vco_start(header, netlist, vdd, work, band, vctrl):
             line = (f"ven en_source 0 pwl(0 0 {T_EN:g} 0 {T_EN + 50e-12:g} {vdd:g})\n"
                     "ren en_source en 1k")
         elif line.startswith("ikick "):
-            line = f"ikick vco_n vco_p pulse(0 {KICK_CHARGE / 50e-12:g} {T_EN:g} 10p 10p 40p 1)"
+            line = f"ikick vco_n vco_p sin(0 {SEED_CURRENT:g} {F_TARGET:g} {T_EN:g})"
         elif line.startswith((".ic ", ".param cm_start")):
             continue
+        elif line.startswith("xbias en "):
+            line = "xbias vdd_bias " + line[len("xbias en "):]
         lines.append(line)
     saved = "v(vco_p) v(vco_n) v(en)"
     lines = ["* vco start from enable", *lines, *_control(saved),
              *(f"alter vband{bit} dc={level:g}" for bit, level in zip((4, 3, 2, 1, 0), vco_char._band_levels(band, vdd))),
-             f"tran {vco_char.T_STEP:g} {T_START_RUN:g} 0 {vco_char.T_STEP:g}",
+             f"tran {T_START_STEP:g} {T_START_RUN:g} 0 {T_START_STEP:g}",
              f"wrdata {path.name} {saved}", "quit", ".endc", ".end"]
     _run(work / "start.sp", lines)
     data = _waveform(path)
@@ -490,7 +532,10 @@ def pi_table(header, netlist, work):
     _cells(netlist, ("div2", "pi", "cml2cmos"))
     deck = PI_DECK.read_text().splitlines()
     lines = [deck[0], f'.include "{Path(header).resolve()}"', f'.include "{Path(netlist).resolve()}"', *deck[1:]]
-    return pi_phases(_run(work / "pi.sp", lines))
+    text = _run(work / "pi.sp", lines)
+    if re.search(r"missing crossing|found no crossing", text):
+        raise ParameterError(f"the interpolator run missed crossings, see {work / 'pi.log'}")
+    return pi_phases(text)
 
 
 # FOLDER
@@ -502,19 +547,30 @@ def measure_parameters(header, netlist, vdd, work):
     temperature = read_temperature(header)
     runs = work / "runs"
 
+    # The tables are written as soon as they are measured, and model_params.txt last, so a
+    # folder without it is an unfinished one.
+    (work / "model_params.txt").unlink(missing_ok=True)
     table = vco_table(header, netlist, vdd, runs / "vco")
+    write_table(work / "vco_table.txt",
+                f"band vctrl_v f_hz, staircase of vctrl through {R_VCTRL} ohm into the filter",
+                [(band, level, frequency) for band, (levels, frequencies) in sorted(table.items())
+                 for level, frequency in zip(levels, frequencies)], ("d", ".2f", ".6e"))
     band, vctrl_lock = lock_point(table)
     kvco = [local_slope(*table[band], point) for point in KVCO_POINTS]
     c_vco = vco_char.vctrl_load_farad(header, netlist, runs / "load", band, vctrl_lock, vdd)
     if not 0 < c_vco < 5e-12:
         raise ParameterError(f"the VCO's vctrl load of {c_vco:g} F is not plausible")
-    start = vco_start(header, netlist, vdd, runs / "start", band, vctrl_lock)
+    start, _ = vco_start(header, netlist, vdd, runs / "start", band, vctrl_lock)
     resistance, c1, c2 = filter_parameters(header, netlist, vdd, runs / "filter", vctrl_lock)
-    levels, up, down, leak = pump_sweep(header, netlist, vdd, runs / "pump", band, vctrl_lock)
+    levels, up, down, leak = pump_sweep(header, netlist, vdd, runs / "pump", vctrl_lock)
     mismatch = pump_mismatch(levels, up, down)
+    write_table(work / "pump_table.txt", "vctrl_v i_up_a i_dn_a, trim 01, magnitudes",
+                list(zip(levels, up, down)), (".2f", ".6e", ".6e"))
     reset = pfd_reset(header, netlist, vdd, runs / "pfd", c_vco, vctrl_lock)
     latency, cycles, last_edge = div12_latency(header, netlist, vdd, runs / "div12")
     phases = pi_table(header, netlist, runs / "pi")
+    write_table(work / "pi_table.txt", "code phase_codes, output advance in codes with the mean offset removed",
+                list(zip(range(CODES), phases)), ("d", ".4f"))
 
     parameters = [
         ("r_ohm", resistance, ".6g"), ("c1_f", c1, ".6e"), ("c2_f", c2, ".6e"), ("c_vco_f", c_vco, ".6e"),
@@ -528,11 +584,11 @@ def measure_parameters(header, netlist, vdd, work):
         f"# block parameters at {temperature:g} C and {vdd:g} V, schematic",
         "# c2_f is the drawn C2 with the filter cell's own wire load",
         "# c_vco_f and leak_a are taken at vctrl_lock_v in band_lock",
-        "# leak_a: pump in hold with the filter and the enabled VCO on vctrl, positive charges vctrl up",
+        "# leak_a: pump in hold with the filter on vctrl, positive charges vctrl up",
         "# mismatch_pct: largest |i_up - i_dn| over their mean, "
         f"{MISMATCH_RANGE[0]:g} to {MISMATCH_RANGE[1]:g} V",
-        f"# vco_start_s: from en to {START_AMPLITUDE:.0%} of the final swing and the cycle frequency "
-        f"within {START_FREQUENCY:.1%} of its end value",
+        f"# vco_start_s: from en to {START_AMPLITUDE:.0%} of the final swing with every later cycle "
+        f"within {START_FREQUENCY:.1%} of the settled frequency, at vctrl_lock_v in band_lock",
         f"# div12_latency_s: from the divider release (rst_div falling) to the first fb rise, "
         f"{F_PI / 1e9:g} GHz input, {cycles} input rises counted, fb {last_edge * 1e12:.0f} ps after the last",
         f"# kvco at {KVCO_POINTS[0]:g} and {KVCO_POINTS[1]:g} V in band_lock, the slowest band above "
@@ -540,12 +596,4 @@ def measure_parameters(header, netlist, vdd, work):
     ]
     lines = notes + [f"{name} {format(value, spec)}" for name, value, spec in parameters]
     (work / "model_params.txt").write_text("\n".join(lines) + "\n")
-
-    write_table(work / "vco_table.txt", "band vctrl_v f_hz, staircase of vctrl through 100 ohm into the filter",
-                [(band_, level, frequency) for band_, (levels_, frequencies) in sorted(table.items())
-                 for level, frequency in zip(levels_, frequencies)], ("d", ".2f", ".6e"))
-    write_table(work / "pump_table.txt", "vctrl_v i_up_a i_dn_a, trim 01, magnitudes",
-                list(zip(levels, up, down)), (".2f", ".6e", ".6e"))
-    write_table(work / "pi_table.txt", "code phase_codes, output advance in codes with the mean offset removed",
-                list(zip(range(CODES), phases)), ("d", ".4f"))
     return work

@@ -60,18 +60,27 @@ def div12():
     return module
 
 
-def word(module, code):
-    quadrant, offset = divmod(code, 8)
-    odd = quadrant & 1
-    level = offset if odd else 8 - offset
-    return [(quadrant >> 1) ^ odd, quadrant >> 1] + [0] * (8 - level) + [1] * level
+def test_decode_matches_rtl_table(div12):
+    assert div12.decode(0) == [0, 0] + [1] * 8
+    assert div12.decode(8) == [1, 0] + [0] * 8
+    assert div12.decode(16) == [1, 1] + [1] * 8
+    assert div12.decode(24) == [0, 1] + [0] * 8
+    assert div12.decode(3) == [0, 0, 0, 0, 0, 1, 1, 1, 1, 1]
+    assert div12.decode(27) == [0, 1, 0, 0, 0, 0, 0, 1, 1, 1]
 
 
 def test_word_code_inverts_decode(div12):
     for code in range(32):
-        assert div12.word_code(word(div12, code)) == code
+        assert div12.word_code(div12.decode(code)) == code
     assert div12.word_code([0, 0, 1, 0, 1, 1, 1, 1, 1, 1]) is None
     assert div12.word_code([1, 0, 1, 1, 1, 1, 1, 1, 1, 1]) is None
+
+
+def test_sequence_halves_as_code_sequencer(div12):
+    assert div12.sequence([(4, 0), (3, 0)]) == [2, 4, 6, 7]
+    assert div12.sequence([(16, 1), (16, 1)]) == [8, 16, 24, 0]
+    assert div12.sequence([(4, 0), (4, 0), (0, 1)]) == [2, 4, 6, 8, 8, 8]
+    assert div12.sequence([(3, 0), (0, 1), (0, 1)]) == [2, 3, 5, 7, 8, 8]
 
 
 def test_lost_edge_reads_two_cycles(div12):
@@ -95,9 +104,17 @@ def test_extra_edge_and_wrapped_code(div12):
     assert list(edges) == [-1, 0]
 
 
+def test_unread_word_leaves_its_periods_out(div12):
+    f_vco = 3e9
+    rises = np.array([0.0, 24, 49.5, 73]) / f_vco
+    advance, error, edges = div12.period_counts(rises, [0, 0, None, 8], f_vco)
+    assert np.isnan(advance[1]) and np.isnan(advance[2])
+    assert list(edges) == [0, 0, 0]
+
+
 def test_count_rejects_bad_input(div12):
     with pytest.raises(ValueError):
-        div12.period_counts([0.0, 8e-9], [0, None], 3e9)
+        div12.period_counts([0.0, 8e-9], [None, None], 3e9)
     with pytest.raises(ValueError):
         div12.period_counts([8e-9, 0.0], [0, 0], 3e9)
     with pytest.raises(ValueError):

@@ -8,8 +8,8 @@ module tb_loop_logic;
   logic        rst_n   = 1'b0;
   logic        run     = 1'b0;
   logic        fb      = 1'b0;
-  logic [36:0] dout_pi;
-  logic [36:0] dout_fallback;
+  logic [30:0] dout_pi;
+  logic [30:0] dout_fallback;
 
   loop_logic_pi       pi       (.din({ref_clk, rst_n, run, fb}), .dout(dout_pi));
   loop_logic_fallback fallback (.din({ref_clk, rst_n, run, fb}), .dout(dout_fallback));
@@ -40,7 +40,7 @@ module tb_loop_logic;
   int  counts_fallback [$];
   real first_sample_ns = -1.0;
 
-  function automatic int retimed(input logic [36:0] dout);
+  function automatic int retimed(input logic [30:0] dout);
     return word_to_code(dout[20] ? dout[9:0] : dout[19:10]);
   endfunction
 
@@ -51,8 +51,8 @@ module tb_loop_logic;
       codes_pi.push_back(retimed(dout_pi));
       codes_fallback.push_back(retimed(dout_fallback));
       #0.1;
-      counts_pi.push_back(dout_pi[36:21]);
-      counts_fallback.push_back(dout_fallback[36:21]);
+      counts_pi.push_back(dout_pi[30:21]);
+      counts_fallback.push_back(dout_fallback[30:21]);
     end
   end
 
@@ -134,7 +134,7 @@ module tb_loop_logic;
     miscounted = 0;
     for (int k = 1; k < codes_pi.size(); k++) begin
       unwrapped += (codes_pi[k] - codes_pi[k - 1] + 32) % 32;
-      if (counts_pi[k] != unwrapped) miscounted++;
+      if (counts_pi[k] != unwrapped % 1024) miscounted++;
     end
     check("PI count follows the retimed codes", miscounted == 0 && unwrapped > 1000,
           $sformatf("%0d samples wrong, %0d codes", miscounted, unwrapped));
@@ -142,7 +142,7 @@ module tb_loop_logic;
     miscounted = 0;
     for (int k = 1; k < codes_fallback.size(); k++) begin
       unwrapped += (codes_fallback[k] - codes_fallback[k - 1] + 32) % 32;
-      if (counts_fallback[k] != unwrapped) miscounted++;
+      if (counts_fallback[k] != unwrapped % 1024) miscounted++;
     end
     check("fallback count follows the retimed codes", miscounted == 0 && unwrapped > 1000,
           $sformatf("%0d samples wrong, %0d codes", miscounted, unwrapped));

@@ -385,12 +385,41 @@ module tb_sequencer;
           $sformatf("band %0d level %0d lock %b", band, preset, lock));
     check("override skips the races", cycles < 125 + 38 + 8 + 2 + 140,
           $sformatf("locked %0d cycles after reset", cycles));
+    // With the override a standby request parks without races.
+    write_register(4'd0, 8'b0000_0100);
+    wait_state(STANDBY, 100, cycles);
+    check("override parks straight to STANDBY", went(PARK, STANDBY) && band === 5'd12 && preset === 3'd4,
+          $sformatf("state %0d band %0d level %0d", dut.sequencer.state, band, preset));
+    write_register(4'd0, 8'b0000_0000);
+    wait_state(LOCKED, 400, cycles);
+    check("override wake locks", lock === 1'b1, $sformatf("state %0d", dut.sequencer.state));
+
     restart(3.49e9);
     write_register(4'd2, 8'h9E);
     wait_state(ACQUIRE, 400, cycles);
     wait_state(FAIL, 1300, cycles);
     check("an override band out of reach fails after one timeout", cal_fail === 1'b1 && cycles >= 1245 &&
           cycles <= 1252, $sformatf("state %0d after %0d cycles", dut.sequencer.state, cycles));
+
+    // LOSS WHILE PARKING
+    // A slip while m ramps down starts a search, and the standby request
+    // still parks the loop once it locks again.
+    restart(3.49e9);
+    write_register(4'd1, 8'd15);
+    write_register(4'd0, 8'b0000_1001);
+    wait_state(LOCKED, 12000, cycles);
+    repeat (100) @(posedge ref_clk);
+    write_register(4'd0, 8'b0000_0101);
+    wait_state(PARK, 10, cycles);
+    repeat (200) @(posedge ref_clk);
+    @(negedge ref_clk);
+    skip_edge = 1'b1;
+    wait_state(SEARCH, 20, cycles);
+    check("a slip in PARK starts a new search", went(PARK, SEARCH) && lock === 1'b0,
+          $sformatf("state %0d", dut.sequencer.state));
+    wait_state(STANDBY, 60000, cycles);
+    check("the standby request parks the loop after the relock", dut.sequencer.state === STANDBY,
+          $sformatf("state %0d", dut.sequencer.state));
 
     // UNUSED ADDRESSES
     restart(3.49e9);
@@ -419,7 +448,8 @@ module tb_sequencer;
           went(REFINE, CLOSE) && went(CLOSE, ACQUIRE) && went(ACQUIRE, LOCKED) && went(LOCKED, SEARCH) &&
           went(LOCKED, PARK) && went(PARK, REFINE) && went(REFINE, STANDBY) && went(STANDBY, WAKE) &&
           went(WAKE, CLOSE) && went(ACQUIRE, SEARCH) && went(ACQUIRE, FAIL) && went(SEARCH, FAIL) &&
-          went(REFINE, FAIL) && went(START, CLOSE), "");
+          went(REFINE, FAIL) && went(START, CLOSE) && went(PARK, STANDBY) && went(PARK, SEARCH) &&
+          went(FAIL, RESET), "");
 
     summary();
     $finish;

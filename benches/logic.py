@@ -1,0 +1,252 @@
+#!/usr/bin/env python3
+import os
+import re
+import resource
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES_DIR = ROOT / "tests" / "cases"
+
+F_TARGET = 3.0e9
+T_REF = 8e-9
+T_RACE = 128 * T_REF
+T_PI = 1 / 1.5e9
+SEARCH_VCTRL = 1.10
+LEVELS = [0.85 + level * 0.25 / 7 for level in range(8)]
+VCTRL_GRID = [0.30 + 0.10 * step for step in range(13)]
+
+# Stand-in model parameters. R, C1, C2, the VCO load, the PFD reset width and Kvco are
+# the schematic block figures at tt. Leakage and mismatch are zero, and the pump is a
+# flat 100 uA, because the logic cases judge the sequencing and not the loop's error.
+PARAMETERS = {
+    "r_ohm": 27e3,
+    "c1_f": 19.2e-12,
+    "c2_f": 0.42e-12,
+    "c_vco_f": 0.53e-12,
+    "leak_a": 0.0,
+    "pfd_reset_s": 219e-12,
+    "mismatch_pct": 0.0,
+    "vco_start_s": 200e-9,
+    "kvco_low_hz_v": 77e6,
+    "kvco_high_hz_v": 77e6,
+    "temp_c": 25,
+    "vdd_v": 1.8,
+}
+
+# The divider's first fb edge comes its latency after the next PI edge, so a
+# latency is paired with the logic's lead (half ref periods) that brings it
+# nearest to the aligned ref edge.
+LATE = {"latency": 150e-12, "lead": 0}
+EARLY = {"latency": 2.55e-9, "lead": 1}
+
+CASES = [
+    # name, case, table, divider, extra plusargs
+    ("cold_tt", "cold", "tt", LATE, {}),
+    ("cold_ss_hot", "cold", "ss_hot", LATE, {}),
+    ("cold_ff_cold", "cold", "ff_cold", LATE, {}),
+    ("cal_fail", "cal_fail", "slow", LATE, {}),
+    ("loss", "loss", "tt", LATE, {}),
+    ("standby", "standby", "tt", LATE, {}),
+    ("wake_moved", "wake_moved", "tt", LATE, {"hot_table": "ss_hot"}),
+    ("mode_spread", "mode_spread", "tt", LATE, {}),
+    ("fb_early", "fb_early", "tt", EARLY, {}),
+    ("fb_late", "fb_late", "tt", LATE, {}),
+    ("unused_address", "unused_address", "tt", LATE, {}),
+    ("override_fail", "override_fail", "tt", LATE, {"override_band": 31, "override_level": 3}),
+]
+
+SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$", re.MULTILINE)
+CALIBRATION = re.compile(r"^calibrated band (\d+) level (\d+)$", re.MULTILINE)
+FIGURE = re.compile(r"^\w+ = \S+$")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# VCO TABLES
+
+def read_table(path: Path) -> np.ndarray:
+    table = np.full((32, len(VCTRL_GRID)), np.nan)
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        line = line.split("#", 1)[0].strip()
+        if not line:
+            continue
+        fields = line.split()
+        if len(fields) != 3:
+            raise BenchError(f"{path}:{number}: expected 'band vctrl_v f_hz', got '{line}'")
+        band, vctrl, frequency = int(fields[0]), float(fields[1]), float(fields[2])
+        step = round((vctrl - VCTRL_GRID[0]) / 0.10)
+        if not 0 <= band < 32 or not 0 <= step < len(VCTRL_GRID) or abs(VCTRL_GRID[step] - vctrl) > 1e-6:
+            raise BenchError(f"{path}:{number}: band or vctrl off the grid: '{line}'")
+        table[band, step] = frequency
+    if np.isnan(table).any():
+        raise BenchError(f"{path}: {int(np.isnan(table).sum())} points missing")
+    return table
+
+
+def frequency(table: np.ndarray, band: int, vctrl: float) -> float:
+    return float(np.interp(vctrl, VCTRL_GRID, table[band]))
+
+
+def race_threshold(start_error: float) -> float:
+    """VCO frequency at which a race flips, for fb's first edge start_error after the ref edge."""
+    return F_TARGET / (1 - start_error / T_RACE)
+
+
+def calibration(table: np.ndarray, threshold: float) -> tuple:
+    fast = [band for band in range(32) if frequency(table, band, SEARCH_VCTRL) > threshold]
+    if not fast:
+        return 0, 7
+    band = max(fast)
+    level = next((level for level, vctrl in enumerate(LEVELS) if frequency(table, band, vctrl) > threshold), 7)
+    return band, level
+
+
+def allowed_calibrations(table: np.ndarray, divider: dict) -> set:
+    """Every band and level the races can give, over the divider's start errors."""
+    early = divider["latency"] - divider["lead"] * T_REF / 2
+    errors = np.linspace(early, early + T_PI, 41)
+    return {calibration(table, race_threshold(error)) for error in errors}
+
+
+# PARAMETERS
+
+def write_parameters(folder: Path, table: np.ndarray, divider: dict) -> None:
+    folder.mkdir(parents=True, exist_ok=True)
+    band, _ = calibration(table, F_TARGET)
+    vctrl_lock = float(np.interp(F_TARGET, table[band], VCTRL_GRID))
+    values = dict(PARAMETERS, div12_latency_s=divider["latency"], vctrl_lock_v=round(vctrl_lock, 4),
+                  band_lock=band)
+    lines = [f"{name} {value:.6g}\n" for name, value in values.items()]
+    lines.insert(list(values).index("div12_latency_s"), "# div12_latency_s runs from a PI output edge to fb\n")
+    (folder / "model_params.txt").write_text("".join(lines))
+    (folder / "pump_table.txt").write_text(
+        "".join(f"{0.30 + 0.05 * step:.2f} 100e-6 100e-6\n" for step in range(26)))
+    (folder / "pi_table.txt").write_text("".join(f"{code} {code}\n" for code in range(32)))
+
+
+# BUILD AND RUN
+
+def simulator_error(line: str) -> bool:
+    """A model assertion, a fatal or a vvp runtime error; check names and figures aside."""
+    if line.startswith(("PASS ", "FAIL ")) or FIGURE.match(line):
+        return False
+    return re.search(r"\b(error|fatal)\b", line, re.IGNORECASE) is not None
+
+
+def tool(name: str) -> str:
+    path = shutil.which(name)
+    if path is None:
+        raise BenchError(f"{name} is not on PATH")
+    return path
+
+
+def build(work: Path, lead: int) -> Path:
+    model = sorted(path for path in (ROOT / "model").glob("*.sv") if not path.stem.endswith("_bench"))
+    if not model:
+        raise BenchError("no model sources under model/")
+    sources = sorted((ROOT / "rtl").glob("*.sv")) + model + [ROOT / "benches" / "logic_tb.sv"]
+    compiled = work / f"logic_tb_lead{lead}.vvp"
+    result = subprocess.run(
+        [tool("iverilog"), "-g2012", "-I", str(ROOT / "tests" / "rtl"), "-P", f"logic_tb.LEAD={lead}",
+         "-s", "logic_tb", "-o", str(compiled), *map(str, sources)],
+        capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"iverilog failed:\n{result.stdout}{result.stderr}")
+    return compiled
+
+
+def run_case(work: Path, compiled: dict, name: str, case: str, table_name: str, divider: dict,
+             extra: dict) -> tuple:
+    """Returns (passed, misses) for one case; a case that cannot run is one miss."""
+    table_path = CASES_DIR / f"vco_table_{table_name}.txt"
+    table = read_table(table_path)
+    params = work / name
+    write_parameters(params, table, divider)
+    args = [f"+params={params}", f"+vco_table={table_path}", f"+case={case}"]
+    tables = [table]
+    for key, value in extra.items():
+        if key == "hot_table":
+            hot_path = CASES_DIR / f"vco_table_{value}.txt"
+            tables.append(read_table(hot_path))
+            args.append(f"+hot_table={hot_path}")
+        else:
+            args.append(f"+{key}={value}")
+    if case == "override_fail" and frequency(table, extra["override_band"], 1.5) >= F_TARGET:
+        return 0, [f"{name}: band {extra['override_band']} of the {table_name} table reaches 3 GHz"]
+
+    # Each case ends on its own simulated-time limits.
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run([tool("vvp"), "-n", str(compiled[divider["lead"]]), *args], capture_output=True,
+                            text=True, cwd=params)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    output = result.stdout + result.stderr
+    (work / f"{name}.log").write_text(output)
+
+    misses = [f"{name}: {line[5:]}" for line in output.splitlines() if line.startswith("FAIL ")]
+    misses += [f"{name}: simulator {line.strip()}" for line in output.splitlines() if simulator_error(line)]
+    summaries = SUMMARY.findall(output)
+    if result.returncode != 0 or not summaries:
+        misses.append(f"{name}: the run ended without its summary (exit {result.returncode})")
+        passed = 0
+    else:
+        passed = int(summaries[-1][0])
+        if int(summaries[-1][1]) != len([line for line in output.splitlines() if line.startswith("FAIL ")]):
+            misses.append(f"{name}: the summary does not match the FAIL lines")
+
+    # Calibrations: each must be one the races can give on the table in force,
+    # which wake_moved swaps during standby.
+    in_force = 0
+    found = 0
+    for line in output.splitlines():
+        if line == "table swapped":
+            in_force = min(in_force + 1, len(tables) - 1)
+        match = CALIBRATION.match(line)
+        if not match:
+            continue
+        found += 1
+        pair = (int(match.group(1)), int(match.group(2)))
+        allowed = {(0, 7)} if case == "cal_fail" else allowed_calibrations(tables[in_force], divider)
+        if pair in allowed:
+            passed += 1
+        else:
+            misses.append(f"{name}: band {pair[0]} level {pair[1]} is not one the races can give "
+                          f"({sorted(allowed)})")
+    if case != "override_fail" and not found and summaries:
+        misses.append(f"{name}: no calibration reported")
+
+    cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
+    figures = " ".join(line for line in output.splitlines() if FIGURE.match(line))
+    print(f"# {name}: {passed} passed, {len(misses)} missed, {cpu:.1f} CPU s; {figures}", file=sys.stderr)
+    return passed, misses
+
+
+def main() -> int:
+    work_root = os.environ.get("SIGNOFF_DIR")
+    with tempfile.TemporaryDirectory() as scratch:
+        work = Path(work_root) / "logic" if work_root else Path(scratch)
+        work.mkdir(parents=True, exist_ok=True)
+        try:
+            compiled = {lead: build(work, lead) for lead in sorted({LATE["lead"], EARLY["lead"]})}
+            results = [run_case(work, compiled, *case) for case in CASES]
+        except BenchError as error:
+            print(f"logic bench: {error}", file=sys.stderr)
+            return 1
+
+    misses = [miss for _, case_misses in results for miss in case_misses]
+    for miss in misses:
+        print(f"MISS {miss}")
+    print(f"cases = {len(CASES)}")
+    print(f"failures = {len(misses)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

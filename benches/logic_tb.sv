@@ -1,0 +1,508 @@
+// Self-checking cases of the logic closed around the real-number model, one case a run.
+`timescale 1s/1fs
+
+module logic_tb;
+
+  `include "checks.svh"
+
+  parameter int LEAD = 0;                  // the logic's DIV12_LEAD_HALVES for this run
+
+  defparam dut.logic_top.DIV12_LEAD_HALVES = LEAD;
+
+  localparam real T_REF       = 8e-9;
+  localparam real COLD_LIMIT  = 20e-6;     // cold start, from rst_n
+  localparam real RELOCK_S    = 2e-6;      // wake to a phase error under 20 ps
+  localparam real TIMEOUT_S   = 10e-6;
+
+  localparam logic [3:0] SEARCH  = 4'd3;
+  localparam logic [3:0] REFINE  = 4'd4;
+  localparam logic [3:0] ACQUIRE = 4'd6;
+  localparam logic [3:0] LOCKED  = 4'd7;
+  localparam logic [3:0] PARK    = 4'd8;
+  localparam logic [3:0] STANDBY = 4'd9;
+  localparam logic [3:0] WAKE    = 4'd10;
+  localparam logic [3:0] FAIL    = 4'd11;
+
+  localparam logic [3:0] CTRL    = 4'd0;
+  localparam logic [3:0] M_HOLD  = 4'd1;
+  localparam logic [3:0] BAND    = 4'd2;
+  localparam logic [3:0] PRESET  = 4'd3;
+  localparam logic [3:0] STATUS  = 4'd5;
+
+  logic       ref_clk   = 1'b0;
+  logic       rst_n     = 1'b0;
+  logic [3:0] reg_addr  = 4'd0;
+  logic [7:0] reg_wdata = 8'd0;
+  logic       reg_write = 1'b0;
+  logic [7:0] reg_rdata;
+  logic       lock;
+  logic       cal_fail;
+  logic [1:0] force_rail    = 2'b00;
+  logic [2:0] restart_phase = 3'd0;
+  string      case_name;
+  real        t_release;
+
+  orange_sweep_model dut (
+    .ref_clk       (ref_clk),
+    .rst_n         (rst_n),
+    .reg_addr      (reg_addr),
+    .reg_wdata     (reg_wdata),
+    .reg_write     (reg_write),
+    .reg_rdata     (reg_rdata),
+    .lock          (lock),
+    .cal_fail      (cal_fail),
+    .force_rail    (force_rail),
+    .restart_phase (restart_phase)
+  );
+
+  initial begin
+    #(2e-9);
+    forever begin
+      ref_clk = 1'b1;
+      #(T_REF / 2.0) ref_clk = 1'b0;
+      #(T_REF / 2.0);
+    end
+  end
+
+  // MONITORS
+  // The PFD error is taken at every fb rise against the nearest ref rise, and
+  // code changes are counted apart while lock is low.
+  real  t_ref_last   = -1.0;
+  real  error_s      = 0.0;
+  real  error_max    = 0.0;          // largest |error| since the last clear
+  int   fb_rises     = 0;
+  int   moves        = 0;            // code changes while locked
+  int   moves_idle   = 0;            // code changes while lock is low
+  int   searches     = 0;            // entries to SEARCH
+  int   timeouts     = 0;            // ACQUIRE to SEARCH or FAIL
+  int   losses       = 0;            // LOCKED or PARK to SEARCH
+  int   lock_rises   = 0;
+  real  t_lock       = -1.0;
+  real  t_close      = -1.0;
+  real  first_error  = 0.0;
+  logic first_pending = 1'b0;
+  logic [3:0] state_seen = 4'd0;
+  logic [9:0] word_last  = 10'b00_1111_1111;   // the reset word
+  int   bad_words    = 0;            // words off a multiple of 8 in fallback, or outside the table
+
+  always @(posedge ref_clk) t_ref_last = $realtime;
+
+  always @(posedge dut.fb) begin
+    error_s = $realtime - t_ref_last;
+    if (error_s > T_REF / 2.0) error_s = error_s - T_REF;
+    if ((error_s < 0.0 ? -error_s : error_s) > error_max)
+      error_max = error_s < 0.0 ? -error_s : error_s;
+    if (first_pending) begin
+      first_error   = error_s;
+      first_pending = 1'b0;
+    end
+    fb_rises++;
+  end
+
+  always @(negedge dut.hold) begin
+    t_close       = $realtime;
+    first_pending = 1'b1;
+  end
+
+  always @(posedge lock) begin
+    lock_rises++;
+    t_lock = $realtime;
+  end
+
+  always @(posedge ref_clk) begin
+    #(1e-12);
+    if (dut.word_b !== word_last) begin
+      if (lock) moves++;
+      else      moves_idle++;
+      if (word_to_code(dut.word_b) < 0) bad_words++;
+      if (dut.logic_top.spread_path.fallback && dut.logic_top.spread_path.aligned &&
+          word_to_code(dut.word_b) % 8 != 0) bad_words++;
+      word_last = dut.word_b;
+    end
+    if (dut.logic_top.sequencer.state !== state_seen) begin
+      if (dut.logic_top.sequencer.state == SEARCH) begin
+        searches++;
+        if (state_seen == ACQUIRE) timeouts++;
+        if (state_seen == LOCKED || state_seen == PARK) losses++;
+      end
+      if (dut.logic_top.sequencer.state == FAIL && state_seen == ACQUIRE) timeouts++;
+      state_seen = dut.logic_top.sequencer.state;
+    end
+  end
+
+  // ZERO-TIME WATCHDOG
+  // A model loop that keeps changing vctrl without time advancing would hang
+  // the run, so the case ends as a miss after 10000 changes at one instant.
+  real t_change = -1.0;
+  int  changes  = 0;
+
+  always @(dut.analog.vctrl) begin
+    if ($realtime == t_change)
+      changes++;
+    else begin
+      t_change = $realtime;
+      changes  = 0;
+    end
+    if (changes == 10000) begin
+      check("model time advances", 1'b0,
+            $sformatf("vctrl changed 10000 times at %.6f us, near %.4f V", $realtime * 1e6, dut.analog.vctrl));
+      summary();
+      $finish;
+    end
+  end
+
+  // HELPERS
+  task automatic write_register(input logic [3:0] address, input logic [7:0] data);
+    @(posedge ref_clk) #(1e-9);
+    reg_addr  = address;
+    reg_wdata = data;
+    reg_write = 1'b1;
+    @(posedge ref_clk) #(1e-9);
+    reg_write = 1'b0;
+  endtask
+
+  task automatic read_register(input logic [3:0] address, output logic [7:0] data);
+    @(posedge ref_clk) #(1e-9);
+    reg_addr = address;
+    #(1e-9) data = reg_rdata;
+  endtask
+
+  task automatic run_for(input real seconds);
+    #(seconds);
+  endtask
+
+  // Waits for lock or cal_fail, at most limit seconds
+  task automatic wait_lock(input real limit);
+    real t_end;
+    t_end = $realtime + limit;
+    while (!lock && !cal_fail && $realtime < t_end) @(posedge ref_clk);
+  endtask
+
+  task automatic wait_state(input logic [3:0] wanted, input real limit);
+    real t_end;
+    t_end = $realtime + limit;
+    while (dut.logic_top.sequencer.state !== wanted && $realtime < t_end) @(posedge ref_clk);
+    #(1e-12);
+  endtask
+
+  // Largest |PFD error| over the next seconds
+  task automatic error_over(input real seconds, output real worst);
+    error_max = 0.0;
+    #(seconds);
+    worst = error_max;
+  endtask
+
+  task automatic start(input logic [7:0] ctrl, input logic [3:0] m_held);
+    #(5e-9) rst_n = 1'b1;
+    t_release = $realtime;
+    repeat (3) @(posedge ref_clk);
+    write_register(M_HOLD, {4'd0, m_held});
+    write_register(CTRL, ctrl);
+  endtask
+
+  task automatic report_calibration();
+    $display("calibrated band %0d level %0d", dut.logic_top.sequencer.band_code,
+             dut.logic_top.sequencer.level);
+  endtask
+
+  // VCO table swap: the hot table replaces the present one while the VCO is
+  // off, which stands for a temperature change during standby.
+  task automatic load_table(input string file);
+    int    fd, fields, b, index, loaded;
+    real   v, f;
+    string line;
+    fd = $fopen(file, "r");
+    if (fd == 0) $fatal(1, "logic_tb: cannot open %s", file);
+    loaded = 0;
+    while ($fgets(line, fd)) begin
+      if (line[0] == "#") continue;
+      fields = $sscanf(line, "%d %f %f", b, v, f);
+      if (fields <= 0) continue;
+      index = $rtoi((v - 0.30) / 0.10 + 0.5);
+      if (fields != 3 || b < 0 || b > 31 || index < 0 || index > 12)
+        $fatal(1, "logic_tb: %s: bad line '%s'", file, line);
+      dut.analog.oscillator.frequency_table[b * 13 + index] = f;
+      loaded++;
+    end
+    $fclose(fd);
+    if (loaded != 32 * 13) $fatal(1, "logic_tb: %s holds %0d points, not %0d", file, loaded, 32 * 13);
+  endtask
+
+  // COLD START
+  task automatic cold_start(input logic [7:0] ctrl, input logic [3:0] m_held);
+    start(ctrl, m_held);
+    wait_lock(COLD_LIMIT + 1e-6);
+    check("cold start locks within 20 us", lock === 1'b1 && t_lock - t_release <= COLD_LIMIT,
+          $sformatf("lock %b at %.2f us", lock, (t_lock - t_release) * 1e6));
+    $display("cold_lock_us = %.3f", (t_lock - t_release) * 1e6);
+    report_calibration();
+    check("no cal_fail on a reachable table", cal_fail === 1'b0, "");
+    check("no acquisition timeout", timeouts == 0, $sformatf("%0d timeouts", timeouts));
+    check("codes still until lock", moves_idle == 0, $sformatf("%0d code changes before lock", moves_idle));
+    check("CLOSE start error under 4 ns", first_error < 4e-9 && first_error > -4e-9,
+          $sformatf("%.3f ns", first_error * 1e9));
+    $display("close_error_ns = %.3f", first_error * 1e9);
+  endtask
+
+  task automatic hold_lock(input real seconds, input real limit_ps);
+    real worst;
+    int  rises, lost;
+    rises = lock_rises;
+    lost  = losses;
+    run_for(1e-6);
+    error_over(seconds - 1e-6, worst);
+    check("lock held", lock === 1'b1 && lock_rises == rises && losses == lost,
+          $sformatf("lock %b, %0d losses", lock, losses - lost));
+    check($sformatf("phase error under %0.0f ps while locked", limit_ps), worst < limit_ps * 1e-12,
+          $sformatf("%.1f ps", worst * 1e12));
+    check("vctrl inside 0.5 to 1.2 V while locked", dut.analog.vctrl > 0.5 && dut.analog.vctrl < 1.2,
+          $sformatf("%.3f V", dut.analog.vctrl));
+  endtask
+
+  // CASES
+  task automatic case_cold();
+    int previous;
+    cold_start(8'b0000_1001, 4'd15);
+    previous = moves;
+    hold_lock(4e-6, 100.0);
+    check("codes run once locked", moves - previous > 50, $sformatf("%0d changes in 4 us", moves - previous));
+  endtask
+
+  task automatic case_cal_fail();
+    real t_fail;
+    logic [7:0] status;
+    start(8'b0000_0001, 4'd0);
+    while (!cal_fail && $realtime < t_release + COLD_LIMIT) @(posedge ref_clk);
+    t_fail = $realtime;
+    check("a table out of reach ends in cal_fail", cal_fail === 1'b1,
+          $sformatf("state %0d", dut.logic_top.sequencer.state));
+    check("cal_fail after the search and the band 0 race, under 10 us", t_fail - t_release < 10e-6,
+          $sformatf("%.2f us", (t_fail - t_release) * 1e6));
+    report_calibration();
+    run_for(3e-6);
+    check("lock never set", lock_rises == 0, "");
+    check("FAIL holds the pump and the preset", dut.hold === 1'b1 && dut.preset_en === 1'b1 &&
+          dut.logic_top.sequencer.state == FAIL, "");
+    check("vctrl held on the 1.10 V tap, not railed", dut.analog.vctrl > 1.09 && dut.analog.vctrl < 1.11,
+          $sformatf("%.3f V", dut.analog.vctrl));
+    read_register(STATUS, status);
+    check("STATUS reads cal_fail and FAIL", status[1] === 1'b1 && status[0] === 1'b0 && status[7:4] == FAIL,
+          $sformatf("STATUS %b", status));
+  endtask
+
+  task automatic case_loss();
+    real t_force;
+    int  idle, searched;
+    cold_start(8'b0000_1001, 4'd15);
+    searched = searches;
+    run_for(2e-6);
+    t_force    = $realtime;
+    force_rail = 2'b01;
+    while (lock && $realtime < t_force + 1e-6) @(posedge ref_clk);
+    check("vctrl forced to ground drops lock within 100 ns", !lock && $realtime - t_force < 100e-9,
+          $sformatf("lock %b after %.1f ns", lock, ($realtime - t_force) * 1e9));
+    idle = moves_idle;
+    run_for(200e-9);
+    force_rail = 2'b00;
+    check("loss of lock starts a new search", losses == 1 && searches == searched + 1,
+          $sformatf("%0d losses, %0d searches", losses, searches - searched));
+    wait_lock(40e-6);
+    check("relock after the rail is released", lock === 1'b1 && cal_fail === 1'b0,
+          $sformatf("lock %b cal_fail %b", lock, cal_fail));
+    report_calibration();
+    check("codes still from the loss to the relock", moves_idle == idle,
+          $sformatf("%0d changes", moves_idle - idle));
+    hold_lock(3e-6, 100.0);
+  endtask
+
+  task automatic standby_and_wake(output real wake_lock, output real worst);
+    real t_wake;
+    logic [4:0] kept;
+    write_register(CTRL, 8'b0000_0100);
+    wait_state(PARK, 1e-6);
+    check("standby request parks the loop", dut.logic_top.sequencer.state == PARK, "");
+    wait_state(STANDBY, 40e-6);
+    kept = dut.band;
+    check("STANDBY: VCO off, bias and preset on, band kept",
+          dut.en === 1'b0 && dut.en_bias === 1'b1 && dut.preset_en === 1'b1 && lock === 1'b0,
+          $sformatf("en %b en_bias %b preset_en %b", dut.en, dut.en_bias, dut.preset_en));
+    report_calibration();
+    run_for(5e-6);
+    check("band and level kept through standby", dut.band === kept && dut.logic_top.sequencer.state == STANDBY,
+          $sformatf("band %0d", dut.band));
+    restart_phase = restart_phase + 3'd3;
+    write_register(CTRL, 8'b0000_0000);
+    t_wake = $realtime;
+    wait_lock(20e-6);
+    wake_lock = t_lock - t_wake;
+    run_for(t_wake + RELOCK_S - $realtime);
+    error_over(1e-6, worst);
+  endtask
+
+  task automatic case_standby();
+    real wake_lock, worst;
+    int  previous;
+    cold_start(8'b0000_0001, 4'd0);
+    run_for(2e-6);
+    previous = searches;
+    standby_and_wake(wake_lock, worst);
+    $display("wake_lock_us = %.3f", wake_lock * 1e6);
+    check("wake locks within 2 us without a search", lock === 1'b1 && wake_lock < 2e-6 && searches == previous,
+          $sformatf("lock %b after %.2f us, %0d searches", lock, wake_lock * 1e6, searches - previous));
+    check("phase error under 20 ps from 2 us after wake", worst < 20e-12, $sformatf("%.1f ps", worst * 1e12));
+    check("wake start error under 1 ns", first_error < 1e-9 && first_error > -1e-9,
+          $sformatf("%.3f ns", first_error * 1e9));
+    $display("wake_error_ns = %.3f", first_error * 1e9);
+  endtask
+
+  task automatic case_wake_moved(input string hot_table);
+    real t_wake;
+    cold_start(8'b0000_0001, 4'd0);
+    run_for(1e-6);
+    write_register(CTRL, 8'b0000_0100);
+    wait_state(STANDBY, 40e-6);
+    report_calibration();
+    load_table(hot_table);
+    $display("table swapped");
+    run_for(2e-6);
+    write_register(CTRL, 8'b0000_0000);
+    t_wake = $realtime;
+    wait_state(ACQUIRE, 2e-6);
+    wait_state(SEARCH, TIMEOUT_S + 1e-6);
+    check("a wake on a band out of reach times out after 10 us",
+          timeouts == 1 && $realtime - t_wake > TIMEOUT_S && $realtime - t_wake < TIMEOUT_S + 1e-6,
+          $sformatf("%0d timeouts, search %.2f us after wake", timeouts, ($realtime - t_wake) * 1e6));
+    wait_lock(COLD_LIMIT);
+    check("the full search locks on the hot table", lock === 1'b1 && cal_fail === 1'b0 && timeouts == 1,
+          $sformatf("lock %b, %0d timeouts", lock, timeouts));
+    report_calibration();
+    hold_lock(2e-6, 100.0);
+  endtask
+
+  task automatic case_mode_spread();
+    logic [7:0] status;
+    int previous;
+    cold_start(8'b0000_1001, 4'd15);
+    hold_lock(3e-6, 100.0);
+
+    // PI to fallback with m held at 15: ramp to 0, switch, back to 15
+    write_register(CTRL, 8'b0000_1011);
+    while (!dut.logic_top.spread_path.fallback && $realtime < t_lock + 25e-6) @(posedge ref_clk);
+    check("fallback becomes active after the ramp to m = 0", dut.logic_top.spread_path.fallback === 1'b1,
+          $sformatf("m %0d", dut.logic_top.spread_path.m));
+    run_for(1e-6);
+    check("m back at the held 15 in fallback", dut.logic_top.spread_path.m == 4'd15,
+          $sformatf("m %0d", dut.logic_top.spread_path.m));
+    read_register(STATUS, status);
+    check("STATUS shows fallback active and lock", status[2] === 1'b1 && status[0] === 1'b1,
+          $sformatf("STATUS %b", status));
+    hold_lock(4e-6, 400.0);
+    check("fallback codes on quadrature phases", bad_words == 0, $sformatf("%0d words", bad_words));
+
+    // spreading stop with m held
+    write_register(CTRL, 8'b0000_1010);
+    while (dut.logic_top.spread_path.m != 4'd0 && $realtime < t_lock + 60e-6) @(posedge ref_clk);
+    check("spreading stop ramps m to 0 with hold set", dut.logic_top.spread_path.m == 4'd0, "");
+    hold_lock(2e-6, 400.0);
+    previous = moves;
+    run_for(1e-6);
+    check("codes still once spreading stops", moves == previous, $sformatf("%0d changes", moves - previous));
+  endtask
+
+  task automatic case_start_error(input bit early);
+    real wake_lock, worst;
+    cold_start(8'b0000_0001, 4'd0);
+    check(early ? "fb starts early" : "fb starts late", early ? first_error < 0.0 : first_error > 0.0,
+          $sformatf("%.3f ns", first_error * 1e9));
+    hold_lock(2e-6, 100.0);
+    standby_and_wake(wake_lock, worst);
+    $display("wake_lock_us = %.3f", wake_lock * 1e6);
+    $display("wake_error_ns = %.3f", first_error * 1e9);
+    check(early ? "wake with fb early relocks within 2 us" : "wake with fb late relocks within 2 us",
+          lock === 1'b1 && wake_lock < 2e-6, $sformatf("lock %b after %.2f us", lock, wake_lock * 1e6));
+    check("phase error under 20 ps from 2 us after wake", worst < 20e-12, $sformatf("%.1f ps", worst * 1e12));
+  endtask
+
+  task automatic case_unused_address();
+    logic [39:0] registers;
+    logic [7:0] data;
+    logic [4:0] band_before;
+    logic [3:0] state_before;
+    int changed;
+    cold_start(8'b0000_1001, 4'd9);
+    run_for(1e-6);
+    for (int address = 0; address < 5; address++) begin
+      read_register(address[3:0], data);
+      registers[8 * address +: 8] = data;
+    end
+    band_before = dut.band;
+    for (int address = 6; address < 16; address++)
+      write_register(address[3:0], 8'hFF);
+    changed = 0;
+    for (int address = 0; address < 5; address++) begin
+      read_register(address[3:0], data);
+      if (data !== registers[8 * address +: 8]) changed++;
+    end
+    check("writes to addresses 6 to 15 change no register", changed == 0, $sformatf("%0d changed", changed));
+    check("and leave band and state alone", dut.band === band_before &&
+          dut.logic_top.sequencer.state == LOCKED, "");
+    hold_lock(2e-6, 100.0);
+  endtask
+
+  task automatic case_override_fail(input int band_code, input int level);
+    real t_fail;
+    #(5e-9) rst_n = 1'b1;
+    t_release = $realtime;
+    repeat (3) @(posedge ref_clk);
+    write_register(PRESET, level[7:0]);
+    write_register(BAND, {3'b100, band_code[4:0]});
+    write_register(CTRL, 8'b0000_0001);
+    while (!cal_fail && $realtime < t_release + 2 * TIMEOUT_S) @(posedge ref_clk);
+    t_fail = $realtime;
+    check("override band out of reach ends in cal_fail", cal_fail === 1'b1 && lock_rises == 0,
+          $sformatf("cal_fail %b, %0d lock rises", cal_fail, lock_rises));
+    check("after one timeout, with no search", searches == 0 && timeouts == 1 &&
+          t_fail - t_release > TIMEOUT_S && t_fail - t_release < TIMEOUT_S + 2e-6,
+          $sformatf("%0d searches, %0d timeouts, %.2f us", searches, timeouts, (t_fail - t_release) * 1e6));
+    run_for(2e-6);
+    check("vctrl back on the preset tap, not railed",
+          dut.analog.vctrl > 0.85 + level * 0.25 / 7 - 0.01 && dut.analog.vctrl < 0.85 + level * 0.25 / 7 + 0.01,
+          $sformatf("%.3f V", dut.analog.vctrl));
+  endtask
+
+  // RUN
+  initial begin
+    int band_code, level;
+    string hot_table;
+    if (!$value$plusargs("case=%s", case_name)) $fatal(1, "logic_tb: +case is missing");
+    $display("case %s, lead %0d half periods", case_name, LEAD);
+    if (case_name == "cold")
+      case_cold();
+    else if (case_name == "cal_fail")
+      case_cal_fail();
+    else if (case_name == "loss")
+      case_loss();
+    else if (case_name == "standby")
+      case_standby();
+    else if (case_name == "wake_moved") begin
+      if (!$value$plusargs("hot_table=%s", hot_table)) $fatal(1, "logic_tb: +hot_table is missing");
+      case_wake_moved(hot_table);
+    end else if (case_name == "mode_spread")
+      case_mode_spread();
+    else if (case_name == "fb_early")
+      case_start_error(1'b1);
+    else if (case_name == "fb_late")
+      case_start_error(1'b0);
+    else if (case_name == "unused_address")
+      case_unused_address();
+    else if (case_name == "override_fail") begin
+      if (!$value$plusargs("override_band=%d", band_code)) $fatal(1, "logic_tb: +override_band is missing");
+      if (!$value$plusargs("override_level=%d", level)) $fatal(1, "logic_tb: +override_level is missing");
+      case_override_fail(band_code, level);
+    end else
+      $fatal(1, "logic_tb: unknown case %s", case_name);
+    summary();
+    $finish;
+  end
+
+endmodule

@@ -1,0 +1,141 @@
+#!/usr/bin/env python3
+import importlib.util
+import os
+import sys
+import traceback
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "python"))
+
+from orange_sweep import model_params  # noqa: E402
+
+MODEL_FIGURES = ("cold_lock_us", "relock_us", "spread_ppm_pi", "spread_ppm_fallback",
+                 "profile_khz_pi", "profile_khz_fallback")
+BUDGET_FIGURES = ("bw_mhz", "pm_deg", "peaking_db", "rj_ps", "psd_advantage_db")
+NOISE_BUDGET = ROOT / "model" / "noise_budget.py"
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise model_params.ParameterError(f"run this bench through signoff, {', '.join(missing)} not set")
+    return (Path(os.environ["SIGNOFF_HEADER"]).resolve(), Path(os.environ["SIGNOFF_NETLIST"]).resolve(),
+            Path(os.environ["SIGNOFF_DIR"]).resolve(), float(os.environ["SIGNOFF_VDD"]))
+
+
+def show(name, value, digits=5):
+    print(f"{name} = {float(value):.{digits}g}", flush=True)
+
+
+def main_parameters(folder):
+    values = model_params.read_parameters(folder / "model_params.txt")
+    pump = model_params.read_pump_table(folder / "pump_table.txt")
+    icp = model_params.pump_current(pump, values["vctrl_lock_v"])
+    show("icp_ua", icp * 1e6)
+    show("kvco_low_mhz_v", values["kvco_low_hz_v"] / 1e6)
+    show("kvco_high_mhz_v", values["kvco_high_hz_v"] / 1e6)
+    show("r_kohm", values["r_ohm"] / 1e3)
+    show("c1_pf", values["c1_f"] * 1e12)
+    show("c2_total_pf", (values["c2_f"] + values["c_vco_f"]) * 1e12)
+    show("c_vco_pf", values["c_vco_f"] * 1e12)
+    show("band_lock", values["band_lock"])
+    show("vctrl_lock_v", values["vctrl_lock_v"])
+    show("pfd_reset_ps", values["pfd_reset_s"] * 1e12)
+    show("mismatch_pct", values["mismatch_pct"])
+    show("leak_na", values["leak_a"] * 1e9)
+    show("vco_start_ns", values["vco_start_s"] * 1e9)
+    show("div12_latency_ns", values["div12_latency_s"] * 1e9)
+
+
+def load_budget():
+    if not NOISE_BUDGET.exists():
+        return None
+    spec = importlib.util.spec_from_file_location("noise_budget", NOISE_BUDGET)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def main():
+    header, netlist, work, vdd = environment()
+    work.mkdir(parents=True, exist_ok=True)
+
+    # BLOCK PARAMETERS
+    folder = model_params.measure_parameters(header, netlist, vdd, work / "params")
+    main_parameters(folder)
+
+    failed = False
+    figures = {}
+    reasons = {}
+
+    # MODEL RUN
+    model_work = work / "model"
+    model_work.mkdir(exist_ok=True)
+    try:
+        from orange_sweep import model_run
+    except ModuleNotFoundError as error:
+        model_run = None
+        for name in MODEL_FIGURES:
+            reasons[name] = f"the model runner does not load ({error})"
+    if model_run is not None:
+        try:
+            figures.update(model_run.model_figures(folder, model_work))
+        except Exception:
+            traceback.print_exc()
+            failed = True
+            for name in MODEL_FIGURES:
+                reasons[name] = "the model run failed"
+
+    # NOISE BUDGET
+    frequency_files = {mode: model_work / f"vco_frequency_{mode}.txt" for mode in ("pi", "fallback")}
+    budget = load_budget()
+    if budget is None:
+        for name in BUDGET_FIGURES:
+            reasons[name] = f"{NOISE_BUDGET.relative_to(ROOT)} is not there"
+    elif all(path.exists() for path in frequency_files.values()):
+        # The budget's printout repeats its figures, so it goes to a file to keep them single.
+        (work / "budget").mkdir(exist_ok=True)
+        try:
+            with open(work / "budget" / "budget_notes.txt", "w") as notes:
+                figures.update(budget.budget(folder, work / "budget", header, netlist, vdd, frequency_files,
+                                             notes=notes))
+        except Exception:
+            traceback.print_exc()
+            failed = True
+            for name in BUDGET_FIGURES:
+                reasons[name] = "the noise budget failed"
+    else:
+        # The budget reads the model's frequency files before it simulates the noise sources, so
+        # without them only the loop equations can run.
+        missing = ", ".join(path.name for path in frequency_files.values() if not path.exists())
+        for name in ("rj_ps", "psd_advantage_db"):
+            reasons[name] = f"the noise budget needs the model run's {missing}"
+        try:
+            dynamics = budget.loop_dynamics(folder)
+            figures.update({name: dynamics[name] for name in ("bw_mhz", "pm_deg", "peaking_db")})
+        except Exception:
+            traceback.print_exc()
+            failed = True
+            for name in ("bw_mhz", "pm_deg", "peaking_db"):
+                reasons[name] = "the loop equations failed"
+
+    # FIGURES
+    shares = sorted(name for name in figures if name.startswith("rj_share_"))
+    for name in (*MODEL_FIGURES, *BUDGET_FIGURES, *shares):
+        if name in figures:
+            show(name, figures[name])
+        else:
+            print(f"model bench: no {name}, {reasons.get(name, 'the model gave none')}", file=sys.stderr)
+    usage = os.times()
+    print(f"cpu_s = {usage.user + usage.system + usage.children_user + usage.children_system:.0f}")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (model_params.ParameterError, RuntimeError, ValueError, KeyError, OSError) as error:
+        print(f"model bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

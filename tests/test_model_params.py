@@ -1,0 +1,253 @@
+import math
+
+import numpy as np
+import pytest
+
+from orange_sweep import model_params as mp
+from orange_sweep.model_params import ParameterError
+
+
+# FILES
+
+def test_temperature_from_header(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* ss_hot\n.option seed=1\n.temp 125\n.param vdd=1.71\n")
+    assert mp.read_temperature(header) == 125
+
+
+def test_header_without_temperature_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* tt\n.param vdd=1.8\n")
+    with pytest.raises(ParameterError):
+        mp.read_temperature(header)
+
+
+def test_parameters_read_back(tmp_path):
+    path = tmp_path / "model_params.txt"
+    path.write_text("# comment\nr_ohm 27000\nc1_f 1.92e-11  # C1\n\nband_lock 19\n")
+    assert mp.read_parameters(path) == {"r_ohm": 27000, "c1_f": 1.92e-11, "band_lock": 19}
+
+
+@pytest.mark.parametrize("text", ["r_ohm\n", "r_ohm 27k\n", "r_ohm 1 2\n", "r_ohm 1\nr_ohm 2\n", "r_ohm nan\n"])
+def test_garbled_parameters_fail(tmp_path, text):
+    path = tmp_path / "model_params.txt"
+    path.write_text(text)
+    with pytest.raises(ParameterError):
+        mp.read_parameters(path)
+
+
+def test_pump_table_current(tmp_path):
+    path = tmp_path / "pump_table.txt"
+    path.write_text("# vctrl_v i_up_a i_dn_a\n0.5 1.0e-4 0.9e-4\n1.0 1.1e-4 1.0e-4\n")
+    pump = mp.read_pump_table(path)
+    assert mp.pump_current(pump, 0.75) == pytest.approx(1.0e-4)
+    with pytest.raises(ParameterError):
+        mp.pump_current(pump, 1.2)
+
+
+@pytest.mark.parametrize("text", ["0.5 1e-4\n", "0.5 1e-4 x\n", "", "1.0 1e-4 1e-4\n0.5 1e-4 1e-4\n"])
+def test_garbled_pump_table_fails(tmp_path, text):
+    path = tmp_path / "pump_table.txt"
+    path.write_text(text)
+    with pytest.raises(ParameterError):
+        mp.read_pump_table(path)
+
+
+# VCO
+
+def staircase(frequencies, level_time, step=2e-12):
+    """A sine whose frequency steps at each level boundary, phase continuous."""
+    time = np.arange(0, level_time * len(frequencies), step)
+    index = np.minimum((time // level_time).astype(int), len(frequencies) - 1)
+    phase = np.cumsum(np.asarray(frequencies)[index]) * step
+    return time, np.sin(2 * np.pi * phase)
+
+
+def test_staircase_frequencies_known_answer():
+    frequencies = [2.9e9, 2.95e9, 3.05e9]
+    time, wave = staircase(frequencies, 2e-9)
+    ends = [2e-9 * (index + 1) - 0.5e-9 for index in range(3)]
+    measured = mp.staircase_frequencies(time, wave, ends, count=1.0e-9)
+    assert measured == pytest.approx(frequencies, rel=2e-4)
+
+
+def test_staircase_window_before_data_fails():
+    time, wave = staircase([3e9], 2e-9)
+    with pytest.raises(ParameterError):
+        mp.staircase_frequencies(time, wave, [0.5e-9], count=1.2e-9)
+
+
+def linear_table():
+    levels = np.array(mp.VCO_LEVELS)
+    # band 31 slowest, 12 MHz a band, 80 MHz/V
+    return {band: (levels, 3.3e9 - band * 12e6 + 80e6 * (levels - 0.9)) for band in range(32)}
+
+
+def test_lock_point_picks_slowest_fast_band():
+    # at 1.10 V band 26 runs at 3.004 GHz and band 27 at 2.992 GHz
+    band, vctrl = mp.lock_point(linear_table())
+    assert band == 26
+    assert vctrl == pytest.approx(1.05, abs=1e-9)
+
+
+def test_lock_point_independent_of_order():
+    table = linear_table()
+    reversed_table = dict(reversed(list(table.items())))
+    assert mp.lock_point(table) == mp.lock_point(reversed_table)
+
+
+def test_lock_point_without_fast_band_fails():
+    table = {band: (levels, frequencies - 1e9) for band, (levels, frequencies) in linear_table().items()}
+    with pytest.raises(ParameterError):
+        mp.lock_point(table)
+
+
+def test_lock_point_falling_band_fails():
+    levels = np.array(mp.VCO_LEVELS)
+    with pytest.raises(ParameterError):
+        mp.lock_point({0: (levels, 3.2e9 - 80e6 * levels)})
+
+
+def test_local_slope_of_parabola():
+    levels = np.array(mp.VCO_LEVELS)
+    frequencies = 2.9e9 + 90e6 * levels - 20e6 * levels ** 2
+    assert mp.local_slope(levels, frequencies, 0.62) == pytest.approx(90e6 - 40e6 * 0.62, rel=1e-6)
+    assert mp.local_slope(levels, frequencies, 1.10) == pytest.approx(90e6 - 40e6 * 1.10, rel=1e-6)
+
+
+def test_local_slope_outside_table_fails():
+    levels = np.array(mp.VCO_LEVELS)
+    with pytest.raises(ParameterError):
+        mp.local_slope(levels, 3e9 + 80e6 * levels, 1.6)
+
+
+# FILTER
+
+def filter_response(r, c1, c2, frequency=mp.F_FILTER):
+    s = 2j * math.pi * frequency
+    inner = 1 / (1 + s * r * c1)
+    return s * c2 + (1 - inner) / r, inner
+
+
+def test_filter_values_known_answer():
+    current, inner = filter_response(27e3, 19.2e-12, 0.42e-12)
+    r, c1, c2 = mp.filter_values(mp.F_FILTER, current, inner)
+    assert (r, c1, c2) == pytest.approx((27e3, 19.2e-12, 0.42e-12), rel=1e-6)
+
+
+def test_filter_half_resistor_shows():
+    current, inner = filter_response(13.5e3, 19.2e-12, 0.42e-12)
+    r, c1, _ = mp.filter_values(mp.F_FILTER, current, inner)
+    assert r == pytest.approx(13.5e3, rel=1e-6)
+    assert c1 == pytest.approx(19.2e-12, rel=1e-6)
+
+
+def test_filter_with_reversed_current_fails():
+    current, inner = filter_response(27e3, 19.2e-12, 0.42e-12)
+    with pytest.raises(ParameterError):
+        mp.filter_values(mp.F_FILTER, -current, inner)
+
+
+# PFD AND PUMP
+
+def pulses(time, starts, width, edge=20e-12):
+    wave = np.zeros_like(time)
+    for start in starts:
+        wave += np.clip((time - start) / edge, 0, 1) - np.clip((time - start - width) / edge, 0, 1)
+    return 1.8 * wave
+
+
+@pytest.mark.parametrize("late", ["up", "dn"])
+def test_reset_width_is_overlap(late):
+    time = np.arange(0, 40e-9, 1e-12)
+    starts = np.arange(1e-9, 40e-9, mp.T_REF)
+    early = pulses(time, starts, 500e-12)
+    delayed = pulses(time, starts + 300e-12, 200e-12)
+    up, dn = (delayed, early) if late == "up" else (early, delayed)
+    assert mp.reset_width(time, up, dn, 0.9, 0) == pytest.approx(200e-12, abs=2e-12)
+
+
+def test_reset_width_without_pulses_fails():
+    time = np.arange(0, 40e-9, 1e-12)
+    with pytest.raises(ParameterError):
+        mp.reset_width(time, pulses(time, [1e-9], 300e-12), np.zeros_like(time), 0.9, 0)
+
+
+def test_mismatch_either_way_round():
+    levels = np.array([0.3, 0.5, 0.9, 1.2, 1.5])
+    up = np.array([1.0, 1.0, 1.0, 1.0, 1.5]) * 1e-4
+    down = np.array([1.0, 1.0, 1.04, 1.0, 1.0]) * 1e-4
+    # 1.5 V lies outside the 0.45 to 1.25 V span and must not count
+    assert mp.pump_mismatch(levels, up, down) == pytest.approx(100 * 0.04 / 1.02)
+    assert mp.pump_mismatch(levels, down, up) == pytest.approx(100 * 0.04 / 1.02)
+
+
+def test_reversed_pump_current_fails():
+    levels = np.array([0.5, 0.9])
+    with pytest.raises(ParameterError):
+        mp.pump_mismatch(levels, np.array([1e-4, -1e-4]), np.array([1e-4, 1e-4]))
+
+
+# VCO START
+
+def start_wave(t_grow, t_settle, frequency=3e9, offset=0.01, step=2e-12, stop=120e-9):
+    time = np.arange(0, stop, step)
+    envelope = np.clip((time - 1e-9) / t_grow, 1e-3, 1)
+    # frequency starts 1 % high and decays linearly to zero error at t_settle
+    error = offset * np.clip(1 - (time - 1e-9) / t_settle, 0, 1)
+    phase = np.cumsum(frequency * (1 + error)) * step
+    return time, envelope * np.sin(2 * np.pi * phase)
+
+
+def test_start_time_follows_frequency():
+    time, wave = start_wave(5e-9, 50e-9)
+    # 0.1 % is reached at 90 % of the linear decay, 45 ns after enable
+    start, final = mp.start_time(time, wave, 1e-9)
+    assert start == pytest.approx(45e-9, abs=0.5e-9)
+    assert final == pytest.approx(3e9, rel=1e-5)
+
+
+def test_start_time_follows_amplitude():
+    time, wave = start_wave(40e-9, 10e-9)
+    assert mp.start_time(time, wave, 1e-9)[0] == pytest.approx(36e-9, abs=0.5e-9)
+
+
+def test_unsettled_start_fails():
+    time, wave = start_wave(5e-9, 400e-9)
+    with pytest.raises(ParameterError):
+        mp.start_time(time, wave, 1e-9)
+
+
+# INTERPOLATOR
+
+def pi_text(phases):
+    return "\n".join(f"code {code} phase {phase:g} error 0 step 1 iq 0 swing 0.4"
+                     for code, phase in enumerate(phases)) + "\n"
+
+
+def test_pi_phases_known_answer():
+    codes = np.arange(32)
+    error = 0.2 * np.sin(2 * np.pi * codes / 32)
+    # delay behind I falls one code per code, wrapping at 32
+    delay = np.mod(5.0 - codes + error, 32)
+    phases = mp.pi_phases(pi_text(delay))
+    assert phases == pytest.approx(codes - error, abs=1e-4)
+
+
+def test_pi_phase_sign_matters():
+    codes = np.arange(32)
+    advancing = mp.pi_phases(pi_text(np.mod(-codes, 32)))
+    assert advancing == pytest.approx(codes, abs=1e-6)
+    with pytest.raises(AssertionError):
+        assert mp.pi_phases(pi_text(codes)) == pytest.approx(codes, abs=0.5)
+
+
+def test_pi_missing_code_fails():
+    with pytest.raises(ParameterError):
+        mp.pi_phases(pi_text(np.arange(31)))
+
+
+def test_pi_garbled_phase_fails():
+    text = pi_text(np.arange(32)).replace("code 7 phase 7", "code 7 phase nan")
+    with pytest.raises(ParameterError):
+        mp.pi_phases(text)

@@ -1,0 +1,71 @@
+# Phase-domain stand-in for the loop settling run
+
+The settling run of `loop_pi` and `loop_fallback` keeps the PFD, pump, filter and bias on
+transistors and the logic in d_cosim. The oscillator and the divider path are replaced by fb's
+phase in cycles, held on a 1 F capacitor that integrates (f(vctrl) − 3 GHz)/24. The frequency law
+is the tuning curve that the bench measures in the locking band (ten points, 0.45 to 1.35 V). The
+phase also gains the retimed code count over 384, with each code placed by the interpolator law
+that the `pi` deck measures at the corner. The count comes from the loop logic wrapper, which
+takes word A or B on every fb fall as the retime flops do. The stand-in loads vctrl with the
+varactor capacitance measured at the lock point. Its fastest signal is fb, so the run takes a
+100 ps maximum step instead of 6.7 ps.
+
+All runs below are schematic. They were made with the functions of `benches/loop.py` called from
+a scratch script, with the corner headers that signoff writes and the twelve cell netlists
+concatenated, and not through `signoff sim`.
+
+## Against the 3 GHz stand-in at tt
+
+This comparison is not made yet. The 3 GHz stand-in (`benches/behavioural.spice`, since removed)
+was run once at tt from the same start as below, with the same varactor load on vctrl and a
+10 ps maximum step (3351 s of CPU). Its reference did not move to the loop start, because ngspice
+refused the 2.6 us reference waveform in one `alter` command ("alter: too many args") and went on
+with the 3 ns start-up reference, so the loop ran against 333 MHz and its figures mean nothing.
+The bench now fails a run whose reference does not arrive at the loop start. A rerun costs about
+an hour of one core.
+
+## Runs at tt
+
+| Run | Figures | CPU |
+|---|---|---|
+| settling, PI | lock 912.0 ns, phase error 35.8 ps, fout -4891.0 ppm, largest code step 2 | 494 s |
+| settling, fallback | lock 144.0 ns, phase error 191.5 ps, fout -4896.5 ppm, largest code step 8 | 469 s |
+| transistor, PI, 13 cycles | count error 0 cycles (worst 0.028), error 300.8 to 39.3 ps, less the codes' advance 300.8 to 53.3 ps, vctrl +105 mV, 24.45 mW | 1756 s |
+| transistor, fallback, 11 cycles | count error 2 cycles (2.039 and 2.001 in the two half-step periods), error 301.5 to 1414 ps, correction flag 0, 24.47 mW | 1798 s |
+| stand-in from the PI transistor run's start | 79.4 ps largest fb edge difference over 13 cycles | 23 s |
+
+The transistor runs were made before the pre-run was shortened (divider released at 16 ns
+instead of 8 ns, two more cycles in PI mode), so the bench's own transistor run is some 20 %
+shorter than these.
+
+In the first cycles of the PI settling run the second compared edge is 17 ps earlier than the
+first, and the codes advance from the first fb period (0, 2, 3, 5, 7 at the first edges). The
+whole-cycle run holds its codes for the first nine periods, as its modulator starts from zero,
+and drifts about 5 ps a cycle late until the first 16-code step, which comes as two 8-code halves.
+
+## Against an ideal loop at tt
+
+A linear charge-pump loop with the drawn R, C1 and C2, the measured varactor load and Kvco, the
+nominal 100 uA and the settling run's own code sequence runs ahead of the PI settling run by up
+to 11.8 % of the 1 ns step over the first 200 ns, and agrees within 30.1 ps after 1 us. The
+charge that reached the drawn filter caps over the first ten cycles is 0.842 of 100 uA times the
+PFD error. With the pump scaled by that ratio the gap is 3.7 % and 14.0 ps.
+
+The model's step response (`step_response` of `python/orange_sweep/model_run.py`, with the
+parameter folder that the `model` bench had measured at tt) differs from the same PI settling
+run by at most 9.0 % of the initial error over the whole 2.5 us.
+
+## Corners, settling run only
+
+| Corner | band, vctrl at lock, Kvco, varactor load | Mode | lock_ns | phase_error_ps | fout_ppm | CPU |
+|---|---|---|---|---|---|---|
+| ss_hot | 8, 0.968 V, 67.1 MHz/V, 385 fF | PI | 1096.0 | 34.7 | -4906.3 | 460 s |
+| ss_hot | | fallback | 200.0 | 196.1 | -4914.9 | 447 s |
+| ff_cold | 25, 1.056 V, 89.5 MHz/V, 568 fF | PI | 784.0 | 46.6 | -4884.3 | 501 s |
+| ff_cold | | fallback | 488.0 | 199.4 | -4885.6 | 576 s |
+
+At ff_cold the PI run printed a largest code step of 3. That figure was taken from the phase
+sum, in which the interpolator law moves codes by up to 0.62 at ff_cold, so rounding gave 3 for a
+step of 2. The bench now takes it from the count itself.
+
+The transistor runs and the stand-in check were not run away from tt.
