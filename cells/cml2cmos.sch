@@ -61,7 +61,7 @@ C {lab_pin.sym} 340 400 0 0 {name=l29 lab=gate_p}
 C {lab_pin.sym} 380 370 0 0 {name=l30 lab=VDD}
 C {lab_pin.sym} 380 400 0 0 {name=l31 lab=VDD}
 T {2x nmos for a trip near mid-rail} 400 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 600 0 0 {name=MN4 L=0.15 W=2.0 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 360 600 0 0 {name=MN4 L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 380 570 0 0 {name=l32 lab=amp_p}
 C {lab_pin.sym} 340 600 0 0 {name=l33 lab=gate_p}
 C {lab_pin.sym} 380 630 0 0 {name=l34 lab=foot_p}
@@ -144,7 +144,7 @@ C {lab_pin.sym} 1060 400 0 0 {name=l84 lab=gate_n}
 C {lab_pin.sym} 1100 370 0 0 {name=l85 lab=VDD}
 C {lab_pin.sym} 1100 400 0 0 {name=l86 lab=VDD}
 T {as MP2} 1120 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1080 600 0 0 {name=MN14 L=0.15 W=2.0 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1080 600 0 0 {name=MN14 L=0.15 W=2.0 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1100 570 0 0 {name=l87 lab=amp_n}
 C {lab_pin.sym} 1060 600 0 0 {name=l88 lab=gate_n}
 C {lab_pin.sym} 1100 630 0 0 {name=l89 lab=foot_n}

@@ -8,6 +8,11 @@ R2-1 to R2-6. The table keeps each failing case, its severity, the fix taken and
 run that covers it. A case whose test is not built yet says so, and its part stands in
 ``signoff/pending``.
 
+After the first loop landed, its netlists, benches and lock transient were read, its CI was
+run once on a clean clone, and the plan was revised for the logic, the model and the corners.
+A reviewer with no part in the revision worked cases through it by hand and with a small
+linear loop model. Those findings are 10 to 22.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 8 30 28
@@ -27,28 +32,30 @@ run that covers it. A case whose test is not built yet says so, and its part sta
        measure Kvco at the lock point of their own corner.
      - ``loop_pi`` and ``loop_fallback`` measure Kvco at the lock point of their corner from the
        ``vco`` cell (``kvco_mhz_v``, 77 MHz/V at tt), and ``pfd_cp`` prints Icp at each corner.
-       The ``loop_bw`` and ``phase_margin`` rows need the model, not built yet.
+       The model's ``loop_bw`` and ``phase_margin`` rows use Kvco at both ends of the vctrl
+       range in use.
    * - 2
      - The varactors load vctrl with 0.2 to 0.6 pF, so a filter C2 drawn as C1/20 leaves an
        effective b of 8 to 12 and a phase margin near 51°.
      - serious
      - The drawn C2 is C1/20 less the vctrl load that the ``vco`` bench measures.
      - ``vco`` bench (``cvctrl_ff``, 0.53 pF at tt, 0.42 to 0.65 pF over the corners). The
-       drawn C2 is 0.42 pF. The ``phase_margin`` row needs the model.
+       drawn C2 is 0.42 pF. The model's ``phase_margin`` row counts the load.
    * - 3
      - Band search on 64-cycle counts could not resolve one band's reach and could end on a
        band that misses 3 GHz.
      - serious
      - Race the released divider against 128 reference cycles, search at 1.10 V for the
        slowest band still fast, then refine among eight preset levels.
-     - The loop bench picks band and preset level by the same rule from simulated tuning
-       points. The logic's band search and its bench are not built yet.
+     - The sequencer's races (``rtl/sequencer.sv``), the ``logic`` bench's cold start cases on
+       the tt, ss_hot and ff_cold VCO tables, and the model's ``cold_start`` row.
    * - 4
      - A lock detector with a one-in-32 window read a railed loop as locked.
      - serious
      - Lock is equal ref and fb counts over 128 cycles with vctrl inside 0.5 to 1.2 V.
        The window comparators are in ``cp``.
-     - ``cp`` has the comparators. The lock detector and its logic cases are not built yet.
+     - ``rtl/lock_detect.sv``, ``tests/rtl/tb_sequencer.sv``, and the ``logic`` bench's
+       loss-of-lock case with vctrl forced to a rail and its calibration failure case.
    * - 5
      - An 8-code step shortens a PI half-cycle to 167 ps, and a single 16-code step can
        leave a runt of any width.
@@ -70,7 +77,8 @@ run that covers it. A case whose test is not built yet says so, and its part sta
        wake budget.
      - serious
      - Preset vctrl on wake and release ÷12 on a reference edge advanced by its latency.
-     - Not built yet (standby, sequencer, model ``relock`` row).
+     - The model's ``relock`` row, with leakage from ``pfd_cp``. It misses at ss_hot because
+       the release is not centred (finding 15).
    * - 8
      - CI time counted only the transistor decks.
      - minor
@@ -80,46 +88,139 @@ run that covers it. A case whose test is not built yet says so, and its part sta
      - Peaking is 1.4 dB at b = 20, against the 1 dB stretch row.
      - minor
      - None. A higher b slows relock, which binds.
-     - Model ``peaking`` row (stretch), not built yet.
+     - Model ``peaking`` row (stretch), 1.27 to 1.94 dB over the corners in the noise
+       budget's own runs.
    * - R2-1
      - The PFD had no reset, so a wake with fb slightly early was read as almost a whole
        cycle late and drove vctrl to a rail.
      - serious
      - ``pfd`` has a reset input. The loop benches hold it, with the pump in hold, until
        between the last unpaired reference edge and the first aligned pair.
-     - ``loop_pi`` and ``loop_fallback`` start this way with fb 1 ns late. The sequencer
-       that drives the reset on wake, and the start with fb early, are not built yet.
+     - ``loop_pi`` and ``loop_fallback`` start this way with fb 1 ns late, and the ``logic``
+       bench has a start with fb early and one with fb late through the sequencer.
    * - R2-2
      - After a warm wake with a band that no longer reaches 3 GHz, lock never comes and no
        search restarts, with cal_fail low.
      - serious
      - Arm loss detection only after lock, and add an acquisition timeout that starts a
        full band search.
-     - Not built yet (sequencer and its logic case).
+     - The ``logic`` bench's case of a wake whose kept band no longer reaches 3 GHz.
    * - R2-3
      - A preset stored at calibration is stale after the die temperature moves, so wake
        starts 40 MHz off.
      - serious
      - Refine the preset again on a standby request, and periodically during standby.
-     - Not built yet (standby, relock case with drift).
+     - PARK runs the three refinement races again on a standby request. A refinement during
+       standby is not built (``sequencer_cases`` in ``signoff/pending``).
    * - R2-4
      - The preset switch charges C1 through R with a 0.5 µs time constant, longer than the
        0.3 µs wake.
      - serious
      - Keep the preset switch closed through standby and open it when the loop closes.
        The model keeps C1 and C2 as separate states.
-     - Not built yet (standby and model). The ``lpf`` cell names the C1 node (``c1top``).
+     - STANDBY keeps the preset switch closed, and the model's filter keeps C1 and C2 as
+       separate states (``model/lpf.sv``).
    * - R2-5
      - The relock measure subtracted the settled phase error, so a loop settling at 30 ps
        would pass a 20 ps row.
      - serious
      - Relock is timed on the absolute PFD error against 20 ps, with the pump's mismatch
        and leakage in the model.
-     - Not built yet (model ``relock`` row). The loop benches already judge the absolute
-       error.
+     - The model's ``relock`` row, on the absolute error with the measured mismatch and
+       leakage.
    * - R2-6
      - With m held, a mode change or a spreading stop waited for m = 0 and never happened.
      - serious
      - A pending mode change or a cleared spread_en overrides the hold and takes m to 0,
        applies the change, and returns to M_HOLD.
      - Logic test ``tests/rtl`` (profile case).
+   * - 10
+     - A settling run whose stand-in oscillator runs at 3 GHz forced 6.7 ps steps over 2.5 µs,
+       so one loop bench took 60 minutes of wall time at tt and six would not fit CI.
+     - serious
+     - A phase-domain stand-in whose fastest signal is fb, fitted to the corner's ``vco`` and
+       ``pi`` figures, taking and unwrapping the same retimed words.
+     - ``loop_pi`` and ``loop_fallback`` print ``settling_cpu_s`` (447 to 576 CPU-s over the
+       corners and modes in the bench's own runs). The comparison with the old stand-in was
+       not made (``standin_comparison`` in ``signoff/pending``).
+   * - 11
+     - ``pi.sp`` and ``div12`` looped over ``meas``, and a failed ``meas`` kept its old value,
+       so a code with no crossing passed INL.
+     - serious
+     - Each result is cleared first and must fall within one spare cycle of its own, and no
+       figure is printed when one is missing.
+     - ``tests/cases/pi_missing_crossing.sp`` (INL 0.97 before, no figure after) and its
+       pytest, and the planted fault on the ``pi`` bench.
+   * - 12
+     - The failure notes said every device had nf = 1, while the VCO had nf = 12, 60 and 92.
+     - minor
+     - Every multi-finger device was simulated against nf = 1 with m at three corners. The
+       converter's two 1 µm-finger nmos (7.4 % off) became single fingers.
+     - ``runs/multifinger_check.md`` and its decks under ``tests/cases/``.
+   * - 13
+     - Through the real sequencer m reaches 15 only after about 16 µs, so a loop run of lock
+       plus 1024 ns would read 0 ppm.
+     - serious
+     - The logic is split into ``spread_path`` (with a ``run`` input) and the sequencer. The
+       loop benches instantiate ``spread_path`` alone from the preset start.
+     - The loop rows at every corner, and the ``logic`` bench's cold start cases.
+   * - 14
+     - Over a ten-cycle run a model with half the loop gain still agrees within 20 %.
+     - serious
+     - ``model_error_pct`` is taken over the settling run's whole step response, and the
+       stand-in is checked against the transistor run by fb edge times.
+     - ``model_agreement`` and ``standin_pi`` on ``loop_pi``.
+   * - 15
+     - One relock case per corner is not the worst case, and the start error sets the worst
+       case far more than the preset.
+     - serious
+     - relock_us is the worst of eight restart phases with the lock point just under a
+       ladder tap, and the pump mismatch is held to 2 %.
+     - The model's ``relock`` row, which misses at ss_hot (2.38 µs) because the wake release is
+       not centred (``wake_alignment`` in ``signoff/pending``), and ``pump_mismatch`` on
+       ``pfd_cp``, which found 2.32 % at ss_hot with trim code 11 and now holds.
+   * - 16
+     - CI time was counted low: about 375 to 500 CPU-minutes with the model and the faults.
+     - minor
+     - CI aims at 45 to 50 minutes.
+     - The CI wall time and CPU times recorded for each landing.
+   * - 17
+     - The loop runs started with a jump of about nine codes at the second compared edge.
+     - serious
+     - The codes start with the loop through ``run``, and no more than 8 codes load at once.
+     - The first cycles of each loop run (``doc/plots/lock_transient_pi.png``), and
+       ``tests/rtl/tb_loop_logic.sv``.
+   * - 18
+     - The fallback transistor run showed no whole-cycle step, and its correction row passed
+       on the rise of vctrl alone.
+     - serious
+     - The correction is judged on the PFD error less the codes' own advance. The cause was
+       the lost edge of finding 21.
+     - ``loop_correction_fallback`` at every corner.
+   * - 19
+     - The settling stand-in left out the varactor's load on vctrl.
+     - minor
+     - The stand-in loads vctrl with the capacitance that the loop bench measures on the
+       ``vco`` cell at its corner.
+     - ``standin_pi`` on ``loop_pi``.
+   * - 20
+     - The first response was slower than the loop's own equations by up to a fifth of the
+       step.
+     - serious
+     - Not the codes: the pump delivers 84 % of Icp times the error over the first cycles.
+       The model takes the measured pump.
+     - ``model_agreement`` over the whole step.
+   * - 21
+     - Fallback mode lost one 1.5 GHz edge on every 8-code half-step on whole transistors,
+       and ``div12`` passed because its input was an ideal phase-stepped source.
+     - serious
+     - Interpolator loads of a quarter of the area, staggered weight switching and late
+       signs. ``div12`` now drives div2, the PI, the converter, the dividers and the retime
+       flops with real retimed words.
+     - ``div12_landing`` at every corner (9 and 12 lost edges before the fix at tt and
+       ss_hot, 0 after), and ``loop_count_fallback``.
+   * - 22
+     - The ten-cycle count compared fb and ref edges and could not see a lost 1.5 GHz edge.
+     - serious
+     - Count VCO cycles in each fb period against 24 less a sixteenth of the codes advanced.
+     - ``loop_count_pi`` and ``loop_count_fallback`` at every corner.

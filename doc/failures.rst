@@ -147,9 +147,18 @@ Loop bench time-out
 Multi-finger devices in the kit's models
 ----------------------------------------
 
-- Seen: a W = 6, nf = 2 device carried a fifth of the expected current, and W = 4, nf = 4 at
-  L = 0.5 stopped ngspice with a fatal Pclm error.
-- Fix: nf = 1 on every device, with mult for parallel devices.
+- Seen: during the first cell designs a W = 6, nf = 2 device carried a fifth of the expected
+  current, and W = 4, nf = 4 at L = 0.5 stopped ngspice with a fatal Pclm error. A later
+  check at the operating points did not reproduce the first figure (W = 6, nf = 2 carried
+  the current of W = 3, nf = 1, m = 2 at tt).
+- Cause: at ss and ff the combined models shift Vt by terms in 1/W that take the instance
+  width, which is the total width when nf > 1, so narrow fingers lose their narrow-width
+  shift.
+- Fix: the cells were first drawn with nf = 1, but the VCO, the output buffer, the converter
+  and the ÷3 kept some multi-finger devices. Every one of them was simulated against nf = 1
+  with m at its operating point at the three corners (``runs/multifinger_check.md``). All
+  agree within 2.5 % except the converter's two inverter nmos (1 µm fingers, 6.8 % at ss_hot
+  and 7.4 % at ff_cold), which are now single 2 µm fingers.
 
 Divider that did not divide
 ---------------------------
@@ -181,3 +190,145 @@ Varactor count squared
 - Seen: VM = 5 on a varactor gave 25 units.
 - Cause: the kit's varactor symbol passes VM as both vm and m.
 - Fix: the varactor counts are set for this, and the schematic notes it.
+
+Interpolator step lost a 1.5 GHz edge
+-------------------------------------
+
+- Seen: on whole transistors in fallback mode every fb period that held an 8-code half-step
+  counted 25.5 VCO cycles instead of 23.5, so fb fell back by about 1.2 % and vctrl railed.
+  The new ``div12`` bench, which drives div2, the interpolator, the converter, the dividers
+  and the retime flops with real retimed words, read 9 lost edges at tt and 12 at ss_hot on
+  that design.
+- Cause: the interpolator's output pole sat near 0.6 GHz. A 90° step that landed just after
+  the new phase's rising crossing left the output drifting between the two waveforms, and it
+  crossed zero by only 10 to 27 mV for under 110 ps. The converter dropped that runt. Delaying
+  only the sign lines, or only shrinking the loads, did not cure it.
+- Fix: output loads of a quarter of the area, weight lines that switch one unit after the
+  other through their own delay stages, and sign lines that switch after every weight. An
+  8-code step now moves the output one code at a time. ``div12`` reads 0 lost edges at tt,
+  ss_hot and ff_cold.
+
+A failed measure could pass a broken interpolator
+-------------------------------------------------
+
+- Seen: a deck whose output never crossed zero at one code read INL 0.97 codes, inside the
+  1-code limit.
+- Cause: ngspice keeps a failed ``meas``'s old value, and an open-ended ``meas`` finds a later
+  code's crossing.
+- Fix: every result is cleared before its ``meas`` and must fall within one spare cycle of its
+  own, and no figure is printed when one is missing (``tests/cases/pi_missing_crossing.sp``).
+  The slower, staggered control of the interpolator then needed each code to be held 5.5 ns
+  and measured from 2.8 ns after its change.
+
+Pump mismatch at ss_hot with the high trim codes
+------------------------------------------------
+
+- Seen: up/dn mismatch of 2.32 % at ss_hot with trim code 11 and 2.11 % with code 10, while
+  the bench, which took code 01 alone, read 1.94 %.
+- Cause: at 1.71 V and 125 °C only about 0.43 V is left across the up source and its cascode
+  at vctrl = 1.25 V, so the up current droops by about 1.9 % across the range while the sink
+  stays flat.
+- Fix: the up mirror and its cascodes are drawn at half the current density (twice the units),
+  the up source is 0.6 % wide, and ``pfd_cp`` takes the worst of all four trim codes. The
+  worst is now 1.44 %.
+
+A kick from the PFD's operating point in the pump bench
+-------------------------------------------------------
+
+- Seen: one locked-pump run had up high for 1.2 ns in its first cycle, which kicked vctrl by
+  0.1 V and doubled the ripple read by the spur measurement.
+- Cause: the DC operating point can leave a PFD flop set.
+- Fix: the bench clears the PFD through its own reset input before the first edge.
+
+Codes that started before the loop
+----------------------------------
+
+- Seen: in all four loop runs of the first landing the second compared fb edge was 184 to
+  206 ps later than the first, and the settling run fell behind an ideal loop over its first
+  200 ns.
+- Cause: the retime flops held their first code until fb started, while the logic's code had
+  been moving since its reset, so the first fb falls loaded a jump of many codes, and later the
+  codes started one period behind the loop.
+- Fix: the loop benches drive the spreading path's ``run`` input, raised between ref edges so
+  that the loop starts on an update edge. The codes move from the first fb period and never
+  load more than 8 codes at once.
+
+Slower first response than the loop equations
+---------------------------------------------
+
+- Seen: against an ideal loop with the same R, C1, C2, Icp and Kvco, the tt settling run in PI
+  mode lagged by 11.8 % of the step early on, and by 30 ps in the tail.
+- Cause: not the codes. Over the first ten cycles the charge reaching the filter is 84 % of
+  Icp times the error, because of the pump's switching edges and the reset pulse.
+- Fix: none in the pump. The model takes the pump from its measured table, and the loop bench
+  prints the gap as ``model_error_pct``.
+
+A refused ``alter`` in pipe mode
+--------------------------------
+
+- Seen: the run of the old 3 GHz stand-in kept its start-up reference after an ``alter`` and
+  gave meaningless figures.
+- Cause: ngspice prints ``alter: too many args`` for a long line and carries on with status 0.
+- Fix: the loop bench checks after each run that ref arrives at the loop start and fails the
+  run if not.
+
+More than 32 outputs from d_cosim
+---------------------------------
+
+- Seen: the loop logic with a 16-bit code count (37 outputs) never left the initial point.
+- Fix: a 10-bit count (31 outputs).
+
+Zero-time loop in the filter model near a rail
+----------------------------------------------
+
+- Seen: two logic bench cases with a railed loop (a band that cannot reach 3 GHz after a wake,
+  and a BAND override that cannot) never advanced time.
+- Cause: the pump and filter models re-triggered each other at one instant, because
+  re-anchoring the filter's solution at the same time rounds vctrl by one ulp.
+- Fix: the filter model re-anchors only when time has moved.
+
+Measured leakage drove the model's vctrl below ground
+-----------------------------------------------------
+
+- Seen: the first cold start with measured leakage tripped the model's rail assertion while
+  the pump and preset were off in reset.
+- Fix: the leakage is taken at the lock point and fades to zero at the rail it pulls towards,
+  as the pump currents do.
+
+Wake and race release not centred on the reference edge
+-------------------------------------------------------
+
+- Seen: in the model at ss_hot, relock took 2.38 µs against 2 µs. After a wake fb started 0.69
+  to 1.27 ns late across the eight VCO restart phases, where the plan wants ±0.33 ns, and the
+  preset refinement kept a level two steps off.
+- Cause: ``rst_div`` is released on the ref edge that the first fb must meet, and the logic
+  can move that release only in 4 ns steps, so nothing takes off the divider's latency (0.49 to
+  0.74 ns over the corners).
+- Fix: not made yet. It needs the divider's release latency matched in the analog path, and it
+  stands in ``signoff/pending`` (``wake_alignment``).
+
+Oscillator drift read as sensitivity
+------------------------------------
+
+- Seen: the first impulse sensitivity run of the VCO read about 1e12 rad/C.
+- Cause: the tank's frequency settles by about 1500 ppm over its first 12 ns, and kicks from
+  6 ns with a quadratic drift fit took that settling for the response.
+- Fix: kicks from 13 ns, an order-6 drift fit and a stride of 7/20 of a cycle. A run with no
+  charge reads 6e-5 rad against a signal of 1.2e-2 rad, and 10 fC and 20 fC kicks agree within
+  2 %.
+
+Flicker upconversion added coherently
+-------------------------------------
+
+- Seen: L(1 MHz) of -94 dBc/Hz from the first budget.
+- Cause: every device's noise was lumped into one figure per bias point, so independent
+  devices added as if correlated.
+- Fix: each device is taken alone with its own share from ``.noise``, which gives
+  -118.9 dBc/Hz at tt. The coil alone agrees with Leeson's formula within 2 dB.
+
+Clearing m while the codes are held
+-----------------------------------
+
+- Seen: the loop benches' start, with m held at 15 and ``run`` low, failed its logic test once
+  the profile cleared m whenever the codes were still.
+- Fix: a hold takes precedence over the clear.

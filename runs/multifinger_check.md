@@ -3,8 +3,8 @@
 Every multi-finger device in `cells/` was simulated at its operating point beside its nf = 1
 equivalent (the finger width, with m equal to nf), with the kit's combined models that signoff
 uses. No device is off by more than 5 % in the cells that carry the VCO and the output buffer,
-so they keep their fingers. The two inverter nmos of `cml2cmos` (MN4, MN14) are off by up to
-7.4 % at the corners. Every other cell (bias, cp, div2, lpf, pfd, pi, retime, tspc_div2) has
+so they keep their fingers. The two inverter nmos of `cml2cmos` (MN4, MN14) were off by up to
+7.4 % at the corners, so they are now single fingers. Every other cell (bias, cp, div2, lpf, pfd, pi, retime, tspc_div2) has
 nf = 1 on every device.
 
 ## Results
@@ -59,8 +59,10 @@ to each device, and that shift is scaled by terms in 1/w and 1/(w·l) that take 
 the instance. With nf > 1 that is the total width, so the narrow-finger part of the shift is
 lost. The nf = 1 form takes the finger width, which is the physical one. Every device but MN4
 and MN14 differs by at most 2.5 % at its operating point. MN4 and MN14 have 1 um fingers and
-differ by 6.8 % at ss_hot and 7.4 % at ff_cold, so `cml2cmos` should have them drawn as nf = 1
-with m = 2 before its figures are taken from the corners.
+differ by 6.8 % at ss_hot and 7.4 % at ff_cold. They were then redrawn as one 2 um finger
+(W = 2, nf = 1), which the models take at its physical width, so no multi-finger device is left
+in `cml2cmos` off by more than 5 %. The `div12` and `pi` figures after that change come from the
+CI run of the same commit.
 
 We did not see the factor of eight quoted for W = 6, nf = 2 at L = 0.15. With the tt header
 that device carries exactly the current of W = 3, nf = 1, m = 2, and 0.983 of W = 6, nf = 1, at
