@@ -42,8 +42,15 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
+# The configurations run side by side, each into its own log, which is printed when all are done.
 ci: test
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	@mkdir -p build
+	status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > build/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat build/$$(basename $$config .toml).signoff.log; done; \
 	$(MAKE) -s pending; exit $$status
 
 # PLOTS

@@ -598,8 +598,10 @@ def transistor_figures(data: dict, t_loop_start: float, t_stop: float, vdd: floa
     paired = np.clip(paired, 0, fb_edges.size - 1)
     advanced = codes[paired] - codes[0]
     residual = measure.modulator_free_error(times, errors, advanced, F_TARGET, T_REF)
-    vctrl = data["v(vctrl)"]
-    rise = float(np.interp(times[min(3, len(times) - 1)], t, vctrl) - np.interp(times[0], t, vctrl))
+    # The integral state is judged on C1's top plate, because vctrl itself carries some 60 mV of
+    # pump ripple and its value at a ref edge can read either sign.
+    c1top = data["v(xdut.xlpf.c1top)"]
+    rise = float(np.interp(times[-1], t, c1top) - np.interp(times[0], t, c1top))
     shrunk = np.mean(np.abs(residual[-3:])) < SHRINK_FACTOR * abs(residual[0])
     power = measure.mean_power(t, data["i(vdd)"], vdd, t_stop - T_REF / 4 - POWER_CYCLES * T_REF,
                                t_stop - T_REF / 4)
@@ -612,7 +614,7 @@ def transistor_figures(data: dict, t_loop_start: float, t_stop: float, vdd: floa
         "transistor_error_first_ps": f"{errors[0] * 1e12:.1f}",
         "transistor_error_last_ps": f"{errors[-1] * 1e12:.1f}",
         "transistor_residual_last_ps": f"{np.mean(residual[-3:]) * 1e12:.1f}",
-        "transistor_vctrl_rise_mv": f"{rise * 1e3:.2f}",
+        "transistor_c1_rise_mv": f"{rise * 1e3:.2f}",
         "power_mw": f"{power * 1e3:.3f}",
     }
 

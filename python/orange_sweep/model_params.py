@@ -1,3 +1,4 @@
+from concurrent.futures import ThreadPoolExecutor
 import math
 import os
 import re
@@ -550,25 +551,34 @@ def measure_parameters(header, netlist, vdd, work):
     # The tables are written as soon as they are measured, and model_params.txt last, so a
     # folder without it is an unfinished one.
     (work / "model_params.txt").unlink(missing_ok=True)
-    table = vco_table(header, netlist, vdd, runs / "vco")
-    write_table(work / "vco_table.txt",
-                f"band vctrl_v f_hz, staircase of vctrl through {R_VCTRL} ohm into the filter",
-                [(band, level, frequency) for band, (levels, frequencies) in sorted(table.items())
-                 for level, frequency in zip(levels, frequencies)], ("d", ".2f", ".6e"))
-    band, vctrl_lock = lock_point(table)
-    kvco = [local_slope(*table[band], point) for point in KVCO_POINTS]
-    c_vco = vco_char.vctrl_load_farad(header, netlist, runs / "load", band, vctrl_lock, vdd)
-    if not 0 < c_vco < 5e-12:
-        raise ParameterError(f"the VCO's vctrl load of {c_vco:g} F is not plausible")
-    start, _ = vco_start(header, netlist, vdd, runs / "start", band, vctrl_lock)
-    resistance, c1, c2 = filter_parameters(header, netlist, vdd, runs / "filter", vctrl_lock)
-    levels, up, down, leak = pump_sweep(header, netlist, vdd, runs / "pump", vctrl_lock)
+    # Runs that do not need the lock point go alongside the VCO table, and the rest alongside
+    # each other, so that a corner costs about the longest run rather than their sum.
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        latency_job = pool.submit(div12_latency, header, netlist, vdd, runs / "div12")
+        phases_job = pool.submit(pi_table, header, netlist, runs / "pi")
+        table = vco_table(header, netlist, vdd, runs / "vco")
+        write_table(work / "vco_table.txt",
+                    f"band vctrl_v f_hz, staircase of vctrl through {R_VCTRL} ohm into the filter",
+                    [(band, level, frequency) for band, (levels, frequencies) in sorted(table.items())
+                     for level, frequency in zip(levels, frequencies)], ("d", ".2f", ".6e"))
+        band, vctrl_lock = lock_point(table)
+        kvco = [local_slope(*table[band], point) for point in KVCO_POINTS]
+        latency, cycles, last_edge = latency_job.result()
+        phases = phases_job.result()
+
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        start_job = pool.submit(vco_start, header, netlist, vdd, runs / "start", band, vctrl_lock)
+        pump_job = pool.submit(pump_sweep, header, netlist, vdd, runs / "pump", vctrl_lock)
+        c_vco = vco_char.vctrl_load_farad(header, netlist, runs / "load", band, vctrl_lock, vdd)
+        if not 0 < c_vco < 5e-12:
+            raise ParameterError(f"the VCO's vctrl load of {c_vco:g} F is not plausible")
+        reset = pfd_reset(header, netlist, vdd, runs / "pfd", c_vco, vctrl_lock)
+        resistance, c1, c2 = filter_parameters(header, netlist, vdd, runs / "filter", vctrl_lock)
+        start, _ = start_job.result()
+        levels, up, down, leak = pump_job.result()
     mismatch = pump_mismatch(levels, up, down)
     write_table(work / "pump_table.txt", "vctrl_v i_up_a i_dn_a, trim 01, magnitudes",
                 list(zip(levels, up, down)), (".2f", ".6e", ".6e"))
-    reset = pfd_reset(header, netlist, vdd, runs / "pfd", c_vco, vctrl_lock)
-    latency, cycles, last_edge = div12_latency(header, netlist, vdd, runs / "div12")
-    phases = pi_table(header, netlist, runs / "pi")
     write_table(work / "pi_table.txt", "code phase_codes, output advance in codes with the mean offset removed",
                 list(zip(range(CODES), phases)), ("d", ".4f"))
 

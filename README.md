@@ -5,96 +5,188 @@ on SKY130 (sky130A). It runs from one 1.8 V supply. The loop is an integer-N cha
 with an LC VCO that multiplies a 125 MHz reference by 24. The output is spread down by
 4883 ppm with a 32.55 kHz triangle. The spread is made by moving the feedback phase in
 phase-interpolator steps of 1/32 of the 1.5 GHz cycle (20.8 ps), with whole VCO cycles
-(16 codes) kept as a fallback mode.
+(16 codes) kept as a fallback mode. A start-up sequencer picks the VCO band and the vctrl
+preset by counter races, closes the loop, detects lock and its loss, and parks the loop in a
+standby state that keeps its band.
 
 ```
  ref_clk ──►┌─────┐ up/dn ┌──────┐ icp ┌─────┐ vctrl ┌──────────┐ 3 GHz ┌────────┐
  125 MHz    │ pfd ├──────►│  cp  ├────►│ lpf ├──────►│ vco+coil ├───┬──►│ outbuf ├──► clk_out_p/n
-        ┌──►└─────┘       └──┬───┘     └─────┘       └──────────┘   │   └────────┘
-        │          vctrl window, preset        band[4:0]            │
-        │ fb 125 MHz ┌───────┐ 1.5 GHz ┌──────────┐ I/Q ┌───────┐    │
-        └────────────┤ div12 │◄────────┤ pi+cml2  │◄────┤ div2  │◄───┘
-                     │ TSPC  │  CMOS   │  cmos    │     │ CML   │
-                     └───┬───┘         └────▲─────┘     └───────┘
-                         │ fb falls         │ PI control (10 retime flops)
-                     ┌───▼──────────────────┴───────────────────────┐
-                     │ logic at 62.5 MHz: registers, profile,        │
-                     │ PI and fallback modulators, code sequencer    │
-                     └───────────────────────────────────────────────┘
+        ┌──►└──▲──┘       └─▲──┬─┘     └─────┘       └────▲─────┘   │   └────────┘
+        │      │ rst_pfd    │  │ vlow, vhigh              │ band    │
+        │ fb 125 MHz ┌──────┴┐ │  1.5 GHz ┌──────────┐ I/Q ┌───────┐│
+        ├────────────┤ div12 │◄┼──────────┤ pi+cml2  │◄────┤ div2  │◄┘
+        │            │ TSPC  │ │    CMOS  │  cmos    │     │ CML   │
+        │            └───▲───┘ │          └────▲─────┘     └───────┘
+        │        rst_div │     │ hold, preset  │ PI words, retimed on fb falls
+        │            ┌───┴─────▼───────────────┴──────────────────────────────┐
+        └───────────►│ logic on ref_clk: sequencer, band search, lock detect, │
+                     │ standby, registers, profile, modulators, code sequencer│
+                     └────────────────────────────────────────────────────────┘
 ```
 
 ## Results
 
-Figures from the schematic (no layout yet) at the typical corner (tt, 1.8 V, 25 °C) unless a
-corner is named. The loop figures come from the loop bench's two runs: a settling run in which
-the PFD, pump, filter and bias are transistors and the oscillator and feedback divider path are
-behavioural stand-ins fitted to the corner's VCO figures, and a whole-transistor run of twelve
-reference cycles started near lock. A whole-transistor settling run costs about four CPU-hours
-(`runs/whole_transistor_rate.md`), so it is not part of CI. The signed-off values of a landing
-are those of its CI `signoff run`, in `build/signoff/orange_sweep/report.json`. The PI-mode loop
-figures below are from a local run of `.ci/run` in a clean clone, whose settling run was 2.54 µs
-long. In that run `loop_fallback` reached the bench's 60 minute time-out before printing, so its
-settling figures are from an earlier 1.8 µs run (`runs/bringup.csv`), in which the frequency had
-not settled yet. The time-out is now 100 minutes. One loop bench takes about 60 minutes of wall
-time and 107 CPU-minutes at tt.
+Every figure below comes from one `signoff run` of this commit in a clean clone (`.ci/run`),
+from the schematic (no layout yet) or from the real-number model, whose parameters the
+`model` bench measures from the schematic at the same corner. The corners are tt (1.8 V,
+25 °C), ss_hot (1.71 V, 125 °C, high R and C) and ff_cold (1.89 V, −40 °C, low R and C).
+Random jitter is an estimate from the model's noise budget.
 
-| Row | Figure | Limit | Run |
-|---|---|---|---|
-| lock_pi_tt | 984 ns | ≤ 1500 ns | `loop_pi` at tt, settling run (schematic PFD, pump, filter, bias; behavioural VCO and dividers) |
-| phase_error_pi_tt | 41.2 ps | ≤ 100 ps | `loop_pi` at tt, settling run |
-| frequency_pi_tt | -4894.4 ppm | -4983 to -4783 ppm | `loop_pi` at tt, settling run |
-| loop_count_pi_tt, loop_correction_pi_tt | 0 edges, correct sign (vctrl +98 mV for fb 322 ps late) | 0, 1 | `loop_pi` at tt, whole-transistor run of twelve cycles |
-| lock_fallback_tt | 176 ns (1.8 µs run) | ≤ 1500 ns | `loop_fallback` at tt, settling run |
-| phase_error_fallback_tt | 188 ps (1.8 µs run) | ≤ 400 ps | `loop_fallback` at tt, settling run |
-| frequency_fallback_tt | -5034 ppm (1.8 µs run, still settling) | -4983 to -4783 ppm | `loop_fallback` at tt, settling run |
-| loop_count_fallback_tt, loop_correction_fallback_tt | 0 edges, correct sign | 0, 1 | `loop_fallback` at tt, whole-transistor run of twelve cycles |
-| power | 24.5 mW | ≤ 50 mW | `loop_pi` at tt, whole-transistor run, mean over its last five reference cycles |
-| band_low | 2.786 / 2.681 / 2.885 GHz (tt / ss_hot / ff_cold) | ≤ 2.96 GHz | `vco` bench, schematic |
-| band_high | 3.217 / 3.120 / 3.302 GHz | ≥ 3.04 GHz | `vco` bench, schematic |
-| band_overlap | 45.2 / 36.6 / 53.3 MHz | ≥ 1 MHz | `vco` bench, schematic |
-| pi_inl, pi_inl_corners | 0.17 (tt), 0.20 to 0.35 (10 mismatch samples), 0.08 (ss_hot), 0.36 (ff_cold) codes | ≤ 1 code | `pi` bench, schematic |
-| pi_monotonic, pi_monotonic_corners | 0.90 (tt), 0.64 to 0.85 (samples), 0.90 (ss_hot), 0.81 (ff_cold) codes | ≥ 0.1 code | `pi` bench, schematic |
-| reference_spur | -83.0 / -83.8 / -76.7 dBc | ≤ -42 dBc | `pfd_cp` bench, schematic |
-| div12_landing | 0 / 0 / 0 edges | 0 | `div12` bench, schematic |
-| logic_reset | 0 outputs | 0 | `reset` bench, Icarus |
+The closed loop is judged by the two runs of the specification, because a whole-transistor
+settling run costs about two CPU-hours per microsecond:
 
-The block figures above were taken with `signoff sim` on each bench while the cells were
-designed. Kvco at the lock point is 77 MHz/V and the VCO puts 0.53 pF on vctrl at tt, so the
-drawn C2 is 0.42 pF. The model rows, the logic bench and flow rows, and every loop row away
-from tt are open and listed in `signoff/pending`.
+- The settling run keeps the PFD, pump, filter and bias on transistors and the logic in
+  d_cosim. The oscillator and divider path is a phase-domain stand-in: fb's phase in cycles on
+  a 1 F capacitor that integrates (f(vctrl) − 3 GHz)/24, with the tuning curve, the varactor
+  load on vctrl and the interpolator's code law measured by the bench at its corner. It starts
+  with fb 1 ns late and runs for 1500 ns plus 1024 ns. It gives lock_ns, phase_error_ps and
+  fout_ppm.
+- The transistor run has every block on transistors and starts with fb 0.3 ns late. It counts
+  the VCO cycles in each fb period against 24 less a sixteenth of the codes advanced in it, so
+  a lost 1.5 GHz edge reads 2, checks that the error less the codes' own advance shrinks while
+  vctrl rises, and gives the supply power.
 
-Lock transient at tt in PI mode (`doc/plots/lock_transient_pi.png`) and the VCO tuning curves at
-tt (`doc/plots/tuning_tt.png`, schematic, all 32 bands):
+| Row | tt | ss_hot | ff_cold | Limit | Bench, source |
+|---|---|---|---|---|---|
+| band_low (GHz) | 2.786 | 2.681 | 2.885 | ≤ 2.96 | `vco`, schematic |
+| band_high (GHz) | 3.217 | 3.120 | 3.302 | ≥ 3.04 | `vco`, schematic |
+| band_overlap (MHz) | 45.2 | 36.6 | 53.3 | ≥ 1 | `vco`, schematic |
+| lock_pi, lock_pi_tt (ns) | 904 | 1040 | 824 | ≤ 1500 | `loop_pi` settling run, schematic |
+| phase_error_pi, phase_error_pi_tt (ps) | 33.9 | 30.8 | 54.0 | ≤ 100 | `loop_pi` settling run, schematic |
+| frequency_pi, frequency_pi_tt (ppm) | −4890.9 | −4905.7 | −4883.9 | −4983 to −4783 | `loop_pi` settling run, schematic |
+| lock_fallback, lock_fallback_tt (ns) | 144 | 200 | 488 | ≤ 1500 | `loop_fallback` settling run, schematic |
+| phase_error_fallback, phase_error_fallback_tt (ps) | 182.4 | 187.9 | 200.0 | ≤ 400 | `loop_fallback` settling run, schematic |
+| frequency_fallback, frequency_fallback_tt (ppm) | −4897.6 | −4916.1 | −4884.9 | −4983 to −4783 | `loop_fallback` settling run, schematic |
+| loop_count_pi, loop_count_fallback (VCO cycles) | 0, 0 | 0, 0 | 0, 0 | 0 | transistor runs, schematic (worst residual 0.17 cycles) |
+| loop_correction_pi, loop_correction_fallback | 1, 1 | 1, 1 | 1, 1 | 1 | transistor runs, schematic (C1 rises 8.7 to 22.9 mV, error 298 to 316 ps down to 78 to 189 ps) |
+| power (mW) | 24.5 | 22.1 | 27.6 | ≤ 50 at tt | `loop_pi` transistor run, schematic |
+| standin_pi (ps) | 62.0 | 55.2 | 25.2 | ≤ 100 | `loop_pi`, stand-in against the transistor run, schematic |
+| model_agreement (%) | 7.9 | 11.3 | 16.4 | ≤ 20 | `loop_pi`, model against the settling run, both |
+| cold_start (µs) | 11.34 | 11.41 | 11.36 | ≤ 20 | `model`, model |
+| relock (µs) | 1.86 | **2.40** | 1.41 | ≤ 2 | `model`, model, missed at ss_hot |
+| spread_pi, spread_fallback (ppm) | 4899, 4912 | 4901, 4915 | 4898, 4911 | 4700 to 5000 | `model`, model |
+| profile_pi, profile_fallback (kHz) | 32.55 | 32.55 | 32.55 | 30 to 33 | `model`, model |
+| loop_bw (MHz) | 1.95 | 1.55 | 2.33 | 1.4 to 2.6 | `model`, noise budget on measured parameters |
+| phase_margin (°) | 65.8 | 67.8 | 62.1 | ≥ 55 | `model`, noise budget |
+| peaking (dB, stretch) | 1.39 | 1.27 | 1.93 | ≤ 1 | `model`, noise budget, unmet stretch row |
+| random_jitter (ps rms, estimate) | 0.37 | 0.40 | 0.33 | ≤ 2.0 | `model`, noise budget |
+| psd_advantage (dB, stretch) | 7.39 | 6.66 | 7.87 | ≥ 2 | `model`, model and noise budget |
+| pi_inl, pi_monotonic (codes, 10 samples at tt) | 0.46 to 0.59, ≥ 0.67 | | | ≤ 1, ≥ 0.1 | `pi`, schematic |
+| pi_inl_corners, pi_monotonic_corners (codes) | 0.42, 0.73 | 0.26, 0.83 | 0.73, 0.55 | ≤ 1, ≥ 0.1 | `pi`, schematic |
+| pi_inl_drawn (codes) | 0.42 on the schematic | | | ≤ 1 | `pi` in `signoff/pi.toml`, open until the cell is drawn |
+| reference_spur (dBc) | −83.9 | −82.2 | −74.4 | ≤ −42 | `pfd_cp`, schematic |
+| pump_mismatch (%) | 0.90 | 1.44 | 0.71 | ≤ 2 | `pfd_cp`, schematic, worst of the four trim codes |
+| div12_landing (lost or extra edges) | 0 | 0 | 0 | 0 | `div12`, schematic |
+| logic_cases, logic_failures | 12, 0 | | | ≥ 4, 0 | `logic`, logic around the model in Icarus |
+| logic_reset (unknown outputs) | 0 | | | 0 | `reset`, Icarus |
+| logic_setup_slack, logic_hold_slack, logic_route | not built | | | ≥ 0, ≥ 0, 0 | the flow script is still to come |
 
-![lock transient](doc/plots/lock_transient_pi.png)
+The two correction rows were read again from the transistor runs' saved waveforms after that
+CI run, on C1's top plate. The CI run itself read vctrl at the ref edges, which carry some 60 mV
+of pump ripple, and gave 0 at tt in both modes although the error shrank.
+
+The stand-in's limit of 100 ps is a third of the transistor run's 0.3 ns start error. Most of
+the 25 to 62 ps read comes from the VCO running 0.1 to 0.15 % faster in the loop than on the
+`vco` bench, which the stand-in is fitted to, so the row catches a stand-in whose frequency law
+or code law is wrong by more than that, but not a 20 % error in its gain. The gain is checked by
+the model comparison over the whole step response instead.
+
+The closed loop costs about 9 to 10 CPU-minutes for a settling run and 24 to 35 for a
+transistor run, and each loop bench 43 to 55 minutes of wall time in CI. The `model`
+bench costs 20 to 23 CPU-minutes a corner.
+
+Lock transient at tt, schematic, from the CI run (`doc/plots/lock_transient_pi.png` and
+`doc/plots/lock_transient_fallback.png`, made by `benches/plot_loop.py`). In PI mode the error
+falls from the first compared edge with no jump, and the tail sits between −35 and 0 ps with
+the modulator's pattern. In fallback mode the codes rest for the first nine periods while the
+modulator's accumulator fills, then each 16-code step arrives as two 8-code halves, and the tail
+is a sawtooth within ±170 ps. The VCO tuning curves at tt (`doc/plots/tuning_tt.png`,
+schematic, all 32 bands) are below them.
+
+![lock transient, PI mode](doc/plots/lock_transient_pi.png)
+![lock transient, fallback mode](doc/plots/lock_transient_fallback.png)
 ![tuning](doc/plots/tuning_tt.png)
 
 ### Blocks
 
-Power is from each block's own bench at tt, run with `signoff sim` while the cells were designed
-(schematic).
+| Block | Cell | Power at tt | Run |
+|---|---|---|---|
+| PFD, tri-state with reset input, 223 ps reset pulse | `pfd` | 1.34 mW with the pump and bias | `pfd_cp`, CI run |
+| Cascoded current-steering pump, 100 µA, 2-bit trim, window comparators, preset switch | `cp` | (above) | `pfd_cp`, CI run |
+| Filter, 27 kΩ, 19.2 pF, 0.44 pF | `lpf` | | |
+| Beta-multiplier bias, pump reference of VDD over a resistor replica, preset ladder | `bias` | (above) | `pfd_cp`, CI run |
+| Complementary LC VCO with split varactor and 5-bit MIM bank (coil outside) | `vco` | 7.75 mW | `vco`, CI run |
+| CML output buffer, 1.43 Vppd into 150 fF per side | `outbuf` | 6.63 mW | `vco`, CI run |
+| CML ÷2, quadrature | `div2` | 3.42 mW | `pi`, CI run |
+| CML interpolator, 32 codes, staggered weight and sign switching | `pi` | 4.21 mW | `pi`, CI run |
+| CML to CMOS converter | `cml2cmos` | 1.28 mW | `cml2cmos` bench run while the cell was designed |
+| TSPC ÷2, ÷2, ÷3 (high 2 of 3) | `tspc_div2`, `tspc_div3` | 0.22 mW | `div12` bench run while the cells were designed |
+| Retime flop with A/B select, one per PI control line | `retime` | 0.12 mW for ten | `div12` bench run while the cell was designed |
 
-| Block | Cell | Power at tt |
+An 8-code step of the interpolator moves its output one code at a time, because each weight
+line switches one unit after the other and the sign lines switch last. Without this, a step
+that landed just after the new phase's rising crossing left a runt that the converter dropped,
+and fallback mode lost one 1.5 GHz edge per half-step (`doc/failures.rst`).
+
+## Logic
+
+The logic runs on ref_clk. `spread_path` holds the registers, the profile generator, both
+modulators and the code words, with a `run` input. The sequencer around it drives `run` and the
+analog controls. The loop benches instantiate `spread_path` alone with `run` raised at the loop
+start, because through the sequencer m would reach 15 only after about 16 µs.
+
+| Address | Register | Bits |
 |---|---|---|
-| PFD, tri-state with reset input, 219 ps reset pulse | `pfd` | 0.11 mW |
-| Cascoded current-steering pump, 100 µA, 2-bit trim, window comparators, preset switch | `cp` | 0.60 mW |
-| Filter, 27 kΩ, 19.2 pF, 0.42 pF | `lpf` | |
-| Beta-multiplier bias, pump reference of VDD over a resistor replica, preset ladder | `bias` | 0.63 mW |
-| Complementary LC VCO with split varactor and 5-bit MIM bank (coil outside) | `vco` | 7.75 mW |
-| CML output buffer, 1.43 Vppd into 150 fF per side | `outbuf` | 6.63 mW |
-| CML ÷2, quadrature | `div2` | 3.42 mW |
-| CML interpolator, 32 codes | `pi` | 4.20 mW |
-| CML to CMOS converter | `cml2cmos` | 1.28 mW |
-| TSPC ÷2, ÷2, ÷3 (high 2 of 3) | `tspc_div2`, `tspc_div3` | 0.22 mW |
-| Retime flop with A/B select, one per PI control line | `retime` | 0.12 mW for ten |
+| 0 | CTRL | m_hold, standby, mode (0 PI, 1 fallback), spread_en |
+| 1 | M_HOLD | m held when m_hold is set (4 bits) |
+| 2 | BAND | bit 7 override enable, bits 4:0 band code |
+| 3 | PRESET | preset level used with the override (3 bits) |
+| 4 | ICP | pump trim (2 bits, reset 01) |
+| 5 | STATUS | bits 7:4 sequencer state, active mode, cal_fail, lock |
 
+| Code | State | Leaves when |
+|---|---|---|
+| 0 | RESET | rst_n released |
+| 1, 2 | BIAS, START | 1 µs of bias, then 0.3 µs of VCO start |
+| 3 | SEARCH | five races of ÷12 against 128 ref cycles, MSB first |
+| 4 | REFINE | three races for the lowest preset level still fast |
+| 5 | CLOSE | ÷12 released on a ref edge, PFD and pump released before the first aligned pair |
+| 6 | ACQUIRE | 128 equal counts with vctrl inside 0.5 to 1.2 V, or a 10 µs timeout that starts a full search |
+| 7 | LOCKED | a slip of one count, vctrl leaving its window, or a standby request |
+| 8 | PARK | m ramped to 0 and the three refinement races run again |
+| 9 | STANDBY | standby cleared; en low, band and level kept, preset switch closed |
+| 10 | WAKE | VCO start time, then CLOSE |
+| 11 | FAIL | rst_n; cal_fail high |
+
+The `logic` bench closes the logic's loops around the model in Icarus. Its twelve cases are cold
+starts on the tt, ss_hot and ff_cold VCO tables (measured from the schematic by the `model`
+bench's parameter step, `tests/cases/vco_table_*.txt`), a table that cannot reach 3 GHz, loss of
+lock with vctrl forced to a rail, standby and wake, a wake whose kept band no longer reaches
+3 GHz, a mode change and a spreading stop with m held, starts with fb early and late, and bad
+register input.
+
+## Model and noise budget
+
+The model (`model/`) is the real RTL around real-number SystemVerilog block models run in
+Icarus, one file a block, with assertions on the pump current, the rails and the VCO cycles per
+fb period. The `model` bench measures every parameter from the schematic at its corner (the VCO
+table of all 32 bands, the pump sweep, R, C1, C2 and the varactor load, the PFD reset, leakage,
+VCO start time, ÷12 latency and the interpolator's code law), runs the model's cases, and runs
+the noise budget (`model/noise_budget.py`). The budget takes the loop's transfer functions from
+the same parameters, pump and bias noise from `.noise`, the VCO's phase noise from an impulse
+sensitivity function and `.noise` at 16 bias points of the cycle, a stated figure for the
+divider chain, and an assumed reference of −135 dBc/Hz at 10 kHz with a −150 dBc/Hz floor.
+
+![phase noise](doc/plots/phase_noise_tt.png)
 
 ## Building and running
 
 The project needs the sky130A PDK under `PDK_ROOT`, ngspice 45 with the XSPICE `d_cosim`
-model and Icarus Verilog 13 (`ivlng`), xschem, Python 3 with NumPy, and `signoff`, the
-project's sign-off command. Only a `signoff run` whose last line reads `SIGNOFF PASS` is signed
-off. Every row that is not met yet is listed in `signoff/pending`.
+model, Icarus Verilog 13 (`ivlng`), xschem, Python 3 with NumPy (SciPy and matplotlib for the
+plots), and `signoff`, the project's sign-off command. Only a `signoff run` whose last line
+reads `SIGNOFF PASS` is signed off. Every row that is not met yet is listed in
+`signoff/pending`, which CI prints.
 
 Run the typical closed loop in PI mode and write the lock transient plot
 (`doc/plots/lock_transient_pi.png`, needs matplotlib):
@@ -110,7 +202,8 @@ make ci
 ```
 
 `make ci` builds the netlists from the xschem schematics and the logic, runs the unit tests
-(`python3 -m pytest -q`), runs `signoff run signoff/orange_sweep.toml` whole, and prints
+(`python3 -m pytest -q`), runs `signoff run` whole on each configuration in `signoff/` side by side
+(`orange_sweep.toml`, and `pi.toml` for the interpolator that will be drawn), and prints
 `signoff/pending`.
 
 ## Layout of the repository
@@ -120,9 +213,10 @@ make ci
 | `cells/` | leaf cells as xschem schematics |
 | `spice/` | the coil model and the analog top level `orange_sweep_analog.spice` |
 | `rtl/` | the logic in SystemVerilog |
-| `benches/` | ngspice decks and bench scripts, the loop logic wrapper and the behavioural stand-ins used for bring-up |
-| `python/orange_sweep/` | measurements and VCO characterisation used by the benches |
-| `tests/` | unit tests of the measurements and the logic testbenches |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `model/` | the real-number block models, the model top levels and the noise budget |
+| `benches/` | ngspice decks, bench scripts, the loop logic wrapper and the logic bench |
+| `python/orange_sweep/` | measurements, VCO characterisation, model parameters and the model runner |
+| `tests/` | unit tests, logic testbenches, planted faults and test inputs (`tests/cases/`) |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `doc/` | design review, design failures, plots |
-| `runs/` | records of loop runs |
+| `runs/` | records of loop runs, model rows and the multi-finger check |

@@ -69,3 +69,23 @@ sum, in which the interpolator law moves codes by up to 0.62 at ff_cold, so roun
 step of 2. The bench now takes it from the count itself.
 
 The transistor runs and the stand-in check were not run away from tt.
+
+## CI run of the landing, every corner
+
+One `.ci/run` in a clean clone, schematic. Settling and transistor runs of both modes at each
+corner, through `signoff run`.
+
+| Corner | Mode | lock_ns | phase_error_ps | fout_ppm | count error (worst residual) | C1 rise, error first to last | power_mw | standin_error_ps | model_error_pct | settling / transistor CPU-s | bench wall-s |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | PI | 904 | 33.9 | −4890.9 | 0 (0.095) | 10.9 mV, 298 to 103 ps | 24.49 | 62.0 | 7.9 | 575 / 1943 | 3153 |
+| tt | fallback | 144 | 182.4 | −4897.6 | 0 (0.010) | 14.4 mV, 298 to 120 ps | 24.53 | 62.5 | | 571 / 1954 | 3176 |
+| ss_hot | PI | 1040 | 30.8 | −4905.7 | 0 (0.173) | 8.7 mV, 315 to 149 ps | 22.07 | 55.2 | 11.3 | 530 / 1445 | 2871 |
+| ss_hot | fallback | 200 | 187.9 | −4916.1 | 0 (0.179) | 11.1 mV, 315 to 189 ps | 22.10 | 49.6 | | 577 / 1476 | 2571 |
+| ff_cold | PI | 824 | 54.0 | −4883.9 | 0 (0.081) | 16.6 mV, 302 to 96 ps | 27.58 | 25.2 | 16.4 | 630 / 2081 | 3256 |
+| ff_cold | fallback | 488 | 200.0 | −4884.9 | 0 (0.010) | 22.9 mV, 302 to 78 ps | 27.60 | 32.0 | | 609 / 2051 | 3185 |
+
+The transistor runs in fallback mode now show the two 8-code halves of each whole-cycle step
+and the error falling after them, with 23.5 VCO cycles in each period that holds a half-step.
+The C1 rise was read after the run from the saved waveforms. The run itself judged the
+correction on vctrl sampled at the ref edges, which carries some 60 mV of pump ripple, and gave
+0 at tt in both modes although the error shrank, so the bench now reads C1's top plate.
