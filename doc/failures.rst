@@ -332,3 +332,26 @@ Clearing m while the codes are held
 - Seen: the loop benches' start, with m held at 15 and ``run`` low, failed its logic test once
   the profile cleared m whenever the codes were still.
 - Fix: a hold takes precedence over the clear.
+
+Correction read on a rippling vctrl
+-----------------------------------
+
+- Seen: in the CI run the transistor runs at tt read a correction flag of 0 in both modes,
+  with vctrl 28 to 33 mV lower at the fourth ref edge than at the first, although the error
+  shrank from 298 ps to 103 and 120 ps.
+- Cause: vctrl carries some 60 mV of pump ripple, and its value at a ref edge falls anywhere
+  on a ripple. The mean vctrl over each ref period and C1's top plate both rose.
+- Fix: the loop benches judge the integral state on C1's top plate from the first compared
+  edge to the last. Read again from that run's saved waveforms, C1 rose by 8.7 to 22.9 mV in
+  all six transistor runs.
+
+CI longer than its limit
+------------------------
+
+- Seen: the first clean-clone run of these benches took about two hours, the limit of CI.
+  The loop benches started some 15 to 20 minutes into the run, and the fault that reruns the
+  `model` bench at three corners added about 30 minutes after every bench had finished.
+- Fix: the `model` bench measures its parameters in parallel (the VCO table beside the
+  interpolator and divider runs, then the start, pump, load, PFD and filter runs side by side),
+  and the two sign-off configurations run side by side. The transistor run's own cost (24 to
+  35 CPU-minutes against 15) is still open.

@@ -27,8 +27,9 @@ standby state that keeps its band.
 
 ## Results
 
-Every figure below comes from one `signoff run` of this commit in a clean clone (`.ci/run`),
-from the schematic (no layout yet) or from the real-number model, whose parameters the
+Every figure below comes from one `.ci/run` in a clean clone of the same circuits, benches and
+limits, before the correction rows were moved onto C1 and the model's parameter runs were put
+side by side. Each figure is from the schematic (no layout yet) or from the real-number model, whose parameters the
 `model` bench measures from the schematic at the same corner. The corners are tt (1.8 V,
 25 °C), ss_hot (1.71 V, 125 °C, high R and C) and ff_cold (1.89 V, −40 °C, low R and C).
 Random jitter is an estimate from the model's noise budget.
