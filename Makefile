@@ -58,3 +58,12 @@ ci: test
 loop-plot: all
 	signoff sim signoff/orange_sweep.toml loop_pi --corner tt
 	python3 benches/plot_loop.py build/signoff/orange_sweep.sim.loop_pi/spec/loop_pi/tt/pi doc/plots/lock_transient_pi.png
+
+# STAND-IN COMPARISON
+# Runs both settling stand-ins at tt from the header and cells of the last loop_pi run, and
+# writes runs/standin_comparison.md. The 3 GHz stand-in takes over an hour of one core a mode.
+STANDIN_SIM ?= build/signoff/orange_sweep.sim.loop_pi/spec/loop_pi/tt
+
+.PHONY: standin-compare
+standin-compare:
+	python3 benches/standin_compare.py --sim $(STANDIN_SIM)

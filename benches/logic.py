@@ -21,9 +21,11 @@ SEARCH_VCTRL = 1.10
 LEVELS = [0.85 + level * 0.25 / 7 for level in range(8)]
 VCTRL_GRID = [0.30 + 0.10 * step for step in range(13)]
 
-# Stand-in model parameters. R, C1, C2, the VCO load, the PFD reset width and Kvco are
-# the schematic block figures at tt. Leakage and mismatch are zero, and the pump is a
-# flat 100 uA, because the logic cases judge the sequencing and not the loop's error.
+# Stand-in model parameters. R, C1, C2, the VCO load, the PFD reset width, Kvco and the
+# divider latency are the schematic block figures at tt, and so are the reference
+# alignment delays (ref to ref_match on each edge, ref rise to the divider release).
+# Leakage and mismatch are zero, and the pump is a flat 100 uA, because the logic
+# cases judge the sequencing and not the loop's error.
 PARAMETERS = {
     "r_ohm": 27e3,
     "c1_f": 19.2e-12,
@@ -33,32 +35,51 @@ PARAMETERS = {
     "pfd_reset_s": 219e-12,
     "mismatch_pct": 0.0,
     "vco_start_s": 200e-9,
+    "div12_latency_s": 596e-12,
+    "ref_rise_delay_s": 1.004e-9,
+    "ref_fall_delay_s": 1.812e-9,
+    "release_delay_s": 134e-12,
     "kvco_low_hz_v": 77e6,
     "kvco_high_hz_v": 77e6,
     "temp_c": 25,
     "vdd_v": 1.8,
 }
 
-# The divider's first fb edge comes its latency after the next PI edge, so a
-# latency is paired with the logic's lead (half ref periods) that brings it
-# nearest to the aligned ref edge.
-LATE = {"latency": 150e-12, "lead": 0}
-EARLY = {"latency": 2.55e-9, "lead": 1}
+# The logic drops rst_div one period ahead of the aligned edge, and the release
+# lands on the ref rise that follows.
+LEAD_HALVES = 2
+
+
+def replica_skew(seconds: float) -> dict:
+    """Reference delays of a replica slower than the divider by seconds on both edges."""
+    return {"ref_rise_delay_s": PARAMETERS["ref_rise_delay_s"] + seconds,
+            "ref_fall_delay_s": PARAMETERS["ref_fall_delay_s"] + seconds}
+
+
+# The first fb edge after a release lands within half a PI cycle of its ref_match edge
+# with the tt figures, so a race may see fb either side. The refresh case needs one
+# calibration on each table, so it runs with fb late, as fb_late does. A replica
+# 0.504 ns fast makes fb late by 0.16 to 0.83 ns, and one 0.496 ns slow makes it
+# early by 0.17 to 0.84 ns.
+ALIGNED = {}
+LATE = replica_skew(-0.504e-9)
+EARLY = replica_skew(0.496e-9)
 
 CASES = [
-    # name, case, table, divider, extra plusargs
-    ("cold_tt", "cold", "tt", LATE, {}),
-    ("cold_ss_hot", "cold", "ss_hot", LATE, {}),
-    ("cold_ff_cold", "cold", "ff_cold", LATE, {}),
-    ("cal_fail", "cal_fail", "slow", LATE, {}),
-    ("loss", "loss", "tt", LATE, {}),
-    ("standby", "standby", "tt", LATE, {}),
-    ("wake_moved", "wake_moved", "tt", LATE, {"hot_table": "ss_hot"}),
-    ("mode_spread", "mode_spread", "tt", LATE, {}),
+    # name, case, table, alignment, extra plusargs
+    ("cold_tt", "cold", "tt", ALIGNED, {}),
+    ("cold_ss_hot", "cold", "ss_hot", ALIGNED, {}),
+    ("cold_ff_cold", "cold", "ff_cold", ALIGNED, {}),
+    ("cal_fail", "cal_fail", "slow", ALIGNED, {}),
+    ("loss", "loss", "tt", ALIGNED, {}),
+    ("standby", "standby", "tt", ALIGNED, {}),
+    ("wake_moved", "wake_moved", "tt", ALIGNED, {"moved_table": "ss_hot"}),
+    ("mode_spread", "mode_spread", "tt", ALIGNED, {}),
     ("fb_early", "fb_early", "tt", EARLY, {}),
     ("fb_late", "fb_late", "tt", LATE, {}),
-    ("unused_address", "unused_address", "tt", LATE, {}),
-    ("override_fail", "override_fail", "tt", LATE, {"override_band": 31, "override_level": 3}),
+    ("unused_address", "unused_address", "tt", ALIGNED, {}),
+    ("override_fail", "override_fail", "tt", ALIGNED, {"override_band": 31, "override_level": 3}),
+    ("standby_refresh", "standby_refresh", "tt", LATE, {"moved_table": "tt_cool"}),
 ]
 
 SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$", re.MULTILINE)
@@ -109,23 +130,30 @@ def calibration(table: np.ndarray, threshold: float) -> tuple:
     return band, level
 
 
-def allowed_calibrations(table: np.ndarray, divider: dict) -> set:
-    """Every band and level the races can give, over the divider's start errors."""
-    early = divider["latency"] - divider["lead"] * T_REF / 2
-    errors = np.linspace(early, early + T_PI, 41)
+def start_window(alignment: dict) -> tuple:
+    """Earliest and latest first fb edge after a release, from its ref_match edge."""
+    values = dict(PARAMETERS, **alignment)
+    early = (values["release_delay_s"] + values["div12_latency_s"] - T_PI / 10
+             - values["ref_rise_delay_s"])
+    return early, early + T_PI
+
+
+def allowed_calibrations(table: np.ndarray, alignment: dict) -> set:
+    """Every band and level the races can give, over the start errors of the alignment."""
+    errors = np.linspace(*start_window(alignment), 41)
     return {calibration(table, race_threshold(error)) for error in errors}
 
 
 # PARAMETERS
 
-def write_parameters(folder: Path, table: np.ndarray, divider: dict) -> None:
+def write_parameters(folder: Path, table: np.ndarray, alignment: dict) -> None:
     folder.mkdir(parents=True, exist_ok=True)
     band, _ = calibration(table, F_TARGET)
     vctrl_lock = float(np.interp(F_TARGET, table[band], VCTRL_GRID))
-    values = dict(PARAMETERS, div12_latency_s=divider["latency"], vctrl_lock_v=round(vctrl_lock, 4),
-                  band_lock=band)
+    values = dict(PARAMETERS, **alignment, vctrl_lock_v=round(vctrl_lock, 4), band_lock=band)
     lines = [f"{name} {value:.6g}\n" for name, value in values.items()]
-    lines.insert(list(values).index("div12_latency_s"), "# div12_latency_s runs from a PI output edge to fb\n")
+    lines.insert(list(values).index("div12_latency_s"),
+                 "# div12_latency_s runs from a release 0.1 PI cycle ahead of a PI edge to the first fb rise\n")
     (folder / "model_params.txt").write_text("".join(lines))
     (folder / "pump_table.txt").write_text(
         "".join(f"{0.30 + 0.05 * step:.2f} 100e-6 100e-6\n" for step in range(26)))
@@ -148,14 +176,14 @@ def tool(name: str) -> str:
     return path
 
 
-def build(work: Path, lead: int) -> Path:
+def build(work: Path) -> Path:
     model = sorted(path for path in (ROOT / "model").glob("*.sv") if not path.stem.endswith("_bench"))
     if not model:
         raise BenchError("no model sources under model/")
     sources = sorted((ROOT / "rtl").glob("*.sv")) + model + [ROOT / "benches" / "logic_tb.sv"]
-    compiled = work / f"logic_tb_lead{lead}.vvp"
+    compiled = work / "logic_tb.vvp"
     result = subprocess.run(
-        [tool("iverilog"), "-g2012", "-I", str(ROOT / "tests" / "rtl"), "-P", f"logic_tb.LEAD={lead}",
+        [tool("iverilog"), "-g2012", "-I", str(ROOT / "tests" / "rtl"), "-P", f"logic_tb.LEAD={LEAD_HALVES}",
          "-s", "logic_tb", "-o", str(compiled), *map(str, sources)],
         capture_output=True, text=True)
     if result.returncode != 0:
@@ -163,20 +191,20 @@ def build(work: Path, lead: int) -> Path:
     return compiled
 
 
-def run_case(work: Path, compiled: dict, name: str, case: str, table_name: str, divider: dict,
+def run_case(work: Path, compiled: Path, name: str, case: str, table_name: str, alignment: dict,
              extra: dict) -> tuple:
     """Returns (passed, misses) for one case; a case that cannot run is one miss."""
     table_path = CASES_DIR / f"vco_table_{table_name}.txt"
     table = read_table(table_path)
     params = work / name
-    write_parameters(params, table, divider)
+    write_parameters(params, table, alignment)
     args = [f"+params={params}", f"+vco_table={table_path}", f"+case={case}"]
     tables = [table]
     for key, value in extra.items():
-        if key == "hot_table":
-            hot_path = CASES_DIR / f"vco_table_{value}.txt"
-            tables.append(read_table(hot_path))
-            args.append(f"+hot_table={hot_path}")
+        if key == "moved_table":
+            moved_path = CASES_DIR / f"vco_table_{value}.txt"
+            tables.append(read_table(moved_path))
+            args.append(f"+moved_table={moved_path}")
         else:
             args.append(f"+{key}={value}")
     if case == "override_fail" and frequency(table, extra["override_band"], 1.5) >= F_TARGET:
@@ -184,7 +212,7 @@ def run_case(work: Path, compiled: dict, name: str, case: str, table_name: str, 
 
     # Each case ends on its own simulated-time limits.
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run([tool("vvp"), "-n", str(compiled[divider["lead"]]), *args], capture_output=True,
+    result = subprocess.run([tool("vvp"), "-n", str(compiled), *args], capture_output=True,
                             text=True, cwd=params)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     output = result.stdout + result.stderr
@@ -202,7 +230,7 @@ def run_case(work: Path, compiled: dict, name: str, case: str, table_name: str, 
             misses.append(f"{name}: the summary does not match the FAIL lines")
 
     # Calibrations: each must be one the races can give on the table in force,
-    # which wake_moved swaps during standby.
+    # which wake_moved and standby_refresh swap during standby.
     in_force = 0
     found = 0
     for line in output.splitlines():
@@ -213,7 +241,7 @@ def run_case(work: Path, compiled: dict, name: str, case: str, table_name: str, 
             continue
         found += 1
         pair = (int(match.group(1)), int(match.group(2)))
-        allowed = {(0, 7)} if case == "cal_fail" else allowed_calibrations(tables[in_force], divider)
+        allowed = {(0, 7)} if case == "cal_fail" else allowed_calibrations(tables[in_force], alignment)
         if pair in allowed:
             passed += 1
         else:
@@ -234,7 +262,7 @@ def main() -> int:
         work = Path(work_root) / "logic" if work_root else Path(scratch)
         work.mkdir(parents=True, exist_ok=True)
         try:
-            compiled = {lead: build(work, lead) for lead in sorted({LATE["lead"], EARLY["lead"]})}
+            compiled = build(work)
             results = [run_case(work, compiled, *case) for case in CASES]
         except BenchError as error:
             print(f"logic bench: {error}", file=sys.stderr)

@@ -5,7 +5,7 @@ module logic_tb;
 
   `include "checks.svh"
 
-  parameter int LEAD = 0;                  // the logic's DIV12_LEAD_HALVES for this run
+  parameter int LEAD = 2;                  // the logic's DIV12_LEAD_HALVES for this run
 
   defparam dut.logic_top.DIV12_LEAD_HALVES = LEAD;
 
@@ -13,6 +13,7 @@ module logic_tb;
   localparam real COLD_LIMIT  = 20e-6;     // cold start, from rst_n
   localparam real RELOCK_S    = 2e-6;      // wake to a phase error under 20 ps
   localparam real TIMEOUT_S   = 10e-6;
+  localparam real REFRESH_S   = 1e-3;      // standby to the first preset refresh
 
   localparam logic [3:0] SEARCH  = 4'd3;
   localparam logic [3:0] REFINE  = 4'd4;
@@ -22,6 +23,7 @@ module logic_tb;
   localparam logic [3:0] STANDBY = 4'd9;
   localparam logic [3:0] WAKE    = 4'd10;
   localparam logic [3:0] FAIL    = 4'd11;
+  localparam logic [3:0] REFRESH = 4'd12;
 
   localparam logic [3:0] CTRL    = 4'd0;
   localparam logic [3:0] M_HOLD  = 4'd1;
@@ -65,8 +67,9 @@ module logic_tb;
   end
 
   // MONITORS
-  // The PFD error is taken at every fb rise against the nearest ref rise, and
-  // code changes are counted apart while lock is low.
+  // The PFD error is taken at every fb rise against the nearest ref_match rise,
+  // which the PFD and the logic see, and code changes are counted apart while
+  // lock is low.
   real  t_ref_last   = -1.0;
   real  error_s      = 0.0;
   real  error_max    = 0.0;          // largest |error| since the last clear
@@ -85,7 +88,7 @@ module logic_tb;
   logic [9:0] word_last  = 10'b00_1111_1111;   // the reset word
   int   bad_words    = 0;            // words off a multiple of 8 in fallback, or outside the table
 
-  always @(posedge ref_clk) t_ref_last = $realtime;
+  always @(posedge dut.ref_match) t_ref_last = $realtime;
 
   always @(posedge dut.fb) begin
     error_s = $realtime - t_ref_last;
@@ -109,7 +112,7 @@ module logic_tb;
     t_lock = $realtime;
   end
 
-  always @(posedge ref_clk) begin
+  always @(posedge dut.ref_match) begin
     #(1e-12);
     if (dut.word_b !== word_last) begin
       if (lock) moves++;
@@ -152,36 +155,40 @@ module logic_tb;
   end
 
   // HELPERS
+  // The logic takes the port on ref_match, up to 1.5 ns after ref_clk, so the
+  // port changes half a period after ref_clk.
   task automatic write_register(input logic [3:0] address, input logic [7:0] data);
-    @(posedge ref_clk) #(1e-9);
+    @(posedge ref_clk) #(T_REF / 2.0);
     reg_addr  = address;
     reg_wdata = data;
     reg_write = 1'b1;
-    @(posedge ref_clk) #(1e-9);
+    @(posedge ref_clk) #(T_REF / 2.0);
     reg_write = 1'b0;
   endtask
 
   task automatic read_register(input logic [3:0] address, output logic [7:0] data);
-    @(posedge ref_clk) #(1e-9);
+    @(posedge ref_clk) #(T_REF / 2.0);
     reg_addr = address;
     #(1e-9) data = reg_rdata;
   endtask
 
+  // A negative delay would wait for ever in Icarus, so a wake that locks late
+  // goes straight on to its checks.
   task automatic run_for(input real seconds);
-    #(seconds);
+    if (seconds > 0.0) #(seconds);
   endtask
 
   // Waits for lock or cal_fail, at most limit seconds
   task automatic wait_lock(input real limit);
     real t_end;
     t_end = $realtime + limit;
-    while (!lock && !cal_fail && $realtime < t_end) @(posedge ref_clk);
+    while (!lock && !cal_fail && $realtime < t_end) @(posedge dut.ref_match);
   endtask
 
   task automatic wait_state(input logic [3:0] wanted, input real limit);
     real t_end;
     t_end = $realtime + limit;
-    while (dut.logic_top.sequencer.state !== wanted && $realtime < t_end) @(posedge ref_clk);
+    while (dut.logic_top.sequencer.state !== wanted && $realtime < t_end) @(posedge dut.ref_match);
     #(1e-12);
   endtask
 
@@ -205,7 +212,7 @@ module logic_tb;
              dut.logic_top.sequencer.level);
   endtask
 
-  // VCO table swap: the hot table replaces the present one while the VCO is
+  // VCO table swap: a moved table replaces the present one while the VCO is
   // off, which stands for a temperature change during standby.
   task automatic load_table(input string file);
     int    fd, fields, b, index, loaded;
@@ -272,7 +279,7 @@ module logic_tb;
     real t_fail;
     logic [7:0] status;
     start(8'b0000_0001, 4'd0);
-    while (!cal_fail && $realtime < t_release + COLD_LIMIT) @(posedge ref_clk);
+    while (!cal_fail && $realtime < t_release + COLD_LIMIT) @(posedge dut.ref_match);
     t_fail = $realtime;
     check("a table out of reach ends in cal_fail", cal_fail === 1'b1,
           $sformatf("state %0d", dut.logic_top.sequencer.state));
@@ -298,7 +305,7 @@ module logic_tb;
     run_for(2e-6);
     t_force    = $realtime;
     force_rail = 2'b01;
-    while (lock && $realtime < t_force + 1e-6) @(posedge ref_clk);
+    while (lock && $realtime < t_force + 1e-6) @(posedge dut.ref_match);
     check("vctrl forced to ground drops lock within 100 ns", !lock && $realtime - t_force < 100e-9,
           $sformatf("lock %b after %.1f ns", lock, ($realtime - t_force) * 1e9));
     idle = moves_idle;
@@ -355,14 +362,14 @@ module logic_tb;
     $display("wake_error_ns = %.3f", first_error * 1e9);
   endtask
 
-  task automatic case_wake_moved(input string hot_table);
+  task automatic case_wake_moved(input string moved_table);
     real t_wake;
     cold_start(8'b0000_0001, 4'd0);
     run_for(1e-6);
     write_register(CTRL, 8'b0000_0100);
     wait_state(STANDBY, 40e-6);
     report_calibration();
-    load_table(hot_table);
+    load_table(moved_table);
     $display("table swapped");
     run_for(2e-6);
     write_register(CTRL, 8'b0000_0000);
@@ -373,10 +380,98 @@ module logic_tb;
           timeouts == 1 && $realtime - t_wake > TIMEOUT_S && $realtime - t_wake < TIMEOUT_S + 1e-6,
           $sformatf("%0d timeouts, search %.2f us after wake", timeouts, ($realtime - t_wake) * 1e6));
     wait_lock(COLD_LIMIT);
-    check("the full search locks on the hot table", lock === 1'b1 && cal_fail === 1'b0 && timeouts == 1,
+    check("the full search locks on the moved table", lock === 1'b1 && cal_fail === 1'b0 && timeouts == 1,
           $sformatf("lock %b, %0d timeouts", lock, timeouts));
     report_calibration();
     hold_lock(2e-6, 100.0);
+  endtask
+
+  // Wake with the level of the last refresh, from 2 us after the refresh or
+  // from a standby clear in its first race
+  task automatic wake_after_refresh(input string name, input int searched);
+    real t_wake, wake_lock, worst;
+    restart_phase = restart_phase + 3'd3;
+    write_register(CTRL, 8'b0000_0000);
+    t_wake = $realtime;
+    wait_lock(20e-6);
+    wake_lock = t_lock - t_wake;
+    run_for(t_wake + RELOCK_S - $realtime);
+    error_over(1e-6, worst);
+    $display("%s_lock_us = %.3f", name, wake_lock * 1e6);
+    $display("%s_error_ps = %.1f", name, worst * 1e12);
+    check($sformatf("%s locks within 2 us without a search", name),
+          lock === 1'b1 && wake_lock < 2e-6 && searches == searched && cal_fail === 1'b0,
+          $sformatf("lock %b after %.2f us, %0d searches", lock, wake_lock * 1e6, searches - searched));
+    check($sformatf("%s: phase error under 20 ps from 2 us after wake", name), worst < 20e-12,
+          $sformatf("%.1f ps", worst * 1e12));
+  endtask
+
+  task automatic case_standby_refresh(input string moved_table);
+    real t_standby, t_refresh;
+    int  searched;
+    logic [7:0] status;
+    logic [4:0] kept;
+    logic [2:0] parked;
+    cold_start(8'b0000_0001, 4'd0);
+    run_for(1e-6);
+    write_register(CTRL, 8'b0000_0100);
+    wait_state(STANDBY, 40e-6);
+    t_standby = $realtime;
+    kept      = dut.band;
+    parked    = dut.logic_top.sequencer.level;
+    searched  = searches;
+    report_calibration();
+    load_table(moved_table);
+    $display("table swapped");
+
+    // first refresh
+    wait_state(REFRESH, REFRESH_S + 1e-6);
+    t_refresh = $realtime;
+    check("a refresh starts 1 ms into standby", dut.logic_top.sequencer.state == REFRESH &&
+          t_refresh - t_standby > REFRESH_S - T_REF && t_refresh - t_standby < REFRESH_S + 2 * T_REF,
+          $sformatf("state %0d after %.4f us", dut.logic_top.sequencer.state, (t_refresh - t_standby) * 1e6));
+    check("REFRESH: VCO on, loop held, preset switch closed, band kept",
+          dut.en === 1'b1 && dut.en_bias === 1'b1 && dut.hold === 1'b1 && dut.preset_en === 1'b1 &&
+          dut.band === kept && lock === 1'b0,
+          $sformatf("en %b hold %b preset_en %b band %0d", dut.en, dut.hold, dut.preset_en, dut.band));
+    read_register(STATUS, status);
+    check("STATUS reads REFRESH", status[7:4] == REFRESH && status[1:0] == 2'b00, $sformatf("STATUS %b", status));
+    wait_state(STANDBY, 10e-6);
+    $display("refresh_us = %.3f", ($realtime - t_refresh) * 1e6);
+    report_calibration();
+    check("the refresh ends in STANDBY with the band kept and the preset switch closed",
+          dut.logic_top.sequencer.state == STANDBY && dut.en === 1'b0 && dut.preset_en === 1'b1 &&
+          dut.band === kept && searches == searched,
+          $sformatf("state %0d en %b preset_en %b band %0d", dut.logic_top.sequencer.state, dut.en,
+                    dut.preset_en, dut.band));
+    check("the refresh moves the level by one step", dut.preset === dut.logic_top.sequencer.level &&
+          (dut.preset == parked + 3'd1 || dut.preset == parked - 3'd1),
+          $sformatf("level %0d, %0d at PARK", dut.preset, parked));
+    run_for(2e-6);
+    wake_after_refresh("wake", searched);
+
+    // refresh abandoned in its first race
+    hold_lock(2e-6, 100.0);
+    write_register(CTRL, 8'b0000_0100);
+    wait_state(STANDBY, 40e-6);
+    parked = dut.logic_top.sequencer.level;
+    report_calibration();
+    wait_state(REFRESH, REFRESH_S + 1e-6);
+    run_for(1.3e-6);
+    check("standby cleared in the first race of a refresh",
+          dut.logic_top.sequencer.state == REFRESH && dut.rst_div === 1'b0,
+          $sformatf("state %0d rst_div %b", dut.logic_top.sequencer.state, dut.rst_div));
+    fork
+      wake_after_refresh("abandoned_wake", searched);
+      begin
+        wait_state(WAKE, 100e-9);
+        check("the standby clear abandons the refresh for WAKE with the level kept",
+              dut.logic_top.sequencer.state == WAKE && dut.preset === parked && dut.en === 1'b1 &&
+              dut.rst_div === 1'b1 && dut.preset_en === 1'b1,
+              $sformatf("state %0d preset %0d, %0d kept", dut.logic_top.sequencer.state, dut.preset, parked));
+      end
+    join
+    report_calibration();
   endtask
 
   task automatic case_mode_spread();
@@ -387,7 +482,7 @@ module logic_tb;
 
     // PI to fallback with m held at 15: ramp to 0, switch, back to 15
     write_register(CTRL, 8'b0000_1011);
-    while (!dut.logic_top.spread_path.fallback && $realtime < t_lock + 25e-6) @(posedge ref_clk);
+    while (!dut.logic_top.spread_path.fallback && $realtime < t_lock + 25e-6) @(posedge dut.ref_match);
     check("fallback becomes active after the ramp to m = 0", dut.logic_top.spread_path.fallback === 1'b1,
           $sformatf("m %0d", dut.logic_top.spread_path.m));
     run_for(1e-6);
@@ -401,7 +496,7 @@ module logic_tb;
 
     // spreading stop with m held
     write_register(CTRL, 8'b0000_1010);
-    while (dut.logic_top.spread_path.m != 4'd0 && $realtime < t_lock + 60e-6) @(posedge ref_clk);
+    while (dut.logic_top.spread_path.m != 4'd0 && $realtime < t_lock + 60e-6) @(posedge dut.ref_match);
     check("spreading stop ramps m to 0 with hold set", dut.logic_top.spread_path.m == 4'd0, "");
     hold_lock(2e-6, 400.0);
     previous = moves;
@@ -457,7 +552,7 @@ module logic_tb;
     write_register(PRESET, level[7:0]);
     write_register(BAND, {3'b100, band_code[4:0]});
     write_register(CTRL, 8'b0000_0001);
-    while (!cal_fail && $realtime < t_release + 2 * TIMEOUT_S) @(posedge ref_clk);
+    while (!cal_fail && $realtime < t_release + 2 * TIMEOUT_S) @(posedge dut.ref_match);
     t_fail = $realtime;
     check("override band out of reach ends in cal_fail", cal_fail === 1'b1 && lock_rises == 0,
           $sformatf("cal_fail %b, %0d lock rises", cal_fail, lock_rises));
@@ -473,7 +568,7 @@ module logic_tb;
   // RUN
   initial begin
     int band_code, level;
-    string hot_table;
+    string moved_table;
     if (!$value$plusargs("case=%s", case_name)) $fatal(1, "logic_tb: +case is missing");
     $display("case %s, lead %0d half periods", case_name, LEAD);
     if (case_name == "cold")
@@ -485,8 +580,11 @@ module logic_tb;
     else if (case_name == "standby")
       case_standby();
     else if (case_name == "wake_moved") begin
-      if (!$value$plusargs("hot_table=%s", hot_table)) $fatal(1, "logic_tb: +hot_table is missing");
-      case_wake_moved(hot_table);
+      if (!$value$plusargs("moved_table=%s", moved_table)) $fatal(1, "logic_tb: +moved_table is missing");
+      case_wake_moved(moved_table);
+    end else if (case_name == "standby_refresh") begin
+      if (!$value$plusargs("moved_table=%s", moved_table)) $fatal(1, "logic_tb: +moved_table is missing");
+      case_standby_refresh(moved_table);
     end else if (case_name == "mode_spread")
       case_mode_spread();
     else if (case_name == "fb_early")

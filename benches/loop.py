@@ -47,6 +47,7 @@ FIRST_REF = 1e-9
 SETTLING_START_EDGE = 9      # an update edge, so the codes move from the first fb period
 T_REF_FAST = 2e-9            # reference period before a whole-netlist loop starts
 MIN_SETUP_EDGES = 7          # ref edges the logic needs after reset to hold m = 15
+MIN_ALIGN_EDGES = 7          # slow ref edges before a whole-netlist loop starts, for the replica
 T_DIVIDER_RELEASE = 8e-9
 T_FREQUENCY_WINDOW = 12e-9   # VCO frequency before the second fb edge
 
@@ -55,9 +56,16 @@ T_FREQUENCY_WINDOW = 12e-9   # VCO frequency before the second fb edge
 # signal is fb, so its step is set by the PFD and pump edges.
 T_STEP = 1 / F_VCO / 50
 T_STEP_STANDIN = 100e-12
+# ngspice drops trtol from 7 to 1 once a circuit holds an XSPICE device. The transistor run
+# takes the usual 7 back, so its step is T_STEP throughout as on the vco bench that set the
+# lock point, instead of some 65 steps a cycle with one step in five rejected. The stand-in
+# takes 2, which moved its figures at tt by one reference period of lock time at most.
+TRTOL_TRANSISTOR = 7
+TRTOL_STANDIN = 2
 FB_SHARPNESS = 40
 R_FB = 50
 C_RETIME_CLOCKS = "50f"  # ten retime flop clock pins, about 5 fF each
+C_LOGIC_CLOCK = "10f"    # the logic's clock pin, which the decks drive from ref
 R_BIAS_LOAD = "15k"      # stands for the diode inputs of the mirrors the stand-in removes
 
 TRANSISTOR_CYCLES = 11
@@ -65,7 +73,7 @@ TRANSISTOR_ERROR = 0.3e-9
 POWER_CYCLES = 5
 SHRINK_FACTOR = 0.9
 
-SAVED = ["v(ref)", "v(fb)", "v(vctrl)", "v(hold)", "i(vdd)"]
+SAVED = ["v(ref)", "v(ref_match)", "v(fb)", "v(vctrl)", "v(hold)", "i(vdd)"]
 PI_LINES = ["xdut.sign_i", "xdut.sign_q"] + [f"xdut.weight{index}" for index in range(8)]
 TRANSISTOR_SAVED = SAVED + ["v(xdut.vco_p)", "v(xdut.vco_n)", "v(xdut.xlpf.c1top)"] + \
     [f"v({line})" for line in PI_LINES]
@@ -76,8 +84,9 @@ class SimulationError(RuntimeError):
     pass
 
 
+# A d_cosim that cannot load its logic only warns and leaves the words undriven.
 FAILURES = ("Error:", "error:", "Timestep too small", "simulation(s) aborted", "doAnalyses: TRAN",
-            "failed!", "too many args")
+            "failed!", "too many args", "Unable to open input file", "mismatched XSPICE/co-simulator")
 
 
 def spiceinit(folder: Path) -> dict:
@@ -211,6 +220,14 @@ def pi_law(header: Path, netlist: Path, work: Path) -> list:
     return [code - errors[code] + errors[0] for code in range(32)]
 
 
+def reference_delay(header: Path, netlist: Path, vdd: float, work: Path) -> float:
+    """ref rise to ref_match rise through ref_align and its replica stages, at this corner."""
+    from orange_sweep import model_params
+
+    lines = model_params.reference_alignment(header, netlist, vdd, work / "align")
+    return {name: value for name, value, _ in lines}["ref_rise_delay_s"]
+
+
 # LOGIC
 
 def logic_vvp(mode: str, work: Path) -> Path:
@@ -307,9 +324,11 @@ def logic_lines(vvp: Path, vdd: float, words: bool) -> list:
     return lines
 
 
-def control(saved: list) -> list:
-    return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15",
-            "save " + " ".join(saved)]
+def control(saved: list, trtol: float = None) -> list:
+    lines = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "set numdgt=15"]
+    if trtol is not None:
+        lines.append(f"set xtrtol={trtol:g}")
+    return lines + ["save " + " ".join(saved)]
 
 
 # PHASE-DOMAIN STAND-IN
@@ -343,11 +362,22 @@ def standin_deck(path: Path, header: Path, netlist: Path, vvp: Path, vdd: float,
         *stimulus(figures, vdd, edges, t_release, T_LOGIC_RESET, highs),
         *logic_lines(vvp, vdd, False),
         "",
+        "* REFERENCE ALIGNMENT",
+        "* The logic stays on ref. Its words change a replica delay earlier than on ref_match, and",
+        "* the retime flops still load them at the same fb fall.",
+        "xalign ref rst_div rep_a ref_match rst_release ref_start replica_rst VDD VSS ref_align",
+        "xrepa ref_start replica_rst rep_a rep_a_b VDD VSS tspc_div2",
+        "xrepb rep_a replica_rst rep_b rep_b_b VDD VSS tspc_div2",
+        "xrepc rep_b replica_rst ref_match ref_match_b VDD VSS tspc_div3",
+        "Cwire_ref_match ref_match VSS 20f",
+        "Cwire_ref_start ref_start VSS 5f",
+        f"clogic_clock ref_match VSS {C_LOGIC_CLOCK}",
+        "",
         "* LOOP ON TRANSISTORS",
         "xbias en_bias preset2 preset1 preset0 ibias_vco ibias_div2 ibias_pi ibias_out iref_cp vpreset vref_lo "
         "vref_hi VDD VSS bias",
         *(f"rload_{name} {name} VSS {R_BIAS_LOAD}" for name in ("ibias_vco", "ibias_div2", "ibias_pi", "ibias_out")),
-        "xpfd ref fb rst_pfd up up_b dn dn_b VDD VSS pfd",
+        "xpfd ref_match fb rst_pfd up up_b dn dn_b VDD VSS pfd",
         "xcp up up_b dn dn_b vctrl iref_cp vref_lo vref_hi hold preset_en vpreset icp_trim1 icp_trim0 vlow vhigh "
         "VDD VSS cp",
         "xlpf vctrl VSS lpf",
@@ -370,7 +400,10 @@ def standin_deck(path: Path, header: Path, netlist: Path, vvp: Path, vdd: float,
         "* START",
         f".ic v(vctrl)={start['vctrl']:.5f} v(xlpf.c1top)={start['c1top']:.5f} v(phase)={phase0:.9f}",
         "",
-        *control(STANDIN_SAVED),
+        "* SOLVER",
+        ".option klu",
+        "",
+        *control(STANDIN_SAVED, TRTOL_STANDIN),
         f"tran {T_STEP_STANDIN / 10:.4e} {t_stop:.6e} 0 {T_STEP_STANDIN:.4e}",
         f"wrdata {save} " + " ".join(STANDIN_SAVED),
         ".endc",
@@ -384,9 +417,11 @@ def settling_edges(count: int) -> list:
 
 
 def run_settling(name: str, header: Path, netlist: Path, vvp: Path, vdd: float, figures: dict, law: list,
-                 work: Path, initial_error: float, length: float):
-    edges = settling_edges(SETTLING_START_EDGE + int(length / T_REF) + 3)
-    t_loop_start = edges[SETTLING_START_EDGE] + EDGE / 2
+                 work: Path, initial_error: float, length: float, delay: float):
+    matched = settling_edges(SETTLING_START_EDGE + int(length / T_REF) + 3)
+    t_loop_start = matched[SETTLING_START_EDGE] + EDGE / 2
+    # ref leads by the replica's delay, and an edge that would fall before time zero is left out
+    edges = [edge - delay for edge in matched if edge - delay > EDGE]
     t_stop = t_loop_start + length
     deck = work / f"{name}.sp"
     save = work / f"{name}.txt"
@@ -394,7 +429,9 @@ def run_settling(name: str, header: Path, netlist: Path, vvp: Path, vdd: float, 
     standin_deck(deck, header, netlist, vvp, vdd, figures, law, edges, t_loop_start - T_REF / 2,
                  t_loop_start + initial_error, t_stop, start, save)
     run_ngspice(deck)
-    return read_run(save, STANDIN_SAVED), t_loop_start, t_stop, cpu_seconds(deck.with_suffix(".log"))
+    data = read_run(save, STANDIN_SAVED)
+    check_alignment(data, t_loop_start, delay, vdd, deck)
+    return data, t_loop_start, t_stop, cpu_seconds(deck.with_suffix(".log"))
 
 
 def read_run(save: Path, names: list) -> dict:
@@ -407,7 +444,7 @@ def transistor_deck(path: Path, header: Path, netlist: Path, vvp: Path, vdd: flo
                     edges: list, far: float) -> None:
     common = vco_char.CM_GUESS * vdd
     vic = figures["vctrl_lock"]
-    ports = ("ref fb vctrl clk_out_p clk_out_n vlow vhigh en_bias en rst_div rst_pfd hold preset_en "
+    ports = ("ref fb ref_match vctrl clk_out_p clk_out_n vlow vhigh en_bias en rst_div rst_pfd hold preset_en "
              "band4 band3 band2 band1 band0 preset2 preset1 preset0 icp_trim1 icp_trim0 sel "
              + " ".join(f"wa{index}" for index in reversed(range(10))) + " "
              + " ".join(f"wb{index}" for index in reversed(range(10))) + " VDD VSS")
@@ -425,6 +462,7 @@ def transistor_deck(path: Path, header: Path, netlist: Path, vvp: Path, vdd: flo
         f"xdut {ports} orange_sweep_analog",
         f"cload_p clk_out_p VSS {C_LOAD_OUT}",
         f"cload_n clk_out_n VSS {C_LOAD_OUT}",
+        f"clogic_clock ref_match VSS {C_LOGIC_CLOCK}",
         "",
         "* START",
         # The tank starts at its oscillating common mode, because a step there reaches the
@@ -433,18 +471,21 @@ def transistor_deck(path: Path, header: Path, netlist: Path, vvp: Path, vdd: flo
         f"v(xdut.vco_n)={common - 0.1:.3f}",
         # code 0: signs low, every weight high
         ".ic v(xdut.sign_i)=0 v(xdut.sign_q)=0 " + " ".join(f"v(xdut.weight{index})={vdd:.2f}" for index in range(8)),
+        "",
+        "* SOLVER",
+        ".option klu",
         ".end",
     ]
     path.write_text("\n".join(lines) + "\n")
 
 
-def realign(edges: list, t_now: float, t_loop_start: float, count: int, extra: bool) -> list:
-    """Keeps the ref edges already under way and moves the rest so that one rises at t_loop_start,
-    with one more edge in the gap before it when extra is set."""
+def realign(edges: list, t_now: float, t_loop_start: float, count: int, extra: bool, delay: float) -> list:
+    """Keeps the ref edges already under way and moves the rest so that ref_match rises at
+    t_loop_start, with one more edge in the gap before it when extra is set."""
     kept = [edge for edge in edges if edge <= t_now]
     highs = pulse_highs(edges)[:len(kept)]
     free = max([t_now] + [edge + high + EDGE for edge, high in zip(kept, highs)]) + 0.5e-9
-    first = t_loop_start - EDGE / 2
+    first = t_loop_start - delay - EDGE / 2
     first -= math.floor((first - free) / T_REF) * T_REF
     inserted = [free] if extra and first - free > 2e-9 else []
     moved = inserted + [first + index * T_REF for index in range(count - len(kept) - len(inserted))]
@@ -453,11 +494,12 @@ def realign(edges: list, t_now: float, t_loop_start: float, count: int, extra: b
 
 
 def run_whole(name: str, header: Path, netlist: Path, vvp: Path, vdd: float, figures: dict, work: Path,
-              initial_error: float, length: float):
+              initial_error: float, length: float, delay: float):
     """One run that stops at the first fb edge, then moves the reference so fb starts late by initial_error."""
     # Before the loop starts the reference runs fast, so the logic's register set-up fits in
-    # the VCO's start-up. The PFD is held in reset and the codes stand still meanwhile.
-    count = int((T_DIVIDER_RELEASE + 4 * T_REF + length) / T_REF) + 12
+    # the VCO's start-up. The PFD is held in reset and the codes stand still meanwhile. The
+    # replica cannot follow the fast reference, so ref_match only counts from the slow edges on.
+    count = int((T_DIVIDER_RELEASE + (4 + MIN_ALIGN_EDGES) * T_REF + length) / T_REF) + 12
     edges = [FIRST_REF + index * T_REF_FAST for index in range(count)]
     far = 1.0
     deck = work / f"{name}.sp"
@@ -467,7 +509,7 @@ def run_whole(name: str, header: Path, netlist: Path, vvp: Path, vdd: float, fig
     for path in (save, probe):
         path.unlink(missing_ok=True)
     session = Session(deck)
-    session.send(*control(TRANSISTOR_SAVED)[1:], f"stop when time > {T_DIVIDER_RELEASE:.6e}",
+    session.send(*control(TRANSISTOR_SAVED, TRTOL_TRANSISTOR)[1:], f"stop when time > {T_DIVIDER_RELEASE:.6e}",
                  f"tran {T_STEP:.4e} {far:.3e} 0 {T_STEP:.4e}", "delete all",
                  f"stop when v(fb) > {vdd / 2}", "resume", "delete all",
                  f"wrdata {probe} v(fb)")
@@ -496,15 +538,18 @@ def run_whole(name: str, header: Path, netlist: Path, vvp: Path, vdd: float, fig
     f_vco = measure.mean_frequency(t, data["v(xdut.vco_p)"] - data["v(xdut.vco_n)"], 0.0, *window)
 
     # The first compared edge is the first fb edge to come that leaves the logic set up and in
-    # the same update phase as in the stand-in's own runs.
+    # the same update phase as in the stand-in's own runs, after enough slow edges for the
+    # replica to align ref_match. The divider release is retimed onto a fast ref rise, and
+    # only fb's own edges after it place the start.
     t_now = float(t[-1])
-    settling = settling_edges(SETTLING_START_EDGE + 1)
-    parity = setup_edges(settling, settling[-1] + EDGE / 2) % 2
-    for periods, extra in ((1, False), (1, True), (2, False), (2, True), (3, False), (3, True)):
+    settling = [edge - delay for edge in settling_edges(SETTLING_START_EDGE + 1) if edge - delay > EDGE]
+    parity = setup_edges(settling, settling[-1] + delay + EDGE / 2) % 2
+    for periods, extra in [(periods, extra) for periods in range(1, MIN_ALIGN_EDGES + 5) for extra in (False, True)]:
         t_loop_start = t_first + periods * 24 / f_vco - initial_error
-        moved, highs = realign(edges, t_now, t_loop_start, count, extra)
+        moved, highs = realign(edges, t_now, t_loop_start, count, extra, delay)
         before = setup_edges(moved, t_loop_start)
-        if before >= MIN_SETUP_EDGES and before % 2 == parity:
+        slow = len([edge for edge in moved if t_now < edge < t_loop_start - T_REF / 2]) - extra
+        if before >= MIN_SETUP_EDGES and before % 2 == parity and slow >= MIN_ALIGN_EDGES:
             break
     else:
         raise SimulationError(f"no loop start after {t_first * 1e9:.2f} ns leaves the logic set up")
@@ -521,19 +566,30 @@ def run_whole(name: str, header: Path, netlist: Path, vvp: Path, vdd: float, fig
     data = read_run(save, TRANSISTOR_SAVED)
 
     # ngspice refuses a long alter with no error status, so the reference is checked
-    ref_edges = measure.crossings(data["time"], data["v(ref)"], vdd / 2, "rise")
-    first = ref_edges[ref_edges > t_loop_start - T_REF / 4]
-    if first.size == 0 or abs(first[0] - t_loop_start) > 0.1e-9:
-        raise SimulationError(f"the reference did not move to the loop start in {deck.name}")
+    check_alignment(data, t_loop_start, delay, vdd, deck)
     run = {"edges": moved, "highs": highs, "t_release": t_release, "f_vco_start": f_vco}
     return data, t_loop_start, t_stop, cpu_seconds(deck.with_suffix(".log")), run
+
+
+def check_alignment(data: dict, t_loop_start: float, delay: float, vdd: float, deck: Path) -> None:
+    """ref_match rises at the loop start, and follows each of the two ref rises before it."""
+    t = data["time"]
+    matched = measure.crossings(t, data["v(ref_match)"], vdd / 2, "rise")
+    first = matched[matched > t_loop_start - T_REF / 4]
+    if first.size == 0 or abs(first[0] - t_loop_start) > 0.1e-9:
+        raise SimulationError(f"the reference did not move to the loop start in {deck.name}")
+    ref_edges = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
+    ref_edges = ref_edges[(ref_edges > t_loop_start - 2 * T_REF - T_REF / 2) & (ref_edges < t_loop_start)]
+    window = matched[(matched > t_loop_start - 2 * T_REF - T_REF / 2) & (matched < t_loop_start + T_REF / 4)]
+    if ref_edges.size != 3 or window.size != 3 or np.max(np.abs(window - ref_edges - delay)) > 0.1e-9:
+        raise SimulationError(f"ref_match is not aligned with ref before the loop start in {deck.name}")
 
 
 # FIGURES
 
 def pfd_errors(data: dict, t_loop_start: float, t_stop: float, vdd: float):
     t = data["time"]
-    ref_edges = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
+    ref_edges = measure.crossings(t, data["v(ref_match)"], vdd / 2, "rise")
     fb_edges = measure.crossings(t, data["v(fb)"], vdd / 2, "rise")
     ref_edges = ref_edges[(ref_edges > t_loop_start - T_REF / 4) & (ref_edges < t_stop - T_REF / 4)]
     return measure.phase_error(ref_edges, fb_edges)
@@ -770,27 +826,29 @@ def main() -> int:
     work.mkdir(parents=True, exist_ok=True)
     started = time.time()
 
-    # BLOCK FIGURES
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # BLOCK FIGURES AND RUNS
+    # The transistor run needs only the band and the lock point, so it starts before the
+    # interpolator law is in.
+    with ThreadPoolExecutor(max_workers=3) as pool:
         band_job = pool.submit(band_figures, header, netlist, work, vdd)
         law_job = pool.submit(pi_law, header, netlist, work)
+        align_job = pool.submit(reference_delay, header, netlist, vdd, work)
+        vvp = logic_vvp(args.mode, work)
         figures = band_job.result()
+        delay = align_job.result()
+        transistor_job = pool.submit(run_whole, "transistor", header, netlist, vvp, vdd, figures, work,
+                                     TRANSISTOR_ERROR, TRANSISTOR_CYCLES * T_REF + T_REF / 2, delay)
+        print(f"kvco_mhz_v = {figures['kvco'] / 1e6:.2f}")
+        print(f"vctrl_lock_v = {figures['vctrl_lock']:.4f}")
+        print(f"c_vco_ff = {figures['c_vco'] * 1e15:.1f}")
+        print(f"band = {figures['band']}")
         law = law_job.result()
-    print(f"kvco_mhz_v = {figures['kvco'] / 1e6:.2f}")
-    print(f"vctrl_lock_v = {figures['vctrl_lock']:.4f}")
-    print(f"c_vco_ff = {figures['c_vco'] * 1e15:.1f}")
-    print(f"band = {figures['band']}")
-    print(f"pi_law_worst_codes = {max(abs(value - code) for code, value in enumerate(law)):.3f}")
-    vvp = logic_vvp(args.mode, work)
+        print(f"ref_match_delay_ns = {delay * 1e9:.3f}")
+        print(f"pi_law_worst_codes = {max(abs(value - code) for code, value in enumerate(law)):.3f}")
+        settling_job = pool.submit(run_settling, "settling", header, netlist, vvp, vdd, figures, law, work,
+                                   INITIAL_ERROR, RUN_LENGTH, delay)
 
-    # SETTLING RUN AND TRANSISTOR RUN
-    jobs = {}
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        jobs["settling"] = pool.submit(run_settling, "settling", header, netlist, vvp, vdd, figures, law, work,
-                                       INITIAL_ERROR, RUN_LENGTH)
-        jobs["transistor"] = pool.submit(run_whole, "transistor", header, netlist, vvp, vdd, figures, work,
-                                         TRANSISTOR_ERROR, TRANSISTOR_CYCLES * T_REF + T_REF / 2)
-        settling, t_start, t_stop, settling_cpu = jobs["settling"].result()
+        settling, t_start, t_stop, settling_cpu = settling_job.result()
         for name, value in settling_figures(settling, t_start, t_stop, args.mode, vdd).items():
             print(f"{name} = {value}")
         print(f"settling_cpu_s = {settling_cpu:.0f}")
@@ -812,7 +870,7 @@ def main() -> int:
             for name, value in model.items():
                 print(f"{name} = {value}")
 
-        whole, w_start, w_stop, transistor_cpu, transistor = jobs["transistor"].result()
+        whole, w_start, w_stop, transistor_cpu, transistor = transistor_job.result()
         print(f"transistor_fvco_start_mhz = {transistor['f_vco_start'] / 1e6:.2f}")
         for name, value in transistor_figures(whole, w_start, w_stop, vdd).items():
             print(f"{name} = {value}")

@@ -29,6 +29,11 @@ def show(name, value, digits=5):
     print(f"{name} = {float(value):.{digits}g}", flush=True)
 
 
+def cpu_seconds():
+    usage = os.times()
+    return usage.user + usage.system + usage.children_user + usage.children_system
+
+
 def main_parameters(folder):
     values = model_params.read_parameters(folder / "model_params.txt")
     pump = model_params.read_pump_table(folder / "pump_table.txt")
@@ -63,14 +68,18 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
 
     # BLOCK PARAMETERS
-    folder = model_params.measure_parameters(header, netlist, vdd, work / "params")
+    usage = {}
+    folder = model_params.measure_parameters(header, netlist, vdd, work / "params", usage=usage)
     main_parameters(folder)
+    for name, seconds in usage.items():
+        print(f"cpu_s_{name} = {seconds:.1f}", flush=True)
 
     failed = False
     figures = {}
     reasons = {}
 
     # MODEL RUN
+    spent = cpu_seconds()
     model_work = work / "model"
     model_work.mkdir(exist_ok=True)
     try:
@@ -88,7 +97,10 @@ def main():
             for name in MODEL_FIGURES:
                 reasons[name] = "the model run failed"
 
+    print(f"cpu_s_model_run = {cpu_seconds() - spent:.1f}", flush=True)
+
     # NOISE BUDGET
+    spent = cpu_seconds()
     frequency_files = {mode: model_work / f"vco_frequency_{mode}.txt" for mode in ("pi", "fallback")}
     budget = load_budget()
     if budget is None:
@@ -121,6 +133,8 @@ def main():
             for name in ("bw_mhz", "pm_deg", "peaking_db"):
                 reasons[name] = "the loop equations failed"
 
+    print(f"cpu_s_budget = {cpu_seconds() - spent:.1f}", flush=True)
+
     # FIGURES
     shares = sorted(name for name in figures if name.startswith("rj_share_"))
     for name in (*MODEL_FIGURES, *BUDGET_FIGURES, *shares):
@@ -128,8 +142,7 @@ def main():
             show(name, figures[name])
         else:
             print(f"model bench: no {name}, {reasons.get(name, 'the model gave none')}", file=sys.stderr)
-    usage = os.times()
-    print(f"cpu_s = {usage.user + usage.system + usage.children_user + usage.children_system:.0f}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
     return 1 if failed else 0
 
 

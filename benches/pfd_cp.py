@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from orange_sweep import measure  # noqa: E402
+from orange_sweep import measure, model_params  # noqa: E402
 
 F_REF = 125e6
 T_REF = 1 / F_REF
@@ -31,10 +31,8 @@ BAND_VCTRL = 0.86
 KVCO_VCTRL = (0.62, 0.78, 0.94, 1.10)
 MAX_CURVES = 4
 
-PUMP_RANGE = (0.45, 1.25)
-PUMP_STEP = 0.1
+PUMP_LEVELS = tuple(round(0.45 + 0.1 * index, 2) for index in range(9))
 TRIM_CODES = ("00", "01", "10", "11")
-TRIM_NOMINAL = "01"                # 100 uA at tt
 LEAK_TEMP = 125
 SUPPLIES = ("vdd_pfd", "vdd_cp", "vdd_bias")
 
@@ -141,17 +139,6 @@ def vco_figures(env):
 
 # LOCKED PUMP
 
-def bias_lines(tag, supply, vdd):
-    lines = [f"xbias{tag} en_{tag} lo lo hi ibias_vco_{tag} ibias_div2_{tag} ibias_pi_{tag} ibias_out_{tag} "
-             f"iref_{tag} vpreset_{tag} vref_lo_{tag} vref_hi_{tag} {supply} 0 bias",
-             f"ven_{tag} en_{tag} 0 {vdd:g}"]
-    # Each receiving block takes its bias into a diode-connected nmos.
-    for name in ("vco", "div2", "pi", "out"):
-        lines.append(f"xdiode_{name}_{tag} ibias_{name}_{tag} ibias_{name}_{tag} 0 0 "
-                     f"sky130_fd_pr__nfet_01v8 W=10 L=1")
-    return lines
-
-
 def locked_pump(env, load):
     vdd = env["vdd"]
     t_stop = 1e-9 + CYCLES * T_REF
@@ -189,7 +176,7 @@ def locked_pump(env, load):
         f"Cload_vco vctrl 0 {load:g}",
         "Cload_vlow vlow 0 5f",
         "Cload_vhigh vhigh 0 5f",
-        *bias_lines("a", "vdd_bias", vdd),
+        *model_params.bias_lines("a", vdd),
         "",
         f".ic v(vctrl)={VCTRL_LOCK:g} v(xlpf.c1top)={VCTRL_LOCK:g}",
         ".control",
@@ -207,72 +194,21 @@ def locked_pump(env, load):
     return waveform(path)
 
 
-def reset_width(time, up, dn, level, start):
-    both = np.minimum(up, dn)
-    rises = measure.crossings(time, both, level, "rise")
-    falls = measure.crossings(time, both, level, "fall")
-    widths = []
-    for rise in rises[rises >= start]:
-        later = falls[falls > rise]
-        if later.size and later[0] - rise < T_REF / 2:
-            widths.append(later[0] - rise)
-    if len(widths) < PERIODS - 1:
-        raise BenchError(f"only {len(widths)} reset pulses in the last {PERIODS} reference periods")
-    return float(np.mean(widths))
-
-
 # PUMP CURRENTS AND LEAKAGE
 
 def pump_dc(env):
-    vdd = env["vdd"]
-    sweep = f"dc vsweep {PUMP_RANGE[0]:g} {PUMP_RANGE[1]:g} {PUMP_STEP:g}"
-    head = [f'.include "{env["header"]}"', f'.include "{env["netlist"]}"', "",
-            *(f"{name} {name} 0 {vdd:g}" for name in SUPPLIES),
-            f"vhi hi 0 {vdd:g}", "vlo lo 0 0", f"vsweep vsweep 0 {VCTRL_LOCK:g}", ""]
-    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
-
-    # UP ONLY AND DOWN ONLY, EVERY TRIM CODE
-    path = env["workdir"] / "mismatch.txt"
-    path.unlink(missing_ok=True)
-    pumps, probes = [], []
-    for code in TRIM_CODES:
-        trim = " ".join("hi" if bit == "1" else "lo" for bit in code)
-        for side, steering in (("up", "hi lo lo hi"), ("dn", "lo hi hi lo")):
-            tag = f"{side}{code}"
-            pumps += [f"v{tag} vsweep vctrl_{tag} 0",
-                      f"xcp_{tag} {steering} vctrl_{tag} iref_{tag} vref_lo_{tag} vref_hi_{tag} lo lo vpreset_{tag} "
-                      f"{trim} vlow_{tag} vhigh_{tag} vdd_cp 0 cp",
-                      *bias_lines(tag, "vdd_bias", vdd)]
-            probes.append(f"i(v{tag})")
-    run(env["workdir"] / "mismatch.sp", [
-        "* pump currents, up only and down only", *head, *pumps,
-        *control, sweep, f"wrdata {path.name} v(vsweep) {' '.join(probes)}", "quit", ".endc", ".end"])
-    currents = waveform(path)
-    mismatch, icp = {}, None
-    for code in TRIM_CODES:
-        # The up pump drives current out of vctrl into the source, which ngspice reads as negative.
-        up, down = -currents[f"i(vup{code})"], currents[f"i(vdn{code})"]
-        if min(up.min(), down.min()) <= 0:
-            raise BenchError(f"a pump current is zero or reversed at trim code {code}")
-        mismatch[code] = 100 * float(np.max(np.abs(up - down) / (0.5 * (up + down))))
-        if code == TRIM_NOMINAL:
-            icp = float(np.interp(VCTRL_LOCK, currents["v(vsweep)"], 0.5 * (up + down)))
+    header, netlist, vdd, workdir = env["header"], env["netlist"], env["vdd"], env["workdir"]
+    levels, up, down, _ = model_params.pump_sweep(header, netlist, vdd, workdir / "mismatch", PUMP_LEVELS,
+                                                  trims=TRIM_CODES)
+    span = (PUMP_LEVELS[0], PUMP_LEVELS[-1])
+    mismatch = {code: model_params.pump_mismatch(levels, up[code], down[code], span) for code in TRIM_CODES}
+    icp = model_params.pump_current((levels, up[model_params.TRIM], down[model_params.TRIM]), VCTRL_LOCK)
     print("# pump mismatch by trim code: " + ", ".join(f"{code} {value:.2f} %" for code, value in mismatch.items()),
           file=sys.stderr)
 
-    # HOLD AT 125 C
-    path = env["workdir"] / "leak.txt"
-    path.unlink(missing_ok=True)
-    text = run(env["workdir"] / "leak.sp", [
-        "* pump leakage in hold", *head,
-        "vhold vsweep vctrl_h 0",
-        "xcp_h lo hi lo hi vctrl_h iref_h vref_lo_h vref_hi_h hi lo vpreset_h lo hi vlow_h vhigh_h vdd_cp 0 cp",
-        *bias_lines("h", "vdd_bias", vdd),
-        *control, f"option temp={LEAK_TEMP}", sweep, f"wrdata {path.name} i(vhold)", "quit", ".endc", ".end"])
-    if f"TEMP = {LEAK_TEMP:.6f}" not in text:
-        raise BenchError(f"the leakage sweep did not run at {LEAK_TEMP} C")
-    leak = np.abs(waveform(path)["i(vhold)"])
-    return max(mismatch.values()), icp, float(leak.max())
+    _, _, _, hold = model_params.pump_sweep(header, netlist, vdd, workdir / "leak", PUMP_LEVELS, trims=(),
+                                            hold="open", temperature=LEAK_TEMP)
+    return max(mismatch.values()), icp, float(np.abs(hold).max())
 
 
 # FIGURES
@@ -287,7 +223,8 @@ def main():
     time, vctrl = data["time"], data["v(vctrl)"]
     start = time[-1] - PERIODS * T_REF
     window = time >= start
-    reset = reset_width(time, data["v(up)"], data["v(dn)"], env["vdd"] / 2, start)
+    reset = model_params.reset_width(time, data["v(up)"], data["v(dn)"], env["vdd"] / 2, start,
+                                     least=PERIODS - 1)
     ripple = float(vctrl[window].max() - vctrl[window].min())
     spur = measure.ref_spur_dbc(time, vctrl, F_REF, kvco, periods=PERIODS)
     power = sum(measure.mean_power(time, data[f"i({name})"], env["vdd"], start, time[-1]) for name in SUPPLIES)

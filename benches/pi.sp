@@ -10,7 +10,9 @@ vdd_div2 vdd_div2 0 {vdd}
 vdd_pi vdd_pi 0 {vdd}
 vdd_conv vdd_conv 0 {vdd}
 vdd_ctl vdd_ctl 0 {vdd}
+vdd_bias vdd_bias 0 {vdd}
 ren vdd_ctl en 1k
+ren_bias vdd_bias en_bias 1k
 
 * VCO STAND-IN
 vvco_p vco_src_p 0 sin({vdd/2} {avco} {fvco} 0 0 0)
@@ -19,9 +21,12 @@ rvco_p vco_src_p vcop {rvco}
 rvco_n vco_src_n vcon {rvco}
 
 * BIAS
-* Ideal 50 uA sources stand in for the bias cell's PMOS mirror outputs.
-iref_div2 vdd_ctl ibias_div2 50u
-iref_pi vdd_ctl ibias_pi 50u
+xbias en_bias 0 0 0 ibias_vco ibias_div2 ibias_pi ibias_out iref_cp vpreset vref_lo vref_hi vdd_bias 0 bias
+
+* VCO, buffer and pump inputs
+xload_vco ibias_vco ibias_vco 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1
+xload_out ibias_out ibias_out 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1
+xload_cp iref_cp iref_cp 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1
 
 * CODE SEQUENCE
 * Codes 0 to 31 in order, one every tcode, starting at t0.

@@ -23,7 +23,7 @@ LABELS = {"settling": "settling run (phase-domain stand-in)", "transistor": "who
 def phase_track(path: Path, vdd: float):
     data = measure.read_wrdata(str(path))
     t = data["time"]
-    ref_edges = measure.crossings(t, data["v(ref)"], vdd / 2, "rise")
+    ref_edges = measure.crossings(t, data["v(ref_match)"], vdd / 2, "rise")
     fb_edges = measure.crossings(t, data["v(fb)"], vdd / 2, "rise")
     # the first compared edge is the first ref edge after the pump's release
     hold = data.get("v(hold)")
@@ -61,7 +61,7 @@ def main() -> int:
             axes[1, column].plot((t[inside] - start) * 1e9, vctrl[inside], "-", linewidth=0.8)
     axes[0, 0].set_title("first cycles")
     axes[0, 1].set_title("tail")
-    axes[0, 0].set_ylabel("fb - ref at the PFD (ps)")
+    axes[0, 0].set_ylabel("fb - ref_match at the PFD (ps)")
     axes[1, 0].set_ylabel("vctrl (V)")
     for axis in axes[1]:
         axis.set_xlabel("time from the first compared edge (ns)")

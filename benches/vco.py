@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -31,6 +32,10 @@ def main():
     work = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     bands = range(vco_char.BANDS)
+
+    # Stop without the bias cell, because vco_char would put ideal sources in its place.
+    if not re.search(r"^\s*\.subckt\s+bias\s", Path(netlist).read_text(), re.M | re.I):
+        raise RuntimeError(f"{netlist} has no subcircuit bias")
 
     # BAND ENDS
     points = [(band, vctrl) for band in bands for vctrl in (V_LOW, V_HIGH)]

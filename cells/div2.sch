@@ -27,12 +27,12 @@ C {lab_pin.sym} -20 -50 0 0 {name=l6 lab=en}
 C {lab_pin.sym} 20 -20 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 20 -50 0 1 {name=l8 lab=VSS}
 T {inverter, static control} 50 -70 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 -150 0 0 {name=MSER L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 300 -150 0 0 {name=MSER L=0.15 W=8 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -180 0 1 {name=l9 lab=ibias}
 C {lab_pin.sym} 280 -150 0 0 {name=l10 lab=en}
 C {lab_pin.sym} 320 -120 0 1 {name=l11 lab=nbias}
 C {lab_pin.sym} 320 -150 0 1 {name=l12 lab=VSS}
-T {series switch, wide for a small drop at 50 uA} 350 -170 0 0 0.15 0.15 {}
+T {series switch on the 0.77 V mirror diode, wide for 50 uA at ss and 125 C} 350 -170 0 0 0.15 0.15 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=MOFF L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l13 lab=nbias}
 C {lab_pin.sym} 280 0 0 0 {name=l14 lab=en_b}

@@ -77,8 +77,8 @@ linear loop model. Those findings are 10 to 22.
        wake budget.
      - serious
      - Preset vctrl on wake and release ÷12 on a reference edge advanced by its latency.
-     - The model's ``relock`` row, with leakage from ``pfd_cp``. It misses at ss_hot because
-       the release is not centred (finding 15).
+     - The model's ``relock`` row, with leakage from ``pfd_cp``, and the release centred by
+       ``ref_align`` (finding 15).
    * - 8
      - CI time counted only the transistor decks.
      - minor
@@ -110,8 +110,9 @@ linear loop model. Those findings are 10 to 22.
        starts 40 MHz off.
      - serious
      - Refine the preset again on a standby request, and periodically during standby.
-     - PARK runs the three refinement races again on a standby request. A refinement during
-       standby is not built (``sequencer_cases`` in ``signoff/pending``).
+     - PARK runs the three refinement races again on a standby request, and REFRESH runs
+       them every 1 ms of standby on the kept band (``logic`` bench case ``standby_refresh``,
+       the sequencer bench under ``tests/rtl``).
    * - R2-4
      - The preset switch charges C1 through R with a 0.5 µs time constant, longer than the
        0.3 µs wake.
@@ -141,8 +142,9 @@ linear loop model. Those findings are 10 to 22.
      - A phase-domain stand-in whose fastest signal is fb, fitted to the corner's ``vco`` and
        ``pi`` figures, taking and unwrapping the same retimed words.
      - ``loop_pi`` and ``loop_fallback`` print ``settling_cpu_s`` (447 to 576 CPU-s over the
-       corners and modes in the bench's own runs). The comparison with the old stand-in was
-       not made (``standin_comparison`` in ``signoff/pending``).
+       corners and modes in the bench's own runs). Against the old 3 GHz stand-in from the
+       same start at tt (``make standin-compare``, ``runs/standin_comparison.md``), lock time,
+       phase error and fout agree within 10 % or 5 ps in both modes.
    * - 11
      - ``pi.sp`` and ``div12`` looped over ``meas``, and a failed ``meas`` kept its old value,
        so a code with no crossing passed INL.
@@ -176,8 +178,8 @@ linear loop model. Those findings are 10 to 22.
      - serious
      - relock_us is the worst of eight restart phases with the lock point just under a
        ladder tap, and the pump mismatch is held to 2 %.
-     - The model's ``relock`` row, which misses at ss_hot (2.38 µs) because the wake release is
-       not centred (``wake_alignment`` in ``signoff/pending``), and ``pump_mismatch`` on
+     - The model's ``relock`` row, on the eight restart phases with the release centred by
+       ``ref_align`` (1.79 µs at ss_hot in the model runner), and ``pump_mismatch`` on
        ``pfd_cp``, which found 2.32 % at ss_hot with trim code 11 and now holds.
    * - 16
      - CI time was counted low: about 375 to 500 CPU-minutes with the model and the faults.

@@ -270,7 +270,8 @@ A refused ``alter`` in pipe mode
   gave meaningless figures.
 - Cause: ngspice prints ``alter: too many args`` for a long line and carries on with status 0.
 - Fix: the loop bench checks after each run that ref arrives at the loop start and fails the
-  run if not.
+  run if not. The stand-in comparison writes the realigned reference into a fresh deck after a
+  short probe run, and uses no ``alter``.
 
 More than 32 outputs from d_cosim
 ---------------------------------
@@ -304,8 +305,12 @@ Wake and race release not centred on the reference edge
 - Cause: ``rst_div`` is released on the ref edge that the first fb must meet, and the logic
   can move that release only in 4 ns steps, so nothing takes off the divider's latency (0.49 to
   0.74 ns over the corners).
-- Fix: not made yet. It needs the divider's release latency matched in the analog path, and it
-  stands in ``signoff/pending`` (``wake_alignment``).
+- Fix: ``rst_div`` is retimed onto the ref rise, and the PFD and the logic take the reference
+  through a copy of the divider's stages plus about half a 1.5 GHz cycle (``ref_align``). In the
+  model runner the first error after a wake is now within 0.30 to 0.34 ns over the eight restart
+  phases, and relock takes 1.19 to 1.79 µs (``runs/model_rows.md``, attempts 2 and 3). An RC
+  with a MIM capacitor in the replica's front stage spread 171 ps over the corners, and a gate
+  capacitor brought that to 45 ps.
 
 Oscillator drift read as sensitivity
 ------------------------------------
@@ -353,5 +358,37 @@ CI longer than its limit
   `model` bench at three corners added about 30 minutes after every bench had finished.
 - Fix: the `model` bench measures its parameters in parallel (the VCO table beside the
   interpolator and divider runs, then the start, pump, load, PFD and filter runs side by side),
-  and the two sign-off configurations run side by side. The transistor run's own cost (24 to
-  35 CPU-minutes against 15) is still open.
+  and the two sign-off configurations run side by side. The `model` bench's own cost then came
+  down to about 9 to 13 CPU-minutes a corner. Only bands 0 and 31 and the lock band with its
+  neighbours get a staircase, the last three chained from band 0 so that they read as in a full
+  table, and the others are filled linear in 1/f². The interpolator deck runs with 3.5 ns codes
+  and 13 ps steps, the PFD run is four reference periods, and the budget's sensitivity run uses
+  6 ps steps. Every model figure moved by less than 0.15 % at tt and ss_hot.
+
+Transistor run over its CPU budget
+----------------------------------
+
+- Seen: in CI the whole-transistor run took 1445 to 2081 CPU-s against 900 and the settling
+  run up to 630 against 600, so each loop bench took 43 to 55 minutes of wall time.
+- Cause: ngspice lowers trtol from 7 to 1 in any circuit with an XSPICE device. The
+  truncation error then set the transistor run's step instead of the 50 steps a VCO cycle,
+  at about 65 steps a cycle with one step in five rejected. The Sparse solver spent a third
+  of the time factoring and solving.
+- Fix: the transistor run sets xtrtol to 7 and the stand-in to 2, and both use KLU. At tt in
+  PI mode the transistor run fell from 1702 to 652 CPU-s and the settling run from 479 to 352
+  on the same machine. The transistor run's VCO now runs 0.048 % slower, as on the `vco`
+  bench, so its fb edges drift 3 to 4 ps a period from the earlier run's (36.6 ps at the
+  twelfth), with the same count.
+
+div2 bias starved at ss_hot
+---------------------------
+
+- Seen: with the `pi` bench fed from the bias cell in place of ideal 50 µA sources, div2 drew
+  2.38 mW instead of 3.04 mW at ss_hot and the interpolator's smallest swing fell from 640 to
+  388 mVppd. At the operating point div2's ibias pin sat at 1.54 V of 1.71 V and took 36.8 µA.
+- Cause: the series enable switch (W 2, L 0.15) sits on the mirror diode's 0.77 V, so at ss and
+  125 °C its overdrive is about 0.19 V and it saturates below 50 µA, which drove the bias cell's
+  PMOS output into triode. The ideal source raised the pin to 3.2 V and hid this. The loop
+  benches always took div2's bias from the bias cell, so they ran with the starved divider.
+- Fix: the switch is W 8. The `pi` bench at ss_hot then reads 3.08 mW for div2 and a smallest
+  swing of 653 mVppd (`signoff sim signoff/pi.toml pi --corner ss_hot`, schematic).

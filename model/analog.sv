@@ -18,6 +18,7 @@ module orange_sweep_analog_model (
   input  logic [1:0] force_rail,      // 01 holds vctrl at ground, 10 at VDD
   input  logic [2:0] restart_phase,   // eighths of a 1.5 GHz cycle, taken at each VCO start
   output logic       fb,
+  output logic       ref_match,       // the PFD's reference and the logic's clock
   output logic       vlow,
   output logic       vhigh
 );
@@ -31,8 +32,28 @@ module orange_sweep_analog_model (
   real  v_line, v_slope, v_decay, tau, t_start;
   real  phase_target, phase_reached;
   logic waiting, align, running;
+  logic rst_release;
+  real  ref_rise_s, ref_fall_s, release_s;
 
-  initial vdd_v = parameters.value("vdd_v");
+  initial begin
+    vdd_v      = parameters.value("vdd_v");
+    ref_rise_s = parameters.value("ref_rise_delay_s");
+    ref_fall_s = parameters.value("ref_fall_delay_s");
+    release_s  = parameters.value("release_delay_s");
+    if (!(release_s > 0.0 && ref_rise_s > release_s && ref_rise_s < 4e-9 &&
+          ref_fall_s > 0.0 && ref_fall_s < 4e-9))
+      $fatal(1, "orange_sweep_analog_model: reference delays %g and %g s, release %g s",
+             ref_rise_s, ref_fall_s, release_s);
+    ref_match   = 1'b0;
+    rst_release = 1'b1;
+  end
+
+  // REFERENCE ALIGNMENT
+  // The divider is released on a ref rise, and the replica delays ref like the divider's
+  // first fb edge after a release, so both land together at the PFD and in the logic.
+  always @(posedge ref_clk) ref_match <= #(ref_rise_s) 1'b1;
+  always @(negedge ref_clk) ref_match <= #(ref_fall_s) 1'b0;
+  always @(posedge ref_clk) rst_release <= #(release_s) rst_div;
 
   // PRESET LADDER AND SWITCH
   // Eight taps from 0.85 to 1.10 V, alive while the bias is on.
@@ -42,7 +63,7 @@ module orange_sweep_analog_model (
 
   // LOOP
   pfd_model phase_detector (
-    .ref_clk (ref_clk),
+    .ref_clk (ref_match),
     .fb      (fb),
     .rst     (rst_pfd),
     .up      (up),
@@ -95,7 +116,7 @@ module orange_sweep_analog_model (
   );
 
   dividers_model feedback (
-    .rst_div       (rst_div),
+    .rst_div       (rst_release),
     .sel           (sel),
     .word_a        (word_a),
     .word_b        (word_b),

@@ -13,7 +13,7 @@ module loop_bench;
   logic  fallback, held;
   int    record;
 
-  logic       ref_pre, ref_aligned, aligned, ref_clk;
+  logic       ref_pre, ref_aligned, aligned, ref_clk, ref_match;
   logic       rst_n, run, rst_div, rst_pfd, hold, en;
   logic [3:0] reg_addr;
   logic [7:0] reg_wdata;
@@ -22,10 +22,13 @@ module loop_bench;
   logic       sel, fb, vlow, vhigh;
   logic [4:0] band;
   real        t_loop;
+  real        ref_rise_s;
+
+  model_parameters parameters ();
 
   // DEVICE UNDER TEST
   spread_path logic_core (
-    .ref_clk       (ref_clk),
+    .ref_clk       (ref_match),
     .rst_n         (rst_n),
     .run           (run),
     .reg_addr      (reg_addr),
@@ -64,13 +67,15 @@ module loop_bench;
     .force_rail    (2'b00),
     .restart_phase (3'd0),
     .fb            (fb),
+    .ref_match     (ref_match),
     .vlow          (vlow),
     .vhigh         (vhigh)
   );
 
   // REFERENCE
   // A free clock runs the logic's reset and register writes. Once the divider runs,
-  // a second clock takes over, placed so that fb is late by initial_error at t_loop.
+  // a second clock takes over, placed so that fb is late by initial_error at t_loop on
+  // the aligned reference that the PFD and the logic see.
   assign ref_clk = aligned ? ref_aligned : ref_pre;
 
   initial begin
@@ -115,17 +120,18 @@ module loop_bench;
     reg_addr    = 4'd0;
     reg_wdata   = 8'd0;
 
-    // logic reset and registers: M_HOLD = 15, then CTRL
+    // logic reset and registers: M_HOLD = 15, then CTRL, half a period after ref_clk
+    ref_rise_s = parameters.value("ref_rise_delay_s");
     #(5e-9) rst_n = 1'b1;
     repeat (2) @(posedge ref_clk);
-    #(1e-9);
+    #(T_REF / 2.0);
     reg_write = 1'b1;
     reg_addr  = 4'd1;
     reg_wdata = 8'd15;
-    @(posedge ref_clk) #(1e-9);
+    @(posedge ref_clk) #(T_REF / 2.0);
     reg_addr  = 4'd0;
     reg_wdata = {4'b0000, held, 1'b0, fallback, 1'b1};
-    @(posedge ref_clk) #(1e-9);
+    @(posedge ref_clk) #(T_REF / 2.0);
     reg_write = 1'b0;
 
     // divider release once the VCO runs
@@ -138,8 +144,9 @@ module loop_bench;
     // With codes still and the pump held, fb keeps its period, so the rise two periods
     // on is known, and the loop starts on a ref edge initial_error before it.
     t_loop  = t_fb1 + 2.0 * (t_fb1 - t_fb0) - initial_error;
-    t_first = t_loop - T_REF;
+    t_first = t_loop - T_REF - ref_rise_s;
     wait (!ref_pre);
+    if (t_first <= $realtime) $fatal(1, "loop_bench: no room for the ref edge before the loop start");
     aligned = 1'b1;
     fork
       forever begin
@@ -163,7 +170,7 @@ module loop_bench;
   real phase_last, t_last;
   logic recording = 1'b0;
 
-  always @(posedge ref_clk)
+  always @(posedge ref_match)
     if (aligned && $realtime > t_loop - T_REF / 4.0) begin
       real phase;
       phase = analog.oscillator.phase_at($realtime);

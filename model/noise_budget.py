@@ -47,7 +47,7 @@ KICK_SPACING = 6          # whole VCO cycles between kicks
 KICK_SETTLE = 2           # cycles skipped after each kick
 DRIFT_ORDER = 6
 T_FIRST_KICK = 13e-9
-T_STEP_ISF = 2e-12
+T_STEP_ISF = 6e-12        # 2, 4 and 6 ps steps gave the VCO's share of jitter within 1 % at tt
 BIAS_POINTS = 16
 NOISE_BASEBAND = (1e4, 1e5, 1e6, 1e7, 1e8)
 PUMP_NOISE = (1e4, 1e5, 1e6, 1e7, 1e8)
@@ -55,6 +55,7 @@ PUMP_NOISE = (1e4, 1e5, 1e6, 1e7, 1e8)
 PARAMETER_NAMES = ("r_ohm", "c1_f", "c2_f", "c_vco_f", "leak_a", "pfd_reset_s", "mismatch_pct",
                    "vco_start_s", "div12_latency_s", "kvco_low_hz_v", "kvco_high_hz_v", "vctrl_lock_v",
                    "band_lock", "temp_c", "vdd_v")
+ALIGNMENT_NAMES = ("ref_rise_delay_s", "ref_fall_delay_s", "release_delay_s")  # timing only, no noise term
 POSITIVE = ("r_ohm", "c1_f", "c_vco_f", "pfd_reset_s", "kvco_low_hz_v", "kvco_high_hz_v", "vctrl_lock_v")
 SOURCES = ("reference", "pump", "bias", "resistor", "vco", "divider")
 
@@ -95,6 +96,8 @@ def read_parameters(path):
         if len(tokens) != 2:
             raise BudgetError(f"{path}:{number}: expected 'name value', got {' '.join(tokens)!r}")
         name, token = tokens
+        if name in ALIGNMENT_NAMES:
+            continue
         if name not in PARAMETER_NAMES:
             raise BudgetError(f"{path}:{number}: unknown parameter {name}")
         if name in parameters:

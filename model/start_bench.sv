@@ -47,12 +47,14 @@ module start_bench;
     end
   end
 
+  // The logic takes the port on the aligned reference, up to 1.5 ns after ref_clk, so the
+  // port changes half a period after ref_clk.
   task automatic write_register(input logic [3:0] address, input logic [7:0] data);
-    @(posedge ref_clk) #(1e-9);
+    @(posedge ref_clk) #(T_REF / 2.0);
     reg_addr  = address;
     reg_wdata = data;
     reg_write = 1'b1;
-    @(posedge ref_clk) #(1e-9);
+    @(posedge ref_clk) #(T_REF / 2.0);
     reg_write = 1'b0;
   endtask
 
@@ -100,7 +102,7 @@ module start_bench;
         pause_until = $realtime + periods * T_REF + T_REF / 2.0;
         repeat (4) @(posedge ref_clk);
         write_register(4'd0, 8'b0000_0000);
-        $fdisplay(record, "wake %.15e %0d", $realtime - 1e-9, phase);
+        $fdisplay(record, "wake %.15e %0d", $realtime - T_REF / 2.0, phase);
         #(WAKE_WINDOW_S);
         $fdisplay(record, "window %.15e", $realtime);
         wait_for_lock(10e-6);
@@ -115,7 +117,7 @@ module start_bench;
   end
 
   // RECORD
-  always @(posedge ref_clk) $fdisplay(record, "ref %.15e", $realtime);
+  always @(posedge dut.ref_match) $fdisplay(record, "ref %.15e", $realtime);
   always @(posedge dut.analog.fb) $fdisplay(record, "fb %.15e", $realtime);
   always @(lock) $fdisplay(record, "lock %.15e %0d", $realtime, lock);
   always @(posedge cal_fail) $fdisplay(record, "cal_fail %.15e", $realtime);

@@ -14,7 +14,7 @@ module orange_sweep_model (
   input  logic [2:0] restart_phase
 );
 
-  logic       fb, vlow, vhigh;
+  logic       fb, ref_match, vlow, vhigh;
   logic       en_bias, en, rst_div, rst_pfd, hold, preset_en, sel;
   logic [2:0] preset;
   logic [4:0] band;
@@ -33,8 +33,9 @@ module orange_sweep_model (
   end
 
   // LOGIC
+  // The logic runs on the aligned reference, so its races and lock count see the PFD's edges.
   orange_sweep_logic logic_top (
-    .ref_clk   (ref_clk),
+    .ref_clk   (ref_match),
     .rst_n     (rst_n),
     .reg_addr  (reg_addr),
     .reg_wdata (reg_wdata),
@@ -77,6 +78,7 @@ module orange_sweep_model (
     .force_rail    (force_rail),
     .restart_phase (restart_phase),
     .fb            (fb),
+    .ref_match     (ref_match),
     .vlow          (vlow),
     .vhigh         (vhigh)
   );

@@ -5,7 +5,8 @@ module orange_sweep_logic #(
   parameter int BIAS_CYCLES       = 125,    // bias settle, 1 us
   parameter int VCO_START_CYCLES  = 38,     // VCO start time, 0.3 us
   parameter int TIMEOUT_CYCLES    = 1250,   // acquisition timeout, 10 us
-  parameter int DIV12_LEAD_HALVES = 0       // divider release ahead of its first fb edge, half periods
+  parameter int DIV12_LEAD_HALVES = 2,      // divider release ahead of its first fb edge, half periods
+  parameter int REFRESH_CYCLES    = 125000  // preset refresh period in standby, 1 ms
 ) (
   input  logic       ref_clk,
   input  logic       rst_n,
@@ -80,7 +81,8 @@ module orange_sweep_logic #(
     .BIAS_CYCLES       (BIAS_CYCLES),
     .VCO_START_CYCLES  (VCO_START_CYCLES),
     .TIMEOUT_CYCLES    (TIMEOUT_CYCLES),
-    .DIV12_LEAD_HALVES (DIV12_LEAD_HALVES)
+    .DIV12_LEAD_HALVES (DIV12_LEAD_HALVES),
+    .REFRESH_CYCLES    (REFRESH_CYCLES)
   ) sequencer (
     .ref_clk         (ref_clk),
     .rst_n           (rst_sync_n),

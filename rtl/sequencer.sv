@@ -6,7 +6,8 @@ module sequencer #(
   parameter int VCO_START_CYCLES  = 38,     // VCO start time, 0.3 us
   parameter int TIMEOUT_CYCLES    = 1250,   // acquisition timeout, 10 us
   parameter int SETTLE_CYCLES     = 8,      // band or level change before a race
-  parameter int DIV12_LEAD_HALVES = 0       // divider release ahead of its first fb edge, half periods
+  parameter int DIV12_LEAD_HALVES = 0,      // divider release ahead of its first fb edge, half periods
+  parameter int REFRESH_CYCLES    = 125000  // preset refresh period in standby, 1 ms
 ) (
   input  logic       ref_clk,
   input  logic       rst_n,            // synchronised to ref_clk
@@ -46,16 +47,20 @@ module sequencer #(
   localparam logic [3:0] STANDBY = 4'd9;
   localparam logic [3:0] WAKE    = 4'd10;
   localparam logic [3:0] FAIL    = 4'd11;
+  localparam logic [3:0] REFRESH = 4'd12;
 
   // Ref cycles from the divider release to the edge its first fb edge meets
   localparam int LEAD_CYCLES = (DIV12_LEAD_HALVES + 1) / 2;
   localparam int RACE_SAMPLE = LEAD_CYCLES + 127;
   localparam int CLOSE_EDGE  = SETTLE_CYCLES + LEAD_CYCLES;
   localparam int WAKE_CLOSE  = LEAD_CYCLES > 0 ? LEAD_CYCLES : 1;
+  localparam int TIMER_BITS  = $clog2(REFRESH_CYCLES) > 16 ? $clog2(REFRESH_CYCLES) : 16;
+
+  typedef logic [TIMER_BITS-1:0] count_t;
 
   logic [3:0]  state_next;
-  logic [15:0] timer;
-  logic [15:0] timer_next;
+  count_t      timer;
+  count_t      timer_next;
   logic        released;               // divider running in a race
   logic        released_next;
   logic [2:0]  bit_index;
@@ -64,6 +69,8 @@ module sequencer #(
   logic [4:0]  band_next;
   logic [2:0]  level;
   logic [2:0]  level_next;
+  logic [2:0]  kept_level;             // level restored when a refresh is abandoned
+  logic [2:0]  kept_level_next;
   logic        race_fast;
   logic        race_fast_next;
   logic        timed_out;
@@ -103,57 +110,65 @@ module sequencer #(
   logic refine;
   logic failing;
   logic opening;
+  logic waking;
 
   always_comb begin
-    state_next     = state;
-    timer_next     = timer + 16'd1;
-    released_next  = released;
-    bit_next       = bit_index;
-    band_next      = band_code;
-    level_next     = level;
-    race_fast_next = race_fast;
-    timed_out_next = timed_out;
-    end_check_next = end_check;
-    parking_next   = parking;
-    div_hold_next  = div_hold;
-    loop_open_next = loop_open;
-    calibrate      = 1'b0;
-    refine         = 1'b0;
-    failing        = 1'b0;
-    opening        = 1'b0;
+    state_next      = state;
+    timer_next      = timer + 1'b1;
+    released_next   = released;
+    bit_next        = bit_index;
+    band_next       = band_code;
+    level_next      = level;
+    kept_level_next = kept_level;
+    race_fast_next  = race_fast;
+    timed_out_next  = timed_out;
+    end_check_next  = end_check;
+    parking_next    = parking;
+    div_hold_next   = div_hold;
+    loop_open_next  = loop_open;
+    calibrate       = 1'b0;
+    refine          = 1'b0;
+    failing         = 1'b0;
+    opening         = 1'b0;
+    waking          = 1'b0;
 
     case (state)
       RESET: begin
         state_next = BIAS;
-        timer_next = 16'd0;
+        timer_next = '0;
       end
 
       BIAS:
-        if (timer == 16'(BIAS_CYCLES - 1)) begin
+        if (timer == count_t'(BIAS_CYCLES - 1)) begin
           state_next = START;
-          timer_next = 16'd0;
+          timer_next = '0;
         end
 
       START:
-        if (timer == 16'(VCO_START_CYCLES - 1))
+        if (timer == count_t'(VCO_START_CYCLES - 1))
           calibrate = 1'b1;
 
-      SEARCH, REFINE:
-        if (!released) begin
-          if (timer == 16'(SETTLE_CYCLES - 1)) begin
+      // A standby clear abandons a refresh and restores the level it started
+      // from, so a wake never waits for the races.
+      SEARCH, REFINE, REFRESH:
+        if (state == REFRESH && !standby_request) begin
+          waking     = 1'b1;
+          level_next = kept_level;
+        end else if (!released) begin
+          if (timer == count_t'(SETTLE_CYCLES - 1)) begin
             released_next = 1'b1;
-            timer_next    = 16'd0;
+            timer_next    = '0;
             div_hold_next = 1'b0;
           end
         end else begin
           // The terminal flag is sampled directly on the 128th ref edge after
           // the one the first fb edge meets, so it gives the sign of the
           // frequency error.
-          if (timer == 16'(RACE_SAMPLE))
+          if (timer == count_t'(RACE_SAMPLE))
             race_fast_next = race_done;
-          if (timer == 16'(RACE_SAMPLE + 1)) begin
+          if (timer == count_t'(RACE_SAMPLE + 1)) begin
             released_next = 1'b0;
-            timer_next    = 16'd0;
+            timer_next    = '0;
             div_hold_next = 1'b1;
             if (state == SEARCH && end_check) begin
               // band 0 raced on its own, because the binary search never tries it
@@ -183,13 +198,13 @@ module sequencer #(
       // released LEAD_CYCLES before it, and a falling-edge copy takes off an
       // odd half period. The pump opens on the falling edge before it.
       CLOSE: begin
-        if (timer == 16'(CLOSE_EDGE - LEAD_CYCLES))
+        if (timer == count_t'(CLOSE_EDGE - LEAD_CYCLES))
           div_hold_next = 1'b0;
-        if (timer == 16'(CLOSE_EDGE - 1))
+        if (timer == count_t'(CLOSE_EDGE - 1))
           loop_open_next = 1'b0;
-        if (timer == 16'(CLOSE_EDGE)) begin
+        if (timer == count_t'(CLOSE_EDGE)) begin
           state_next = ACQUIRE;
-          timer_next = 16'd0;
+          timer_next = '0;
         end
       end
 
@@ -197,7 +212,7 @@ module sequencer #(
         if (stable) begin
           state_next     = LOCKED;
           timed_out_next = 1'b0;
-        end else if (timer == 16'(TIMEOUT_CYCLES - 1)) begin
+        end else if (timer == count_t'(TIMEOUT_CYCLES - 1)) begin
           if (timed_out || band_override)
             failing = 1'b1;
           else begin
@@ -215,6 +230,8 @@ module sequencer #(
       PARK:
         if (slip || !window_ok)
           calibrate = 1'b1;
+        else if (!standby_request)
+          state_next = LOCKED;
         else if (m_zero) begin
           opening = 1'b1;
           if (band_override)
@@ -225,17 +242,24 @@ module sequencer #(
           end
         end
 
+      // The override level is never refreshed. A refresh waits the VCO start
+      // time before its first settle, so its timer starts that many cycles
+      // below zero.
       STANDBY:
-        if (!standby_request) begin
-          state_next = WAKE;
-          timer_next = 16'd0;
+        if (!standby_request)
+          waking = 1'b1;
+        else if (!band_override && timer == count_t'(REFRESH_CYCLES - 1)) begin
+          refine          = 1'b1;
+          parking_next    = 1'b1;
+          kept_level_next = level;
+          timer_next      = count_t'(-VCO_START_CYCLES);
         end
 
       // A wake skips the settling part of CLOSE.
       WAKE:
-        if (timer == 16'(VCO_START_CYCLES - 1)) begin
+        if (timer == count_t'(VCO_START_CYCLES - 1)) begin
           state_next = CLOSE;
-          timer_next = 16'(CLOSE_EDGE - WAKE_CLOSE);
+          timer_next = count_t'(CLOSE_EDGE - WAKE_CLOSE);
         end
 
       FAIL: ;
@@ -250,7 +274,7 @@ module sequencer #(
       loop_open_next = 1'b1;
       div_hold_next  = 1'b1;
       released_next  = 1'b0;
-      timer_next     = 16'd0;
+      timer_next     = '0;
     end
     if (calibrate) begin
       end_check_next = 1'b0;
@@ -266,10 +290,17 @@ module sequencer #(
       end
     end
     if (refine) begin
-      state_next     = REFINE;
+      state_next     = state == STANDBY ? REFRESH : REFINE;
       end_check_next = 1'b0;
       bit_next       = 3'd2;
       level_next     = 3'd7;
+    end
+    if (waking) begin
+      state_next    = WAKE;
+      timer_next    = '0;
+      released_next = 1'b0;
+      div_hold_next = 1'b1;
+      parking_next  = 1'b0;
     end
     if (failing)
       state_next = FAIL;
@@ -278,38 +309,42 @@ module sequencer #(
   // STATE REGISTERS
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
-      state     <= RESET;
-      timer     <= 16'd0;
-      released  <= 1'b0;
-      bit_index <= 3'd4;
-      band_code <= 5'd0;
-      level     <= 3'd7;
-      race_fast <= 1'b0;
-      timed_out <= 1'b0;
-      end_check <= 1'b0;
-      parking   <= 1'b0;
-      div_hold  <= 1'b1;
-      loop_open <= 1'b1;
+      state      <= RESET;
+      timer      <= '0;
+      released   <= 1'b0;
+      bit_index  <= 3'd4;
+      band_code  <= 5'd0;
+      level      <= 3'd7;
+      kept_level <= 3'd7;
+      race_fast  <= 1'b0;
+      timed_out  <= 1'b0;
+      end_check  <= 1'b0;
+      parking    <= 1'b0;
+      div_hold   <= 1'b1;
+      loop_open  <= 1'b1;
     end else begin
-      state     <= state_next;
-      timer     <= timer_next;
-      released  <= released_next;
-      bit_index <= bit_next;
-      band_code <= band_next;
-      level     <= level_next;
-      race_fast <= race_fast_next;
-      timed_out <= timed_out_next;
-      end_check <= end_check_next;
-      parking   <= parking_next;
-      div_hold  <= div_hold_next;
-      loop_open <= loop_open_next;
+      state      <= state_next;
+      timer      <= timer_next;
+      released   <= released_next;
+      bit_index  <= bit_next;
+      band_code  <= band_next;
+      level      <= level_next;
+      kept_level <= kept_level_next;
+      race_fast  <= race_fast_next;
+      timed_out  <= timed_out_next;
+      end_check  <= end_check_next;
+      parking    <= parking_next;
+      div_hold   <= div_hold_next;
+      loop_open  <= loop_open_next;
     end
 
   // OUTPUT REGISTERS
   logic searching_next;
+  logic refining_next;
   logic closed_next;                   // locked, codes running
 
   assign searching_next = state_next == START || state_next == SEARCH;
+  assign refining_next  = state_next == REFINE || state_next == REFRESH;
   assign closed_next    = state_next == LOCKED || state_next == PARK;
 
   always_ff @(posedge ref_clk or negedge rst_n)
@@ -326,7 +361,7 @@ module sequencer #(
       en_bias  <= state_next != RESET;
       en       <= state_next != RESET && state_next != BIAS && state_next != STANDBY;
       band     <= searching_next ? trial_band_next : band_next;
-      preset   <= searching_next ? 3'd7 : state_next == REFINE ? trial_level_next : level_next;
+      preset   <= searching_next ? 3'd7 : refining_next ? trial_level_next : level_next;
       run      <= closed_next;
       tracking <= closed_next || state_next == ACQUIRE;
       lock     <= closed_next;

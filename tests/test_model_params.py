@@ -115,6 +115,30 @@ def test_local_slope_of_parabola():
     assert mp.local_slope(levels, frequencies, 1.10) == pytest.approx(90e6 - 40e6 * 1.10, rel=1e-6)
 
 
+def test_filled_bands_linear_in_inverse_square():
+    levels = np.array(mp.VCO_LEVELS)
+    # 1/f^2 in ns^2, falling with vctrl and rising with the band code
+    exact = {band: (levels, 1e9 * (0.105 + 0.0004 * band - 0.003 * levels) ** -0.5) for band in range(32)}
+    table = mp.fill_bands({band: exact[band] for band in (0, 16, 31)})
+    for band in range(32):
+        assert table[band][1] == pytest.approx(exact[band][1], rel=1e-12)
+
+
+def test_filled_bands_keep_simulated_curves():
+    table = linear_table()
+    simulated = {band: table[band] for band in (0, 14, 15, 16, 31)}
+    filled = mp.fill_bands(simulated)
+    assert sorted(filled) == list(range(32))
+    for band in simulated:
+        assert np.array_equal(filled[band][1], table[band][1])
+
+
+def test_filled_bands_need_both_ends():
+    table = linear_table()
+    with pytest.raises(ParameterError):
+        mp.fill_bands({band: table[band] for band in (0, 16)})
+
+
 def test_local_slope_outside_table_fails():
     levels = np.array(mp.VCO_LEVELS)
     with pytest.raises(ParameterError):
@@ -165,6 +189,15 @@ def test_reset_width_is_overlap(late):
     delayed = pulses(time, starts + 300e-12, 200e-12)
     up, dn = (delayed, early) if late == "up" else (early, delayed)
     assert mp.reset_width(time, up, dn, 0.9, 0) == pytest.approx(200e-12, abs=2e-12)
+
+
+def test_reset_width_counts_pulses():
+    time = np.arange(0, 40e-9, 1e-12)
+    starts = np.arange(1e-9, 40e-9, mp.T_REF)
+    wave = pulses(time, starts, 200e-12)
+    assert mp.reset_width(time, wave, wave, 0.9, 0, least=starts.size) == pytest.approx(200e-12, abs=2e-12)
+    with pytest.raises(ParameterError):
+        mp.reset_width(time, wave, wave, 0.9, 0, least=starts.size + 1)
 
 
 def test_reset_width_without_pulses_fails():
@@ -240,6 +273,28 @@ def test_pi_phase_sign_matters():
     assert advancing == pytest.approx(codes, abs=1e-6)
     with pytest.raises(AssertionError):
         assert mp.pi_phases(pi_text(codes)) == pytest.approx(codes, abs=0.5)
+
+
+PI_DECK_LINES = """* pi: a test deck
+.param t0=3n tcode=5.5n tedge=30p tsettle=2.8n
+.tran 1p {t0+32*tcode} 0 6.5p
+.control
+let cycles = 3
+.endc
+"""
+
+
+def test_pi_deck_settings_replaced():
+    text = mp.pi_deck(PI_DECK_LINES, {"tcode": "3n", "tsettle": "1.5n", "cycles": "2", "tmax": "13p"})
+    assert ".param t0=3n tcode=3n tedge=30p tsettle=1.5n" in text
+    assert ".tran 1p {t0+32*tcode} 0 13p" in text
+    assert "let cycles = 2" in text
+
+
+@pytest.mark.parametrize("line", [".param t0=3n tcode=5.5n tedge=30p tsettle=2.8n", "let cycles = 3"])
+def test_pi_deck_without_a_setting_fails(line):
+    with pytest.raises(ParameterError):
+        mp.pi_deck(PI_DECK_LINES.replace(line, "* gone"))
 
 
 def test_pi_missing_code_fails():

@@ -194,6 +194,16 @@ def test_cold_start_locks(tmp_path):
     # Five search races, three refinement races, acquisition and 128 cycles of lock detection.
     assert 8.0 < model_run.cold_case(IDEAL, tmp_path) < 14.0
 
+    # The ideal folder's replica is the release, the latency from a PI edge and half a PI
+    # cycle, so the first fb edge of every race and of the close lands within half a PI
+    # cycle of a ref_match edge.
+    record = model_run.read_record(tmp_path / "cold.txt")
+    ref, fb = record["ref"][:, 0], record["fb"][:, 0]
+    firsts = [fb[fb > release][0] for release in record["release"][:, 0] if np.any(fb > release)]
+    errors = np.array([first - ref[np.argmin(np.abs(ref - first))] for first in firsts])
+    assert len(firsts) >= 9
+    assert np.all(np.abs(errors) <= 0.5 / 1.5e9 + 1e-12)
+
 
 def linear_loop(times, initial_error, kvco, f_vco):
     # Continuous-time loop with the ideal folder's R, C1, C2 (drawn plus VCO load) and pump:

@@ -81,15 +81,38 @@ def test_calibration_known_table():
     assert bench.calibration(linear_table(2.9e9), 3e9) == (0, 7)
 
 
+def test_start_windows():
+    bench = logic_bench()
+    early, late = bench.start_window(bench.ALIGNED)
+    # tt figures: 134 ps + 596 ps - 67 ps - 1004 ps
+    assert early == pytest.approx(-0.341e-9, abs=1e-12)
+    assert late - early == pytest.approx(bench.T_PI)
+    assert abs(early + late) < 0.05e-9
+    assert bench.start_window(bench.LATE)[0] > 0.1e-9
+    assert bench.start_window(bench.EARLY)[1] < -0.1e-9
+
+
 def test_allowed_calibrations_cover_the_start_window():
     bench = logic_bench()
-    table = linear_table(3.2e9 - 7.5e6)       # band 16 0.5 MHz fast, band 17 11.5 MHz slow at 1.10 V
+    latency = bench.PARAMETERS["release_delay_s"] + bench.PARAMETERS["div12_latency_s"] - bench.T_PI / 10
     # fb late by 0 to 0.67 ns: the threshold rises by up to 2 MHz, so band 16 may drop
-    late = {"latency": 0.0, "lead": 0}
+    table = linear_table(3.2e9 - 7.5e6)       # band 16 0.5 MHz fast, band 17 11.5 MHz slow at 1.10 V
+    late = {"ref_rise_delay_s": latency}
+    assert bench.start_window(late) == pytest.approx((0.0, bench.T_PI), abs=1e-15)
     assert {band for band, _ in bench.allowed_calibrations(table, late)} == {15, 16}
-    # fb early by 3.3 to 4 ns: the threshold falls by 9.7 to 11.7 MHz, so band 17 may pass
-    early = {"latency": 0.0, "lead": 1}
+    # fb early by 0 to 0.67 ns: the threshold falls by up to 2 MHz, so band 17 may pass
+    table = linear_table(3.2e9 + 3e6)         # band 17 1 MHz slow at 1.10 V
+    early = {"ref_rise_delay_s": latency + bench.T_PI}
     assert {band for band, _ in bench.allowed_calibrations(table, early)} == {16, 17}
+
+
+def test_cool_table_moves_the_level_by_one():
+    bench = logic_bench()
+    tt = bench.allowed_calibrations(bench.read_table(bench.CASES_DIR / "vco_table_tt.txt"), bench.LATE)
+    cool = bench.allowed_calibrations(bench.read_table(bench.CASES_DIR / "vco_table_tt_cool.txt"), bench.LATE)
+    assert len(tt) == 1 and len(cool) == 1
+    (band, level), (cool_band, cool_level) = tt.pop(), cool.pop()
+    assert cool_band == band and abs(cool_level - level) == 1
 
 
 def test_vco_table_reader_rejects_bad_input(tmp_path):

@@ -34,3 +34,13 @@ def test_stopped_oscillator_is_reported(tmp_path):
     flat = np.full_like(time, 0.9)
     with pytest.raises(RuntimeError, match="not oscillating"):
         vco_char._edges({"time": time, "v(vco_p)": flat, "v(vco_n)": flat}, 5e-9, "flat")
+
+
+def test_netlist_without_bias_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt outbuf inp inn outp outn ibias VDD VSS\n.ends\n"
+                       ".subckt vco vctrl b4 b3 b2 b1 b0 en outp outn ibias VDD VSS\n.ends\n")
+    header = tmp_path / "header.spice"
+    header.write_text("* empty\n")
+    with pytest.raises(RuntimeError, match="no subcircuit bias"):
+        vco_char.tuning_curve(header, netlist, tmp_path / "work", 3, [0.9], 1.8)

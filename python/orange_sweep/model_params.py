@@ -1,8 +1,10 @@
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ProcessPoolExecutor
 import math
 import os
 import re
+import resource
 import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
@@ -21,6 +23,8 @@ KVCO_POINTS = (0.62, 1.10)
 VCO_LEVELS = tuple(round(0.30 + 0.10 * index, 2) for index in range(13))
 PUMP_LEVELS = tuple(round(0.30 + 0.05 * index, 2) for index in range(26))
 MISMATCH_RANGE = (0.45, 1.25)
+TRIM = "01"                         # 100 uA at tt
+WORKERS = 2
 
 # VCO STAIRCASE
 # One transient per band steps vctrl through every level. The varactor gates settle through their
@@ -33,6 +37,13 @@ T_TAIL = 0.4e-9                     # one more cycle, so a rise closes the last 
 T_VCTRL_EDGE = 0.1e-9
 R_VCTRL = 10                        # source resistance into the filter's vctrl node
 VCTRL_TOLERANCE = 5e-3
+# Each band starts from the common mode that the band before it left at the end of its warm-up, and
+# its frequencies move by up to 2 MHz with that start. Only bands 0 and 31 and the lock band with its
+# neighbours get a staircase, the last three in a chain from band 0 in which every other band runs
+# through its warm-up alone, so they read as in a table of all 32. The bank is close to linear in
+# 1/f^2 over the band code, and the other bands taken that way lay within 2.5 MHz of their own
+# staircases at tt, against a band step of 10 to 14 MHz.
+END_BANDS = (0, 31)
 
 # FILTER
 F_FILTER = 300e3                    # near 1/(2 pi R C1), where R and C1 both show
@@ -50,6 +61,12 @@ SEED_CURRENT = 20e-9
 START_AMPLITUDE = 0.9
 START_FREQUENCY = 1e-3
 
+# INTERPOLATOR
+# The pi bench's deck runs here with shorter codes, two cycles a code and twice its time step.
+# Against the bench's own settings the phases moved by under 0.015 code at ss_hot once their mean
+# offset was removed. A 1.5 ns settling time left codes 15 to 19 up to 0.15 code off there.
+PI_SETTINGS = {"tcode": "3.5n", "tsettle": "2n", "cycles": "2", "tmax": "13p"}
+
 # DIVIDER RELEASE
 F_PI = 1.5e9
 T_RELEASE = 6.9 / F_PI
@@ -57,7 +74,7 @@ T_RELEASE = 6.9 / F_PI
 # PFD
 T_EDGE = 30e-12
 R_SOURCE = 300
-PFD_PERIODS = 6
+PFD_PERIODS = 4                     # the last two are measured
 
 FAILURE = re.compile(r"^(?!code ).*(\berror\b|Timestep too small|simulation\(s\) aborted|no such vector|"
                      r"Too (few|many) parameters|failed!).*$", re.M | re.I)
@@ -192,7 +209,8 @@ def filter_values(frequency, current, inner):
     return resistance, time_constant / resistance, c2
 
 
-def reset_width(time, up, dn, level, start):
+def reset_width(time, up, dn, level, start, least=1):
+    """Mean width of the pulses where up and dn are both high, from start on."""
     both = np.minimum(up, dn)
     rises = measure.crossings(time, both, level, "rise")
     falls = measure.crossings(time, both, level, "fall")
@@ -201,8 +219,8 @@ def reset_width(time, up, dn, level, start):
         later = falls[falls > rise]
         if later.size and later[0] - rise < T_REF / 2:
             widths.append(later[0] - rise)
-    if not widths:
-        raise ParameterError(f"no reset pulse after {start * 1e9:g} ns")
+    if len(widths) < least:
+        raise ParameterError(f"{len(widths)} reset pulses after {start * 1e9:g} ns, fewer than {least}")
     return float(np.mean(widths))
 
 
@@ -307,11 +325,12 @@ def _control(saved):
     return [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", f"save {saved}"]
 
 
-def _bias(tag, vdd, loads=("vco", "div2", "pi", "out")):
+def bias_lines(tag, vdd, supply="vdd_bias"):
     lines = [f"xbias_{tag} en_{tag} lo lo hi ibias_vco_{tag} ibias_div2_{tag} ibias_pi_{tag} ibias_out_{tag} "
-             f"iref_{tag} vpreset_{tag} vref_lo_{tag} vref_hi_{tag} vdd_bias 0 bias",
+             f"iref_{tag} vpreset_{tag} vref_lo_{tag} vref_hi_{tag} {supply} 0 bias",
              f"ven_{tag} en_{tag} 0 {vdd:g}"]
-    for name in loads:
+    # Each receiving block takes its bias into a diode-connected nmos.
+    for name in ("vco", "div2", "pi", "out"):
         lines.append(f"xdiode_{name}_{tag} ibias_{name}_{tag} ibias_{name}_{tag} 0 0 "
                      "sky130_fd_pr__nfet_01v8 W=10 L=1")
     return lines
@@ -334,24 +353,35 @@ def _level_ends(count):
     return [T_WARM + index * T_LEVEL for index in range(count)]
 
 
-def vco_table(header, netlist, vdd, work, bands=range(vco_char.BANDS), levels=VCO_LEVELS):
+def vco_table(header, netlist, vdd, work, bands=range(vco_char.BANDS), levels=VCO_LEVELS, warm=(), start=None):
+    """Staircase frequencies of each band in bands, and the common mode each band in bands or warm
+    hands on to the next. Those in warm run only through their warm-up, and the first band starts
+    from the common mode start when it is given."""
     _cells(netlist, ("vco", "outbuf", "lpf"))
     work.mkdir(parents=True, exist_ok=True)
     stop = _level_ends(len(levels))[-1] + T_TAIL
     circuit = vco_char._circuit(header, netlist, vdd, _staircase_source(levels))
     saved = "v(vco_p) v(vco_n) v(vctrl)"
-    lines = ["* vco tuning staircase, every band", *circuit, *_control(saved)]
+    lines = ["* vco tuning staircase", *circuit, *_control(saved)]
+    if start is not None:
+        lines += [f"alterparam cm_start={start:.9g}", "reset"]
+    order = sorted({*bands, *warm})
     files = {}
-    for band in bands:
-        files[band] = work / f"band{band:02d}.txt"
-        files[band].unlink(missing_ok=True)
-        lines += [*(f"alter vband{bit} dc={level:g}" for bit, level in zip((4, 3, 2, 1, 0),
-                                                                          vco_char._band_levels(band, vdd))),
-                  f"tran {vco_char.T_STEP:g} {stop:g} 0 {vco_char.T_STEP:g}",
-                  f"wrdata {files[band].name} {saved}",
-                  *vco_char._next_start(T_WARM - T_COUNT, T_WARM)]
+    for band in order:
+        lines += [f"alter vband{bit} dc={level:g}" for bit, level in zip((4, 3, 2, 1, 0),
+                                                                         vco_char._band_levels(band, vdd))]
+        if band in bands:
+            files[band] = work / f"band{band:02d}.txt"
+            files[band].unlink(missing_ok=True)
+            lines += [f"tran {vco_char.T_STEP:g} {stop:g} 0 {vco_char.T_STEP:g}", f"wrdata {files[band].name} {saved}"]
+        else:
+            lines.append(f"tran {vco_char.T_STEP:g} {T_WARM:g} 0 {vco_char.T_STEP:g}")
+        lines += vco_char._next_start(T_WARM - T_COUNT, T_WARM)
     lines += ["quit", ".endc", ".end"]
-    _run(work / "vco_table.sp", lines)
+    text = _run(work / "vco_table.sp", lines)
+    common = [float(value) for value in re.findall(r"^cm_found\s*=\s*(\S+)", text, re.M)]
+    if len(common) != len(order):
+        raise ParameterError(f"the staircase run measured {len(common)} common modes for {len(order)} bands")
 
     table = {}
     for band, path in files.items():
@@ -364,43 +394,94 @@ def vco_table(header, netlist, vdd, work, bands=range(vco_char.BANDS), levels=VC
             if abs(held - level) > VCTRL_TOLERANCE:
                 raise ParameterError(f"band {band}: vctrl is {held:.4f} V, not {level:g} V, before {end * 1e9:.2f} ns")
         table[band] = (np.array(levels), staircase_frequencies(time, difference, ends))
+    return table, dict(zip(order, common))
+
+
+def fill_bands(simulated, bands=vco_char.BANDS):
+    """Every band's curve, each one not simulated taken linear in 1/f^2 between its simulated neighbours."""
+    known = sorted(simulated)
+    if not known or known[0] != 0 or known[-1] != bands - 1:
+        raise ParameterError(f"bands 0 and {bands - 1} must both be simulated, not only {known}")
+    levels = np.asarray(simulated[known[0]][0], dtype=float)
+    inverse = np.array([np.asarray(simulated[band][1], dtype=float) ** -2 for band in known])
+    table = {}
+    for band in range(bands):
+        if band in simulated:
+            table[band] = (levels, np.asarray(simulated[band][1], dtype=float))
+        else:
+            filled = [np.interp(band, known, inverse[:, index]) for index in range(levels.size)]
+            table[band] = (levels, np.array(filled) ** -0.5)
     return table
+
+
+def vco_bands(header, netlist, vdd, work):
+    """Bands 0 and 31, then the lock band and its neighbours as the table filled from the bands so
+    far places them, each chained from band 0, until all three are."""
+    simulated, common = vco_table(header, netlist, vdd, work / "ends", bands=END_BANDS)
+    # Band 0 runs first from the usual start, so it opens the chain.
+    chain, chained = {0: common[0]}, {0}
+    for attempt in range(1, vco_char.BANDS):
+        band, _ = lock_point(fill_bands(simulated))
+        wanted = [near for near in (band - 1, band, band + 1) if 0 <= near < vco_char.BANDS and near not in chained]
+        if not wanted:
+            return simulated
+        last = max(band for band in chain if band < min(wanted))
+        bands, common = vco_table(header, netlist, vdd, work / f"chain{attempt}", bands=wanted,
+                                  warm=range(last + 1, max(wanted)), start=chain[last])
+        simulated.update(bands)
+        chain.update(common)
+        chained.update(wanted)
+    raise ParameterError("the lock band does not settle on simulated bands")
 
 
 # PUMP, LEAKAGE
 
-def pump_sweep(header, netlist, vdd, work, vctrl_lock, levels=PUMP_LEVELS):
+def pump_sweep(header, netlist, vdd, work, levels, trims=(TRIM,), hold=None, temperature=None):
+    """DC currents into vctrl over levels: a pump with up only and one with down only for each trim
+    code, and a pump in hold, alone ("open") or with the filter on its vctrl ("filter").
+
+    Returns the swept levels, the up and down magnitudes by trim code, and the hold current, positive
+    where it charges vctrl up.
+    """
     _cells(netlist, ("cp", "bias", "lpf"))
     path = work / "pump.txt"
     path.unlink(missing_ok=True)
     lines = [*_head(header, netlist, "pump currents and hold leakage"),
              f"vdd_cp vdd_cp 0 {vdd:g}", f"vdd_bias vdd_bias 0 {vdd:g}",
-             f"vhi hi 0 {vdd:g}", "vlo lo 0 0", f"vsweep vsweep 0 {vctrl_lock:g}", "",
-             "* UP ONLY, DOWN ONLY",
-             "vup vsweep vctrl_u 0",
-             "xcp_u hi lo lo hi vctrl_u iref_u vref_lo_u vref_hi_u lo lo vpreset_u lo hi vlow_u vhigh_u vdd_cp 0 cp",
-             *_bias("u", vdd),
-             "vdn vsweep vctrl_d 0",
-             "xcp_d lo hi hi lo vctrl_d iref_d vref_lo_d vref_hi_d lo lo vpreset_d lo hi vlow_d vhigh_d vdd_cp 0 cp",
-             *_bias("d", vdd), "",
-             "* HOLD, WITH THE FILTER ON VCTRL",
-             "vhold vsweep vctrl_h 0",
-             "xcp_h lo hi lo hi vctrl_h iref_h vref_lo_h vref_hi_h hi lo vpreset_h lo hi vlow_h vhigh_h vdd_cp 0 cp",
-             *_bias("h", vdd),
-             "xlpf_h vctrl_h 0 lpf",
-             *(f"Cload_{name} {name} 0 5f" for name in ("vlow_u", "vhigh_u", "vlow_d", "vhigh_d", "vlow_h", "vhigh_h")),
-             *_control("v(vsweep) i(vup) i(vdn) i(vhold)"),
-             f"dc vsweep {levels[0]:g} {levels[-1] + 1e-3:g} {levels[1] - levels[0]:g}",
-             f"wrdata {path.name} v(vsweep) i(vup) i(vdn) i(vhold)", "quit", ".endc", ".end"]
-    _run(work / "pump.sp", lines)
+             f"vhi hi 0 {vdd:g}", "vlo lo 0 0", f"vsweep vsweep 0 {levels[0]:.10g}", ""]
+    probes = []
+    for code in trims:
+        trim = " ".join("hi" if bit == "1" else "lo" for bit in code)
+        for side, steering in (("up", "hi lo lo hi"), ("dn", "lo hi hi lo")):
+            tag = f"{side}{code}"
+            lines += [f"v{tag} vsweep vctrl_{tag} 0",
+                      f"xcp_{tag} {steering} vctrl_{tag} iref_{tag} vref_lo_{tag} vref_hi_{tag} lo lo "
+                      f"vpreset_{tag} {trim} vlow_{tag} vhigh_{tag} vdd_cp 0 cp",
+                      *bias_lines(tag, vdd)]
+            probes.append(f"i(v{tag})")
+    if hold not in (None, "open", "filter"):
+        raise ParameterError(f"hold {hold!r} is not open or filter")
+    if hold:
+        lines += ["vhold vsweep vctrl_h 0",
+                  "xcp_h lo hi lo hi vctrl_h iref_h vref_lo_h vref_hi_h hi lo vpreset_h lo hi vlow_h vhigh_h vdd_cp 0 cp",
+                  *bias_lines("h", vdd), *(["xlpf_h vctrl_h 0 lpf"] if hold == "filter" else [])]
+        probes.append("i(vhold)")
+    saved = " ".join(["v(vsweep)", *probes])
+    step = levels[1] - levels[0]
+    lines += [*_control(saved), *([f"option temp={temperature:g}"] if temperature is not None else []),
+              f"dc vsweep {levels[0]:.10g} {levels[-1] + step / 2:.10g} {step:.10g}",
+              f"wrdata {path.name} {saved}", "quit", ".endc", ".end"]
+    text = _run(work / "pump.sp", lines)
+    if temperature is not None and f"TEMP = {temperature:.6f}" not in text:
+        raise ParameterError(f"the pump sweep did not run at {temperature:g} C")
     data = _waveform(path)
     swept = data["v(vsweep)"]
     if swept.size != len(levels) or np.max(np.abs(swept - np.array(levels))) > 1e-6:
         raise ParameterError(f"the pump sweep returned {swept.size} points, not {len(levels)}")
     # A source reads current flowing into its + node, so a pump driving vctrl up reads negative.
-    up, down = -data["i(vup)"], data["i(vdn)"]
-    leak = float(np.interp(vctrl_lock, swept, -data["i(vhold)"]))
-    return swept, up, down, leak
+    up = {code: -data[f"i(vup{code})"] for code in trims}
+    down = {code: data[f"i(vdn{code})"] for code in trims}
+    return swept, up, down, (-data["i(vhold)"] if hold else None)
 
 
 # FILTER
@@ -444,7 +525,7 @@ def pfd_reset(header, netlist, vdd, work, c_vco, vctrl):
              "xpfd ref fb lo up up_b dn dn_b vdd_pfd 0 pfd",
              "xcp up up_b dn dn_b vctrl iref_a vref_lo_a vref_hi_a lo lo vpreset_a lo hi vlow vhigh vdd_cp 0 cp",
              "xlpf vctrl 0 lpf", f"Cload_vco vctrl 0 {c_vco:g}", "Cload_vlow vlow 0 5f", "Cload_vhigh vhigh 0 5f",
-             *_bias("a", vdd),
+             *bias_lines("a", vdd),
              f".ic v(vctrl)={vctrl:g} v(xlpf.c1top)={vctrl:g}",
              *_control("v(up) v(dn)"), "option method=trap",
              f"tran 5p {stop:g} 0 20p", f"wrdata {path.name} v(up) v(dn)", "quit", ".endc", ".end"]
@@ -527,11 +608,84 @@ def div12_latency(header, netlist, vdd, work):
     return float(fb[0] - release[0]), int(counted.size), float(fb[0] - counted[-1]) if counted.size else math.nan
 
 
+# REFERENCE ALIGNMENT
+
+def reference_alignment(header, netlist, vdd, work):
+    """ref_align with its replica stages and top-level loads: ref rise to the divider release,
+    and ref rise and fall to ref_match, as model parameter lines."""
+    _cells(netlist, ("ref_align", "tspc_div2", "tspc_div3", "pfd"))
+    path = work / "align.txt"
+    path.unlink(missing_ok=True)
+    period, edge, cycles, released = T_REF, 100e-12, 5, 3
+    release = (released - 0.5) * period + 1.5e-9
+    source = f"pulse(0 {vdd:g} {period / 2:.4e} {edge:.3e} {edge:.3e} {period / 2 - edge:.4e} {period:.4e})"
+    lines = [*_head(header, netlist, "ref_align, ref to ref_match and to the divider release"),
+             f"vdd VDD 0 {vdd:g}",
+             f"vref ref_source 0 {source}", "rref ref_source ref 100",
+             f"vrst rst_source 0 pwl(0 {vdd:g} {release:.5e} {vdd:g} {release + 50e-12:.5e} 0)",
+             "rrst rst_source rst_div 1k",
+             "xalign ref rst_div rep_a ref_match rst_release ref_start replica_rst VDD 0 ref_align",
+             "xrepa ref_start replica_rst rep_a rep_a_b VDD 0 tspc_div2",
+             "xrepb rep_a replica_rst rep_b rep_b_b VDD 0 tspc_div2",
+             "xrepc rep_b replica_rst ref_match ref_match_b VDD 0 tspc_div3",
+             "* loads of the analog top level: the pfd, the logic's clock input, wires",
+             f"vhold rst_pfd 0 {vdd:g}", "vfb fb 0 0",
+             "xpfd ref_match fb rst_pfd up up_b dn dn_b VDD 0 pfd",
+             "cmatch ref_match 0 30f", "cstart ref_start 0 5f",
+             "xdiva clk_off rst_release div_a div_a_b VDD 0 tspc_div2",
+             "xdivb div_a rst_release div_b div_b_b VDD 0 tspc_div2",
+             "xdivc div_b rst_release fb_off fb_off_b VDD 0 tspc_div3",
+             "vclk clk_off 0 0",
+             *_control("v(ref) v(ref_match) v(rst_release)"),
+             f"tran 5p {cycles * period:.5e} 0 10p", f"wrdata {path.name} v(ref) v(ref_match) v(rst_release)",
+             "quit", ".endc", ".end"]
+    _run(work / "align.sp", lines)
+    data = _waveform(path)
+    time, level = data["time"], vdd / 2
+    edges = {}
+    for name in ("ref", "ref_match"):
+        for direction in ("rise", "fall"):
+            edges[name, direction] = measure.crossings(time, data[f"v({name})"], level, direction)
+
+    # The replica aligns within two ref cycles of power-up, and from then on every ref edge
+    # must have its own ref_match edge.
+    delays = {}
+    for direction in ("rise", "fall"):
+        ref = edges["ref", direction]
+        ref = ref[ref > 2 * period]
+        match = edges["ref_match", direction]
+        pairs = [match[(match > moment) & (match < moment + period / 2)] for moment in ref]
+        if ref.size < cycles - 2 or any(pair.size != 1 for pair in pairs):
+            raise ParameterError(f"ref_match does not follow every ref {direction} in {work / 'align.sp'}")
+        delay = np.array([pair[0] for pair in pairs]) - ref
+        if np.ptp(delay) > 2e-12:
+            raise ParameterError(f"the ref_match {direction} delay moves by {np.ptp(delay) * 1e12:.1f} ps")
+        delays[direction] = float(np.mean(delay))
+    falls = measure.crossings(time, data["v(rst_release)"], level, "fall")
+    rises = edges["ref", "rise"]
+    following = rises[rises > release]
+    if falls.size != 1 or not following.size or not 0 < falls[0] - following[0] < period / 2:
+        raise ParameterError(f"rst_release does not fall once on the ref rise after rst_div in {work / 'align.sp'}")
+    return [("ref_rise_delay_s", delays["rise"], ".6e"), ("ref_fall_delay_s", delays["fall"], ".6e"),
+            ("release_delay_s", float(falls[0] - following[0]), ".6e")]
+
+
 # INTERPOLATOR
+
+def pi_deck(text, settings=PI_SETTINGS):
+    """The pi bench's deck with its code timing, cycle count and time step replaced."""
+    patterns = {"tcode": r"(^\.param\b.*\btcode=)(\S+)", "tsettle": r"(^\.param\b.*\btsettle=)(\S+)",
+                "cycles": r"(^let cycles = )(\S+)", "tmax": r"(^\.tran\s+\S+\s+\S+\s+0\s+)(\S+)"}
+    for name, pattern in patterns.items():
+        text, count = re.subn(pattern, rf"\g<1>{settings[name]}", text, flags=re.M)
+        if count != 1:
+            raise ParameterError(f"{PI_DECK} sets {name} {count} times, not once")
+    return text
+
 
 def pi_table(header, netlist, work):
     _cells(netlist, ("div2", "pi", "cml2cmos"))
-    deck = PI_DECK.read_text().splitlines()
+    deck = pi_deck(PI_DECK.read_text()).splitlines()
     lines = [deck[0], f'.include "{Path(header).resolve()}"', f'.include "{Path(netlist).resolve()}"', *deck[1:]]
     text = _run(work / "pi.sp", lines)
     if re.search(r"missing crossing|found no crossing", text):
@@ -541,43 +695,73 @@ def pi_table(header, netlist, work):
 
 # FOLDER
 
-def measure_parameters(header, netlist, vdd, work):
+def _timed(function, *arguments):
+    """Result and CPU seconds of one measurement. It runs alone in its worker process, so the
+    process's own counters hold exactly its ngspice runs and its reading of their output."""
+    own = time.process_time()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = function(*arguments)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    children = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    return result, children + time.process_time() - own
+
+
+def measure_parameters(header, netlist, vdd, work, workers=WORKERS, usage=None):
+    """The parameter folder. usage, when given, is filled with each measurement's CPU seconds."""
     header, netlist, work = Path(header), Path(netlist), Path(work)
     work.mkdir(parents=True, exist_ok=True)
     vdd = float(vdd)
     temperature = read_temperature(header)
     runs = work / "runs"
+    usage = {} if usage is None else usage
+    jobs = {}
 
     # The tables are written as soon as they are measured, and model_params.txt last, so a
     # folder without it is an unfinished one.
     (work / "model_params.txt").unlink(missing_ok=True)
-    # Runs that do not need the lock point go alongside the VCO table, and the rest alongside
-    # each other, so that a corner costs about the longest run rather than their sum.
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        latency_job = pool.submit(div12_latency, header, netlist, vdd, runs / "div12")
-        phases_job = pool.submit(pi_table, header, netlist, runs / "pi")
-        table = vco_table(header, netlist, vdd, runs / "vco")
+    with ProcessPoolExecutor(max_workers=workers) as pool:
+        def submit(name, function, *arguments):
+            jobs[name] = pool.submit(_timed, function, *arguments)
+
+        def result(name):
+            value, usage[name] = jobs[name].result()
+            return value
+
+        # The VCO table goes first, as the runs at the lock point wait for it.
+        submit("vco_table", vco_bands, header, netlist, vdd, runs / "vco")
+        submit("pi_table", pi_table, header, netlist, runs / "pi")
+        submit("div12_latency", div12_latency, header, netlist, vdd, runs / "div12")
+        submit("reference_alignment", reference_alignment, header, netlist, vdd, runs / "align")
+        simulated = result("vco_table")
+        table = fill_bands(simulated)
         write_table(work / "vco_table.txt",
-                    f"band vctrl_v f_hz, staircase of vctrl through {R_VCTRL} ohm into the filter",
+                    f"band vctrl_v f_hz, staircase of vctrl through {R_VCTRL} ohm into the filter in bands "
+                    f"{' '.join(str(band) for band in sorted(simulated))}, the others linear in 1/f^2 between them",
                     [(band, level, frequency) for band, (levels, frequencies) in sorted(table.items())
                      for level, frequency in zip(levels, frequencies)], ("d", ".2f", ".6e"))
         band, vctrl_lock = lock_point(table)
         kvco = [local_slope(*table[band], point) for point in KVCO_POINTS]
-        latency, cycles, last_edge = latency_job.result()
-        phases = phases_job.result()
 
-    with ThreadPoolExecutor(max_workers=3) as pool:
-        start_job = pool.submit(vco_start, header, netlist, vdd, runs / "start", band, vctrl_lock)
-        pump_job = pool.submit(pump_sweep, header, netlist, vdd, runs / "pump", vctrl_lock)
-        c_vco = vco_char.vctrl_load_farad(header, netlist, runs / "load", band, vctrl_lock, vdd)
+        submit("vco_start", vco_start, header, netlist, vdd, runs / "start", band, vctrl_lock)
+        submit("vctrl_load", vco_char.vctrl_load_farad, header, netlist, runs / "load", band, vctrl_lock, vdd)
+        submit("pump", pump_sweep, header, netlist, vdd, runs / "pump", PUMP_LEVELS)
+        submit("leak", pump_sweep, header, netlist, vdd, runs / "leak", (vctrl_lock, vctrl_lock + 1e-3), (), "filter")
+        submit("filter", filter_parameters, header, netlist, vdd, runs / "filter", vctrl_lock)
+        c_vco = result("vctrl_load")
         if not 0 < c_vco < 5e-12:
             raise ParameterError(f"the VCO's vctrl load of {c_vco:g} F is not plausible")
-        reset = pfd_reset(header, netlist, vdd, runs / "pfd", c_vco, vctrl_lock)
-        resistance, c1, c2 = filter_parameters(header, netlist, vdd, runs / "filter", vctrl_lock)
-        start, _ = start_job.result()
-        levels, up, down, leak = pump_job.result()
+        submit("pfd_reset", pfd_reset, header, netlist, vdd, runs / "pfd", c_vco, vctrl_lock)
+        latency, cycles, last_edge = result("div12_latency")
+        alignment = result("reference_alignment")
+        phases = result("pi_table")
+        levels, up, down, _ = result("pump")
+        up, down = up[TRIM], down[TRIM]
+        leak = float(result("leak")[3][0])
+        resistance, c1, c2 = result("filter")
+        start, _ = result("vco_start")
+        reset = result("pfd_reset")
     mismatch = pump_mismatch(levels, up, down)
-    write_table(work / "pump_table.txt", "vctrl_v i_up_a i_dn_a, trim 01, magnitudes",
+    write_table(work / "pump_table.txt", f"vctrl_v i_up_a i_dn_a, trim {TRIM}, magnitudes",
                 list(zip(levels, up, down)), (".2f", ".6e", ".6e"))
     write_table(work / "pi_table.txt", "code phase_codes, output advance in codes with the mean offset removed",
                 list(zip(range(CODES), phases)), ("d", ".4f"))
@@ -590,6 +774,7 @@ def measure_parameters(header, netlist, vdd, work):
         ("vctrl_lock_v", vctrl_lock, ".5f"), ("band_lock", band, "d"),
         ("temp_c", temperature, "g"), ("vdd_v", vdd, "g"),
     ]
+    parameters += alignment
     notes = [
         f"# block parameters at {temperature:g} C and {vdd:g} V, schematic",
         "# c2_f is the drawn C2 with the filter cell's own wire load",

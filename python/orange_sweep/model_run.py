@@ -21,9 +21,11 @@ RELOCK_LIMIT = 20e-12
 SETTLED_FOR_S = 1e-6
 
 PARAMETER_NAMES = ("r_ohm", "c1_f", "c2_f", "c_vco_f", "leak_a", "pfd_reset_s", "mismatch_pct",
-                   "vco_start_s", "div12_latency_s", "kvco_low_hz_v", "kvco_high_hz_v",
-                   "vctrl_lock_v", "band_lock", "temp_c", "vdd_v")
-POSITIVE = ("r_ohm", "c1_f", "c2_f", "c_vco_f", "pfd_reset_s", "vdd_v")
+                   "vco_start_s", "div12_latency_s", "ref_rise_delay_s", "ref_fall_delay_s",
+                   "release_delay_s", "kvco_low_hz_v", "kvco_high_hz_v", "vctrl_lock_v", "band_lock",
+                   "temp_c", "vdd_v")
+POSITIVE = ("r_ohm", "c1_f", "c2_f", "c_vco_f", "pfd_reset_s", "ref_rise_delay_s", "ref_fall_delay_s",
+            "release_delay_s", "vdd_v")
 VCO_VCTRL = np.round(0.30 + 0.10 * np.arange(13), 2)
 PUMP_VCTRL = np.round(0.30 + 0.05 * np.arange(26), 2)
 

@@ -29,7 +29,6 @@ C_OUT = "150f"
 C_DIV2_STANDIN = "30f"
 C_INTERPOLATOR = "20f"
 C_ROUTING = "10f"
-I_BIAS = "50u"
 
 # CONTROL-PIN LOAD
 RAMP_STEP = 0.1
@@ -72,7 +71,7 @@ def _set_point(band, vctrl, vdd):
 
 def _circuit(header, netlist, vdd, vctrl_source):
     cells = _cells(netlist)
-    for needed in ("vco", "outbuf"):
+    for needed in ("vco", "outbuf", "bias"):
         if needed not in cells:
             raise RuntimeError(f"{netlist} has no subcircuit {needed}")
     lines = [
@@ -90,19 +89,13 @@ def _circuit(header, netlist, vdd, vctrl_source):
     ]
 
     # BIAS
-    if "bias" in cells:
-        lines += [
-            "vpreset preset 0 0",
-            "xbias en preset preset preset ibias_vco ibias_div2 ibias_pi ibias_out iref_cp vpreset"
-            " vref_lo vref_hi vdd_bias 0 bias",
-            "rpi ibias_pi 0 15k",
-            "rcp iref_cp 0 30k",
-        ]
-    else:
-        lines += [
-            "* The bias cell is not in this netlist, so ideal 50 uA sources stand in for its mirror outputs.",
-            *(f"i{name} vdd_bias {name} {I_BIAS}" for name in ("ibias_vco", "ibias_out", "ibias_div2")),
-        ]
+    lines += [
+        "vpreset preset 0 0",
+        "xbias en preset preset preset ibias_vco ibias_div2 ibias_pi ibias_out iref_cp vpreset"
+        " vref_lo vref_hi vdd_bias 0 bias",
+        "rpi ibias_pi 0 15k",
+        "rcp iref_cp 0 30k",
+    ]
 
     # OSCILLATOR
     lines += [

@@ -16,6 +16,7 @@ module tb_sequencer;
   localparam logic [3:0] STANDBY = 4'd9;
   localparam logic [3:0] WAKE    = 4'd10;
   localparam logic [3:0] FAIL    = 4'd11;
+  localparam logic [3:0] REFRESH = 4'd12;
 
   logic       ref_clk   = 1'b0;
   logic       rst_n     = 1'b0;
@@ -41,17 +42,18 @@ module tb_sequencer;
   logic       lock;
   logic       cal_fail;
 
-  orange_sweep_logic dut (.*);
+  orange_sweep_logic #(.DIV12_LEAD_HALVES(0)) dut (.*);
 
   // ref rises at 4 ns + k * 8 ns
   always #4 ref_clk = ~ref_clk;
 
   // BEHAVIOURAL VCO AND DIVIDER
   // f(band, vctrl) = f_top - band * 40 MHz + 80 MHz/V * (vctrl - 1.10 V). The
-  // divider's first edge comes 0.25 ns after its release, which the logic
-  // makes on the aligned ref edge itself by default. With the loop closed, a
-  // band that reaches 3 GHz inside the window gives fb 0.3 ns after the ref
-  // edges, and one that does not rails vctrl after 300 ns and runs at the rail.
+  // divider's first edge comes 0.25 ns after its release, so the logic is
+  // built with no lead and releases it on the aligned ref edge. With the loop
+  // closed, a band that reaches 3 GHz inside the window gives fb 0.3 ns after
+  // the ref edges, and one that does not rails vctrl after 300 ns and runs at
+  // the rail.
   localparam real BAND_STEP = 40e6;
   localparam real KVCO      = 80e6;
   localparam real TARGET    = 3e9;
@@ -183,11 +185,15 @@ module tb_sequencer;
   // Every transition of the sequencer is recorded as from * 16 + to.
   bit seen [256];
   logic [3:0] last_state = 4'd0;
+  int refreshes = 0;
+  int lock_falls = 0;
+  always @(negedge lock) lock_falls++;
   always @(posedge ref_clk) begin
     #0.05;
     if (dut.sequencer.state !== last_state) begin
       seen[{last_state, dut.sequencer.state}] = 1'b1;
       last_state = dut.sequencer.state;
+      if (last_state == REFRESH) refreshes++;
     end
   end
 
@@ -201,6 +207,8 @@ module tb_sequencer;
     int   level;
     int   moves;
     int   previous_code;
+    int   refreshed;
+    int   falls;
     logic [7:0] snapshot [6];
     logic [7:0] data;
 
@@ -316,6 +324,94 @@ module tb_sequencer;
     wait_state(LOCKED, 400, cycles);
     check("relock after wake", lock === 1'b1, $sformatf("state %0d", dut.sequencer.state));
 
+    // STANDBY REFRESH
+    // A 3 MHz rise of the table during standby moves the lowest fast level of
+    // the kept band down by one, and the refresh 1 ms into standby must find it.
+    write_register(4'd0, 8'b0000_0100);
+    wait_state(STANDBY, 40000, cycles);
+    f_top = 3.493e9;
+    refreshed = expected_level(b);
+    wait_state(REFRESH, 130000, cycles);
+    check("a refresh starts 1 ms into standby", dut.sequencer.state === REFRESH && cycles == 125000,
+          $sformatf("state %0d after %0d cycles", dut.sequencer.state, cycles));
+    #1;
+    check("REFRESH: VCO on, loop held, preset switch closed, band kept",
+          en === 1'b1 && en_bias === 1'b1 && rst_div === 1'b1 && hold === 1'b1 && rst_pfd === 1'b1 &&
+          preset_en === 1'b1 && band === 5'(b) && lock === 1'b0,
+          $sformatf("en %b rst_div %b hold %b preset_en %b band %0d", en, rst_div, hold, preset_en, band));
+    @(negedge ref_clk);
+    reg_addr = 4'd5;
+    #1 data = reg_rdata;
+    check("STATUS shows REFRESH", data[7:4] == REFRESH && data[0] === 1'b0, $sformatf("STATUS %b", data));
+    cycles = 0;
+    while (rst_div === 1'b1 && cycles < 100) begin
+      @(posedge ref_clk);
+      #0.1;
+      cycles++;
+    end
+    check("the first race waits the VCO start time and the settle", cycles >= 44 && cycles <= 46,
+          $sformatf("divider released after %0d cycles", cycles));
+    wait_state(STANDBY, 3 * 160, cycles);
+    #1;
+    check("the refresh keeps the new level", refreshed == level - 1 && dut.sequencer.level == refreshed &&
+          preset === 3'(refreshed), $sformatf("level %0d, expected %0d", dut.sequencer.level, refreshed));
+    check("and returns to STANDBY with the band kept and the preset switch closed",
+          dut.sequencer.state === STANDBY && en === 1'b0 && rst_div === 1'b1 && hold === 1'b1 &&
+          preset_en === 1'b1 && band === 5'(b),
+          $sformatf("state %0d en %b preset_en %b band %0d", dut.sequencer.state, en, preset_en, band));
+
+    // A standby clear in the second race abandons the refresh, and the wake
+    // closes the loop on the level kept before it.
+    wait_state(REFRESH, 130000, cycles);
+    repeat (46 + 136 + 40) @(posedge ref_clk);
+    #1;
+    check("second refresh racing", dut.sequencer.state === REFRESH && rst_div === 1'b0 &&
+          preset !== 3'(refreshed), $sformatf("state %0d rst_div %b preset %0d", dut.sequencer.state, rst_div,
+                                               preset));
+    write_register(4'd0, 8'b0000_0001);
+    wait_state(WAKE, 4, cycles);
+    #1;
+    check("a standby clear during a refresh goes to WAKE with the level kept",
+          dut.sequencer.state === WAKE && preset === 3'(refreshed) && en === 1'b1 && rst_div === 1'b1 &&
+          hold === 1'b1 && preset_en === 1'b1 && band === 5'(b),
+          $sformatf("state %0d preset %0d rst_div %b", dut.sequencer.state, preset, rst_div));
+    wait_state(ACQUIRE, 100, cycles);
+    check("WAKE after a refresh waits the VCO start time, then closes", cycles >= 37 && cycles <= 41,
+          $sformatf("%0d cycles", cycles));
+    wait_state(LOCKED, 400, cycles);
+    check("relock after the abandoned refresh", lock === 1'b1 && band === 5'(b),
+          $sformatf("state %0d band %0d", dut.sequencer.state, band));
+
+    // STANDBY CLEARED WHILE PARKING
+    // Cleared before m reaches 0, the request leaves the loop locked.
+    repeat (2500) @(posedge ref_clk);
+    write_register(4'd0, 8'b0000_0101);
+    wait_state(PARK, 10, cycles);
+    repeat (100) @(posedge ref_clk);
+    falls = lock_falls;
+    write_register(4'd0, 8'b0000_0001);
+    wait_state(LOCKED, 10, cycles);
+    check("a standby clear in PARK returns to LOCKED", went(PARK, LOCKED) && lock === 1'b1 &&
+          dut.spread_path.m != 4'd0, $sformatf("state %0d m %0d", dut.sequencer.state, dut.spread_path.m));
+    repeat (4000) @(posedge ref_clk);
+    check("and stays there with lock held", dut.sequencer.state === LOCKED && lock_falls == falls,
+          $sformatf("state %0d, %0d lock falls", dut.sequencer.state, lock_falls - falls));
+
+    // A standby clear while the VCO starts for a refresh wakes at once.
+    write_register(4'd0, 8'b0000_0101);
+    wait_state(STANDBY, 40000, cycles);
+    wait_state(REFRESH, 130000, cycles);
+    repeat (10) @(posedge ref_clk);
+    write_register(4'd0, 8'b0000_0001);
+    wait_state(WAKE, 4, cycles);
+    #1;
+    check("a standby clear before the first race goes to WAKE with the level kept",
+          dut.sequencer.state === WAKE && dut.sequencer.level == refreshed && preset === 3'(refreshed) &&
+          rst_div === 1'b1, $sformatf("state %0d level %0d preset %0d", dut.sequencer.state,
+                                      dut.sequencer.level, preset));
+    wait_state(LOCKED, 400, cycles);
+    check("relock after it", lock === 1'b1 && band === 5'(b), $sformatf("state %0d", dut.sequencer.state));
+
     // ACQUISITION TIMEOUTS
     // Moving the table by 200 MHz after lock leaves the kept band out of
     // reach, so a standby and wake must time out, search again on the new
@@ -390,6 +486,10 @@ module tb_sequencer;
     wait_state(STANDBY, 100, cycles);
     check("override parks straight to STANDBY", went(PARK, STANDBY) && band === 5'd12 && preset === 3'd4,
           $sformatf("state %0d band %0d level %0d", dut.sequencer.state, band, preset));
+    refreshed = refreshes;
+    repeat (125100) @(posedge ref_clk);
+    check("no refresh with the override", refreshes == refreshed && dut.sequencer.state === STANDBY,
+          $sformatf("%0d refreshes", refreshes - refreshed));
     write_register(4'd0, 8'b0000_0000);
     wait_state(LOCKED, 400, cycles);
     check("override wake locks", lock === 1'b1, $sformatf("state %0d", dut.sequencer.state));
@@ -449,7 +549,8 @@ module tb_sequencer;
           went(LOCKED, PARK) && went(PARK, REFINE) && went(REFINE, STANDBY) && went(STANDBY, WAKE) &&
           went(WAKE, CLOSE) && went(ACQUIRE, SEARCH) && went(ACQUIRE, FAIL) && went(SEARCH, FAIL) &&
           went(REFINE, FAIL) && went(START, CLOSE) && went(PARK, STANDBY) && went(PARK, SEARCH) &&
-          went(FAIL, RESET), "");
+          went(FAIL, RESET) && went(STANDBY, REFRESH) && went(REFRESH, STANDBY) && went(REFRESH, WAKE) &&
+          went(PARK, LOCKED), "");
 
     summary();
     $finish;

@@ -124,6 +124,7 @@ schematic, all 32 bands) are below them.
 | CML to CMOS converter | `cml2cmos` | 1.28 mW | `cml2cmos` bench run while the cell was designed |
 | TSPC ÷2, ÷2, ÷3 (high 2 of 3) | `tspc_div2`, `tspc_div3` | 0.22 mW | `div12` bench run while the cells were designed |
 | Retime flop with A/B select, one per PI control line | `retime` | 0.12 mW for ten | `div12` bench run while the cell was designed |
+| Release flop and reference replica of the divider (`ref_match`) | `ref_align` | 0.13 mW with the PFD's ref side | `reference_alignment` step of the `model` bench, schematic |
 
 An 8-code step of the interpolator moves its output one code at a time, because each weight
 line switches one unit after the other and the sign lines switch last. Without this, a step
@@ -132,7 +133,9 @@ and fallback mode lost one 1.5 GHz edge per half-step (`doc/failures.rst`).
 
 ## Logic
 
-The logic runs on ref_clk. `spread_path` holds the registers, the profile generator, both
+The logic runs on `ref_match`, the reference delayed by `ref_align` through a copy of the
+divider's stages, so the races, the lock detector and the PFD see the edge that the first fb
+edge after a release meets. `ref_align` also retimes rst_div onto the ref rise. `spread_path` holds the registers, the profile generator, both
 modulators and the code words, with a `run` input. The sequencer around it drives `run` and the
 analog controls. The loop benches instantiate `spread_path` alone with `run` raised at the loop
 start, because through the sequencer m would reach 15 only after about 16 µs.
@@ -156,26 +159,30 @@ start, because through the sequencer m would reach 15 only after about 16 µs.
 | 6 | ACQUIRE | 128 equal counts with vctrl inside 0.5 to 1.2 V, or a 10 µs timeout that starts a full search |
 | 7 | LOCKED | a slip of one count, vctrl leaving its window, or a standby request |
 | 8 | PARK | m ramped to 0 and the three refinement races run again |
-| 9 | STANDBY | standby cleared; en low, band and level kept, preset switch closed |
+| 9 | STANDBY | standby cleared, or 1 ms in standby without the band override (REFRESH); en low, band and level kept, preset switch closed |
 | 10 | WAKE | VCO start time, then CLOSE |
 | 11 | FAIL | rst_n; cal_fail high |
+| 12 | REFRESH | VCO start time, then the three refinement races on the kept band; back to STANDBY with the new level, or to WAKE with the previous level when standby is cleared |
 
-The `logic` bench closes the logic's loops around the model in Icarus. Its twelve cases are cold
+The `logic` bench closes the logic's loops around the model in Icarus. Its thirteen cases are cold
 starts on the tt, ss_hot and ff_cold VCO tables (measured from the schematic by the `model`
 bench's parameter step, `tests/cases/vco_table_*.txt`), a table that cannot reach 3 GHz, loss of
 lock with vctrl forced to a rail, standby and wake, a wake whose kept band no longer reaches
-3 GHz, a mode change and a spreading stop with m held, starts with fb early and late, and bad
-register input.
+3 GHz, a mode change and a spreading stop with m held, starts with fb early and late, bad
+register input, and a 1 ms standby in which the VCO table moves by one preset level, where the
+refresh must find the new level before the wake locks and a second refresh is cut short by the
+wake.
 
 ## Model and noise budget
 
 The model (`model/`) is the real RTL around real-number SystemVerilog block models run in
 Icarus, one file a block, with assertions on the pump current, the rails and the VCO cycles per
 fb period. The `model` bench measures every parameter from the schematic at its corner (the VCO
-table of all 32 bands, the pump sweep, R, C1, C2 and the varactor load, the PFD reset, leakage,
-VCO start time, ÷12 latency and the interpolator's code law), runs the model's cases, and runs
-the noise budget (`model/noise_budget.py`). The budget takes the loop's transfer functions from
-the same parameters, pump and bias noise from `.noise`, the VCO's phase noise from an impulse
+table, the pump sweep, R, C1, C2 and the varactor load, the PFD reset, leakage, VCO start time,
+÷12 latency, the delays of `ref_align` and the interpolator's code law), runs the model's cases,
+and runs the noise budget (`model/noise_budget.py`). The VCO table simulates bands 0 and 31 and
+the lock band with its two neighbours, and fills the others linear in 1/f² across the band code.
+The budget takes the loop's transfer functions from the same parameters, pump and bias noise from `.noise`, the VCO's phase noise from an impulse
 sensitivity function and `.noise` at 16 bias points of the cycle, a stated figure for the
 divider chain, and an assumed reference of −135 dBc/Hz at 10 kHz with a −150 dBc/Hz floor.
 

@@ -16,13 +16,8 @@ concatenated, and not through `signoff sim`.
 
 ## Against the 3 GHz stand-in at tt
 
-This comparison is not made yet. The 3 GHz stand-in (`benches/behavioural.spice`, since removed)
-was run once at tt from the same start as below, with the same varactor load on vctrl and a
-10 ps maximum step (3351 s of CPU). Its reference did not move to the loop start, because ngspice
-refused the 2.6 us reference waveform in one `alter` command ("alter: too many args") and went on
-with the 3 ns start-up reference, so the loop ran against 333 MHz and its figures mean nothing.
-The bench now fails a run whose reference does not arrive at the loop start. A rerun costs about
-an hour of one core.
+Made in `runs/standin_comparison.md` (`make standin-compare`). Every figure agrees in both modes,
+with 3724 and 3812 CPU-s for the 3 GHz runs against 452 and 451 for the phase-domain ones.
 
 ## Runs at tt
 

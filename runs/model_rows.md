@@ -17,3 +17,15 @@ so that the preset is a whole step off.
 | Attempt | Design | tt | ss_hot | ff_cold | Note |
 |---|---|---|---|---|---|
 | 1 | wake releases rst_div on the ref edge the first fb must meet (`DIV12_LEAD_HALVES = 0`) | 1.84 to 1.86 | 2.38 to 2.40 | 1.40 | fb starts 0.69 to 1.27 ns late at ss_hot; with the divider latency set to zero as a diagnostic the same case reads 1.98 µs |
+| 2 | `ref_align`: rst_div retimed onto the ref rise, and ref reaching the PFD and the logic through a replica of the divider's stages plus about half a 1.5 GHz cycle of poly resistor and MIM capacitor (`DIV12_LEAD_HALVES = 2`) | 1.42 | 1.72 | 1.19 | first PFD error over the eight restart phases −0.30 to +0.29 ns at tt, −0.35 to +0.23 ns at ss_hot, −0.25 to +0.34 ns at ff_cold; the replica's excess over the release and the divider's latency is 0.34, 0.42 and 0.25 ns, because the RC follows the transistors' corners |
+| 3 | as attempt 2, with the MIM capacitor replaced by an NMOS gate capacitor (`MC1`), whose capacitance falls where the transistors are slow | 1.42 | 1.79 | 1.19 | first PFD error −0.30 to +0.29 ns at tt, −0.27 to +0.32 ns at ss_hot, −0.25 to +0.34 ns at ff_cold; excess 0.341, 0.347 and 0.302 ns; preset one step off at every corner |
+
+Attempts 2 and 3 were run by the model runner (`model_run.model_figures`) on the parameter
+folders of attempt 1, with the three alignment parameters added by `reference_alignment` run on
+the schematic with signoff's header of each corner. The alignment run costs 24 to 32 CPU-s a
+corner and the model runner 57 to 78 CPU-s. The same runs gave cold_lock_us 11.27 at each corner
+and spread_ppm and profile_khz within 0.05 % of the table above.
+
+The eight restart phases fall on a fixed grid, so the first error of attempt 3 reaches 0.335 ns
+at ff_cold (fb late). Over a continuous restart phase it can reach the larger of the excess and
+a 1.5 GHz cycle less the excess: 0.34 ns at tt, 0.35 ns at ss_hot and 0.37 ns at ff_cold.
