@@ -27,9 +27,8 @@ standby state that keeps its band.
 
 ## Results
 
-Every figure below comes from one `.ci/run` in a clean clone of the same circuits, benches and
-limits, before the correction rows were moved onto C1 and the model's parameter runs were put
-side by side. Each figure is from the schematic (no layout yet) or from the real-number model, whose parameters the
+Every figure below comes from one `.ci/run` in a clean clone of commit 0deae20, with an empty
+HOME. Each figure is from the schematic (no layout yet) or from the real-number model, whose parameters the
 `model` bench measures from the schematic at the same corner. The corners are tt (1.8 V,
 25 °C), ss_hot (1.71 V, 125 °C, high R and C) and ff_cold (1.89 V, −40 °C, low R and C).
 Random jitter is an estimate from the model's noise budget.
@@ -50,52 +49,52 @@ settling run costs about two CPU-hours per microsecond:
 
 | Row | tt | ss_hot | ff_cold | Limit | Bench, source |
 |---|---|---|---|---|---|
-| band_low (GHz) | 2.786 | 2.681 | 2.885 | ≤ 2.96 | `vco`, schematic |
-| band_high (GHz) | 3.217 | 3.120 | 3.302 | ≥ 3.04 | `vco`, schematic |
-| band_overlap (MHz) | 45.2 | 36.6 | 53.3 | ≥ 1 | `vco`, schematic |
-| lock_pi, lock_pi_tt (ns) | 904 | 1040 | 824 | ≤ 1500 | `loop_pi` settling run, schematic |
-| phase_error_pi, phase_error_pi_tt (ps) | 33.9 | 30.8 | 54.0 | ≤ 100 | `loop_pi` settling run, schematic |
-| frequency_pi, frequency_pi_tt (ppm) | −4890.9 | −4905.7 | −4883.9 | −4983 to −4783 | `loop_pi` settling run, schematic |
+| band_low (GHz) | 2.789 | 2.679 | 2.880 | ≤ 2.96 | `vco`, schematic |
+| band_high (GHz) | 3.220 | 3.117 | 3.295 | ≥ 3.04 | `vco`, schematic |
+| band_overlap (MHz) | 45.5 | 36.3 | 52.8 | ≥ 1 | `vco`, schematic |
+| lock_pi, lock_pi_tt (ns) | 896 | 960 | 824 | ≤ 1500 | `loop_pi` settling run, schematic |
+| phase_error_pi, phase_error_pi_tt (ps) | 23.4 | 20.9 | 50.4 | ≤ 100 | `loop_pi` settling run, schematic |
+| frequency_pi, frequency_pi_tt (ppm) | −4891.0 | −4905.9 | −4884.5 | −4983 to −4783 | `loop_pi` settling run, schematic |
 | lock_fallback, lock_fallback_tt (ns) | 144 | 200 | 488 | ≤ 1500 | `loop_fallback` settling run, schematic |
-| phase_error_fallback, phase_error_fallback_tt (ps) | 182.4 | 187.9 | 200.0 | ≤ 400 | `loop_fallback` settling run, schematic |
-| frequency_fallback, frequency_fallback_tt (ppm) | −4897.6 | −4916.1 | −4884.9 | −4983 to −4783 | `loop_fallback` settling run, schematic |
+| phase_error_fallback, phase_error_fallback_tt (ps) | 171.9 | 170.9 | 195.9 | ≤ 400 | `loop_fallback` settling run, schematic |
+| frequency_fallback, frequency_fallback_tt (ppm) | −4897.6 | −4916.6 | −4885.6 | −4983 to −4783 | `loop_fallback` settling run, schematic |
 | loop_count_pi, loop_count_fallback (VCO cycles) | 0, 0 | 0, 0 | 0, 0 | 0 | transistor runs, schematic (worst residual 0.17 cycles) |
-| loop_correction_pi, loop_correction_fallback | 1, 1 | 1, 1 | 1, 1 | 1 | transistor runs, schematic (C1 rises 8.7 to 22.9 mV, error 298 to 316 ps down to 78 to 189 ps) |
-| power (mW) | 24.5 | 22.1 | 27.6 | ≤ 50 at tt | `loop_pi` transistor run, schematic |
-| standin_pi (ps) | 62.0 | 55.2 | 25.2 | ≤ 100 | `loop_pi`, stand-in against the transistor run, schematic |
-| model_agreement (%) | 7.9 | 11.3 | 16.4 | ≤ 20 | `loop_pi`, model against the settling run, both |
-| cold_start (µs) | 11.34 | 11.41 | 11.36 | ≤ 20 | `model`, model |
-| relock (µs) | 1.86 | **2.40** | 1.41 | ≤ 2 | `model`, model, missed at ss_hot |
-| spread_pi, spread_fallback (ppm) | 4899, 4912 | 4901, 4915 | 4898, 4911 | 4700 to 5000 | `model`, model |
+| loop_correction_pi, loop_correction_fallback | 1, 1 | 1, 1 | 1, 1 | 1 | transistor runs, schematic (C1 rises 7.9 to 24.9 mV, error 320 to 354 ps down to 149 to 224 ps) |
+| power (mW) | 24.7 | 23.0 | 27.7 | ≤ 50 at tt | `loop_pi` transistor run, schematic |
+| standin_pi (ps) | 27.9 | 37.4 | 15.5 | ≤ 100 | `loop_pi`, stand-in against the transistor run, schematic |
+| model_agreement (%) | 7.9 | 13.5 | 16.4 | ≤ 20 | `loop_pi`, model against the settling run, both |
+| cold_start (µs) | 11.27 | 11.27 | 11.27 | ≤ 20 | `model`, model |
+| relock (µs) | 1.44 | 1.78 | 1.20 | ≤ 2 | `model`, model, worst of eight restart phases |
+| spread_pi, spread_fallback (ppm) | 4899, 4912 | 4902, 4915 | 4898, 4911 | 4700 to 5000 | `model`, model |
 | profile_pi, profile_fallback (kHz) | 32.55 | 32.55 | 32.55 | 30 to 33 | `model`, model |
-| loop_bw (MHz) | 1.95 | 1.55 | 2.33 | 1.4 to 2.6 | `model`, noise budget on measured parameters |
+| loop_bw (MHz) | 1.95 | 1.55 | 2.32 | 1.4 to 2.6 | `model`, noise budget on measured parameters |
 | phase_margin (°) | 65.8 | 67.8 | 62.1 | ≥ 55 | `model`, noise budget |
 | peaking (dB, stretch) | 1.39 | 1.27 | 1.93 | ≤ 1 | `model`, noise budget, unmet stretch row |
-| random_jitter (ps rms, estimate) | 0.37 | 0.40 | 0.33 | ≤ 2.0 | `model`, noise budget |
-| psd_advantage (dB, stretch) | 7.39 | 6.66 | 7.87 | ≥ 2 | `model`, model and noise budget |
-| pi_inl, pi_monotonic (codes, 10 samples at tt) | 0.46 to 0.59, ≥ 0.67 | | | ≤ 1, ≥ 0.1 | `pi`, schematic |
+| random_jitter (ps rms, estimate) | 0.37 | 0.39 | 0.33 | ≤ 2.0 | `model`, noise budget |
+| psd_advantage (dB, stretch) | 7.41 | 6.71 | 7.86 | ≥ 2 | `model`, model and noise budget |
+| pi_inl, pi_monotonic (codes, 10 samples at tt) | 0.45 to 0.58, ≥ 0.64 | | | ≤ 1, ≥ 0.1 | `pi`, schematic |
 | pi_inl_corners, pi_monotonic_corners (codes) | 0.42, 0.73 | 0.26, 0.83 | 0.73, 0.55 | ≤ 1, ≥ 0.1 | `pi`, schematic |
-| pi_inl_drawn (codes) | 0.42 on the schematic | | | ≤ 1 | `pi` in `signoff/pi.toml`, open until the cell is drawn |
+| pi_inl_drawn (codes) | 0.42 on the schematic | 0.26 | 0.73 | ≤ 1 | `pi` in `signoff/pi.toml`, open until the cell is drawn |
 | reference_spur (dBc) | −83.9 | −82.2 | −74.4 | ≤ −42 | `pfd_cp`, schematic |
 | pump_mismatch (%) | 0.90 | 1.44 | 0.71 | ≤ 2 | `pfd_cp`, schematic, worst of the four trim codes |
 | div12_landing (lost or extra edges) | 0 | 0 | 0 | 0 | `div12`, schematic |
-| logic_cases, logic_failures | 12, 0 | | | ≥ 4, 0 | `logic`, logic around the model in Icarus |
+| logic_cases, logic_failures | 13, 0 | | | ≥ 4, 0 | `logic`, logic around the model in Icarus |
 | logic_reset (unknown outputs) | 0 | | | 0 | `reset`, Icarus |
 | logic_setup_slack, logic_hold_slack, logic_route | not built | | | ≥ 0, ≥ 0, 0 | the flow script is still to come |
 
-The two correction rows were read again from the transistor runs' saved waveforms after that
-CI run, on C1's top plate. The CI run itself read vctrl at the ref edges, which carry some 60 mV
-of pump ripple, and gave 0 at tt in both modes although the error shrank.
-
 The stand-in's limit of 100 ps is a third of the transistor run's 0.3 ns start error. Most of
-the 25 to 62 ps read comes from the VCO running 0.1 to 0.15 % faster in the loop than on the
-`vco` bench, which the stand-in is fitted to, so the row catches a stand-in whose frequency law
+the 15 to 37 ps read comes from the VCO running about 0.08 % faster in the transistor run than on
+the `vco` bench, which the stand-in is fitted to, so the row catches a stand-in whose frequency law
 or code law is wrong by more than that, but not a 20 % error in its gain. The gain is checked by
 the model comparison over the whole step response instead.
 
-The closed loop costs about 9 to 10 CPU-minutes for a settling run and 24 to 35 for a
-transistor run, and each loop bench 43 to 55 minutes of wall time in CI. The `model`
-bench costs 20 to 23 CPU-minutes a corner.
+Both loop runs use the KLU solver. ngspice lowers trtol to 1 in any circuit with an XSPICE
+device, so the transistor run sets it back to 7 and steps at exactly 50 a VCO cycle, as the
+`vco` bench does, and the stand-in takes 2. In the CI run above, with all six loop runs side by
+side on eight cores, a settling run cost 785 to 981 CPU-s and a transistor run 1034 to 1208,
+against the 600 and 900 planned (`transistor_run_budget` in `signoff/pending`). The `ref_align`
+replica in the settling deck about doubled its cost. The `model` bench cost 697 to 930 CPU-s a
+corner against 720 (`model_budget`).
 
 Lock transient at tt, schematic, from the CI run (`doc/plots/lock_transient_pi.png` and
 `doc/plots/lock_transient_fallback.png`, made by `benches/plot_loop.py`). In PI mode the error
