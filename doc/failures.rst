@@ -392,3 +392,23 @@ div2 bias starved at ss_hot
   benches always took div2's bias from the bias cell, so they ran with the starved divider.
 - Fix: the switch is W 8. The `pi` bench at ss_hot then reads 3.08 mW for div2 and a smallest
   swing of 653 mVppd (`signoff sim signoff/pi.toml pi --corner ss_hot`, schematic).
+
+Pump sweep source values rounded
+--------------------------------
+
+- Seen: the model bench stopped at ss_hot with "the pump sweep returned 2 points, not 2" once
+  the lock point moved with the bias cell in the `vco` bench.
+- Cause: the leakage run sweeps two points 1 mV apart at the lock point, and the deck wrote the
+  sweep's start and step with six significant digits, so the swept values missed the asked ones
+  by more than the 1 µV the check allows.
+- Fix: the sweep's values are written with ten significant digits.
+
+Standby cleared while parking
+-----------------------------
+
+- Seen: in the sequencer bench, a standby request cleared while m was still ramping down left
+  the sequencer in PARK. When m reached 0 it parked and woke unasked, and lock fell once.
+- Cause: PARK only left on m = 0 or a loss of lock, never on the request going away.
+- Fix: PARK returns to LOCKED when the standby request is cleared (checked in
+  ``tests/rtl/tb_sequencer.sv``).
+

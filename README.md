@@ -112,17 +112,17 @@ schematic, all 32 bands) are below them.
 
 | Block | Cell | Power at tt | Run |
 |---|---|---|---|
-| PFD, tri-state with reset input, 223 ps reset pulse | `pfd` | 1.34 mW with the pump and bias | `pfd_cp`, CI run |
-| Cascoded current-steering pump, 100 µA, 2-bit trim, window comparators, preset switch | `cp` | (above) | `pfd_cp`, CI run |
+| PFD, tri-state with reset input, 223 ps reset pulse | `pfd` | 1.34 mW with the pump and bias | `pfd_cp`, CI run, schematic |
+| Cascoded current-steering pump, 100 µA, 2-bit trim, window comparators, preset switch | `cp` | (above) | `pfd_cp`, CI run, schematic |
 | Filter, 27 kΩ, 19.2 pF, 0.44 pF | `lpf` | | |
-| Beta-multiplier bias, pump reference of VDD over a resistor replica, preset ladder | `bias` | (above) | `pfd_cp`, CI run |
-| Complementary LC VCO with split varactor and 5-bit MIM bank (coil outside) | `vco` | 7.75 mW | `vco`, CI run |
-| CML output buffer, 1.43 Vppd into 150 fF per side | `outbuf` | 6.63 mW | `vco`, CI run |
-| CML ÷2, quadrature | `div2` | 3.42 mW | `pi`, CI run |
-| CML interpolator, 32 codes, staggered weight and sign switching | `pi` | 4.21 mW | `pi`, CI run |
-| CML to CMOS converter | `cml2cmos` | 1.28 mW | `cml2cmos` bench run while the cell was designed |
-| TSPC ÷2, ÷2, ÷3 (high 2 of 3) | `tspc_div2`, `tspc_div3` | 0.22 mW | `div12` bench run while the cells were designed |
-| Retime flop with A/B select, one per PI control line | `retime` | 0.12 mW for ten | `div12` bench run while the cell was designed |
+| Beta-multiplier bias, pump reference of VDD over a resistor replica, preset ladder | `bias` | (above) | `pfd_cp`, CI run, schematic |
+| Complementary LC VCO with split varactor and 5-bit MIM bank (coil outside) | `vco` | 7.65 mW | `vco`, CI run, schematic |
+| CML output buffer, 1.41 Vppd into 150 fF per side | `outbuf` | 6.52 mW | `vco`, CI run, schematic |
+| CML ÷2, quadrature | `div2` | 3.35 mW | `pi`, CI run, schematic |
+| CML interpolator, 32 codes, staggered weight and sign switching | `pi` | 4.13 mW | `pi`, CI run, schematic |
+| CML to CMOS converter | `cml2cmos` | 1.28 mW | `cml2cmos` bench run while the cell was designed, schematic |
+| TSPC ÷2, ÷2, ÷3 (high 2 of 3) | `tspc_div2`, `tspc_div3` | 0.22 mW | `div12` bench run while the cells were designed, schematic |
+| Retime flop with A/B select, one per PI control line | `retime` | 0.12 mW for ten | `div12` bench run while the cell was designed, schematic |
 | Release flop and reference replica of the divider (`ref_match`) | `ref_align` | 0.13 mW with the PFD's ref side | `reference_alignment` step of the `model` bench, schematic |
 
 An 8-code step of the interpolator moves its output one code at a time, because each weight
