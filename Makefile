@@ -1,13 +1,14 @@
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_TCL := set undo_type memory; set top_is_subckt 1
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 RTL := $(wildcard rtl/*.sv)
 
-.PHONY: all netlists rtl test clean
-all: netlists rtl
+.PHONY: all netlists rtl layout test clean
+all: netlists rtl layout
 
 # NETLISTS
 netlists: $(NETLISTS)
@@ -23,6 +24,18 @@ rtl: build/rtl/orange_sweep_logic.vvp
 build/rtl/orange_sweep_logic.vvp: $(RTL)
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -Wall -o $@ -s orange_sweep_logic $(RTL)
+
+# LAYOUT
+layout: build/layout/pi.gds
+
+# Magic exits 0 even when the script stops on a Tcl error, so the log and the GDS are checked.
+build/layout/pi.gds: layout/pi.tcl
+	@mkdir -p $(dir $@)
+	@rm -f $@ build/layout/pi.mag
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/pi.log 2>&1
+	@if grep -q '^Error' build/layout/pi.log || [ ! -s $@ ]; then \
+	  tail -n 30 build/layout/pi.log; echo "layout $< did not write $@"; rm -f $@; exit 1; \
+	fi
 
 clean:
 	rm -rf build
@@ -54,10 +67,13 @@ ci: test
 	$(MAKE) -s pending; exit $$status
 
 # PLOTS
-.PHONY: loop-plot
+.PHONY: loop-plot layout-plot
 loop-plot: all
 	signoff sim signoff/orange_sweep.toml loop_pi --corner tt
 	python3 benches/plot_loop.py build/signoff/orange_sweep.sim.loop_pi/spec/loop_pi/tt/pi doc/plots/lock_transient_pi.png
+
+layout-plot: build/layout/pi.gds
+	klayout -zz -r layout/plot_layout.py -rd gds=$< -rd out=doc/plots/pi_layout.png
 
 # STAND-IN COMPARISON
 # Runs both settling stand-ins at tt from the header and cells of the last loop_pi run, and

@@ -412,3 +412,57 @@ Standby cleared while parking
 - Fix: PARK returns to LOCKED when the standby request is cleared (checked in
   ``tests/rtl/tb_sequencer.sv``).
 
+
+Interpolator passives the generators cannot draw
+-------------------------------------------------
+
+- Seen: the kit's Magic generator refused the 1.64 µm delay capacitor of unit 1, and a
+  high-poly resistor of 4 µm width extracted under no model name that the schematic used.
+- Cause: the MIM generator draws no side below 2 µm, and Magic extracts high and extra-high
+  poly resistors only in the kit's fixed widths, under width-specific names.
+- Fix: the loads are 2.85 µm high-poly devices of L 2.14 (387.0 Ω against 387.3 Ω at tt), the
+  bias resistors 0.35 µm devices of the same lengths. Every delay chain carries 4 µm² more
+  capacitor, unit 0 a 2 x 2 µm one of its own, so the stagger between units is unchanged.
+
+MIM capacitors too close to other metal3
+----------------------------------------
+
+- Seen: the first drawn `pi` failed capm.2b_a in the KLayout deck and capm.11 in Magic, 17 and
+  449 times (`signoff run signoff/pi.toml --only drc`).
+- Cause: the via3 pad on each top-plate strap stood 0.6 µm from its own bottom plate, and the
+  coupling capacitors stood 1 µm apart. Unrelated metal3 must keep 1.2 µm from a bottom plate
+  and 1.34 µm from the capacitor.
+- Fix: the via3 pads sit 1.6 µm clear of the plates and the capacitors 1.5 µm apart.
+
+Dummy gate contact on a decode source contact
+----------------------------------------------
+
+- Seen: one via1 spacing error and eight metal1 spacing errors at one place in the T channel.
+- Cause: a dummy tail's gate stub and a decode nfet's source stub both land on the VSS track,
+  0.28 µm apart, which is closer than two via1 cuts may be even on one net.
+- Fix: the layout script merges two vias of one net that close into one, bridging the second
+  stub to the first on metal1, and stops on two of different nets.
+
+Output and gate tracks coupled to their neighbours
+--------------------------------------------------
+
+- Seen: in the first extraction, outp and outn were coupled by 30.9 fF and gate_ip to outn by
+  12.4 fF, and gate_qn had 10 fF less wiring than gate_ip.
+- Cause: the output tracks ran side by side at the 0.48 µm pitch, and the gate tracks each had
+  different neighbours.
+- Fix: each output and gate track now runs between two VSS shields, and the loads sit under the
+  output verticals. The coupling between outp and outn fell to 7.1 fF, and the four gate
+  lines carry 67.5 to 72.9 fF.
+
+Cell bench inputs started off their mean
+----------------------------------------
+
+- Seen: the first run of the cell-alone bench (`benches/pi_cell.sp`, in `signoff/pi.toml`)
+  read an INL of 1.31 codes at ss_hot on the extracted cell and a step of −0.08 codes from
+  code 31 to code 0, while the `pi` bench with the divider read 0.19.
+- Cause: the ideal quadrature sources started at their t = 0 values, so the Q inputs sat a full
+  amplitude off their mean when the operating point charged the coupling capacitors. The
+  offset settled through the 30 kΩ bias resistors during the first codes and bent the early
+  codes' phases.
+- Fix: the sources fade their swing in over 0.5 ns from the common mode. The bench then reads
+  0.28, 0.15 and 0.48 codes at tt, ss_hot and ff_cold.

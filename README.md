@@ -110,25 +110,51 @@ schematic, all 32 bands) are below them.
 
 ### Blocks
 
-| Block | Cell | Power at tt | Run |
-|---|---|---|---|
-| PFD, tri-state with reset input, 223 ps reset pulse | `pfd` | 1.34 mW with the pump and bias | `pfd_cp`, CI run, schematic |
-| Cascoded current-steering pump, 100 µA, 2-bit trim, window comparators, preset switch | `cp` | (above) | `pfd_cp`, CI run, schematic |
-| Filter, 27 kΩ, 19.2 pF, 0.44 pF | `lpf` | | |
-| Beta-multiplier bias, pump reference of VDD over a resistor replica, preset ladder | `bias` | (above) | `pfd_cp`, CI run, schematic |
-| Complementary LC VCO with split varactor and 5-bit MIM bank (coil outside) | `vco` | 7.65 mW | `vco`, CI run, schematic |
-| CML output buffer, 1.41 Vppd into 150 fF per side | `outbuf` | 6.52 mW | `vco`, CI run, schematic |
-| CML ÷2, quadrature | `div2` | 3.35 mW | `pi`, CI run, schematic |
-| CML interpolator, 32 codes, staggered weight and sign switching | `pi` | 4.13 mW | `pi`, CI run, schematic |
-| CML to CMOS converter | `cml2cmos` | 1.28 mW | `cml2cmos` bench run while the cell was designed, schematic |
-| TSPC ÷2, ÷2, ÷3 (high 2 of 3) | `tspc_div2`, `tspc_div3` | 0.22 mW | `div12` bench run while the cells were designed, schematic |
-| Retime flop with A/B select, one per PI control line | `retime` | 0.12 mW for ten | `div12` bench run while the cell was designed, schematic |
-| Release flop and reference replica of the divider (`ref_match`) | `ref_align` | 0.13 mW with the PFD's ref side | `reference_alignment` step of the `model` bench, schematic |
+| Block | Cell | Power at tt | Layout | Run |
+|---|---|---|---|---|
+| PFD, tri-state with reset input, 223 ps reset pulse | `pfd` | 1.34 mW with the pump and bias | not drawn | `pfd_cp`, CI run, schematic |
+| Cascoded current-steering pump, 100 µA, 2-bit trim, window comparators, preset switch | `cp` | (above) | not drawn | `pfd_cp`, CI run, schematic |
+| Filter, 27 kΩ, 19.2 pF, 0.44 pF | `lpf` | | not drawn | |
+| Beta-multiplier bias, pump reference of VDD over a resistor replica, preset ladder | `bias` | (above) | not drawn | `pfd_cp`, CI run, schematic |
+| Complementary LC VCO with split varactor and 5-bit MIM bank (coil outside) | `vco` | 7.65 mW | not drawn | `vco`, CI run, schematic |
+| CML output buffer, 1.41 Vppd into 150 fF per side | `outbuf` | 6.52 mW | not drawn | `vco`, CI run, schematic |
+| CML ÷2, quadrature | `div2` | 3.35 mW | not drawn | `pi`, CI run, schematic |
+| CML interpolator, 32 codes, staggered weight and sign switching | `pi` | 4.13 mW | 11097 µm², 1433 fF of wiring (`signoff/pi.toml` lvs and pex, extracted, capacitance only) | `pi`, CI run, schematic |
+| CML to CMOS converter | `cml2cmos` | 1.28 mW | not drawn | `cml2cmos` bench run while the cell was designed, schematic |
+| TSPC ÷2, ÷2, ÷3 (high 2 of 3) | `tspc_div2`, `tspc_div3` | 0.22 mW | not drawn | `div12` bench run while the cells were designed, schematic |
+| Retime flop with A/B select, one per PI control line | `retime` | 0.12 mW for ten | not drawn | `div12` bench run while the cell was designed, schematic |
+| Release flop and reference replica of the divider (`ref_match`) | `ref_align` | 0.13 mW with the PFD's ref side | not drawn | `reference_alignment` step of the `model` bench, schematic |
 
 An 8-code step of the interpolator moves its output one code at a time, because each weight
 line switches one unit after the other and the sign lines switch last. Without this, a step
 that landed just after the new phase's rising crossing left a runt that the converter dropped,
 and fallback mode lost one 1.5 GHz edge per half-step (`doc/failures.rst`).
+
+## Interpolator layout
+
+The interpolator is drawn by `layout/pi.tcl`, a Magic script that places the kit's generated
+devices in rows and wires them in channels between the rows. Metal1 stubs leave each terminal
+on one side of its row, metal2 tracks run along the channels, and metal3 verticals join the
+channels. From the bottom:
+
+- The passives. The bias resistors sit under the sign chains on the left, followed by the vbias
+  capacitor and the four 15 µm coupling capacitors, with the loads (387 Ω and an 8.5 µm
+  capacitor per side) in the middle under the output verticals.
+- The 64 input-pair devices and, above them, the 32 switches. Each weight has a 16 µm slice with
+  its branches in the order ip, qp, in, qn, so that I and Q alternate.
+- The tail row of 48 unit current sources, the bias diode and the vbias mirror, all the same
+  W 5 L 0.5 device at a 1.4 µm pitch. The weights are placed round-robin and mirror-symmetric
+  about the centre, so every weight, and the I and Q branches that share its tail, see the same
+  gradients. Two dummies stand at each end.
+- The decode, as a row of nfets and a row of pfets in one well with a column of gates per slice,
+  the two sign chains on the left, and the delay capacitors above.
+
+Every tail unit's drain stub runs to the same depth, so all tail wires have the same length and
+the same neighbours, and every pair drain is stretched to the outn track for the same reason.
+The outputs and the four gate lines each run between two VSS shields. A p-tap strip runs along
+every nfet row and an n-tap strip along the pfet row, each tied to its rail once a slice.
+
+![interpolator layout](doc/plots/pi_layout.png)
 
 ## Logic
 
@@ -190,8 +216,8 @@ divider chain, and an assumed reference of −135 dBc/Hz at 10 kHz with a −150
 ## Building and running
 
 The project needs the sky130A PDK under `PDK_ROOT`, ngspice 45 with the XSPICE `d_cosim`
-model, Icarus Verilog 13 (`ivlng`), xschem, Python 3 with NumPy (SciPy and matplotlib for the
-plots), and `signoff`, the project's sign-off command. Only a `signoff run` whose last line
+model, Icarus Verilog 13 (`ivlng`), xschem, Magic, KLayout, Python 3 with NumPy (SciPy and
+matplotlib for the plots), and `signoff`, the project's sign-off command. Only a `signoff run` whose last line
 reads `SIGNOFF PASS` is signed off. Every row that is not met yet is listed in
 `signoff/pending`, which CI prints.
 
@@ -208,10 +234,12 @@ Run the tests exactly as CI does:
 make ci
 ```
 
-`make ci` builds the netlists from the xschem schematics and the logic, runs the unit tests
-(`python3 -m pytest -q`), runs `signoff run` whole on each configuration in `signoff/` side by side
-(`orange_sweep.toml`, and `pi.toml` for the interpolator that will be drawn), and prints
-`signoff/pending`.
+`make ci` builds the netlists from the xschem schematics, the logic and the interpolator's
+layout (`make layout`, which writes `build/layout/pi.mag` and `pi.gds`), runs the unit tests
+(`python3 -m pytest -q`), runs `signoff run` whole on each configuration in `signoff/` side by
+side (`orange_sweep.toml`, and `pi.toml` for the drawn interpolator's DRC, LVS, extraction and
+`pi_inl_drawn`), and prints `signoff/pending`. `make layout-plot` redraws
+`doc/plots/pi_layout.png` from the GDS.
 
 ## Layout of the repository
 
@@ -220,6 +248,7 @@ make ci
 | `cells/` | leaf cells as xschem schematics |
 | `spice/` | the coil model and the analog top level `orange_sweep_analog.spice` |
 | `rtl/` | the logic in SystemVerilog |
+| `layout/` | the Magic script that draws the interpolator, and the script that plots it |
 | `model/` | the real-number block models, the model top levels and the noise budget |
 | `benches/` | ngspice decks, bench scripts, the loop logic wrapper and the logic bench |
 | `python/orange_sweep/` | measurements, VCO characterisation, model parameters and the model runner |
