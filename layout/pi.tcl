@@ -340,9 +340,9 @@ set x [cap CVB 10 $x vbias VSS]
 set x [cap CCIP 15 $x gate_ip ip]
 set x [cap CCIN 15 $x gate_in in]
 res RLP res_high_po_2p85 2.14 [expr {$x + 1.4}] outp VDD
-set x [expr {$x + 4.3}]
-set x [cap CLP 8.5 $x outp VSS]
-set x [cap CLN 8.5 $x outn VSS]
+set x [expr {$x + 4.2}]
+set x [cap CLP 5.65 $x outp VSS]
+set x [cap CLN 5.4 $x outn VSS]
 res RLN res_high_po_2p85 2.14 [expr {$x + 1.4}] outn VDD
 set x [expr {$x + 4.3}]
 set x [cap CCQP 15 $x gate_qp qp]

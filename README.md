@@ -138,8 +138,9 @@ on one side of its row, metal2 tracks run along the channels, and metal3 vertica
 channels. From the bottom:
 
 - The passives. The bias resistors sit under the sign chains on the left, followed by the vbias
-  capacitor and the four 15 µm coupling capacitors, with the loads (387 Ω and an 8.5 µm
-  capacitor per side) in the middle under the output verticals.
+  capacitor and the four 15 µm coupling capacitors, with the loads (387 Ω, and capacitors of
+  5.65 and 5.4 µm that make up the output wiring to the same load) in the middle under the
+  output verticals.
 - The 64 input-pair devices and, above them, the 32 switches. Each weight has a 16 µm slice with
   its branches in the order ip, qp, in, qn, so that I and Q alternate.
 - The tail row of 48 unit current sources, the bias diode and the vbias mirror, all the same
