@@ -472,11 +472,13 @@ Edges lost behind the drawn output wiring
 
 - Seen: in the clean-clone CI run of 6bfb4cf, with the extracted interpolator in every bench,
   `div12` lost one 1.5 GHz edge on an 8-code step at ff_cold, and the fallback transistor run
-  counted one lost edge at ss_hot. The interpolator's smallest output swing at tt fell from
-  802 to 558 mVppd.
+  counted one lost edge at ss_hot. The interpolator's smallest output swing over the ten
+  samples at tt fell from 802 to 558 mVppd.
 - Cause: the drawn cell carries 96 fF of wiring on outp and 103 fF on outn, against the 10 fF
   that the schematic's wire estimate gave, on top of the 8.5 µm load capacitors. The output
   could no longer follow the staggered weight steps, and the runt that this leaves is dropped
   by the converter, as with the 17 µm capacitors of the first design.
 - Fix: the load capacitors are 5.65 µm (outp) and 5.4 µm (outn), so that capacitor and wire
-  again make about 160 fF on each output.
+  again make about 160 fF on each output. In the CI run of eff7293 `div12` lost no edge at any
+  corner. The fallback count at ss_hot still reads 1, with a residual of 0.51 cycles rather
+  than a whole edge, and stays open in `signoff/pending`.

@@ -27,10 +27,12 @@ standby state that keeps its band.
 
 ## Results
 
-Every figure below comes from one `.ci/run` in a clean clone of commit 0deae20, with an empty
-HOME. Each figure is from the schematic (no layout yet) or from the real-number model, whose parameters the
-`model` bench measures from the schematic at the same corner. The corners are tt (1.8 V,
-25 °C), ss_hot (1.71 V, 125 °C, high R and C) and ff_cold (1.89 V, −40 °C, low R and C).
+Every figure below comes from one `.ci/run` in a clean clone of commit eff7293, with an empty
+HOME. Each figure is from the schematic, with the interpolator simulated from its extracted
+layout (capacitance only) wherever it takes part, or from the real-number model, whose
+parameters the `model` bench measures from the same netlists at the same corner. The corners
+are tt (1.8 V, 25 °C), ss_hot (1.71 V, 125 °C, high R and C) and ff_cold (1.89 V, −40 °C, low R
+and C).
 Random jitter is an estimate from the model's noise budget.
 
 The closed loop is judged by the two runs of the specification, because a whole-transistor
@@ -52,53 +54,72 @@ settling run costs about two CPU-hours per microsecond:
 | band_low (GHz) | 2.789 | 2.679 | 2.880 | ≤ 2.96 | `vco`, schematic |
 | band_high (GHz) | 3.220 | 3.117 | 3.295 | ≥ 3.04 | `vco`, schematic |
 | band_overlap (MHz) | 45.5 | 36.3 | 52.8 | ≥ 1 | `vco`, schematic |
-| lock_pi, lock_pi_tt (ns) | 896 | 960 | 824 | ≤ 1500 | `loop_pi` settling run, schematic |
-| phase_error_pi, phase_error_pi_tt (ps) | 23.4 | 20.9 | 50.4 | ≤ 100 | `loop_pi` settling run, schematic |
-| frequency_pi, frequency_pi_tt (ppm) | −4891.0 | −4905.9 | −4884.5 | −4983 to −4783 | `loop_pi` settling run, schematic |
-| lock_fallback, lock_fallback_tt (ns) | 144 | 200 | 488 | ≤ 1500 | `loop_fallback` settling run, schematic |
-| phase_error_fallback, phase_error_fallback_tt (ps) | 171.9 | 170.9 | 195.9 | ≤ 400 | `loop_fallback` settling run, schematic |
-| frequency_fallback, frequency_fallback_tt (ppm) | −4897.6 | −4916.6 | −4885.6 | −4983 to −4783 | `loop_fallback` settling run, schematic |
-| loop_count_pi, loop_count_fallback (VCO cycles) | 0, 0 | 0, 0 | 0, 0 | 0 | transistor runs, schematic (worst residual 0.17 cycles) |
-| loop_correction_pi, loop_correction_fallback | 1, 1 | 1, 1 | 1, 1 | 1 | transistor runs, schematic (C1 rises 7.9 to 24.9 mV, error 320 to 354 ps down to 149 to 224 ps) |
-| power (mW) | 24.7 | 23.0 | 27.7 | ≤ 50 at tt | `loop_pi` transistor run, schematic |
-| standin_pi (ps) | 27.9 | 37.4 | 15.5 | ≤ 100 | `loop_pi`, stand-in against the transistor run, schematic |
-| model_agreement (%) | 7.9 | 13.5 | 16.4 | ≤ 20 | `loop_pi`, model against the settling run, both |
+| lock_pi, lock_pi_tt (ns) | 896 | 968 | 792 | ≤ 1500 | `loop_pi` settling run, schematic, interpolator extracted |
+| phase_error_pi, phase_error_pi_tt (ps) | 28.8 | 17.8 | 47.6 | ≤ 100 | `loop_pi` settling run, schematic, interpolator extracted |
+| frequency_pi, frequency_pi_tt (ppm) | −4891.7 | −4903.4 | −4884.7 | −4983 to −4783 | `loop_pi` settling run, schematic, interpolator extracted |
+| lock_fallback, lock_fallback_tt (ns) | 144 | 200 | 488 | ≤ 1500 | `loop_fallback` settling run, schematic, interpolator extracted |
+| phase_error_fallback, phase_error_fallback_tt (ps) | 171.3 | 171.9 | 191.3 | ≤ 400 | `loop_fallback` settling run, schematic, interpolator extracted |
+| frequency_fallback, frequency_fallback_tt (ppm) | −4898.0 | −4916.7 | −4885.4 | −4983 to −4783 | `loop_fallback` settling run, schematic, interpolator extracted |
+| loop_count_pi, loop_count_fallback (VCO cycles) | 0, 0 | 0, 1 | 0, 0 | 0 | transistor runs, schematic, interpolator extracted (worst residual 0.51 cycles, fallback at ss_hot, unmet) |
+| loop_correction_pi, loop_correction_fallback | 1, 1 | 1, 1 | 1, 1 | 1 | transistor runs, schematic, interpolator extracted (C1 rises 8.0 to 25.2 mV, error 306 to 354 ps down to 146 to 214 ps) |
+| power (mW) | 24.7 | 23.0 | 27.8 | ≤ 50 at tt | `loop_pi` transistor run, schematic, interpolator extracted |
+| standin_pi (ps) | 28.9 | 40.8 | 35.4 | ≤ 100 | `loop_pi`, stand-in against the transistor run, schematic, interpolator extracted |
+| model_agreement (%) | 8.4 | 12.6 | 15.9 | ≤ 20 | `loop_pi`, model against the settling run, both |
 | cold_start (µs) | 11.27 | 11.27 | 11.27 | ≤ 20 | `model`, model |
 | relock (µs) | 1.44 | 1.78 | 1.20 | ≤ 2 | `model`, model, worst of eight restart phases |
 | spread_pi, spread_fallback (ppm) | 4899, 4912 | 4902, 4915 | 4898, 4911 | 4700 to 5000 | `model`, model |
-| profile_pi, profile_fallback (kHz) | 32.55 | 32.55 | 32.55 | 30 to 33 | `model`, model |
+| profile_pi, profile_fallback (kHz) | 32.55 | 32.56 | 32.55 | 30 to 33 | `model`, model |
 | loop_bw (MHz) | 1.95 | 1.55 | 2.32 | 1.4 to 2.6 | `model`, noise budget on measured parameters |
 | phase_margin (°) | 65.8 | 67.8 | 62.1 | ≥ 55 | `model`, noise budget |
 | peaking (dB, stretch) | 1.39 | 1.27 | 1.93 | ≤ 1 | `model`, noise budget, unmet stretch row |
 | random_jitter (ps rms, estimate) | 0.37 | 0.39 | 0.33 | ≤ 2.0 | `model`, noise budget |
-| psd_advantage (dB, stretch) | 7.41 | 6.71 | 7.86 | ≥ 2 | `model`, model and noise budget |
-| pi_inl, pi_monotonic (codes, 10 samples at tt) | 0.45 to 0.58, ≥ 0.64 | | | ≤ 1, ≥ 0.1 | `pi`, schematic |
-| pi_inl_corners, pi_monotonic_corners (codes) | 0.42, 0.73 | 0.26, 0.83 | 0.73, 0.55 | ≤ 1, ≥ 0.1 | `pi`, schematic |
-| pi_inl_drawn (codes) | 0.42 on the schematic | 0.26 | 0.73 | ≤ 1 | `pi` in `signoff/pi.toml`, open until the cell is drawn |
+| psd_advantage (dB, stretch) | 7.41 | 6.60 | 7.86 | ≥ 2 | `model`, model and noise budget |
+| pi_inl, pi_monotonic (codes, 10 samples at tt) | 0.42 to 0.76, ≥ 0.64 | | | ≤ 1, ≥ 0.1 | `pi`, interpolator extracted, divider and converter schematic |
+| pi_inl_corners, pi_monotonic_corners (codes) | 0.39, 0.77 | 0.28, 0.82 | 0.64, 0.61 | ≤ 1, ≥ 0.1 | `pi`, interpolator extracted, divider and converter schematic |
+| pi_inl_drawn (codes) | 0.42 | 0.26 | 0.60 | ≤ 1 | `pi` in `signoff/pi.toml`, the extracted cell alone |
 | reference_spur (dBc) | −83.9 | −82.2 | −74.4 | ≤ −42 | `pfd_cp`, schematic |
 | pump_mismatch (%) | 0.90 | 1.44 | 0.71 | ≤ 2 | `pfd_cp`, schematic, worst of the four trim codes |
-| div12_landing (lost or extra edges) | 0 | 0 | 0 | 0 | `div12`, schematic |
+| div12_landing (lost or extra edges) | 0 | 0 | 0 | 0 | `div12`, schematic, interpolator extracted |
 | logic_cases, logic_failures | 13, 0 | | | ≥ 4, 0 | `logic`, logic around the model in Icarus |
 | logic_reset (unknown outputs) | 0 | | | 0 | `reset`, Icarus |
 | logic_setup_slack, logic_hold_slack, logic_route | not built | | | ≥ 0, ≥ 0, 0 | the flow script is still to come |
 
 The stand-in's limit of 100 ps is a third of the transistor run's 0.3 ns start error. Most of
-the 15 to 37 ps read comes from the VCO running about 0.08 % faster in the transistor run than on
+the 29 to 41 ps read comes from the VCO running about 0.08 % faster in the transistor run than on
 the `vco` bench, which the stand-in is fitted to, so the row catches a stand-in whose frequency law
 or code law is wrong by more than that, but not a 20 % error in its gain. The gain is checked by
 the model comparison over the whole step response instead.
 
+The interpolator rows are now judged on the extracted cell. Against the schematic figures of
+the previous CI run (0.42, 0.26 and 0.73 codes of INL at tt, ss_hot and ff_cold, 0.45 to 0.58
+over the samples, and steps of at least 0.55 codes), they read 0.39, 0.28 and 0.64 codes,
+0.42 to 0.76 over the samples, and steps of at least 0.61. The drawn cell has 92 and 97 fF of
+wiring on outp and outn, where the schematic's estimate was 10 fF, so the load capacitors were
+made smaller (5.65 and 5.4 µm from 8.5 µm) to keep each output's load near 160 fF. The four gate
+lines carry 68 to 73 fF each against an estimate of 12 fF, which lowers the swing at the input
+pairs: the divider delivers 0.300 V differential at tt into the drawn cell against 0.363 V into
+the schematic. The pairs then switch less completely and the summed currents come closer to a
+sinusoid, which lowers the INL at tt and ff_cold and leaves ss_hot within 0.02 codes. Over the
+mismatch samples the INL spreads wider than on the schematic, which has not been traced yet.
+The smallest output swing at tt falls from 904 mVppd (schematic without its wire estimates,
+`signoff sim` at tt) to 724 mVppd.
+
+One loop row is missed with the extracted cell: the fallback transistor run at ss_hot has one
+fb period with 0.51 VCO cycles more than its codes allow, so loop_count_fallback reads 1. It is
+listed in `signoff/pending` with its two attempts so far (`runs/loop_count_fallback.md`).
+
 Both loop runs use the KLU solver. ngspice lowers trtol to 1 in any circuit with an XSPICE
 device, so the transistor run sets it back to 7 and steps at exactly 50 a VCO cycle, as the
 `vco` bench does, and the stand-in takes 2. In the CI run above, with all six loop runs side by
-side on eight cores, a settling run cost 785 to 981 CPU-s and a transistor run 1034 to 1208,
+side on eight cores, a settling run cost 831 to 1039 CPU-s and a transistor run 1230 to 1421,
 against the 600 and 900 planned (`transistor_run_budget` in `signoff/pending`). The `ref_align`
-replica in the settling deck about doubled its cost. The `model` bench cost 697 to 930 CPU-s a
+replica in the settling deck about doubled its cost. The `model` bench cost 719 to 940 CPU-s a
 corner against 720 (`model_budget`).
 
-Lock transient at tt, schematic, from the CI run (`doc/plots/lock_transient_pi.png` and
+Lock transient at tt, schematic with the interpolator extracted, from the CI run
+(`doc/plots/lock_transient_pi.png` and
 `doc/plots/lock_transient_fallback.png`, made by `benches/plot_loop.py`). In PI mode the error
-falls from the first compared edge with no jump, and the tail sits between −35 and 0 ps with
+falls from the first compared edge with no jump, and the tail sits between −30 and +13 ps with
 the modulator's pattern. In fallback mode the codes rest for the first nine periods while the
 modulator's accumulator fills, then each 16-code step arrives as two 8-code halves, and the tail
 is a sawtooth within ±170 ps. The VCO tuning curves at tt (`doc/plots/tuning_tt.png`,
@@ -119,7 +140,7 @@ schematic, all 32 bands) are below them.
 | Complementary LC VCO with split varactor and 5-bit MIM bank (coil outside) | `vco` | 7.65 mW | not drawn | `vco`, CI run, schematic |
 | CML output buffer, 1.41 Vppd into 150 fF per side | `outbuf` | 6.52 mW | not drawn | `vco`, CI run, schematic |
 | CML ÷2, quadrature | `div2` | 3.35 mW | not drawn | `pi`, CI run, schematic |
-| CML interpolator, 32 codes, staggered weight and sign switching | `pi` | 4.13 mW | 11097 µm², 1433 fF of wiring (`signoff/pi.toml` lvs and pex, extracted, capacitance only) | `pi`, CI run, schematic |
+| CML interpolator, 32 codes, staggered weight and sign switching | `pi` | 4.15 mW | 11097 µm², 1423 fF of wiring (`signoff/pi.toml` lvs and pex, extracted, capacitance only) | `pi`, CI run, extracted |
 | CML to CMOS converter | `cml2cmos` | 1.28 mW | not drawn | `cml2cmos` bench run while the cell was designed, schematic |
 | TSPC ÷2, ÷2, ÷3 (high 2 of 3) | `tspc_div2`, `tspc_div3` | 0.22 mW | not drawn | `div12` bench run while the cells were designed, schematic |
 | Retime flop with A/B select, one per PI control line | `retime` | 0.12 mW for ten | not drawn | `div12` bench run while the cell was designed, schematic |
