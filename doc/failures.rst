@@ -446,7 +446,8 @@ Dummy gate contact on a decode source contact
 Output and gate tracks coupled to their neighbours
 --------------------------------------------------
 
-- Seen: in the first extraction, outp and outn were coupled by 30.9 fF and gate_ip to outn by
+- Seen: in the first extraction (`signoff extract signoff/pi.toml`), outp and outn were
+  coupled by 30.9 fF and gate_ip to outn by
   12.4 fF, and gate_qn had 10 fF less wiring than gate_ip.
 - Cause: the output tracks ran side by side at the 0.48 µm pitch, and the gate tracks each had
   different neighbours.
@@ -465,7 +466,8 @@ Cell bench inputs started off their mean
   offset settled through the 30 kΩ bias resistors during the first codes and bent the early
   codes' phases.
 - Fix: the sources fade their swing in over 0.5 ns from the common mode. The bench then reads
-  0.28, 0.15 and 0.48 codes at tt, ss_hot and ff_cold.
+  0.28, 0.15 and 0.48 codes at tt, ss_hot and ff_cold (`signoff run signoff/pi.toml --only
+  spec`, extracted layout with the 8.5 µm loads).
 
 Edges lost behind the drawn output wiring
 -----------------------------------------

@@ -94,15 +94,16 @@ The interpolator rows are now judged on the extracted cell. Against the schemati
 the previous CI run (0.42, 0.26 and 0.73 codes of INL at tt, ss_hot and ff_cold, 0.45 to 0.58
 over the samples, and steps of at least 0.55 codes), they read 0.39, 0.28 and 0.64 codes,
 0.42 to 0.76 over the samples, and steps of at least 0.61. The drawn cell has 92 and 97 fF of
-wiring on outp and outn, where the schematic's estimate was 10 fF, so the load capacitors were
+wiring on outp and outn (`signoff extract` of eff7293, extracted layout), where the schematic's estimate was 10 fF, so the load capacitors were
 made smaller (5.65 and 5.4 µm from 8.5 µm) to keep each output's load near 160 fF. The four gate
 lines carry 68 to 73 fF each against an estimate of 12 fF, which lowers the swing at the input
-pairs: the divider delivers 0.300 V differential at tt into the drawn cell against 0.363 V into
-the schematic. The pairs then switch less completely and the summed currents come closer to a
+pairs: the divider delivers a 0.300 V differential fundamental at tt into the drawn cell
+against 0.363 V into the schematic (8 ns transients of the `pi` bench deck at tt, run while the
+cell was drawn, with 8.5 µm loads). The pairs then switch less completely and the summed currents come closer to a
 sinusoid, which lowers the INL at tt and ff_cold and leaves ss_hot within 0.02 codes. Over the
 mismatch samples the INL spreads wider than on the schematic, which has not been traced yet.
-The smallest output swing at tt falls from 904 mVppd (schematic without its wire estimates,
-`signoff sim` at tt) to 724 mVppd.
+The smallest output swing at tt falls from 904 mVppd (`signoff sim` of the `pi` bench at tt,
+schematic without its wire estimates, 8.5 µm loads) to 724 mVppd.
 
 One loop row is missed with the extracted cell: the fallback transistor run at ss_hot has one
 fb period with 0.51 VCO cycles more than its codes allow, so loop_count_fallback reads 1. It is
