@@ -13,6 +13,12 @@ run once on a clean clone, and the plan was revised for the logic, the model and
 A reviewer with no part in the revision worked cases through it by hand and with a small
 linear loop model. Those findings are 10 to 22.
 
+The landed design, with every corner and the drawn interpolator, was then run once in CI on a
+clean clone and read block by block: the fallback transistor run at ss_hot, the drawn cell, the
+VCO and its noise budget, the logic around the model, and CI's own schedule. Chain-only decks,
+``.noise`` and small pushing transients were run outside the project. Those are findings 24 to
+38, and a reviewer with no part in the revision of the plan that followed added 39 to 43.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 8 30 28
@@ -226,3 +232,142 @@ linear loop model. Those findings are 10 to 22.
      - serious
      - Count VCO cycles in each fb period against 24 less a sixteenth of the codes advanced.
      - ``loop_count_pi`` and ``loop_count_fallback`` at every corner.
+   * - 24
+     - In the fallback transistor run at ss_hot both 8-code half-steps spilled into the
+       next fb period (+0.51, −0.08, −0.43 VCO cycles), and in PI mode every sign-only
+       step spilled at every corner. A step clocked on the fb fall had 4 of the 12
+       pi_clk cycles, 1.57 ns at ss_hot, while the last weight switches 2.3 ns and the
+       signs 3.8 ns after the flop.
+     - serious
+     - A second flop in ``retime`` applies the word caught on the fb fall at the next fb
+       rise, so a step has a whole fb period. The stand-in's count, the model's dividers
+       and the ``div12`` bench follow the new timing.
+     - ``loop_landing_pi``, ``loop_landing_fallback`` and ``div12_landing_codes`` at
+       every corner, and ``loop_count_fallback``. The transistor runs hold both half-
+       steps of a whole-cycle step and a sign-only step.
+   * - 25
+     - The tail mirror of the VCO (92:1, nothing on its gate) is the largest low-
+       frequency noise source, and the tail current pushes the frequency by 3.3 to 3.8
+       MHz/µA. The budget's ISF lost the sign of each density, so the tail's up-
+       converted term read zero, and random jitter is about 6 ps with pushing.
+     - serious
+     - The ``model`` bench measures pushing by the bias current and by VDD, the budget
+       adds pushing times the ``.noise`` density with signed tail transfers, and the
+       tail gate is filtered with a lower mirror ratio.
+     - ``random_jitter`` at every corner with the pushing term, and the pushing term's
+       unit test in ``tests/test_noise_budget.py``.
+   * - 26
+     - Over the first ten cycles of the settling runs the pump delivered 0.75, 0.55 and
+       1.21 of Icp·Δt at tt, ss_hot and ff_cold, against DC currents of 1.0, 0.8 and
+       1.24. The model and the budget took the DC sweep.
+     - moderate
+     - ``pfd_cp`` measures the delivered charge against phase error from −1 to +1 ns at
+       every corner, and the model's pump and the budget's loop gain use that law.
+     - ``pump_charge_tracking`` and ``pfd_reset_width`` on ``pfd_cp``, and
+       ``model_agreement``.
+   * - 27
+     - Lock stays high when the reference stops, because the lock flop is clocked by
+       ref.
+     - serious
+     - An fb-clocked watchdog that clears lock.
+     - Not built yet (``lost_reference`` in ``signoff/pending``).
+   * - 28
+     - With m_hold set m is already 15 at lock, so the whole spread starts at once.
+     - moderate
+     - m ramps to M_HOLD at the profile's rate from lock.
+     - Not built yet (``m_ramp_at_lock`` in ``signoff/pending``).
+   * - 29
+     - lock, en, hold and rst_pfd pulse for less than a ref period on the standby path.
+     - moderate
+     - No state change pulses those lines for less than a ref period.
+     - Not built yet (``standby_glitches`` in ``signoff/pending``).
+   * - 30
+     - A race after a band that does not oscillate reads slow, and REFINE ending at
+       level 0 fails only on band 31.
+     - moderate
+     - A silent race waits the VCO start time and runs once more.
+     - Not built yet (``silent_band`` in ``signoff/pending``).
+   * - 31
+     - A lock point near the window's bottom leaves no room for the spread's 0.19 V
+       swing.
+     - moderate
+     - The search keeps the lock point that swing above the window's bottom.
+     - Not built yet (``spread_headroom`` in ``signoff/pending``).
+   * - 32
+     - The interpolator's single 148 µm row puts 92 and 97 fF on outp and outn and 40 to
+       52 fF on each gate and late sign line.
+     - moderate
+     - Two rows of slices around a central output and gate spine.
+     - Not built yet (``pi_spine`` in ``signoff/pending``).
+   * - 33
+     - About 240 lines of the layout script are a track packer and a spacing checker.
+     - moderate
+     - Tracks from a table for this cell, no spacing checker.
+     - Not built yet (``pi_spine`` in ``signoff/pending``).
+   * - 34
+     - Extraction counts each MIM capacitor's plate-to-plate capacitance as wiring
+       beside the kit's device.
+     - minor
+     - The README gives the drawn cell's wiring with and without it.
+     - The README's block table, from ``signoff extract``.
+   * - 35
+     - The mode advantage is 7.4 dB at 100 kHz resolution bandwidth but 2.1 to 3.1 dB at
+       1 MHz.
+     - minor
+     - The datasheet gives both.
+     - Not built yet (``datasheet`` in ``signoff/pending``).
+   * - 36
+     - No jitter figure is given with spreading on.
+     - moderate
+     - The model reports deterministic jitter over the profile in each mode.
+     - Not built yet (``deterministic_jitter`` in ``signoff/pending``).
+   * - 37
+     - ``pi_cell.sp`` drove the drawn cell from sources with no impedance.
+     - minor
+     - The cell is driven through the divider's output resistance.
+     - ``pi_inl_drawn`` in ``signoff/pi.toml``.
+   * - 38
+     - The landed CI took 6199 s of its 7200 s, the loop benches waited behind short
+       benches, and the faults ran last with two jobs each.
+     - serious
+     - The locked file lists the loop rows first, the interpolator's unit fault moved to
+       ``signoff/pi.toml``, KLU in the interpolator decks, a shorter loop pre-run, and
+       no other run on the machine while CI runs.
+     - The CI wall time and CPU recorded for each landing.
+   * - 39
+     - Launching the words on a ref_match fall leaves 2.84 ns at ss_hot, because
+       ``ref_align`` delays the fall by 2.36 ns.
+     - serious
+     - The words leave on the update edge, are caught on the fb fall and applied on the
+       next fb rise.
+     - The landing rows, and ``retime_setup_ps`` on ``div12`` for the flow's output-
+       delay constraint (the flow is not built yet, ``flow`` in ``signoff/pending``).
+   * - 40
+     - An m ramp inside ``spread_path`` would leave m at 0 for the first microsecond of
+       the loop runs.
+     - serious
+     - The sequencer drives an m ceiling into ``spread_path`` and the loop benches tie
+       it at 15.
+     - Not built yet, with finding 28 (``m_ramp_at_lock`` in ``signoff/pending``). The
+       loop benches start at m = 15 as before.
+   * - 41
+     - With 0.55 of the nominal charge at ss_hot the loop equations give 1.08 to 1.25
+       MHz against the 1.4 MHz floor, and the PFD's reset pulse is 289 ps.
+     - serious
+     - The lost charge is recovered until the delivered charge per unit of phase error
+       tracks the DC current, and ``loop_bw`` and ``phase_margin`` are judged on the
+       delivered law.
+     - ``pump_charge_tracking``, ``pfd_reset_width``, ``loop_bw``, ``phase_margin`` and
+       ``model_agreement`` at every corner.
+   * - 42
+     - When the reference returns, the watchdog releases at once and lock reads high for
+       1 to 3 ref periods.
+     - moderate
+     - The watchdog's flag is sticky until the sequencer leaves LOCKED.
+     - Not built yet, with finding 27 (``lost_reference`` in ``signoff/pending``).
+   * - 43
+     - A VCO that never starts makes every race silent, so a rule that reruns silent
+       races never ends.
+     - moderate
+     - One re-race only, and a second silent race raises cal_fail.
+     - Not built yet, with finding 30 (``silent_band`` in ``signoff/pending``).
