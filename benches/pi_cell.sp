@@ -9,16 +9,33 @@
 vdd_pi vdd_pi 0 {vdd}
 
 * QUADRATURE INPUTS
-* The divider's output as it drives the drawn cell at tt in the pi bench: 1.51 V common
-* mode, a 0.300 V differential fundamental at 1.5 GHz and a 0.043 V third harmonic 80
-* degrees ahead of it, with Q leading I by a quarter cycle. The swing fades in over the
-* first nanoseconds, because a source that started at its t = 0 value would leave the
-* coupling capacitors charged off their mean, to settle through 30 kohm during the codes.
-.param vcm=1.51 a1=0.150 a3=0.0217 w1={3.14159265358979*fvco} ph3={80*3.14159265358979/180} tfade=0.5n
-bip ip 0 v = {vcm} + (1 - exp(-time/{tfade}))*({a1}*sin({w1}*time) + {a3}*sin(3*{w1}*time + {ph3}))
-bin in 0 v = {vcm} - (1 - exp(-time/{tfade}))*({a1}*sin({w1}*time) + {a3}*sin(3*{w1}*time + {ph3}))
-bqp qp 0 v = {vcm} + (1 - exp(-time/{tfade}))*({a1}*cos({w1}*time) - {a3}*cos(3*{w1}*time + {ph3}))
-bqn qn 0 v = {vcm} - (1 - exp(-time/{tfade}))*({a1}*cos({w1}*time) - {a3}*cos(3*{w1}*time + {ph3}))
+* Each input is driven as div2's output latch drives it: a switched tail current into the
+* divider's own load (res_high_po W 6 L 10 to its supply, an 8 um MIM and 8 fF of wire).
+* The tail is 680 uA rather than div2's 1 mA, so that the fundamental into the drawn cell is
+* the 0.300 V differential that the pi bench gives at tt, because the latch's own devices
+* also load the node. Q leads I by a quarter cycle. The swing fades in over the first
+* nanoseconds, because a full swing from t = 0 would leave the coupling capacitors charged
+* off their mean, to settle through 30 kohm during the codes.
+.param itail=680u tswitch=30p tfade=0.5n period={2/fvco}
+vdd_div vdd_div 0 {vdd}
+vshape_i shape_i 0 pulse(-1 1 {period/2 - tswitch/2} {tswitch} {tswitch} {period/2 - tswitch} {period})
+vshape_q shape_q 0 pulse(-1 1 {period/4 - tswitch/2} {tswitch} {tswitch} {period/2 - tswitch} {period})
+bip ip 0 i = {itail/2}*(1 + (1 - exp(-time/{tfade}))*v(shape_i))
+bin in 0 i = {itail/2}*(1 - (1 - exp(-time/{tfade}))*v(shape_i))
+bqp qp 0 i = {itail/2}*(1 + (1 - exp(-time/{tfade}))*v(shape_q))
+bqn qn 0 i = {itail/2}*(1 - (1 - exp(-time/{tfade}))*v(shape_q))
+xrload_ip ip vdd_div 0 sky130_fd_pr__res_high_po W=6 L=10
+xrload_in in vdd_div 0 sky130_fd_pr__res_high_po W=6 L=10
+xrload_qp qp vdd_div 0 sky130_fd_pr__res_high_po W=6 L=10
+xrload_qn qn vdd_div 0 sky130_fd_pr__res_high_po W=6 L=10
+xcload_ip ip 0 sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1
+xcload_in in 0 sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1
+xcload_qp qp 0 sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1
+xcload_qn qn 0 sky130_fd_pr__cap_mim_m3_1 W=8 L=8 MF=1
+cwire_ip ip 0 8f
+cwire_in in 0 8f
+cwire_qp qp 0 8f
+cwire_qn qn 0 8f
 
 * BIAS
 * The bias cell's 50 uA design current into the mirror diode.

@@ -176,13 +176,18 @@ proc mos {name model w l row x left gate right {reach {}}} {
 # A column is a pfet over an nfet with one gate net. Outputs meet on a metal3 vertical
 # just right of the column, which also lands on the next stage's gate track.
 set column 1.2
-proc inverter {prefix x in out {slow 0}} {
+proc inverter {prefix x in out {slow 0} {columns 1}} {
+    global column
     if {$slow} {
         mos MP${prefix} pfet 1.2 0.5 PROW $x VDD $in $out
         mos MN${prefix} nfet 0.42 0.5 NROW $x VSS $in $out
     } else {
-        mos MP${prefix} pfet 1 0.15 PROW $x VDD $in $out
-        mos MN${prefix} nfet 0.5 0.15 NROW $x VSS $in $out
+        for {set i 0} {$i < $columns} {incr i} {
+            set xi [expr {$x + $column * $i}]
+            set part [expr {$i ? "_$i" : ""}]
+            mos MP${prefix}$part pfet 1 0.15 PROW $xi VDD $in $out
+            mos MN${prefix}$part nfet 0.5 0.15 NROW $xi VSS $in $out
+        }
     }
     vertical $out [expr {$x + 0.7}] {T M PD}
 }
@@ -214,18 +219,20 @@ proc mim {name side x net} {
 }
 
 # SIGN SLICE
-# The two sign chains fill the left region, ahead of the eight weight slices.
-set xl 4.0
-inverter SI [expr {$xl}] sign_i sign_i_b
+# The two sign chains fill the left region, ahead of the eight weight slices. Each late
+# sign line runs the whole array, so its driver takes two columns. The last Q driver sits
+# right of the VDD vertical, because the region left of it holds ten columns.
+set xl 0.9
+inverter SI $xl sign_i sign_i_b
 inverter SID1 [expr {$xl + 1.2}] sign_i_b sign_i_slow 1
-inverter SID2 [expr {$xl + 2.4}] sign_i_slow sign_i_late_b
-inverter SID3 [expr {$xl + 3.6}] sign_i_late_b sign_i_late
-inverter SQ [expr {$xl + 4.8}] sign_q sign_q_b
-inverter SQD1 [expr {$xl + 6.0}] sign_q_b sign_q_slow 1
-inverter SQD2 [expr {$xl + 7.2}] sign_q_slow sign_q_late_b
-inverter SQD3 [expr {$xl + 8.4}] sign_q_late_b sign_q_late
+inverter SID2 [expr {$xl + 2.4}] sign_i_slow sign_i_late_b 0 2
+inverter SID3 [expr {$xl + 4.8}] sign_i_late_b sign_i_late 0 2
+inverter SQ [expr {$xl + 7.2}] sign_q sign_q_b
+inverter SQD1 [expr {$xl + 8.4}] sign_q_b sign_q_slow 1
+inverter SQD2 [expr {$xl + 9.6}] sign_q_slow sign_q_late_b 0 2
+inverter SQD3 15.4 sign_q_late_b sign_q_late 0 2
 tap 0.25
-mim CDSI 5.685 4.0 sign_i_slow
+mim CDSI 5.685 5.2 sign_i_slow
 mim CDSQ 5.685 14.5 sign_q_slow
 
 # WEIGHT SLICES
