@@ -484,3 +484,17 @@ Edges lost behind the drawn output wiring
   again make about 160 fF on each output. In the CI run of eff7293 `div12` lost no edge at any
   corner. The fallback count at ss_hot still reads 1, with a residual of 0.51 cycles rather
   than a whole edge, and stays open in `signoff/pending`.
+
+Slow edges on the late sign lines
+---------------------------------
+
+- Seen: in a 22 ns transient of the extracted cell alone at ss_hot, with the inputs held at DC
+  and a sign-only step from code 7 to code 9, sign_i_late crossed mid-supply 3.98 ns after
+  sign_i with a 1.0 ns rise, and sign_i_late_b fell over 1.7 ns. A weight line (weight1_late)
+  switched in 1.26 ns with a 0.24 ns edge.
+- Cause: each late sign line runs the whole array and carries 42 to 52 fF of drawn wiring
+  and eight decode gates, and it was driven by a minimum inverter. The first driver also takes
+  its input from the slow delay node, so its own edge follows that ramp.
+- Fix: both line drivers of each chain are two units wide. The same run reads 3.35 ns with a
+  0.61 ns rise on sign_i_late and 2.86 ns with a 1.24 ns fall on sign_i_late_b. The fall on
+  sign_i_late_b shrank by only a quarter, so most of it seems to follow the slow input ramp.
