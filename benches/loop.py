@@ -4,7 +4,6 @@ import argparse
 import importlib
 import math
 import os
-import re
 import subprocess
 import sys
 import time
@@ -47,7 +46,7 @@ FIRST_REF = 1e-9
 SETTLING_START_EDGE = 9      # an update edge, so the codes move from the first fb period
 T_REF_FAST = 2e-9            # reference period before a whole-netlist loop starts
 MIN_SETUP_EDGES = 7          # ref edges the logic needs after reset to hold m = 15
-MIN_ALIGN_EDGES = 7          # slow ref edges before a whole-netlist loop starts, for the replica
+MIN_ALIGN_EDGES = 3          # slow ref edges before a whole-netlist loop starts, for the replica
 T_DIVIDER_RELEASE = 8e-9
 T_FREQUENCY_WINDOW = 12e-9   # VCO frequency before the second fb edge
 
@@ -204,28 +203,30 @@ def band_figures(header: Path, netlist: Path, work: Path, vdd: float) -> dict:
 
 
 def pi_law(header: Path, netlist: Path, work: Path) -> list:
-    """Phase of each interpolator code in codes, from the pi bench's deck at this corner."""
-    folder = work / "pi"
-    folder.mkdir(parents=True, exist_ok=True)
-    body = (ROOT / "benches" / "pi.sp").read_text().splitlines()
-    deck = folder / "pi_law.sp"
-    deck.write_text("\n".join([body[0], f".include {header}", f".include {netlist}", *body[1:]]) + "\n")
-    text = run_ngspice(deck)
-    errors = {}
-    for match in re.finditer(r"^code (\d+) phase \S+ error (\S+)", text, re.M):
-        errors[int(match.group(1))] = float(match.group(2))
-    if sorted(errors) != list(range(32)):
-        raise SimulationError(f"the pi deck gave {len(errors)} of 32 code phases, see {deck.with_suffix('.log')}")
-    # error is the delay in codes plus the code, so a code advances the output by code - error
-    return [code - errors[code] + errors[0] for code in range(32)]
+    """Output advance of each interpolator code in codes against code 0, from the model's own
+    interpolator run at this corner."""
+    from orange_sweep import model_params
+
+    try:
+        phases = model_params.pi_table(header, netlist, work / "pi")
+    except model_params.ParameterError as error:
+        raise SimulationError(str(error)) from None
+    return [float(phase - phases[0]) for phase in phases]
+
+
+def reference_alignment(header: Path, netlist: Path, vdd: float, work: Path) -> list:
+    """ref_align with its replica stages at this corner, as the model's parameter lines."""
+    from orange_sweep import model_params
+
+    try:
+        return model_params.reference_alignment(header, netlist, vdd, work / "align")
+    except model_params.ParameterError as error:
+        raise SimulationError(str(error)) from None
 
 
 def reference_delay(header: Path, netlist: Path, vdd: float, work: Path) -> float:
     """ref rise to ref_match rise through ref_align and its replica stages, at this corner."""
-    from orange_sweep import model_params
-
-    lines = model_params.reference_alignment(header, netlist, vdd, work / "align")
-    return {name: value for name, value, _ in lines}["ref_rise_delay_s"]
+    return {name: value for name, value, _ in reference_alignment(header, netlist, vdd, work)}["ref_rise_delay_s"]
 
 
 # LOGIC
@@ -789,16 +790,19 @@ def run_standin_check(header: Path, netlist: Path, vvp: Path, vdd: float, figure
 # MODEL
 
 def model_comparison(data: dict, t_loop_start: float, t_stop: float, vdd: float, figures: dict, mode: str,
-                     work: Path) -> dict:
-    """Runs the model's step response from the settling run's start when the model runner exists."""
+                     work: Path, given: dict) -> dict:
+    """Runs the model's step response from the settling run's start when the model runner exists.
+    given holds the parameter runs that this bench has already made at the corner."""
     try:
         model_run = importlib.import_module("orange_sweep.model_run")
         model_params = importlib.import_module("orange_sweep.model_params")
     except ImportError as error:
         print(f"loop bench: no model to compare ({error})", file=sys.stderr)
         return {}
+    usage = {}
     params = model_params.measure_parameters(Path(os.environ["SIGNOFF_HEADER"]), Path(os.environ["SIGNOFF_NETLIST"]),
-                                             vdd, work / "model")
+                                             vdd, work / "model", usage=usage,
+                                             measurements=model_params.STEP_RESPONSE, given=given)
     times, errors = pfd_errors(data, t_loop_start, t_stop, vdd)
     model_times, model_errors = model_run.step_response(params, work / "model", mode, float(errors[0]),
                                                          figures["vctrl_lock"], figures["band"],
@@ -809,7 +813,8 @@ def model_comparison(data: dict, t_loop_start: float, t_stop: float, vdd: float,
     inside = offset <= model_times[-1] - model_times[0]
     expected = np.interp(offset[inside], model_times - model_times[0], model_errors)
     gap = np.max(np.abs(errors[inside] - expected))
-    return {"model_error_pct": f"{100 * gap / abs(errors[0]):.1f}"}
+    return {"model_error_pct": f"{100 * gap / abs(errors[0]):.1f}",
+            "model_params_cpu_s": f"{sum(usage.values()):.0f}"}
 
 
 # MAIN
@@ -832,10 +837,11 @@ def main() -> int:
     with ThreadPoolExecutor(max_workers=3) as pool:
         band_job = pool.submit(band_figures, header, netlist, work, vdd)
         law_job = pool.submit(pi_law, header, netlist, work)
-        align_job = pool.submit(reference_delay, header, netlist, vdd, work)
+        align_job = pool.submit(reference_alignment, header, netlist, vdd, work)
         vvp = logic_vvp(args.mode, work)
         figures = band_job.result()
-        delay = align_job.result()
+        alignment = align_job.result()
+        delay = {name: value for name, value, _ in alignment}["ref_rise_delay_s"]
         transistor_job = pool.submit(run_whole, "transistor", header, netlist, vvp, vdd, figures, work,
                                      TRANSISTOR_ERROR, TRANSISTOR_CYCLES * T_REF + T_REF / 2, delay)
         print(f"kvco_mhz_v = {figures['kvco'] / 1e6:.2f}")
@@ -863,7 +869,9 @@ def main() -> int:
             # A model that cannot run leaves model_error_pct unprinted, so its row fails, while
             # the loop's own figures still stand.
             try:
-                model = model_comparison(settling, t_start, t_stop, vdd, figures, args.mode, work)
+                phases = np.array(law) - np.mean(law)
+                given = {"pi_table": phases, "reference_alignment": alignment, "vctrl_load": figures["c_vco"]}
+                model = model_comparison(settling, t_start, t_stop, vdd, figures, args.mode, work, given)
             except Exception as error:  # noqa: BLE001
                 print(f"loop bench: the model comparison failed: {error}", file=sys.stderr)
                 model = {}

@@ -306,3 +306,64 @@ def test_pi_garbled_phase_fails():
     text = pi_text(np.arange(32)).replace("code 7 phase 7", "code 7 phase nan")
     with pytest.raises(ParameterError):
         mp.pi_phases(text)
+
+
+# PARAMETER FOLDER FROM GIVEN RESULTS
+
+def given_results():
+    levels = np.array(mp.VCO_LEVELS)
+    curve = lambda band: 3.2e9 - 13e6 * band + 100e6 * (levels - 1.1)
+    pump_levels = np.array(mp.PUMP_LEVELS)
+    current = np.full(pump_levels.size, 100e-6)
+    return {
+        "vco_table": {0: (levels, curve(0)), 31: (levels, curve(31))},
+        "pi_table": np.arange(32) - 15.5,
+        "div12_latency": (0.6e-9, 9, 0.1e-9),
+        "reference_alignment": [("ref_rise_delay_s", 1.2e-9, ".6e"), ("ref_fall_delay_s", 2.0e-9, ".6e"),
+                                ("release_delay_s", 0.1e-9, ".6e")],
+        "vctrl_load": 0.53e-12,
+        "pump": (pump_levels, {mp.TRIM: current * 1.01}, {mp.TRIM: current}, None),
+        "leak": (None, {}, {}, np.array([-2e-12, -2e-12])),
+        "filter": (27e3, 19.2e-12, 0.44e-12),
+        "pfd_reset": 200e-12,
+    }
+
+
+def header(tmp_path):
+    path = tmp_path / "header.spice"
+    path.write_text("* tt\n.temp 25\n")
+    return path
+
+
+def test_folder_from_given_results(tmp_path):
+    from orange_sweep import model_run
+
+    folder = mp.measure_parameters(header(tmp_path), tmp_path / "cells.spice", 1.8, tmp_path / "params",
+                                   measurements=(), given=given_results())
+    read = model_run.check_folder(folder)
+    values = read["values"]
+    assert values["vco_start_s"] == 0
+    assert values["c_vco_f"] == pytest.approx(0.53e-12)
+    assert values["ref_rise_delay_s"] == pytest.approx(1.2e-9)
+    assert values["mismatch_pct"] == pytest.approx(100 * 0.01 / 1.005, rel=1e-3)
+    assert values["kvco_low_hz_v"] == pytest.approx(100e6, rel=0.05)
+    assert read["pi"] == pytest.approx(np.arange(32) - 15.5, abs=1e-4)
+    assert "not measured" in (folder / "model_params.txt").read_text()
+
+
+def test_step_response_set_leaves_out_only_the_start():
+    assert set(mp.EVERY_MEASUREMENT) - set(mp.STEP_RESPONSE) == {"vco_start"}
+
+
+def test_unknown_measurement_fails(tmp_path):
+    with pytest.raises(ParameterError, match="no measurement named"):
+        mp.measure_parameters(header(tmp_path), tmp_path / "cells.spice", 1.8, tmp_path / "params",
+                              measurements=("vco_tabel",), given=given_results())
+
+
+def test_measurement_neither_taken_nor_given_fails(tmp_path):
+    given = given_results()
+    del given["pump"]
+    with pytest.raises(ParameterError, match="pump"):
+        mp.measure_parameters(header(tmp_path), tmp_path / "cells.spice", 1.8, tmp_path / "params",
+                              measurements=(), given=given)

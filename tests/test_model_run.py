@@ -254,3 +254,19 @@ def test_step_response_sees_half_the_pump(tmp_path):
     count = min(full.size, half_errors.size)
     assert times[count - 1] > 1.5e-6
     assert np.max(np.abs(full[:count] - half_errors[:count])) > 0.2 * 1e-9
+
+
+def test_step_response_does_not_depend_on_the_start_time(tmp_path):
+    # The loop bench's comparison writes vco_start_s as zero, which is safe only while the
+    # step response is placed on fb's own edges.
+    zero = copy_case(tmp_path, "zero_start")
+    text = (IDEAL / "model_params.txt").read_text()
+    assert "vco_start_s 100e-9" in text
+    (zero / "model_params.txt").write_text(text.replace("vco_start_s 100e-9", "vco_start_s 0"))
+    band, vctrl = lock_point()
+    runs = [model_run.step_response(folder, tmp_path / name, "pi", 1e-9, vctrl, band, 0.5e-6)
+            for name, folder in (("measured", IDEAL), ("zero", zero))]
+    (times, errors), (zero_times, zero_errors) = runs
+    assert times.size == zero_times.size > 60
+    assert np.max(np.abs(times - zero_times)) < 1e-15
+    assert np.max(np.abs(errors - zero_errors)) < 0.1e-12

@@ -76,6 +76,15 @@ T_EDGE = 30e-12
 R_SOURCE = 300
 PFD_PERIODS = 4                     # the last two are measured
 
+# MEASUREMENT SETS
+# The model bench takes every measurement. The loop bench's step response starts with the VCO
+# running, so it leaves out the VCO start time, which is written as zero.
+EVERY_MEASUREMENT = ("vco_table", "pi_table", "div12_latency", "reference_alignment", "vco_start",
+                     "vctrl_load", "pump", "leak", "filter", "pfd_reset")
+STEP_RESPONSE = ("vco_table", "pi_table", "div12_latency", "reference_alignment", "vctrl_load",
+                 "pump", "leak", "filter", "pfd_reset")
+OPTIONAL = ("vco_start",)
+
 FAILURE = re.compile(r"^(?!code ).*(\berror\b|Timestep too small|simulation\(s\) aborted|no such vector|"
                      r"Too (few|many) parameters|failed!).*$", re.M | re.I)
 
@@ -706,14 +715,25 @@ def _timed(function, *arguments):
     return result, children + time.process_time() - own
 
 
-def measure_parameters(header, netlist, vdd, work, workers=WORKERS, usage=None):
-    """The parameter folder. usage, when given, is filled with each measurement's CPU seconds."""
+def measure_parameters(header, netlist, vdd, work, workers=WORKERS, usage=None,
+                       measurements=EVERY_MEASUREMENT, given=None):
+    """The parameter folder from the measurements named. given holds results that the caller
+    has already taken at this corner, by measurement name, in the form the measurement returns.
+    usage, when given, is filled with each measurement's CPU seconds."""
     header, netlist, work = Path(header), Path(netlist), Path(work)
     work.mkdir(parents=True, exist_ok=True)
     vdd = float(vdd)
     temperature = read_temperature(header)
     runs = work / "runs"
     usage = {} if usage is None else usage
+    given = dict(given or {})
+    unknown = sorted(set(measurements).union(given) - set(EVERY_MEASUREMENT))
+    if unknown:
+        raise ParameterError(f"no measurement named {', '.join(unknown)}")
+    missing = [name for name in EVERY_MEASUREMENT
+               if name not in measurements and name not in given and name not in OPTIONAL]
+    if missing:
+        raise ParameterError(f"the model needs {', '.join(missing)}, neither measured nor given")
     jobs = {}
 
     # The tables are written as soon as they are measured, and model_params.txt last, so a
@@ -721,9 +741,12 @@ def measure_parameters(header, netlist, vdd, work, workers=WORKERS, usage=None):
     (work / "model_params.txt").unlink(missing_ok=True)
     with ProcessPoolExecutor(max_workers=workers) as pool:
         def submit(name, function, *arguments):
-            jobs[name] = pool.submit(_timed, function, *arguments)
+            if name in measurements and name not in given:
+                jobs[name] = pool.submit(_timed, function, *arguments)
 
         def result(name):
+            if name in given:
+                return given[name]
             value, usage[name] = jobs[name].result()
             return value
 
@@ -758,7 +781,8 @@ def measure_parameters(header, netlist, vdd, work, workers=WORKERS, usage=None):
         up, down = up[TRIM], down[TRIM]
         leak = float(result("leak")[3][0])
         resistance, c1, c2 = result("filter")
-        start, _ = result("vco_start")
+        started = "vco_start" in jobs or "vco_start" in given
+        start = result("vco_start")[0] if started else 0.0
         reset = result("pfd_reset")
     mismatch = pump_mismatch(levels, up, down)
     write_table(work / "pump_table.txt", f"vctrl_v i_up_a i_dn_a, trim {TRIM}, magnitudes",
@@ -783,12 +807,15 @@ def measure_parameters(header, netlist, vdd, work, workers=WORKERS, usage=None):
         "# mismatch_pct: largest |i_up - i_dn| over their mean, "
         f"{MISMATCH_RANGE[0]:g} to {MISMATCH_RANGE[1]:g} V",
         f"# vco_start_s: from en to {START_AMPLITUDE:.0%} of the final swing with every later cycle "
-        f"within {START_FREQUENCY:.1%} of the settled frequency, at vctrl_lock_v in band_lock",
+        f"within {START_FREQUENCY:.1%} of the settled frequency, at vctrl_lock_v in band_lock"
+        if started else "# vco_start_s is not measured here and reads zero",
         f"# div12_latency_s: from the divider release (rst_div falling) to the first fb rise, "
         f"{F_PI / 1e9:g} GHz input, {cycles} input rises counted, fb {last_edge * 1e12:.0f} ps after the last",
         f"# kvco at {KVCO_POINTS[0]:g} and {KVCO_POINTS[1]:g} V in band_lock, the slowest band above "
         f"{F_TARGET / 1e9:g} GHz at {SEARCH_LEVEL:g} V",
     ]
+    if given:
+        notes.append(f"# taken by the caller at this corner: {', '.join(sorted(given))}")
     lines = notes + [f"{name} {format(value, spec)}" for name, value, spec in parameters]
     (work / "model_params.txt").write_text("\n".join(lines) + "\n")
     return work
