@@ -15,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "python"))
 
-from orange_sweep import measure, vco_char  # noqa: E402
+from orange_sweep import measure, model_params, vco_char  # noqa: E402
 
 F_VCO = 3.0e9
 F_REF = 125e6
@@ -205,8 +205,6 @@ def band_figures(header: Path, netlist: Path, work: Path, vdd: float) -> dict:
 def pi_law(header: Path, netlist: Path, work: Path) -> list:
     """Output advance of each interpolator code in codes against code 0, from the model's own
     interpolator run at this corner."""
-    from orange_sweep import model_params
-
     try:
         phases = model_params.pi_table(header, netlist, work / "pi")
     except model_params.ParameterError as error:
@@ -216,8 +214,6 @@ def pi_law(header: Path, netlist: Path, work: Path) -> list:
 
 def reference_alignment(header: Path, netlist: Path, vdd: float, work: Path) -> list:
     """ref_align with its replica stages at this corner, as the model's parameter lines."""
-    from orange_sweep import model_params
-
     try:
         return model_params.reference_alignment(header, netlist, vdd, work / "align")
     except model_params.ParameterError as error:
@@ -851,6 +847,7 @@ def main() -> int:
         law = law_job.result()
         print(f"ref_match_delay_ns = {delay * 1e9:.3f}")
         print(f"pi_law_worst_codes = {max(abs(value - code) for code, value in enumerate(law)):.3f}")
+        print(f"pi_law_cpu_s = {model_params.CPU_SECONDS[work / 'pi' / 'pi.sp']:.0f}")
         settling_job = pool.submit(run_settling, "settling", header, netlist, vvp, vdd, figures, law, work,
                                    INITIAL_ERROR, RUN_LENGTH, delay)
 

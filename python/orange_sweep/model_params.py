@@ -291,6 +291,9 @@ def pi_phases(text):
 
 # NGSPICE
 
+CPU_SECONDS = {}                    # each deck's own ngspice CPU time, by deck path
+
+
 def _run(deck, lines):
     deck.parent.mkdir(parents=True, exist_ok=True)
     deck.write_text("\n".join(lines) + "\n")
@@ -300,11 +303,15 @@ def _run(deck, lines):
         environment["SPICE_USERINIT_DIR"] = str(deck.parent)
     log = deck.with_suffix(".log")
     with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=environment,
-                                stdout=handle, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, env=environment,
+                                   stdout=handle, stderr=subprocess.STDOUT)
+        # wait4 gives this child's own CPU time while other runs go on in other threads
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    CPU_SECONDS[Path(deck)] = usage.ru_utime + usage.ru_stime
     text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise ParameterError(f"ngspice exited with {result.returncode} on {deck}, see {log}")
+    if process.returncode != 0:
+        raise ParameterError(f"ngspice exited with {process.returncode} on {deck}, see {log}")
     failure = FAILURE.search(text)
     if failure:
         raise ParameterError(f"ngspice failed on {deck}: {failure.group(0).strip()[:200]}, see {log}")
