@@ -809,8 +809,10 @@ def model_comparison(data: dict, t_loop_start: float, t_stop: float, vdd: float,
     inside = offset <= model_times[-1] - model_times[0]
     expected = np.interp(offset[inside], model_times - model_times[0], model_errors)
     gap = np.max(np.abs(errors[inside] - expected))
-    return {"model_error_pct": f"{100 * gap / abs(errors[0]):.1f}",
-            "model_params_cpu_s": f"{sum(usage.values()):.0f}"}
+    figures = {"model_error_pct": f"{100 * gap / abs(errors[0]):.1f}",
+               "model_params_cpu_s": f"{sum(usage.values()):.0f}"}
+    figures.update({f"model_params_cpu_s_{name}": f"{seconds:.0f}" for name, seconds in usage.items()})
+    return figures
 
 
 # MAIN
