@@ -202,13 +202,17 @@ def band_figures(header: Path, netlist: Path, work: Path, vdd: float) -> dict:
             "curve": list(zip(grid, curve))}
 
 
-def pi_law(header: Path, netlist: Path, work: Path) -> list:
-    """Output advance of each interpolator code in codes against code 0, from the model's own
-    interpolator run at this corner."""
+def pi_law(header: Path, netlist: Path, work: Path) -> np.ndarray:
+    """Output advance of each interpolator code in codes, with the mean offset from the code
+    removed, from the model's own interpolator run at this corner."""
     try:
-        phases = model_params.pi_table(header, netlist, work / "pi")
+        return model_params.pi_table(header, netlist, work / "pi")
     except model_params.ParameterError as error:
         raise SimulationError(str(error)) from None
+
+
+def code_law(phases) -> list:
+    """The interpolator law that the stand-in follows, in codes against code 0."""
     return [float(phase - phases[0]) for phase in phases]
 
 
@@ -846,7 +850,8 @@ def main() -> int:
         print(f"vctrl_lock_v = {figures['vctrl_lock']:.4f}")
         print(f"c_vco_ff = {figures['c_vco'] * 1e15:.1f}")
         print(f"band = {figures['band']}")
-        law = law_job.result()
+        phases = law_job.result()
+        law = code_law(phases)
         print(f"ref_match_delay_ns = {delay * 1e9:.3f}")
         print(f"pi_law_worst_codes = {max(abs(value - code) for code, value in enumerate(law)):.3f}")
         print(f"pi_law_cpu_s = {model_params.CPU_SECONDS[work / 'pi' / 'pi.sp']:.0f}")
@@ -868,7 +873,6 @@ def main() -> int:
             # A model that cannot run leaves model_error_pct unprinted, so its row fails, while
             # the loop's own figures still stand.
             try:
-                phases = np.array(law) - np.mean(law)
                 given = {"pi_table": phases, "reference_alignment": alignment, "vctrl_load": figures["c_vco"]}
                 model = model_comparison(settling, t_start, t_stop, vdd, figures, args.mode, work, given)
             except Exception as error:  # noqa: BLE001

@@ -83,7 +83,7 @@ def block_figures(header: Path, netlist: Path, work: Path, vdd: float):
         band_job = pool.submit(loop.band_figures, header, netlist, work, vdd)
         law_job = pool.submit(loop.pi_law, header, netlist, work)
         figures = band_job.result()
-        law = law_job.result()
+        law = loop.code_law(law_job.result())
     cache.write_text(json.dumps({"key": key, "figures": figures, "law": law}))
     return figures, law
 

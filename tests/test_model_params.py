@@ -317,7 +317,7 @@ def given_results():
     current = np.full(pump_levels.size, 100e-6)
     return {
         "vco_table": {0: (levels, curve(0)), 31: (levels, curve(31))},
-        "pi_table": np.arange(32) - 15.5,
+        "pi_table": np.arange(32) + 0.2 * np.sin(np.arange(32) * np.pi / 8),
         "div12_latency": (0.6e-9, 9, 0.1e-9),
         "reference_alignment": [("ref_rise_delay_s", 1.2e-9, ".6e"), ("ref_fall_delay_s", 2.0e-9, ".6e"),
                                 ("release_delay_s", 0.1e-9, ".6e")],
@@ -347,8 +347,13 @@ def test_folder_from_given_results(tmp_path):
     assert values["ref_rise_delay_s"] == pytest.approx(1.2e-9)
     assert values["mismatch_pct"] == pytest.approx(100 * 0.01 / 1.005, rel=1e-3)
     assert values["kvco_low_hz_v"] == pytest.approx(100e6, rel=0.05)
-    assert read["pi"] == pytest.approx(np.arange(32) - 15.5, abs=1e-4)
+    assert read["pi"] == pytest.approx(np.arange(32) + 0.2 * np.sin(np.arange(32) * np.pi / 8), abs=1e-4)
     assert "not measured" in (folder / "model_params.txt").read_text()
+
+    # the model itself must run on the folder
+    band, vctrl = model_run.search_band(read["vco"]), values["vctrl_lock_v"]
+    times, errors = model_run.step_response(folder, tmp_path / "step", "pi", 1e-9, vctrl, band, 0.2e-6)
+    assert times.size > 20 and errors[0] == pytest.approx(1e-9, abs=10e-12)
 
 
 def test_step_response_set_leaves_out_only_the_start():
