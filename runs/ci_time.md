@@ -1,0 +1,87 @@
+# CI time
+
+The CI runs `make ci`, which builds the netlists, logic and drawn interpolator, runs the unit
+tests and then `signoff run` on `signoff/orange_sweep.toml` and `signoff/pi.toml` side by side.
+The clean-clone run of 1ab81ce took 3567 s alone on 8 cores and 372 CPU-minutes. We aim at
+300 CPU-minutes and 45 minutes of wall time alone on 8 cores, with no check eased.
+
+## Cuts in the loop benches
+
+- The transistor run starts its loop after three slow reference edges instead of seven. In every
+  run below `ref_match` followed `ref` by its replica delay from the first slow edge on, and
+  `check_alignment` passed. At tt the run now simulates 142 ns instead of 174 ns (loop start at
+  50 ns instead of 82 ns), and the loop part is unchanged (11.5 reference periods).
+- The interpolator law of both loop benches comes from the model's own interpolator run
+  (`model_params.pi_table`, 3.5 ns codes and 13 ps steps) instead of the whole `pi` bench deck.
+  On the schematic that run cost about 175 CPU-s against 297 CPU-s for the bench deck at tt, a
+  ratio of 0.59.
+- The model comparison of `loop_pi` measures only the step response's parameters
+  (`model_params.STEP_RESPONSE`). The VCO start time is left out and written as zero, because
+  the step response is placed on fb's own edges. A model test shows its errors move by 0.001 ps
+  between 100 ns and zero. The interpolator table, the reference alignment and the VCO's load on
+  vctrl are passed in from the bench's own runs at the same corner.
+
+## Runs
+
+Each run is `signoff sim signoff/orange_sweep.toml BENCH --corner CORNER` on this branch,
+schematic with the interpolator extracted. The machine was shared with other work at a load
+of 9 to 12 on 8 cores, so every CPU figure here reads higher than it would alone. At tt the
+settling run took 818 CPU-s here against 366 to 492 CPU-s alone in the table further down.
+
+| Figure | loop_pi tt | loop_pi ff_cold | loop_fallback ss_hot |
+|---|---|---|---|
+| loop start, stop of the transistor run (ns) | 50.0, 142.0 | 49.9, 141.8 | SS_START |
+| ref_match_delay_ns | 1.004 | 0.825 | SS_DELAY |
+| pi_law_worst_codes | 0.709 | 1.003 | SS_LAW |
+| lock_ns | 896.0 | 824.0 | SS_LOCK |
+| phase_error_ps | 22.6 | 48.2 | SS_PHASE |
+| fout_ppm | −4890.2 | −4883.3 | SS_FOUT |
+| transistor_count_error (residual) | 0 (0.124) | 0 (0.124) | SS_COUNT |
+| transistor_correction, C1 rise | 1, 10.97 mV | 1, 18.00 mV | SS_CORR |
+| transistor_error_first_ps, last | 312.8, 154.4 | 324.8, 142.8 | SS_ERR |
+| power_mw | 24.675 | 27.773 | SS_POWER |
+| standin_error_ps | 29.2 | 34.1 | SS_STANDIN |
+| model_error_pct | 8.1 | 15.8 | |
+| pi_law_cpu_s | not recorded | 273 | SS_LAWCPU |
+| model_params_cpu_s (VCO table) | 152 (90) | 188 (124) | |
+| settling_cpu_s | 818 | 947 | SS_SETCPU |
+| transistor_cpu_s | 1002 | 1116 | SS_TRCPU |
+| standin_cpu_s | 47 | 64 | SS_STCPU |
+| cpu_s | 2468 | 2871 | SS_CPU |
+| wall_s | 1699 | 2250 | SS_WALL |
+
+The model comparison at tt failed in the run itself, because the bench handed the model its
+interpolator table shifted by the law's mean, which the model rejected. The fixed code was then
+run on the same settling run, header and cells, outside signoff (`model_error_pct` and the
+parameter CPU in the tt column come from that run, with one worker).
+
+The README's figures for the same design (clean-clone CI of eff7293, six loop runs side by side
+on eight cores) were: at tt lock 896 ns, phase error 28.8 ps, −4891.7 ppm, power 24.7 mW,
+standin_pi 28.9 ps and model_agreement 8.4 %; at ff_cold 792 ns, 47.6 ps, −4884.7 ppm, 27.8 mW,
+35.4 ps and 15.9 %. A settling run then cost 831 to 1039 CPU-s and a transistor run 1230 to
+1421 CPU-s.
+
+## Expected total
+
+CPU-minutes alone on 8 cores. The first column is the table measured on a clean clone of
+1ab81ce, taken at the middle of each measured range. The changes of the other branches are
+estimates from their own figures or from device counts, and are marked so.
+
+| Bench | Runs | Before, each | Change | After, each | After, total |
+|---|---|---|---|---|---|
+| `vco`, `pfd_cp`, `div12` | 9 | 4.4 | charge law in `pfd_cp` (pump, estimate +1.5 a run), second retime flop in `div12` (retime, estimate +10 %) | 5.0 | 45 |
+| `pi`, 3 corners and 10 samples | 13 | 5.0 | KLU (pi, 297 to 229 CPU-s at tt on the schematic) | 3.85 | 50 |
+| `model` | 3 | 7.0 | KLU in its interpolator table (−0.7), charge law (pump, estimate +1.5), pushing transients (budget, estimate +1.5) | 9.3 | 28 |
+| `loop_pi` block figures, law and model comparison | 3 | 14 | law on the model's settings (−2.05) and KLU (−0.7), model comparison on the step response's parameters (−4.2), charge law (pump, estimate +1.5) | 8.6 | 26 |
+| `loop_fallback` block figures and law | 3 | 9 | law on the model's settings (−2.05) and KLU (−0.7) | 6.25 | 19 |
+| loop benches, settling run | 6 | 7.15 | none | 7.15 | 43 |
+| loop benches, transistor run | 6 | 14.25 | pre-run cut (× 0.82), second retime flop (retime, estimate × 1.15) | 13.4 | 81 |
+| `logic`, `reset` | 2 | under 1 | none | under 1 | 1 |
+| faults, rerun at three corners | 9 | 5.95 | KLU in the interpolator fault's deck (−1.4 on three runs), model fault with the larger `model` bench (+2.3 on three runs) | 6.25 | 56 |
+| total | | | | | 349 |
+
+## Not met
+
+The expected total misses the 300 CPU-minute aim. The parts left are the transistor runs, the
+`pi` bench with its mismatch samples, and the faults, which rerun whole benches at three
+corners.
