@@ -7,19 +7,25 @@ The clean-clone run of 1ab81ce took 3567 s alone on 8 cores and 372 CPU-minutes.
 
 ## Cuts in the loop benches
 
-- The transistor run starts its loop after three slow reference edges instead of seven. In every
-  run below `ref_match` followed `ref` by its replica delay from the first slow edge on, and
-  `check_alignment` passed. At tt the run now simulates 142 ns instead of 174 ns (loop start at
-  50 ns instead of 82 ns), and the loop part is unchanged (11.5 reference periods).
+- The transistor run starts its loop after three slow reference edges instead of seven. At tt
+  the loop now starts at 50.0 ns and the run stops at 142.0 ns, against 82.1 ns and 174.1 ns in
+  a run of the same tree before the change (stopped once its loop had started). The loop part is
+  unchanged at 11.5 reference periods, so the run simulates 18 % less time. In every run below
+  `ref_match` followed `ref` by its replica delay from the first slow edge on, and
+  `check_alignment` passed on the two edges before the start.
 - The interpolator law of both loop benches comes from the model's own interpolator run
   (`model_params.pi_table`, 3.5 ns codes and 13 ps steps) instead of the whole `pi` bench deck.
-  On the schematic that run cost about 175 CPU-s against 297 CPU-s for the bench deck at tt, a
-  ratio of 0.59.
+  Earlier runs on the schematic at tt put these at about 175 and 297 CPU-s, a ratio of 0.59.
 - The model comparison of `loop_pi` measures only the step response's parameters
   (`model_params.STEP_RESPONSE`). The VCO start time is left out and written as zero, because
-  the step response is placed on fb's own edges. A model test shows its errors move by 0.001 ps
-  between 100 ns and zero. The interpolator table, the reference alignment and the VCO's load on
-  vctrl are passed in from the bench's own runs at the same corner.
+  the step response is placed on fb's own edges. On the ideal test folder the step response moves
+  by 0.001 ps when the start time goes from 100 ns to zero, and a unit test holds it under
+  0.1 ps. The divider latency stays in, since 900 ps in place of 217 ps moved the same response
+  by 4.2 ps. The interpolator table, the reference alignment and the VCO's load on vctrl are
+  passed in from the bench's own runs at the same corner.
+
+We kept a third slow edge as margin. With two, the loop would start one period earlier, which
+saves about 5 % of the run.
 
 ## Runs
 
@@ -63,9 +69,15 @@ standin_pi 28.9 ps and model_agreement 8.4 %; at ff_cold 792 ns, 47.6 ps, −488
 
 ## Expected total
 
-CPU-minutes alone on 8 cores. The first column is the table measured on a clean clone of
-1ab81ce, taken at the middle of each measured range. The changes of the other branches are
-estimates from their own figures or from device counts, and are marked so.
+CPU-minutes alone on 8 cores. The column before the change takes the middle of each range
+measured on a clean clone of 1ab81ce, which adds up to 377 against the 372 measured. The loop
+benches' range of 8 to 15 is split as 14 for `loop_pi`, which carries the model comparison, and
+9 for `loop_fallback`. The model comparison measured the whole parameter set before, about the
+`model` bench's own parameter runs (6 CPU-minutes), and now costs 152 and 188 CPU-s here,
+which we take as 1.8 CPU-minutes alone. The pre-run cut is taken as the 0.82 ratio of
+simulated time. Changes made on other branches are estimates, from their own figures where
+they exist (KLU) and otherwise from device counts or run lengths, and are marked with the
+branch.
 
 | Bench | Runs | Before, each | Change | After, each | After, total |
 |---|---|---|---|---|---|
@@ -80,8 +92,17 @@ estimates from their own figures or from device counts, and are marked so.
 | faults, rerun at three corners | 9 | 5.95 | KLU in the interpolator fault's deck (−1.4 on three runs), model fault with the larger `model` bench (+2.3 on three runs) | 6.25 | 56 |
 | total | | | | | 349 |
 
+The cuts on this branch alone bring the middle figures from 377 to about 337 CPU-minutes:
+12.6 from the model comparison, 12.3 from the interpolator law and 15.4 from the pre-run.
+We have not run the whole sign-off, so the wall time is not measured. With the loop benches
+queued first, a loop bench needs about 17 minutes of its own (block runs, then the transistor
+run beside the settling run), and 349 CPU-minutes spread over 8 cores take at least 44 minutes,
+so the wall time should land near the 45-minute aim only if the faults, which run last, fill
+the cores.
+
 ## Not met
 
-The expected total misses the 300 CPU-minute aim. The parts left are the transistor runs, the
-`pi` bench with its mismatch samples, and the faults, which rerun whole benches at three
-corners.
+The expected total of 349 CPU-minutes misses the 300 CPU-minute aim by about 50. The largest
+parts left are the transistor runs (81), the faults, which rerun whole benches at three corners
+(56), the `pi` bench with its mismatch samples (50) and the settling runs (43), in which the
+`ref_align` replica about doubled the cost.
