@@ -36,35 +36,41 @@ settling run took 818 CPU-s here against 366 to 492 CPU-s alone in the table fur
 
 | Figure | loop_pi tt | loop_pi ff_cold | loop_fallback ss_hot |
 |---|---|---|---|
-| loop start, stop of the transistor run (ns) | 50.0, 142.0 | 49.9, 141.8 | SS_START |
-| ref_match_delay_ns | 1.004 | 0.825 | SS_DELAY |
-| pi_law_worst_codes | 0.709 | 1.003 | SS_LAW |
-| lock_ns | 896.0 | 824.0 | SS_LOCK |
-| phase_error_ps | 22.6 | 48.2 | SS_PHASE |
-| fout_ppm | −4890.2 | −4883.3 | SS_FOUT |
-| transistor_count_error (residual) | 0 (0.124) | 0 (0.124) | SS_COUNT |
-| transistor_correction, C1 rise | 1, 10.97 mV | 1, 18.00 mV | SS_CORR |
-| transistor_error_first_ps, last | 312.8, 154.4 | 324.8, 142.8 | SS_ERR |
-| power_mw | 24.675 | 27.773 | SS_POWER |
-| standin_error_ps | 29.2 | 34.1 | SS_STANDIN |
+| loop start, stop of the transistor run (ns) | 50.0, 142.0 | 49.9, 141.8 | 50.2, 142.2 |
+| ref_match_delay_ns | 1.004 | 0.825 | 1.197 |
+| pi_law_worst_codes | 0.709 | 1.003 | 0.782 |
+| lock_ns | 896.0 | 824.0 | 200.0 |
+| phase_error_ps | 22.6 | 48.2 | 176.8 |
+| fout_ppm | −4890.2 | −4883.3 | −4917.0 |
+| transistor_count_error (residual) | 0 (0.124) | 0 (0.124) | 1 (0.511), a known miss |
+| transistor_correction, C1 rise | 1, 10.97 mV | 1, 18.00 mV | 1, 10.48 mV |
+| transistor_error_first_ps, last | 312.8, 154.4 | 324.8, 142.8 | 305.2, 209.3 |
+| power_mw | 24.675 | 27.773 | 23.099 |
+| standin_error_ps | 29.2 | 34.1 | 144.1 (no row in this mode) |
 | model_error_pct | 8.1 | 15.8 | |
-| pi_law_cpu_s | not recorded | 273 | SS_LAWCPU |
+| pi_law_cpu_s | not recorded | 273 | 257 |
 | model_params_cpu_s (VCO table) | 152 (90) | 188 (124) | |
-| settling_cpu_s | 818 | 947 | SS_SETCPU |
-| transistor_cpu_s | 1002 | 1116 | SS_TRCPU |
-| standin_cpu_s | 47 | 64 | SS_STCPU |
-| cpu_s | 2468 | 2871 | SS_CPU |
-| wall_s | 1699 | 2250 | SS_WALL |
+| settling_cpu_s | 818 | 947 | 758 |
+| transistor_cpu_s | 1002 | 1116 | 973 |
+| standin_cpu_s | 47 | 64 | 45 |
+| cpu_s | 2468 | 2871 | 2252 |
+| wall_s | 1699 | 2250 | 1715 |
 
 The model comparison at tt failed in the run itself, because the bench handed the model its
 interpolator table shifted by the law's mean, which the model rejected. The fixed code was then
 run on the same settling run, header and cells, outside signoff (`model_error_pct` and the
-parameter CPU in the tt column come from that run, with one worker).
+parameter CPU in the tt column come from that run, with one worker). The tt cpu_s includes the
+parameter runs of the failed comparison.
+
+At ss_hot in fallback mode the count row reads 1 with a residual of 0.511, as in the second
+attempt of `runs/loop_count_fallback.md`, and the stand-in's fb edges differ from the
+transistors' by 144.1 ps. A half-step counted in the next period moves one fb edge by up to half
+a VCO cycle (167 ps), which is the likely cause of both, not shown here.
 
 The README's figures for the same design (clean-clone CI of eff7293, six loop runs side by side
 on eight cores) were: at tt lock 896 ns, phase error 28.8 ps, −4891.7 ppm, power 24.7 mW,
 standin_pi 28.9 ps and model_agreement 8.4 %; at ff_cold 792 ns, 47.6 ps, −4884.7 ppm, 27.8 mW,
-35.4 ps and 15.9 %. A settling run then cost 831 to 1039 CPU-s and a transistor run 1230 to
+35.4 ps and 15.9 %; in fallback mode at ss_hot 200 ns, 171.9 ps and −4916.7 ppm. A settling run then cost 831 to 1039 CPU-s and a transistor run 1230 to
 1421 CPU-s.
 
 ## Expected total
