@@ -32,7 +32,7 @@ saves about 5 % of the run.
 Each run is `signoff sim signoff/orange_sweep.toml BENCH --corner CORNER` on this branch,
 schematic with the interpolator extracted. The machine was shared with other work at a load
 of 9 to 12 on 8 cores, so every CPU figure here reads higher than it would alone. At tt the
-settling run took 818 CPU-s here against 366 to 492 CPU-s alone in the table further down.
+settling run took 818 CPU-s here, while the six settling runs took 366 to 492 CPU-s each alone.
 
 | Figure | loop_pi tt | loop_pi ff_cold | loop_fallback ss_hot |
 |---|---|---|---|
