@@ -41,43 +41,122 @@ C {lab_pin.sym} -20 300 0 0 {name=l14 lab=outp}
 C {lab_pin.sym} 20 330 0 1 {name=l15 lab=tail}
 C {lab_pin.sym} 20 300 0 1 {name=l16 lab=VSS}
 T {matches MN1} 50 280 0 0 0.15 0.15 {}
-T {TAIL AND ENABLE} 800 -300 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -150 0 0 {name=MDIODE L=0.25 W=5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 -180 0 1 {name=l17 lab=ibias}
-C {lab_pin.sym} 780 -150 0 0 {name=l18 lab=ibias}
-C {lab_pin.sym} 820 -120 0 1 {name=l19 lab=VSS}
-C {lab_pin.sym} 820 -150 0 1 {name=l20 lab=VSS}
-T {mirror reference, 50 uA in} 850 -170 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MEN L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 1 {name=l21 lab=ibias}
-C {lab_pin.sym} 780 0 0 0 {name=l22 lab=en}
-C {lab_pin.sym} 820 30 0 1 {name=l23 lab=vtail}
-C {lab_pin.sym} 820 0 0 1 {name=l24 lab=VSS}
-T {passes the mirror gate when en = 1. An RC filter here slowed the bias by tens of ns, and its pole lay above 1 MHz anyway} 850 -20 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 150 0 0 {name=MOFF L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 120 0 1 {name=l25 lab=vtail}
-C {lab_pin.sym} 780 150 0 0 {name=l26 lab=en_b}
-C {lab_pin.sym} 820 180 0 1 {name=l27 lab=VSS}
-C {lab_pin.sym} 820 150 0 1 {name=l28 lab=VSS}
-T {grounds the tail gate when en = 0, which stops the oscillator} 850 130 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MTAIL L=0.25 W=460 nf=92 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 270 0 1 {name=l29 lab=tail}
-C {lab_pin.sym} 780 300 0 0 {name=l30 lab=vtail}
-C {lab_pin.sym} 820 330 0 1 {name=l31 lab=VSS}
-C {lab_pin.sym} 820 300 0 1 {name=l32 lab=VSS}
-T {92 mirror units, about 4.1 mA at tt. Wide for headroom, it sits near the triode edge at balance} 850 280 0 0 0.15 0.15 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 450 0 0 {name=MINVP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 480 0 1 {name=l33 lab=en_b}
-C {lab_pin.sym} 780 450 0 0 {name=l34 lab=en}
-C {lab_pin.sym} 820 420 0 1 {name=l35 lab=VDD}
-C {lab_pin.sym} 820 450 0 1 {name=l36 lab=VDD}
-T {enable inverter} 850 430 0 0 0.15 0.15 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MINVN L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 570 0 1 {name=l37 lab=en_b}
-C {lab_pin.sym} 780 600 0 0 {name=l38 lab=en}
-C {lab_pin.sym} 820 630 0 1 {name=l39 lab=VSS}
-C {lab_pin.sym} 820 600 0 1 {name=l40 lab=VSS}
-T {enable inverter} 850 580 0 0 0.15 0.15 {}
+T {TAIL MIRROR} 800 -300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -150 0 0 {name=MREF L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -180 0 1 {name=lt1 lab=ibias}
+C {lab_pin.sym} 780 -150 0 0 {name=lt2 lab=ibias}
+C {lab_pin.sym} 820 -120 0 1 {name=lt3 lab=VSS}
+C {lab_pin.sym} 820 -150 0 1 {name=lt4 lab=VSS}
+T {takes the 47 uA from the bias cell, L = 1 for flicker} 850 -170 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 0 0 0 {name=MMUL L=1 W=4 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 1 {name=lt5 lab=pmirror}
+C {lab_pin.sym} 780 0 0 0 {name=lt6 lab=ibias}
+C {lab_pin.sym} 820 30 0 1 {name=lt7 lab=VSS}
+C {lab_pin.sym} 820 0 0 1 {name=lt8 lab=VSS}
+T {4 x MREF, so the tail mirror runs at 30:1 instead of 92:1} 850 -20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 150 0 0 {name=MPREF L=1 W=8 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 120 0 1 {name=lt9 lab=VDD}
+C {lab_pin.sym} 780 150 0 0 {name=lt10 lab=pmirror}
+C {lab_pin.sym} 820 180 0 1 {name=lt11 lab=pmirror}
+C {lab_pin.sym} 820 150 0 1 {name=lt12 lab=VDD}
+T {turns the 190 uA around} 850 130 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 300 0 0 {name=MPOUT L=1 W=8 nf=1 mult=8 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 270 0 1 {name=lt13 lab=VDD}
+C {lab_pin.sym} 780 300 0 0 {name=lt14 lab=pmirror}
+C {lab_pin.sym} 820 330 0 1 {name=lt15 lab=vdiode}
+C {lab_pin.sym} 820 300 0 1 {name=lt16 lab=VDD}
+T {matches MPREF} 850 280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 450 0 0 {name=MDIODE L=0.5 W=5 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 420 0 1 {name=lt17 lab=vdiode}
+C {lab_pin.sym} 780 450 0 0 {name=lt18 lab=vdiode}
+C {lab_pin.sym} 820 480 0 1 {name=lt19 lab=VSS}
+C {lab_pin.sym} 820 450 0 1 {name=lt20 lab=VSS}
+T {8 units of the tail cell. Its 1/gm sets how fast the filter recovers while it is bypassed} 850 430 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=MTAIL L=0.5 W=5 nf=1 mult=240 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 570 0 1 {name=lt21 lab=tail}
+C {lab_pin.sym} 780 600 0 0 {name=lt22 lab=vtail}
+C {lab_pin.sym} 820 630 0 1 {name=lt23 lab=foot}
+C {lab_pin.sym} 820 600 0 1 {name=lt24 lab=VSS}
+T {240 units, about 4.2 mA at tt. Five times the gate area of the old 0.25 um tail, because no gate filter removes its own flicker} 850 580 0 0 0.15 0.15 {}
+T {TAIL FILTER AND ENABLE} 4400 -300 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 4400 -150 0 0 {name=RFILT model=res_xhigh_po W=0.35 L=350 mult=1 spiceprefix=X}
+C {lab_pin.sym} 4400 -180 0 1 {name=lt25 lab=vdiode}
+C {lab_pin.sym} 4400 -120 0 1 {name=lt26 lab=vtail}
+C {lab_pin.sym} 4380 -150 0 0 {name=lt27 lab=VSS}
+T {2.6 Mohm, with CFILT and the tail gate a pole near 6 kHz} 4450 -170 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4400 0 0 0 {name=CFILT model=cap_mim_m3_1 W=31 L=31 MF=4 spiceprefix=X}
+C {lab_pin.sym} 4400 -30 0 1 {name=lt28 lab=vtail}
+C {lab_pin.sym} 4400 30 0 1 {name=lt29 lab=VSS}
+T {8 pF} 4450 -20 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 4400 150 0 0 {name=MBYP L=0.15 W=4 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 4420 120 0 1 {name=lt30 lab=vdiode}
+C {lab_pin.sym} 4380 150 0 0 {name=lt31 lab=hold}
+C {lab_pin.sym} 4420 180 0 1 {name=lt32 lab=vtail}
+C {lab_pin.sym} 4420 150 0 1 {name=lt33 lab=VSS}
+T {shorts RFILT while en is low and for about 100 ns after it rises, so the gate sits at the diode level in standby and recovers the tail channel charge at wake. Low Vt, because it passes 0.75 V} 4450 130 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 300 0 0 {name=MRAMPP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4420 270 0 1 {name=lt34 lab=VDD}
+C {lab_pin.sym} 4380 300 0 0 {name=lt35 lab=en_b}
+C {lab_pin.sym} 4420 330 0 1 {name=lt36 lab=ramp_r}
+C {lab_pin.sym} 4420 300 0 1 {name=lt37 lab=VDD}
+T {charges ramp through RHOLD once en is high} 4450 280 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 450 0 0 {name=MRAMPN L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4420 420 0 1 {name=lt38 lab=ramp}
+C {lab_pin.sym} 4380 450 0 0 {name=lt39 lab=en_b}
+C {lab_pin.sym} 4420 480 0 1 {name=lt40 lab=VSS}
+C {lab_pin.sym} 4420 450 0 1 {name=lt41 lab=VSS}
+T {clears ramp at once when en falls} 4450 430 0 0 0.15 0.15 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 4400 600 0 0 {name=RHOLD model=res_xhigh_po W=0.35 L=52 mult=1 spiceprefix=X}
+C {lab_pin.sym} 4400 570 0 1 {name=lt42 lab=ramp_r}
+C {lab_pin.sym} 4400 630 0 1 {name=lt43 lab=ramp}
+C {lab_pin.sym} 4380 600 0 0 {name=lt44 lab=VSS}
+T {about 380 kohm, with CHOLD a window of about 100 ns at tt} 4450 580 0 0 0.15 0.15 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4400 750 0 0 {name=CHOLD model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {lab_pin.sym} 4400 720 0 1 {name=lt45 lab=ramp}
+C {lab_pin.sym} 4400 780 0 1 {name=lt46 lab=VSS}
+T {0.46 pF} 4450 730 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 900 0 0 {name=MHOLDP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4420 870 0 1 {name=lt47 lab=VDD}
+C {lab_pin.sym} 4380 900 0 0 {name=lt48 lab=ramp}
+C {lab_pin.sym} 4420 930 0 1 {name=lt49 lab=hold}
+C {lab_pin.sym} 4420 900 0 1 {name=lt50 lab=VDD}
+T {hold stays at VDD until ramp crosses the threshold, so the bypass is fully on for the whole window} 4450 880 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 1050 0 0 {name=MHOLDN L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4420 1020 0 1 {name=lt51 lab=hold}
+C {lab_pin.sym} 4380 1050 0 0 {name=lt52 lab=ramp}
+C {lab_pin.sym} 4420 1080 0 1 {name=lt53 lab=VSS}
+C {lab_pin.sym} 4420 1050 0 1 {name=lt54 lab=VSS}
+T {window inverter} 4450 1030 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 1200 0 0 {name=MFOOT L=0.15 W=5 nf=1 mult=40 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4420 1170 0 1 {name=lt55 lab=foot}
+C {lab_pin.sym} 4380 1200 0 0 {name=lt56 lab=en_on}
+C {lab_pin.sym} 4420 1230 0 1 {name=lt57 lab=VSS}
+C {lab_pin.sym} 4420 1200 0 1 {name=lt58 lab=VSS}
+T {stops the oscillator in the tail source, so the filtered gate stays charged in standby. Sized for under 20 mV at 4.2 mA} 4450 1180 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 1350 0 0 {name=MBUFP L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4420 1320 0 1 {name=lt59 lab=VDD}
+C {lab_pin.sym} 4380 1350 0 0 {name=lt60 lab=en_b}
+C {lab_pin.sym} 4420 1380 0 1 {name=lt61 lab=en_on}
+C {lab_pin.sym} 4420 1350 0 1 {name=lt62 lab=VDD}
+T {foot switch driver} 4450 1330 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 1500 0 0 {name=MBUFN L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4420 1470 0 1 {name=lt63 lab=en_on}
+C {lab_pin.sym} 4380 1500 0 0 {name=lt64 lab=en_b}
+C {lab_pin.sym} 4420 1530 0 1 {name=lt65 lab=VSS}
+C {lab_pin.sym} 4420 1500 0 1 {name=lt66 lab=VSS}
+T {foot switch driver} 4450 1480 0 0 0.15 0.15 {}
+C {sky130_fd_pr/pfet_01v8.sym} 4400 1650 0 0 {name=MINVP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4420 1620 0 1 {name=lt67 lab=VDD}
+C {lab_pin.sym} 4380 1650 0 0 {name=lt68 lab=en}
+C {lab_pin.sym} 4420 1680 0 1 {name=lt69 lab=en_b}
+C {lab_pin.sym} 4420 1650 0 1 {name=lt70 lab=VDD}
+T {enable inverter} 4450 1630 0 0 0.15 0.15 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4400 1800 0 0 {name=MINVN L=0.15 W=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 4420 1770 0 1 {name=lt71 lab=en_b}
+C {lab_pin.sym} 4380 1800 0 0 {name=lt72 lab=en}
+C {lab_pin.sym} 4420 1830 0 1 {name=lt73 lab=VSS}
+C {lab_pin.sym} 4420 1800 0 1 {name=lt74 lab=VSS}
+T {enable inverter} 4450 1780 0 0 0.15 0.15 {}
 T {SPLIT VARACTOR} 1600 -300 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_var_hvt.sym} 1600 -150 0 0 {name=CVAP model=cap_var_hvt W=1.55 L=0.5 VM=5 spiceprefix=X}
 C {lab_pin.sym} 1600 -180 0 1 {name=l41 lab=gap}

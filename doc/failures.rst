@@ -484,3 +484,22 @@ Edges lost behind the drawn output wiring
   again make about 160 fF on each output. In the CI run of eff7293 `div12` lost no edge at any
   corner. The fallback count at ss_hot still reads 1, with a residual of 0.51 cycles rather
   than a whole edge, and stays open in `signoff/pending`.
+
+VCO tail noise reaching the phase by frequency pushing
+------------------------------------------------------
+
+- Seen: ±0.25 µA at the VCO's bias input moved the VCO by 3.9 MHz/µA at tt and 3.3 MHz/µA
+  at ss_hot. With the `.noise` current density into the tail, the free-running VCO came to
+  −80.8 dBc/Hz at 1 MHz at tt and −82.4 dBc/Hz at ss_hot, against the −105 dBc/Hz that the
+  jitter budget gives the VCO.
+- Cause: the tail current pushes the frequency by 54 MHz/mA at tt, and the mirror gate had no
+  filter, so the noise of the 5/0.25 diode and of the bias cell reached the tail multiplied
+  by 92. The 0.25 µm tail device's own flicker alone gave −102.8 dBc/Hz at tt.
+- Fix: the tail gate is fed through 2.6 MΩ of res_xhigh_po onto 8 pF of MIM, a pole near
+  6 kHz. A local ×4 mirror raises the diode current to about 190 µA, so the tail mirror is
+  30:1, and the diode and tail are W = 5, L = 0.5 units (240 in the tail) to cut the tail's
+  own flicker. The oscillator is now stopped by a foot switch in the tail's source, so the
+  filtered gate stays charged in standby. A low-Vt switch shorts the resistor while en is
+  low and for about 100 ns after it rises, which returns the channel charge that the tail
+  takes from the gate at wake. The VCO then reads −107.0 dBc/Hz at 1 MHz at tt and
+  −109.7 dBc/Hz at ss_hot by the same method (`runs/vco_tail_noise.md`).
