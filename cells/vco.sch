@@ -93,7 +93,7 @@ C {lab_pin.sym} 4420 120 0 1 {name=lt30 lab=vdiode}
 C {lab_pin.sym} 4380 150 0 0 {name=lt31 lab=hold}
 C {lab_pin.sym} 4420 180 0 1 {name=lt32 lab=vtail}
 C {lab_pin.sym} 4420 150 0 1 {name=lt33 lab=VSS}
-T {shorts RFILT while en is low and for about 100 ns after it rises, so the gate sits at the diode level in standby and recovers the tail channel charge at wake. Low Vt, because it passes 0.75 V} 4450 130 0 0 0.15 0.15 {}
+T {shorts RFILT while en is low and for about 80 ns after it rises, so the gate sits at the diode level in standby and recovers the tail channel charge at wake. Low Vt, because it passes 0.75 V} 4450 130 0 0 0.15 0.15 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4400 300 0 0 {name=MRAMPP L=0.15 W=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 4420 270 0 1 {name=lt34 lab=VDD}
 C {lab_pin.sym} 4380 300 0 0 {name=lt35 lab=en_b}
@@ -106,11 +106,11 @@ C {lab_pin.sym} 4380 450 0 0 {name=lt39 lab=en_b}
 C {lab_pin.sym} 4420 480 0 1 {name=lt40 lab=VSS}
 C {lab_pin.sym} 4420 450 0 1 {name=lt41 lab=VSS}
 T {clears ramp at once when en falls} 4450 430 0 0 0.15 0.15 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 4400 600 0 0 {name=RHOLD model=res_xhigh_po W=0.35 L=52 mult=1 spiceprefix=X}
+C {sky130_fd_pr/res_xhigh_po.sym} 4400 600 0 0 {name=RHOLD model=res_xhigh_po W=0.35 L=31 mult=1 spiceprefix=X}
 C {lab_pin.sym} 4400 570 0 1 {name=lt42 lab=ramp_r}
 C {lab_pin.sym} 4400 630 0 1 {name=lt43 lab=ramp}
 C {lab_pin.sym} 4380 600 0 0 {name=lt44 lab=VSS}
-T {about 380 kohm, with CHOLD a window of about 100 ns at tt} 4450 580 0 0 0.15 0.15 {}
+T {about 230 kohm, with CHOLD a window of about 80 ns at tt and 110 ns at ss_hot} 4450 580 0 0 0.15 0.15 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4400 750 0 0 {name=CHOLD model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
 C {lab_pin.sym} 4400 720 0 1 {name=lt45 lab=ramp}
 C {lab_pin.sym} 4400 780 0 1 {name=lt46 lab=VSS}

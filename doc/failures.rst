@@ -500,6 +500,19 @@ VCO tail noise reaching the phase by frequency pushing
   30:1, and the diode and tail are W = 5, L = 0.5 units (240 in the tail) to cut the tail's
   own flicker. The oscillator is now stopped by a foot switch in the tail's source, so the
   filtered gate stays charged in standby. A low-Vt switch shorts the resistor while en is
-  low and for about 100 ns after it rises, which returns the channel charge that the tail
+  low and for about 80 ns after it rises, which returns the channel charge that the tail
   takes from the gate at wake. The VCO then reads −107.0 dBc/Hz at 1 MHz at tt and
-  −109.7 dBc/Hz at ss_hot by the same method (`runs/vco_tail_noise.md`).
+  −109.7 dBc/Hz at ss_hot by the same method (`runs/vco_tail_noise.md`). The change costs
+  tuning gain. The model's staircase at tt reads 64.4 MHz/V at 0.62 V against 78.3 before,
+  which takes the loop bandwidth from 1.95 to 1.62 MHz, and this is still open.
+
+VCO start run too short at ss_hot
+---------------------------------
+
+- Seen: with the filtered tail the `model` bench stopped at ss_hot, because the VCO
+  frequency still moved 0.023 % over the last quarter of its 250 ns start run, against the
+  0.02 % that the run allows. The unfiltered tail read 0.016 % in the same deck.
+- Cause: the varactor bias network settles over some 200 ns after enable, and with the
+  filtered tail the frequency starts 1.5 % off its end value 50 ns after enable against 1.0 %
+  before. A shorter bypass window did not change the drift.
+- Fix: the start run is 350 ns long.

@@ -50,10 +50,12 @@ F_FILTER = 300e3                    # near 1/(2 pi R C1), where R and C1 both sh
 
 # VCO START
 T_EN = 1e-9
-T_START_RUN = 250e-9
+T_START_RUN = 350e-9
 # The varactor bias network takes some 200 ns to settle after enable. The run counts settling
 # against its own end frequency, so twice the table's time step serves: the step's frequency
-# error is a near-constant factor that drops out.
+# error is a near-constant factor that drops out. At ss_hot a 250 ns run still drifted 0.016 %
+# over its last quarter with the unfiltered tail and 0.023 % with the filtered one, against
+# the 0.02 % that the run requires.
 T_START_STEP = 2 * vco_char.T_STEP
 # Devices are silent in transient, so a 20 nA sine near the tank frequency, from enable on, stands
 # in for the noise that starts the tank. It could pull the running tank by about 1 kHz.

@@ -16,7 +16,7 @@ equivalent at the same terminal voltages.
 |---|---|---|---|---|---|---|---|
 | vco | MP1, MP2 | 480, 60, 0.15 | W = 8, m = 60 | 1864 | 1.000 | 1.008 | 0.989 |
 | vco | MN1, MN2 | 96, 12, 0.15 | W = 8, m = 12 | 1882 | 1.000 | 1.016 | 0.976 |
-| vco | MTAIL | 460, 92, 0.25 | W = 5, m = 92 | 3732 | 1.000 | 1.018 | 0.975 |
+| vco | MTAIL (before the tail filter) | 460, 92, 0.25 | W = 5, m = 92 | 3732 | 1.000 | 1.018 | 0.975 |
 | vco | MDIVEN | 40, 10, 0.15 | W = 4, m = 10 | 115 | 1.000 | 1.001 | 0.998 |
 | outbuf | MINP, MINN | 24, 4, 0.15 | W = 6, m = 4 | 1524 | 1.000 | 1.010 | 0.988 |
 | outbuf | MTAIL | 390, 78, 0.3 | W = 5, m = 78 | 3049 | 1.000 | 1.013 | 0.979 |
@@ -27,6 +27,8 @@ equivalent at the same terminal voltages.
 | cml2cmos | MP20 | 4, 2, 0.15 | W = 2, m = 2 | 535 | 1.000 | 1.003 | 0.997 |
 | tspc_div3 | MP2 | 10, 2, 0.15 | W = 5, m = 2 | 1386 | 1.000 | 1.001 | 0.999 |
 | tspc_div3 | MN2 | 4, 2, 0.15 | W = 2, m = 2 | 1680 | 1.000 | 1.005 | 0.996 |
+
+The VCO tail and every device of its mirror, filter and foot switch now have nf = 1.
 
 The operating points are these:
 
