@@ -498,3 +498,35 @@ Slow edges on the late sign lines
 - Fix: both line drivers of each chain are two units wide. The same run reads 3.35 ns with a
   0.61 ns rise on sign_i_late and 2.86 ns with a 1.24 ns fall on sign_i_late_b. The fall on
   sign_i_late_b shrank by only a quarter, so most of it seems to follow the slow input ramp.
+
+VCO tail noise reaching the phase by frequency pushing
+------------------------------------------------------
+
+- Seen: ±0.25 µA at the VCO's bias input moved the VCO by 3.9 MHz/µA at tt and 3.3 MHz/µA
+  at ss_hot. With the `.noise` current density into the tail, the free-running VCO came to
+  −80.8 dBc/Hz at 1 MHz at tt and −82.4 dBc/Hz at ss_hot, against the −105 dBc/Hz that the
+  jitter budget gives the VCO.
+- Cause: the tail current pushes the frequency by 54 MHz/mA at tt, and the mirror gate had no
+  filter, so the noise of the 5/0.25 diode and of the bias cell reached the tail multiplied
+  by 92. The 0.25 µm tail device's own flicker alone gave −102.8 dBc/Hz at tt.
+- Fix: the tail gate is fed through 2.6 MΩ of res_xhigh_po onto 8 pF of MIM, a pole near
+  6 kHz. A local ×4 mirror raises the diode current to about 190 µA, so the tail mirror is
+  30:1, and the diode and tail are W = 5, L = 0.5 units (240 in the tail) to cut the tail's
+  own flicker. The oscillator is now stopped by a foot switch in the tail's source, so the
+  filtered gate stays charged in standby. A low-Vt switch shorts the resistor while en is
+  low and for about 80 ns after it rises, which returns the channel charge that the tail
+  takes from the gate at wake. The VCO then reads −107.0 dBc/Hz at 1 MHz at tt and
+  −109.7 dBc/Hz at ss_hot by the same method (`runs/vco_tail_noise.md`). The change costs
+  tuning gain. The model's staircase at tt reads 64.4 MHz/V at 0.62 V against 78.3 before,
+  which takes the loop bandwidth from 1.95 to 1.62 MHz, and this is still open.
+
+VCO start run too short at ss_hot
+---------------------------------
+
+- Seen: with the filtered tail the `model` bench stopped at ss_hot, because the VCO
+  frequency still moved 0.023 % over the last quarter of its 250 ns start run, against the
+  0.02 % that the run allows. The unfiltered tail read 0.016 % in the same deck.
+- Cause: the varactor bias network settles over some 200 ns after enable, and with the
+  filtered tail the frequency starts 1.5 % off its end value 50 ns after enable against 1.0 %
+  before. A shorter bypass window did not change the drift.
+- Fix: the start run is 350 ns long.
