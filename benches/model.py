@@ -52,6 +52,9 @@ def main_parameters(folder):
     show("leak_na", values["leak_a"] * 1e9)
     show("vco_start_ns", values["vco_start_s"] * 1e9)
     show("div12_latency_ns", values["div12_latency_s"] * 1e9)
+    pushing = model_params.read_parameters(folder / "pushing.txt")
+    show("push_bias_mhz_ua", pushing["push_bias_hz_a"] / 1e12)
+    show("push_vdd_mhz_v", pushing["push_vdd_hz_v"] / 1e6)
 
 
 def load_budget():

@@ -9,7 +9,7 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-SOURCES = ("reference", "pump", "bias", "resistor", "vco", "divider")
+SOURCES = ("reference", "pump", "bias", "resistor", "vco", "pushing", "divider")
 
 
 def read(path):

@@ -57,7 +57,11 @@ PARAMETER_NAMES = ("r_ohm", "c1_f", "c2_f", "c_vco_f", "leak_a", "pfd_reset_s", 
                    "band_lock", "temp_c", "vdd_v")
 ALIGNMENT_NAMES = ("ref_rise_delay_s", "ref_fall_delay_s", "release_delay_s")  # timing only, no noise term
 POSITIVE = ("r_ohm", "c1_f", "c_vco_f", "pfd_reset_s", "kvco_low_hz_v", "kvco_high_hz_v", "vctrl_lock_v")
-SOURCES = ("reference", "pump", "bias", "resistor", "vco", "divider")
+SOURCES = ("reference", "pump", "bias", "resistor", "vco", "pushing", "divider")
+PUSHING_NAMES = ("push_bias_hz_a", "push_vdd_hz_v")
+GAIN_FREQUENCY = 1.0      # where the bias input's transfer to the tail is taken as its DC value
+TANK_PORTS = (7, 8)       # outp and outn of the vco subcircuit
+BIAS_PORT = 9             # ibias
 
 
 class BudgetError(Exception):
@@ -149,6 +153,25 @@ def load_folder(folder):
     parameters["icp_a"] = pump_current(folder / "pump_table.txt", parameters["vctrl_lock_v"])
     parameters["c2_total_f"] = parameters["c2_f"] + parameters["c_vco_f"]
     return parameters
+
+
+def read_pushing(folder):
+    """Frequency pushing by the VCO's bias current (Hz/A) and by the supply (Hz/V), signed."""
+    path = Path(folder) / "pushing.txt"
+    values = {}
+    for number, tokens in _lines(path):
+        if len(tokens) != 2:
+            raise BudgetError(f"{path}:{number}: expected 'name value', got {' '.join(tokens)!r}")
+        name, token = tokens
+        if name not in PUSHING_NAMES:
+            raise BudgetError(f"{path}:{number}: unknown parameter {name}")
+        if name in values:
+            raise BudgetError(f"{path}:{number}: {name} is given twice")
+        values[name] = _float(token, path, number)
+    missing = [name for name in PUSHING_NAMES if name not in values]
+    if missing:
+        raise BudgetError(f"{path}: no {', '.join(missing)}")
+    return values
 
 
 # LOOP EQUATIONS
@@ -281,7 +304,7 @@ class NoiseDeck:
         self.workdir.mkdir(parents=True, exist_ok=True)
         self.commands, self.files = [], []
 
-    def sweep(self, output, frequencies):
+    def sweep(self, output, frequencies, source="vnoise_in"):
         path = self.workdir / f"{self.name}_{len(self.files):03d}.txt"
         path.unlink(missing_ok=True)
         if len(frequencies) == 1:
@@ -289,7 +312,7 @@ class NoiseDeck:
             sweep = f"lin 2 {frequencies[0]:g} {frequencies[1]:g}"
         else:
             sweep = f"dec 1 {frequencies[0]:g} {frequencies[-1]:g}"
-        self.commands += [f"noise v({output}) vnoise_in {sweep} 1", f"setplot noise{2 * len(self.files) + 1}",
+        self.commands += [f"noise v({output}) {source} {sweep} 1", f"setplot noise{2 * len(self.files) + 1}",
                           f"wrdata {path.name} all"]
         self.files.append((path, len(frequencies)))
         return len(self.files) - 1
@@ -303,8 +326,12 @@ class NoiseDeck:
                  *self.commands, "quit", ".endc", ".end"]
         deck = self.workdir / f"{self.name}.sp"
         deck.write_text("\n".join(lines) + "\n")
-        vco_char._run(deck, self.workdir)
+        self.log = vco_char._run(deck, self.workdir)
         return [device_spectra(path, count) for path, count in self.files]
+
+    def gains(self):
+        """Power gain from the input source to the output of each sweep after a run."""
+        return [input_gain(path, count) for path, count in self.files]
 
     def nodeset(self, circuit, options, setup):
         """Inner nodes of one operating point, as the starting guess for every other. At ff_cold the held
@@ -356,6 +383,20 @@ def device_spectra(path, count):
     return totals
 
 
+def input_gain(path, count):
+    """Output over input noise of one sweep, which is the power gain from its input source."""
+    lines = Path(path).read_text().splitlines()
+    names = lines[0].split()[1::2]
+    if "inoise_spectrum" not in names or "onoise_spectrum" not in names or len(lines) != count + 1:
+        raise BudgetError(f"{path}: no input and output noise to take a gain from")
+    rows = np.array([[float(token) for token in line.split()[1::2]] for line in lines[1:]])
+    output = rows[:, names.index("onoise_spectrum")]
+    referred = rows[:, names.index("inoise_spectrum")]
+    if not np.all(np.isfinite(output / referred)) or np.any(referred <= 0):
+        raise BudgetError(f"{path}: the input-referred noise is zero or not a number")
+    return (output / referred) ** 2
+
+
 def _group(spectra, marker):
     """Sum of the devices whose name holds marker, and of the rest."""
     inside = sum((power for name, power in spectra.items() if marker in name), 0.0)
@@ -377,6 +418,72 @@ def _bias_cell(supply, en, iref):
     return [f"xbias {en} lo lo hi ibias_vco ibias_div2 ibias_pi ibias_out {iref} vpreset vref_lo vref_hi {supply} 0 bias",
             *(f"xdiode_{name} ibias_{name} ibias_{name} 0 0 sky130_fd_pr__nfet_01v8 W=10 L=1"
               for name in ("div2", "pi", "out"))]
+
+
+# VCO TAIL AND ITS MIRROR
+
+def subcircuit(netlist, name):
+    """Ports and instances (name, nets) of one subcircuit, continuation lines joined."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    match = re.search(rf"^\s*\.subckt\s+{name}\s+(.*?)$(.*?)^\s*\.ends", text, re.M | re.S | re.I)
+    if not match:
+        raise BudgetError(f"{netlist} has no subcircuit {name}")
+    ports = match.group(1).split()
+    instances = []
+    for line in match.group(2).splitlines():
+        tokens = line.split()
+        if not tokens or tokens[0][0] in "*.":
+            continue
+        positional = []
+        for token in tokens[1:]:
+            if "=" in token:
+                break
+            positional.append(token.lower())
+        if len(positional) < 2:
+            raise BudgetError(f"{netlist}: cannot read the vco line {line.strip()[:60]!r}")
+        instances.append((tokens[0].lower(), positional[:-1], positional[-1]))
+    return [port.lower() for port in ports], instances
+
+
+def tail_devices(netlist):
+    """The VCO's tail devices (drain on the common source of the cross-coupled NMOS pair) and its mirror:
+    every device reached from the bias input through a drain, source or passive terminal, short of the
+    tail and the tank."""
+    ports, instances = subcircuit(netlist, "vco")
+    tank = {ports[index] for index in TANK_PORTS}
+    bias = ports[BIAS_PORT]
+    pair = [(name, nets) for name, nets, model in instances
+            if "nfet" in model and nets[0] in tank and nets[1] in tank and nets[0] != nets[1]]
+    sources = {nets[2] for _, nets in pair}
+    if len(pair) != 2 or len(sources) != 1:
+        raise BudgetError(f"{netlist}: no cross-coupled NMOS pair with one common source in the vco")
+    tail_net = sources.pop()
+    tails = {name for name, nets, model in instances if "fet" in model and nets[0] == tail_net
+             and name not in dict(pair)}
+    if not tails:
+        raise BudgetError(f"{netlist}: no device drives the vco's tail node {tail_net}")
+
+    # A MOSFET's gate adds no noise to its net, so the search neither enters nor leaves through one.
+    reached, mirror, grown = {bias}, set(), True
+    while grown:
+        grown = False
+        for name, nets, model in instances:
+            if name in mirror or name in tails or name in dict(pair) or tank & set(nets):
+                continue
+            terminals = [nets[0], *nets[2:]] if "fet" in model else nets
+            if reached & set(terminals):
+                mirror.add(name)
+                reached |= {net for net in terminals if net not in ports}
+                grown = True
+    return sorted(tails), sorted(mirror), tail_net
+
+
+def pushed(names, tails, mirror, cell="xvco"):
+    """Devices whose baseband noise reaches the VCO through its tail current, and so through pushing:
+    the bias cell, the VCO's mirror and its tail."""
+    own = {f"{cell}.{name}" for name in (*tails, *mirror)}
+    return np.array(["xbias" in name or any(re.search(rf"(^|\.){re.escape(device)}(\.|$)", name)
+                                            for device in own) for name in names])
 
 
 # PUMP AND ITS REFERENCE
@@ -477,9 +584,11 @@ def sensitivity(time, positive, negative, kicks=None, charge=KICK_CHARGE):
 
 # VCO DEVICE NOISE AT THE CYCLE'S BIAS POINTS
 
-def vco_noise(header, netlist, vdd, band, vctrl, tank_points, f_carrier, workdir):
+def vco_noise(header, netlist, vdd, band, vctrl, tank_points, f_carrier, workdir, tail_net):
     """Each device's differential current noise into the tank with its nodes held at each bias point,
-    at baseband and near the carrier, and the coil's."""
+    at baseband and near the carrier, and the coil's. At each point also the signed transfer from a current
+    into the bias input to the tank, and each device's noise at the tail node with the power gain to it
+    from the bias input near DC."""
     _require(netlist, ("vco", "bias"))
     levels = vco_char._band_levels(band, vdd)
     circuit = _head("vco device noise at the bias points of its cycle", header, netlist) + [
@@ -490,7 +599,7 @@ def vco_noise(header, netlist, vdd, band, vctrl, tank_points, f_carrier, workdir
         *(f"vband{bit} band{bit} 0 dc {level:g}" for bit, level in zip((4, 3, 2, 1, 0), levels)), "",
         "* BIAS",
         *_bias_cell("vdd_bias", "en", "iref_cp"),
-        "rcp iref_cp 0 30k", "",
+        "rcp iref_cp 0 30k", "ipush 0 ibias_vco dc 0 ac 1", "",
         "* VCO AND COIL, TANK NODES HELD, OUTPUT IS HALF THE DIFFERENCE OF THEIR CURRENTS",
         "xvco vctrl band4 band3 band2 band1 band0 en tank_p tank_n ibias_vco vdd_vco 0 vco",
         "xcoil coil_p coil_n coil_ct coil",
@@ -502,10 +611,14 @@ def vco_noise(header, netlist, vdd, band, vctrl, tank_points, f_carrier, workdir
                     f"hout_n{copy} mid{copy} 0 vtank_n{copy} -0.5"]
 
     deck = NoiseDeck(workdir, "vco_noise")
-    runs = []
+    runs, tail = [], []
     for positive, negative in tank_points:
         deck.commands += [f"alter vtank_p dc = {positive:.6g}", f"alter vtank_n dc = {negative:.6g}"]
         runs.append((deck.sweep("out", NOISE_BASEBAND), deck.sweep("out", (f_carrier,))))
+        tail.append((deck.sweep(f"xvco.{tail_net}", NOISE_BASEBAND, "ipush"),
+                     deck.sweep(f"xvco.{tail_net}", (GAIN_FREQUENCY,), "ipush")))
+        deck.commands += [f"ac lin 1 {NOISE_BASEBAND[0]:g} {NOISE_BASEBAND[0]:g}", "let transfer = real(v(out))",
+                          "print transfer"]
     coil = deck.sweep("outc", (f_carrier,))
     spectra = deck.run(circuit, guess=True)
     names = sorted(spectra[runs[0][0]])
@@ -514,7 +627,17 @@ def vco_noise(header, netlist, vdd, band, vctrl, tank_points, f_carrier, workdir
     baseband = np.array([[spectra[low][name] for name in names] for low, _ in runs])
     carrier = np.array([[spectra[high][name][0] for name in names] for _, high in runs])
     coil_power = sum(power[0] for name, power in spectra[coil].items() if "xcoil" in name)
-    return names, baseband, carrier, float(coil_power)
+
+    transfer = [float(value) for value in re.findall(r"^transfer\s*=\s*(\S+)", deck.log, re.M)]
+    if len(transfer) != len(tank_points):
+        raise BudgetError(f"the VCO noise run printed {len(transfer)} bias transfers for {len(tank_points)} points")
+    gains = deck.gains()
+    if any(sorted(spectra[low]) != names for low, _ in tail):
+        raise BudgetError("the tail noise runs list different devices")
+    at_tail = np.array([[spectra[low][name] for name in names] for low, _ in tail])
+    tail_gain = np.array([gains[near][0] for _, near in tail])
+    return {"names": names, "baseband": baseband, "carrier": carrier, "coil": float(coil_power),
+            "transfer": np.array(transfer), "tail": at_tail, "tail_gain": tail_gain}
 
 
 def _loglog(frequency, points, values):
@@ -522,17 +645,55 @@ def _loglog(frequency, points, values):
     return np.exp(np.interp(np.log(frequency), np.log(points), np.log(values)))
 
 
-def vco_phase_noise(frequency, sensitivity_at_points, baseband, carrier):
+def vco_phase_noise(frequency, sensitivity_at_points, baseband, carrier, signs=None):
     """Free-running phase noise (rad^2/Hz, single-sided) of independent devices, each taken at every bias
     point of the cycle (baseband[point, device, frequency], carrier[point, device]). Noise near the
-    harmonics acts through the harmonics of the sensitivity and baseband noise through its mean."""
+    harmonics acts through the harmonics of the sensitivity and baseband noise through its mean.
+    signs[point, device] gives the sign of each device's baseband transfer to the tank, which .noise
+    drops. A tail device's transfer turns over with the side that conducts, and without its sign the
+    mean, and so its upconverted noise, would vanish."""
     h = sensitivity_at_points[:, None]
     amplitude = np.sqrt(carrier)
     harmonics = np.sum(np.mean(h ** 2 * carrier, axis=0) - np.mean(h * amplitude, axis=0) ** 2)
     low = np.exp(np.array([[np.interp(np.log(frequency), np.log(NOISE_BASEBAND), np.log(np.maximum(device, 1e-60)))
                             for device in point] for point in baseband]))
-    upconverted = np.sum(np.mean(h[:, :, None] * np.sqrt(low), axis=0) ** 2, axis=0)
+    signed = np.sqrt(low) if signs is None else np.asarray(signs, dtype=float)[:, :, None] * np.sqrt(low)
+    upconverted = np.sum(np.mean(h[:, :, None] * signed, axis=0) ** 2, axis=0)
     return (harmonics + upconverted) / (2 * np.pi * frequency) ** 2
+
+
+def sensitivity_paths(frequency, h, baseband, carrier, in_bias, through_tail):
+    """Phase noise through the sensitivity of the VCO's own devices and of the bias cell's. The pushing
+    run already holds what the sensitivity gives for the tail current at baseband, so the devices behind
+    the tail keep only their carrier terms here."""
+    kept = np.where(through_tail[None, :, None], 0.0, baseband)
+    return (vco_phase_noise(frequency, h, kept[:, ~in_bias], carrier[:, ~in_bias]),
+            vco_phase_noise(frequency, h, kept[:, in_bias], carrier[:, in_bias]))
+
+
+def sensitivity_pushing(sensitivity_at_points, transfer):
+    """Frequency change per unit current into the bias input (Hz/A) that the sensitivity alone predicts,
+    from the signed transfer of that current to the tank at each bias point."""
+    return float(np.mean(sensitivity_at_points * transfer) / (2 * np.pi))
+
+
+def pushing_phase_noise(frequency, push_hz_a, density, points=NOISE_BASEBAND):
+    """Phase noise (rad^2/Hz, single-sided) of a current density (A^2/Hz, single-sided, given at points)
+    that pushes the frequency by push_hz_a: S_phi = K^2 S_i / f^2."""
+    density = np.asarray(density, dtype=float)
+    if density.shape != (len(points),) or not np.all(np.isfinite(density)) or np.any(density < 0):
+        raise BudgetError(f"the pushing source needs {len(points)} finite densities, not {density!r}")
+    if not math.isfinite(push_hz_a):
+        raise BudgetError(f"the pushing gain {push_hz_a!r} is not finite")
+    return push_hz_a ** 2 * _loglog(frequency, points, density) / frequency ** 2
+
+
+def bias_input_density(at_tail, tail_gain, pushed_devices):
+    """Noise of the pushed devices at the tail node, referred to a current into the VCO's bias input by the
+    gain near DC, so that a filter on the mirror's gate still shapes it. Mean over the bias points."""
+    if np.any(~np.isfinite(tail_gain)) or np.any(tail_gain <= 0):
+        raise BudgetError("the gain from the bias input to the tail node is zero or not a number")
+    return np.mean(np.sum(at_tail[:, pushed_devices, :], axis=1) / tail_gain[:, None], axis=0)
 
 
 def odd_part(values):
@@ -585,6 +746,7 @@ def output_spectra(frequency, parameters, sources):
         "bias": (2 * np.pi * DIVIDE / icp) ** 2 * low_pass * sources["bias_pump"] + high_pass * sources["bias_vco"],
         "resistor": (kvco / frequency) ** 2 * resistor_to_vctrl * high_pass * thermal,
         "vco": high_pass * sources["vco"],
+        "pushing": high_pass * sources["pushing"],
     }
 
 
@@ -601,7 +763,7 @@ def offsets():
 
 # BUDGET
 
-def device_noise(parameters, work, header, netlist, vdd):
+def device_noise(parameters, push, work, header, netlist, vdd):
     """Every source free of the loop: pump and bias current noise into vctrl, the VCO's phase noise from
     its own devices and coil and from the bias cell, and the assumed reference and divider."""
     work = Path(work)
@@ -615,11 +777,21 @@ def device_noise(parameters, work, header, netlist, vdd):
     phases, tank = bias_points(time, positive, negative, rise, period)
     order = np.argsort(theta)
     h = odd_part(np.interp(phases, theta[order], steps[order], period=2 * np.pi))
-    names, baseband, carrier, coil = vco_noise(header, netlist, vdd, band, vctrl, tank, 1 / period, work / "vco")
+    tails, mirror, tail_net = tail_devices(netlist)
+    noise = vco_noise(header, netlist, vdd, band, vctrl, tank, 1 / period, work / "vco", tail_net)
+    names, baseband, carrier = noise["names"], noise["baseband"], noise["carrier"]
     in_bias = np.array(["xbias" in name for name in names])
-    vco = vco_phase_noise(frequency, h, baseband[:, ~in_bias], carrier[:, ~in_bias])
-    bias_vco = vco_phase_noise(frequency, h, baseband[:, in_bias], carrier[:, in_bias])
-    coil_noise = np.mean(h ** 2) * coil / (2 * np.pi * frequency) ** 2
+    through_tail = pushed(names, tails, mirror)
+    if not np.any(through_tail & ~in_bias):
+        raise BudgetError(f"no device of {', '.join(tails + mirror)} is in the VCO noise run")
+
+    vco, bias_vco = sensitivity_paths(frequency, h, baseband, carrier, in_bias, through_tail)
+    coil_noise = np.mean(h ** 2) * noise["coil"] / (2 * np.pi * frequency) ** 2
+
+    signs = np.repeat(np.sign(noise["transfer"])[:, None], through_tail.sum(), axis=1)
+    tail_check = vco_phase_noise(frequency, h, baseband[:, through_tail], 0 * carrier[:, through_tail], signs)
+    density = bias_input_density(noise["tail"], noise["tail_gain"], through_tail)
+    pushing = pushing_phase_noise(frequency, push["push_bias_hz_a"], density)
 
     np.savetxt(work / "sensitivity.txt", np.column_stack((theta[order], steps[order])),
                header="theta_rad phase_step_rad_per_coulomb", fmt="%.6e")
@@ -629,6 +801,11 @@ def device_noise(parameters, work, header, netlist, vdd):
         "bias_pump": gated_pump(frequency, points, bias, duty),
         "vco": vco + coil_noise,
         "bias_vco": bias_vco,
+        "pushing": pushing,
+        "tail_check": tail_check,
+        "push_isf_hz_a": sensitivity_pushing(h, noise["transfer"]),
+        "bias_input_a2_hz": density,
+        "pushed_devices": [name for name, chosen in zip(names, through_tail) if chosen],
         "reference": reference_phase_noise(frequency),
         "divider": divider_phase_noise(frequency),
         "vco_frequency_hz": 1 / period,
@@ -643,9 +820,10 @@ def budget(params, work, header, netlist, vdd, frequency_files, notes=sys.stderr
     parameters = load_folder(params)
     result = loop_dynamics(parameters)
     result.update(psd_advantage(frequency_files))
+    push = read_pushing(params)
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    sources = device_noise(parameters, work, header, netlist, vdd)
+    sources = device_noise(parameters, push, work, header, netlist, vdd)
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     frequency = sources["frequency"]
     spectra = output_spectra(frequency, parameters, sources)
@@ -654,8 +832,15 @@ def budget(params, work, header, netlist, vdd, frequency_files, notes=sys.stderr
     result["rj_ps"] = jitter_ps(frequency, total)
     for source in SOURCES:
         result[f"rj_share_{source}_ps"] = jitter_ps(frequency, spectra[source])
-    free = sources["vco"] + sources["bias_vco"]
+    free = sources["vco"] + sources["bias_vco"] + sources["pushing"]
     result["vco_free_1mhz_dbc_hz"] = float(10 * np.log10(np.interp(1e6, frequency, free) / 2))
+    result["vco_pushing_1mhz_dbc_hz"] = float(10 * np.log10(np.interp(1e6, frequency, sources["pushing"]) / 2))
+    result["vco_isf_tail_1mhz_dbc_hz"] = float(10 * np.log10(np.interp(1e6, frequency, sources["tail_check"]) / 2))
+    result["push_bias_mhz_ua"] = push["push_bias_hz_a"] / 1e12
+    result["push_isf_mhz_ua"] = sources["push_isf_hz_a"] / 1e12
+    result["push_vdd_mhz_v"] = push["push_vdd_hz_v"] / 1e6
+    result["bias_input_pa_rthz"] = float(np.sqrt(np.interp(1e6, NOISE_BASEBAND, sources["bias_input_a2_hz"])) * 1e12)
+    result["pushed_devices"] = sources["pushed_devices"]
     result["kvco_lock_mhz_v"] = lock_gain(parameters) / 1e6
     result["vco_isf_ghz"] = sources["vco_frequency_hz"] / 1e9
     result["noise_cpu_s"] = (after.ru_utime + after.ru_stime) - (used.ru_utime + used.ru_stime)
@@ -689,8 +874,8 @@ def report(result, loop_only=False, stream=sys.stdout):
         f"fallback {result['psd_peak_fallback_db']:.2f} dB")
     say(f"psd_advantage_db = {result['psd_advantage_db']:.3f}")
     say("# random jitter, 10 kHz to 62.5 MHz, spreading off, is an estimate: pump, bias and VCO devices from "
-        ".noise, the VCO through its impulse sensitivity, the filter resistor's thermal noise, and assumed "
-        "reference and divider figures")
+        ".noise, the VCO through its impulse sensitivity, the tail current's noise through the measured "
+        "pushing, the filter resistor's thermal noise, and assumed reference and divider figures")
     say(f"rj_ps = {result['rj_ps']:.3f}")
     for source in SOURCES:
         say(f"rj_share_{source}_ps = {result[f'rj_share_{source}_ps']:.3f}")
@@ -699,6 +884,16 @@ def report(result, loop_only=False, stream=sys.stdout):
     say(f"# free-running VCO at 1 MHz: {result['vco_free_1mhz_dbc_hz']:.1f} dBc/Hz (estimate), "
         f"Kvco at lock {result['kvco_lock_mhz_v']:.1f} MHz/V, VCO at {result['vco_isf_ghz']:.4f} GHz "
         "in the sensitivity run")
+    say(f"# pushing by the bias input {result['push_bias_mhz_ua']:.3f} MHz/uA measured, "
+        f"{result['push_isf_mhz_ua']:.3f} MHz/uA from the sensitivity and the signed tail transfer alone")
+    say(f"# noise into the bias input {result['bias_input_pa_rthz']:.3g} pA/rtHz at 1 MHz from "
+        f"{len(result['pushed_devices'])} devices of the bias cell, mirror and tail, which reach the phase "
+        "only through pushing")
+    say(f"# pushing alone at 1 MHz: {result['vco_pushing_1mhz_dbc_hz']:.1f} dBc/Hz, against "
+        f"{result['vco_isf_tail_1mhz_dbc_hz']:.1f} dBc/Hz for the same devices through the signed "
+        "sensitivity (a check, not added)")
+    say(f"# pushing by the supply {result['push_vdd_mhz_v']:.2f} MHz/V measured. Every supply in these runs is "
+        "an ideal source with no noise, so the budget holds no supply term.")
     say(f"noise_cpu_s = {result['noise_cpu_s']:.1f}")
 
 

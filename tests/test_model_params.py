@@ -306,3 +306,25 @@ def test_pi_garbled_phase_fails():
     text = pi_text(np.arange(32)).replace("code 7 phase 7", "code 7 phase nan")
     with pytest.raises(ParameterError):
         mp.pi_phases(text)
+
+
+# FREQUENCY PUSHING
+
+@pytest.mark.parametrize("raised, lowered, gain", [(3.0009e9, 2.9991e9, 3.6e12), (2.9991e9, 3.0009e9, -3.6e12)])
+def test_pushing_gain_keeps_its_sign(raised, lowered, gain):
+    assert mp.pushing_gain(raised, lowered, 0.25e-6) == pytest.approx(gain, rel=1e-9)
+
+
+@pytest.mark.parametrize("raised, lowered, step", [(math.nan, 3e9, 0.25e-6), (3e9, 0.0, 0.25e-6), (3e9, 3e9, 0.0)])
+def test_garbled_pushing_runs_fail(raised, lowered, step):
+    with pytest.raises(ParameterError):
+        mp.pushing_gain(raised, lowered, step)
+
+
+def test_last_cycles_frequency_reads_the_end_of_the_run():
+    time = np.arange(0, 20e-9, 1e-12)
+    # 3.000 GHz for the first half, 3.003 GHz after
+    phase = 2 * np.pi * np.cumsum(np.where(time < 10e-9, 3.0e9, 3.003e9)) * 1e-12
+    assert mp.last_cycles_frequency(time, np.sin(phase)) == pytest.approx(3.003e9, rel=2e-6)
+    with pytest.raises(ParameterError, match="rises"):
+        mp.last_cycles_frequency(time[:5000], np.sin(phase[:5000]), cycles=24)

@@ -239,8 +239,10 @@ def test_sources_reach_output_through_their_transfer():
     frequency = np.array([1e3, 1e8])
     flat = np.ones(2)
     sources = {"reference": flat, "divider": flat, "pump": flat, "bias_pump": 0 * flat, "bias_vco": 0 * flat,
-               "vco": flat}
+               "vco": flat, "pushing": 3 * flat}
     spectra = budget.output_spectra(frequency, parameters, sources)
+    assert spectra["pushing"][1] == pytest.approx(3, rel=1e-2)
+    assert spectra["pushing"][0] < 3e-6
     assert spectra["reference"][0] == pytest.approx(N ** 2, rel=1e-3)
     assert spectra["reference"][1] < 1e-3 * N ** 2
     assert spectra["vco"][1] == pytest.approx(1, rel=1e-2)
@@ -286,3 +288,175 @@ def test_device_spectra_allows_nan_in_a_part_only(tmp_path):
     path.write_text(header + "\n1e4 1e4 1e4 -nan 1e4 3 1e4 3\n")
     with pytest.raises(budget.BudgetError, match="not a number"):
         budget.device_spectra(path, 1)
+
+
+# FREQUENCY PUSHING
+
+PUSH, WHITE = 3.5e12, 4e-24   # Hz/A and A^2/Hz
+
+
+def test_pushing_phase_noise_known_answer():
+    frequency = np.array([1e4, 1e6, 5e7])
+    density = np.full(len(budget.NOISE_BASEBAND), WHITE)
+    expected = PUSH ** 2 * WHITE / frequency ** 2
+    assert budget.pushing_phase_noise(frequency, PUSH, density) == pytest.approx(expected, rel=1e-9)
+    assert budget.pushing_phase_noise(frequency, -PUSH, density) == pytest.approx(expected, rel=1e-9)
+    assert budget.pushing_phase_noise(frequency, PUSH / 2, density) == pytest.approx(expected / 4, rel=1e-9)
+
+
+def test_pushing_flicker_follows_its_points():
+    points = np.array(budget.NOISE_BASEBAND)
+    density = WHITE * 1e6 / points
+    frequency = np.array([3e4, 3e5])
+    expected = PUSH ** 2 * WHITE * 1e6 / frequency ** 3
+    assert budget.pushing_phase_noise(frequency, PUSH, density) == pytest.approx(expected, rel=1e-6)
+
+
+def test_pushing_jitter_integrates_to_closed_form():
+    frequency = budget.offsets()
+    spectrum = budget.pushing_phase_noise(frequency, PUSH, np.full(len(budget.NOISE_BASEBAND), WHITE))
+    low, high = budget.JITTER_BAND
+    expected = math.sqrt(PUSH ** 2 * WHITE * (1 / low - 1 / high)) / (2 * math.pi * 3e9) * 1e12
+    assert budget.jitter_ps(frequency, spectrum) == pytest.approx(expected, rel=1e-3)
+
+
+@pytest.mark.parametrize("density, push", [(np.full(4, WHITE), PUSH), (np.full(5, np.nan), PUSH),
+                                           (np.full(5, -WHITE), PUSH), (np.full(5, WHITE), math.inf)])
+def test_garbled_pushing_input_fails(density, push):
+    with pytest.raises(budget.BudgetError):
+        budget.pushing_phase_noise(np.array([1e6]), push, density)
+
+
+def test_pushing_file_is_read(tmp_path):
+    folder = cases.write_folder(tmp_path)
+    assert budget.read_pushing(folder) == {"push_bias_hz_a": 3.5e12, "push_vdd_hz_v": -20e6}
+
+
+@pytest.mark.parametrize("edit, message", [
+    (None, "missing"),
+    (lambda text: text.replace("push_vdd_hz_v -2e+07\n", ""), "no push_vdd_hz_v"),
+    (lambda text: text.replace("3.5e+12", "3.5e12x"), "not a number"),
+    (lambda text: text.replace("3.5e+12", "nan"), "not finite"),
+    (lambda text: text + "push_bias_hz_a 1e12\n", "given twice"),
+    (lambda text: text + "push_tail_hz_a 1e12\n", "unknown parameter"),
+    (lambda text: text.replace("3.5e+12", "3.5e+12 Hz/A"), "expected 'name value'"),
+])
+def test_missing_or_garbled_pushing_file_fails(tmp_path, edit, message):
+    folder = cases.write_folder(tmp_path)
+    path = folder / "pushing.txt"
+    if edit is None:
+        path.unlink()
+    else:
+        path.write_text(edit(path.read_text()))
+    with pytest.raises(budget.BudgetError, match=message):
+        budget.read_pushing(folder)
+
+
+# SIGNED TAIL TRANSFERS
+
+THETA = 2 * np.pi * np.arange(16) / 16
+
+
+def tail_case(gain=4e11, transfer=0.3):
+    """A tail device whose current reaches the tank on whichever side conducts: its transfer follows
+    cos(theta), so .noise sees only |cos(theta)|."""
+    h = gain * np.cos(THETA)
+    power = (transfer * np.cos(THETA)) ** 2 * WHITE
+    baseband = np.repeat(power[:, None, None], len(budget.NOISE_BASEBAND), axis=2)
+    return h, baseband, np.sign(np.cos(THETA))[:, None]
+
+
+def test_signed_tail_transfer_keeps_its_upconverted_term():
+    h, baseband, signs = tail_case()
+    frequency = np.array([1e5, 1e6])
+    carrier = np.zeros((16, 1))
+    expected = (4e11 * 0.3 / 2) ** 2 * WHITE / (2 * np.pi * frequency) ** 2
+    assert budget.vco_phase_noise(frequency, h, baseband, carrier, signs) == pytest.approx(expected, rel=1e-9)
+    assert budget.vco_phase_noise(frequency, h, baseband, carrier, -signs) == pytest.approx(expected, rel=1e-9)
+    assert np.all(budget.vco_phase_noise(frequency, h, baseband, carrier) < 1e-12 * expected)
+
+
+def test_sensitivity_predicts_pushing_from_signed_transfer():
+    h, transfer = 4e11 * np.cos(THETA), 0.3 * np.cos(THETA)
+    assert budget.sensitivity_pushing(h, transfer) == pytest.approx(4e11 * 0.3 / 2 / (2 * math.pi), rel=1e-12)
+    assert budget.sensitivity_pushing(h, -transfer) == pytest.approx(-4e11 * 0.3 / 2 / (2 * math.pi), rel=1e-12)
+    assert budget.sensitivity_pushing(h, np.abs(transfer)) == pytest.approx(0, abs=1e-3)
+
+
+def test_tail_devices_leave_the_sensitivity_at_baseband_only():
+    h, tail, _ = tail_case()
+    frequency = np.array([1e6])
+    core = np.full_like(tail, WHITE)
+    baseband = np.concatenate((tail, core, tail), axis=1)
+    carrier = np.tile([1e-24, 0.0, 2e-24], (16, 1))
+    in_bias = np.array([False, False, True])
+    through_tail = np.array([True, False, True])
+    vco, bias = budget.sensitivity_paths(frequency, h, baseband, carrier, in_bias, through_tail)
+    core_only = budget.vco_phase_noise(frequency, h, baseband[:, 1:2], carrier[:, 1:2])
+    tail_carrier = budget.vco_phase_noise(frequency, h, 0 * tail, carrier[:, :1])
+    bias_carrier = budget.vco_phase_noise(frequency, h, 0 * tail, carrier[:, 2:])
+    assert tail_carrier > 0 and bias_carrier > 0
+    assert vco == pytest.approx(core_only + tail_carrier, rel=1e-9)
+    assert bias == pytest.approx(bias_carrier, rel=1e-9)
+
+
+def test_bias_input_density_takes_pushed_devices_over_the_gain():
+    at_tail = np.zeros((2, 3, len(budget.NOISE_BASEBAND)))
+    at_tail[:, 0] = 8e-12
+    at_tail[:, 1] = 1.0
+    at_tail[:, 2] = [[4e-12], [2e-12]]
+    density = budget.bias_input_density(at_tail, np.array([1e12, 2e12]), np.array([True, False, True]))
+    assert density == pytest.approx(np.full(5, 0.5 * (12e-24 + 5e-24)))
+    with pytest.raises(budget.BudgetError, match="gain"):
+        budget.bias_input_density(at_tail, np.array([1e12, 0.0]), np.array([True, False, True]))
+
+
+VCO_NETLIST = """* two-stage mirror into the tail, gate filtered
+.subckt vco vctrl band4 band3 band2 band1 band0 en outp outn ibias VDD VSS
+XMP1 outp outn VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=480 nf=60 ad='int((nf+1)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' m=1
+XMP2 outn outp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=480 nf=60 m=1
+XMN1 outp outn tail VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=96 nf=12 m=1
+XMN2 outn outp tail VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=96 nf=12 m=1
+XMDIODE ibias ibias VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=20 nf=1 m=1
+XMEN ibias en vgate VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 m=1
+XRF vgate vtail VSS sky130_fd_pr__res_xhigh_po W=0.35 L=50 mult=1 m=1
+XCF vtail VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
+XMOFF vtail en_b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 m=1
+XMTAIL tail vtail VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=100 nf=1 m=1
+XMINV en_b en VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 m=1
+XMDIVEN vdiv en_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=40 nf=10 m=1
+XRDIV vbias vdiv VSS sky130_fd_pr__res_high_po W=0.35 L=14.95 mult=4 m=4
+XRB vbias gap VSS sky130_fd_pr__res_high_po W=0.35 L=3.3 mult=1 m=1
+XCC gap outp sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1
+.ends
+"""
+
+
+def test_tail_and_mirror_are_found_by_their_nets(tmp_path):
+    path = tmp_path / "vco.spice"
+    path.write_text(VCO_NETLIST)
+    tails, mirror, tail_net = budget.tail_devices(path)
+    assert tails == ["xmtail"] and tail_net == "tail"
+    assert mirror == ["xcf", "xmdiode", "xmen", "xmoff", "xrf"]
+
+
+def test_vco_without_a_tail_fails(tmp_path):
+    path = tmp_path / "vco.spice"
+    path.write_text(VCO_NETLIST.replace("XMTAIL tail", "XMTAIL tail_x"))
+    with pytest.raises(budget.BudgetError, match="no device drives"):
+        budget.tail_devices(path)
+    path.write_text(VCO_NETLIST.replace("XMN2 outn outp tail", "XMN2 outn outp tail2"))
+    with pytest.raises(budget.BudgetError, match="cross-coupled"):
+        budget.tail_devices(path)
+    path.write_text("* empty\n")
+    with pytest.raises(budget.BudgetError, match="no subcircuit"):
+        budget.tail_devices(path)
+
+
+def test_pushed_devices_match_whole_instance_names():
+    names = ["m.xvco.xmtail.msky130_fd_pr__nfet_01v8", "m.xvco.xmtail2.msky130_fd_pr__nfet_01v8",
+             "m.xvco.xmn1.msky130_fd_pr__nfet_01v8_lvt", "m.xbias.xmo_vco.msky130_fd_pr__pfet_01v8_lvt",
+             "r.xvco.xrf.rsky130_fd_pr__res_xhigh_po", "m.xdiode_pi.msky130_fd_pr__nfet_01v8"]
+    chosen = budget.pushed(names, ["xmtail"], ["xrf"])
+    assert chosen.tolist() == [True, False, False, True, True, False]

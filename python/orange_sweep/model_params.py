@@ -67,6 +67,12 @@ START_FREQUENCY = 1e-3
 # offset was removed. A 1.5 ns settling time left codes 15 to 19 up to 0.15 code off there.
 PI_SETTINGS = {"tcode": "3.5n", "tsettle": "2n", "cycles": "2", "tmax": "13p"}
 
+# FREQUENCY PUSHING
+PUSH_CURRENT = 0.25e-6              # into the VCO's bias input, each way
+PUSH_SUPPLY = 10e-3                 # on every supply, each way
+T_PUSH_STOP = 20e-9
+PUSH_CYCLES = 24                    # read before the end of each run
+
 # DIVIDER RELEASE
 F_PI = 1.5e9
 T_RELEASE = 6.9 / F_PI
@@ -567,6 +573,68 @@ def vco_start(header, netlist, vdd, work, band, vctrl):
     return start_time(data["time"], data["v(vco_p)"] - data["v(vco_n)"], enable[0])
 
 
+# FREQUENCY PUSHING
+
+def pushing_gain(raised, lowered, step):
+    """Frequency change per unit of a source moved by +step and -step, signed."""
+    if not step > 0 or not all(math.isfinite(value) and value > 0 for value in (raised, lowered)):
+        raise ParameterError(f"pushing needs two positive frequencies and a positive step, not "
+                             f"{raised!r}, {lowered!r}, {step!r}")
+    return (raised - lowered) / (2 * step)
+
+
+def last_cycles_frequency(time, difference, cycles=PUSH_CYCLES):
+    rises = measure.crossings(time, difference, 0.0, "rise")
+    if rises.size < cycles + 1:
+        raise ParameterError(f"only {rises.size} VCO rises, {cycles + 1} needed")
+    return cycles / (rises[-1] - rises[-1 - cycles])
+
+
+def vco_pushing(header, netlist, vdd, work, band, vctrl):
+    """Pushing by the VCO's bias current (Hz/A) and by the supply (Hz/V) at the lock point, each from
+    two runs that start with the source already moved, so the varactor gates start settled."""
+    _cells(netlist, ("vco", "outbuf", "bias"))
+    work.mkdir(parents=True, exist_ok=True)
+    supplies = (*vco_char.SUPPLIES, "vdd_bias")
+    cases = (("bias", PUSH_CURRENT), ("bias", -PUSH_CURRENT), ("vdd", PUSH_SUPPLY), ("vdd", -PUSH_SUPPLY))
+    saved = "v(vco_p) v(vco_n)"
+    lines = ["* vco pushing by its bias current and by the supply",
+             *vco_char._circuit(header, netlist, vdd, f"vvctrl vctrl 0 dc {vctrl:g}"),
+             "ipush 0 ibias_vco dc 0",
+             *vco_char._control(band, vctrl, vdd, saved)]
+    files = []
+    for number, (source, step) in enumerate(cases):
+        files.append(work / f"push{number}.txt")
+        files[-1].unlink(missing_ok=True)
+        current = step if source == "bias" else 0.0
+        supply = vdd + (step if source == "vdd" else 0.0)
+        lines += [*vco_char._set_point(band, vctrl, vdd),
+                  f"alter ipush dc={current:g}", *(f"alter {name} dc={supply:g}" for name in supplies),
+                  f"tran {vco_char.T_STEP:g} {T_PUSH_STOP:g} 0 {vco_char.T_STEP:g}",
+                  f"wrdata {files[-1].name} {saved}",
+                  *vco_char._next_start(T_PUSH_STOP / 2, T_PUSH_STOP)]
+    lines += ["quit", ".endc", ".end"]
+    _run(work / "push.sp", lines)
+
+    frequencies = []
+    for path in files:
+        data = _waveform(path)
+        frequencies.append(last_cycles_frequency(data["time"], data["v(vco_p)"] - data["v(vco_n)"]))
+    return {"push_bias_hz_a": pushing_gain(frequencies[0], frequencies[1], PUSH_CURRENT),
+            "push_vdd_hz_v": pushing_gain(frequencies[2], frequencies[3], PUSH_SUPPLY),
+            "frequencies": frequencies}
+
+
+def write_pushing(path, pushing):
+    lines = [f"# VCO frequency pushing at band_lock and vctrl_lock_v, schematic, +/-{PUSH_CURRENT * 1e6:g} uA "
+             f"into the bias input and +/-{PUSH_SUPPLY * 1e3:g} mV on every supply, {PUSH_CYCLES} cycles read "
+             f"before {T_PUSH_STOP * 1e9:g} ns",
+             "# run frequencies (Hz): " + " ".join(f"{value:.6e}" for value in pushing["frequencies"]),
+             f"push_bias_hz_a {pushing['push_bias_hz_a']:.6e}",
+             f"push_vdd_hz_v {pushing['push_vdd_hz_v']:.6e}"]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
 # DIVIDER RELEASE
 
 def div12_latency(header, netlist, vdd, work):
@@ -747,6 +815,7 @@ def measure_parameters(header, netlist, vdd, work, workers=WORKERS, usage=None):
         submit("pump", pump_sweep, header, netlist, vdd, runs / "pump", PUMP_LEVELS)
         submit("leak", pump_sweep, header, netlist, vdd, runs / "leak", (vctrl_lock, vctrl_lock + 1e-3), (), "filter")
         submit("filter", filter_parameters, header, netlist, vdd, runs / "filter", vctrl_lock)
+        submit("pushing", vco_pushing, header, netlist, vdd, runs / "push", band, vctrl_lock)
         c_vco = result("vctrl_load")
         if not 0 < c_vco < 5e-12:
             raise ParameterError(f"the VCO's vctrl load of {c_vco:g} F is not plausible")
@@ -760,6 +829,8 @@ def measure_parameters(header, netlist, vdd, work, workers=WORKERS, usage=None):
         resistance, c1, c2 = result("filter")
         start, _ = result("vco_start")
         reset = result("pfd_reset")
+        pushing = result("pushing")
+    write_pushing(work / "pushing.txt", pushing)
     mismatch = pump_mismatch(levels, up, down)
     write_table(work / "pump_table.txt", f"vctrl_v i_up_a i_dn_a, trim {TRIM}, magnitudes",
                 list(zip(levels, up, down)), (".2f", ".6e", ".6e"))

@@ -32,6 +32,9 @@ NOMINAL = {
 }
 
 
+PUSHING = {"push_bias_hz_a": 3.5e12, "push_vdd_hz_v": -20e6}  # placeholders of the expected size
+
+
 def write_folder(folder, parameters=NOMINAL, icp=100e-6):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -40,6 +43,7 @@ def write_folder(folder, parameters=NOMINAL, icp=100e-6):
     levels = 0.30 + 0.05 * np.arange(26)
     (folder / "pump_table.txt").write_text(
         "\n".join([NOTE] + [f"{level:.2f} {icp:.6g} {icp:.6g}" for level in levels]) + "\n")
+    (folder / "pushing.txt").write_text("\n".join([NOTE] + [f"{name} {value:.6g}" for name, value in PUSHING.items()]) + "\n")
     return folder
 
 
