@@ -37,7 +37,9 @@ def main():
     figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=90)
     for source in SOURCES:
         axes.semilogx(data["offset_hz"], data[f"{source}_dbc_hz"], linewidth=1.2, label=source)
-    axes.semilogx(data["offset_hz"], data["total_dbc_hz"], color="black", linewidth=2, label="total")
+    # Dashed, so that a source that makes up the whole total still shows beneath it
+    axes.semilogx(data["offset_hz"], data["total_dbc_hz"], color="black", linewidth=1.6, linestyle="--",
+                  label="total")
     axes.set_xlim(data["offset_hz"][0], data["offset_hz"][-1])
     axes.set_ylim(max(data["total_dbc_hz"].min() - 40, -190), data["total_dbc_hz"].max() + 10)
     axes.set_xlabel("offset from 3 GHz (Hz)")

@@ -484,3 +484,21 @@ Edges lost behind the drawn output wiring
   again make about 160 fF on each output. In the CI run of eff7293 `div12` lost no edge at any
   corner. The fallback count at ss_hot still reads 1, with a residual of 0.51 cycles rather
   than a whole edge, and stays open in `signoff/pending`.
+
+Tail current noise missing from the budget
+------------------------------------------
+
+- Seen: the budget gave 0.33 to 0.39 ps of random jitter at the three corners, while 0.25 µA
+  into the VCO's bias input moved the VCO by about 1 MHz.
+- Cause: the sensitivity path took the square root of each device's ``.noise`` density, which
+  drops the sign of its transfer to the tank. The tail current reaches the tank on whichever
+  side conducts, so its transfer turns over every half cycle, and without the sign its mean and
+  its upconverted noise came to zero. The budget had no pushing term either.
+- Fix: the model bench measures the pushing by the bias current and by the supply, and the
+  budget refers the noise of the bias cell, the VCO's mirror and its tail to the bias input and
+  adds it through the measured pushing. These devices keep only their carrier terms in the
+  sensitivity path, so nothing is counted twice. With the sign kept, the sensitivity alone gives
+  −1.30 MHz/µA against −4.25 MHz/µA measured at tt. The present tail then gives −81.1 dBc/Hz
+  at 1 MHz free-running and 7.19 ps of random jitter at tt (model bench, schematic). The
+  mirror diode makes 59 % of the noise power into the bias input and the bias cell most of
+  the rest.
