@@ -389,10 +389,13 @@ def input_gain(path, count):
     names = lines[0].split()[1::2]
     if "inoise_spectrum" not in names or "onoise_spectrum" not in names or len(lines) != count + 1:
         raise BudgetError(f"{path}: no input and output noise to take a gain from")
-    rows = np.array([[float(token) for token in line.split()[1::2]] for line in lines[1:]])
+    try:
+        rows = np.array([[float(token) for token in line.split()[1::2]] for line in lines[1:]])
+    except ValueError:
+        raise BudgetError(f"{path}: a noise value is not a number") from None
     output = rows[:, names.index("onoise_spectrum")]
     referred = rows[:, names.index("inoise_spectrum")]
-    if not np.all(np.isfinite(output / referred)) or np.any(referred <= 0):
+    if not np.all(np.isfinite(output)) or not np.all(np.isfinite(referred)) or np.any(referred <= 0):
         raise BudgetError(f"{path}: the input-referred noise is zero or not a number")
     return (output / referred) ** 2
 

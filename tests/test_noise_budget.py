@@ -460,3 +460,17 @@ def test_pushed_devices_match_whole_instance_names():
              "r.xvco.xrf.rsky130_fd_pr__res_xhigh_po", "m.xdiode_pi.msky130_fd_pr__nfet_01v8"]
     chosen = budget.pushed(names, ["xmtail"], ["xrf"])
     assert chosen.tolist() == [True, False, False, True, True, False]
+
+
+def test_input_gain_from_output_and_referred_noise(tmp_path):
+    names = ["onoise.m.x1.m1", "onoise_spectrum", "inoise_spectrum"]
+    header = " ".join(f"frequency {name}" for name in ["frequency"] + names)
+    path = tmp_path / "noise.txt"
+    path.write_text(header + "\n1 1 1 2e-6 1 2e-6 1 1e-12\n1.01 1.01 1.01 2e-6 1.01 2e-6 1.01 2e-12\n")
+    assert budget.input_gain(path, 2) == pytest.approx([4e12, 1e12])
+    path.write_text(header + "\n1 1 1 2e-6 1 2e-6 1 0\n1.01 1.01 1.01 2e-6 1.01 2e-6 1.01 2e-12\n")
+    with pytest.raises(budget.BudgetError, match="zero"):
+        budget.input_gain(path, 2)
+    path.write_text(header.replace("inoise_spectrum", "inoise_other") + "\n1 1 1 2e-6 1 2e-6 1 1e-12\n")
+    with pytest.raises(budget.BudgetError, match="no input"):
+        budget.input_gain(path, 1)
