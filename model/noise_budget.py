@@ -794,6 +794,11 @@ def device_noise(parameters, push, work, header, netlist, vdd):
     signs = np.repeat(np.sign(noise["transfer"])[:, None], through_tail.sum(), axis=1)
     tail_check = vco_phase_noise(frequency, h, baseband[:, through_tail], 0 * carrier[:, through_tail], signs)
     density = bias_input_density(noise["tail"], noise["tail_gain"], through_tail)
+    groups = {"bias cell": in_bias, "mirror": pushed(names, [], mirror) & ~in_bias,
+              "tail": pushed(names, tails, []) & ~in_bias}
+    at_1mhz = NOISE_BASEBAND.index(1e6)
+    shares = {group: float(bias_input_density(noise["tail"], noise["tail_gain"], mask)[at_1mhz] / density[at_1mhz])
+              for group, mask in groups.items()}
     pushing = pushing_phase_noise(frequency, push["push_bias_hz_a"], density)
 
     np.savetxt(work / "sensitivity.txt", np.column_stack((theta[order], steps[order])),
@@ -808,6 +813,7 @@ def device_noise(parameters, push, work, header, netlist, vdd):
         "tail_check": tail_check,
         "push_isf_hz_a": sensitivity_pushing(h, noise["transfer"]),
         "bias_input_a2_hz": density,
+        "bias_input_shares": shares,
         "pushed_devices": [name for name, chosen in zip(names, through_tail) if chosen],
         "reference": reference_phase_noise(frequency),
         "divider": divider_phase_noise(frequency),
@@ -844,6 +850,7 @@ def budget(params, work, header, netlist, vdd, frequency_files, notes=sys.stderr
     result["push_vdd_mhz_v"] = push["push_vdd_hz_v"] / 1e6
     result["bias_input_pa_rthz"] = float(np.sqrt(np.interp(1e6, NOISE_BASEBAND, sources["bias_input_a2_hz"])) * 1e12)
     result["pushed_devices"] = sources["pushed_devices"]
+    result["bias_input_shares"] = sources["bias_input_shares"]
     result["kvco_lock_mhz_v"] = lock_gain(parameters) / 1e6
     result["vco_isf_ghz"] = sources["vco_frequency_hz"] / 1e9
     result["noise_cpu_s"] = (after.ru_utime + after.ru_stime) - (used.ru_utime + used.ru_stime)
@@ -892,6 +899,8 @@ def report(result, loop_only=False, stream=sys.stdout):
     say(f"# noise into the bias input {result['bias_input_pa_rthz']:.3g} pA/rtHz at 1 MHz from "
         f"{len(result['pushed_devices'])} devices of the bias cell, mirror and tail, which reach the phase "
         "only through pushing")
+    say("# its power at 1 MHz by group: " + ", ".join(f"{group} {100 * share:.1f} %"
+                                                     for group, share in result["bias_input_shares"].items()))
     say(f"# pushing alone at 1 MHz: {result['vco_pushing_1mhz_dbc_hz']:.1f} dBc/Hz, against "
         f"{result['vco_isf_tail_1mhz_dbc_hz']:.1f} dBc/Hz for the same devices through the signed "
         "sensitivity (a check, not added)")
