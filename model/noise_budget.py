@@ -449,12 +449,10 @@ def subcircuit(netlist, name):
 
 
 def tail_devices(netlist):
-    """The VCO's tail devices (drain on the common source of the cross-coupled NMOS pair) and its mirror:
-    every device reached from the bias input through a drain, source or passive terminal, short of the
-    tail and the tank."""
+    """The VCO's tail devices (drain on the common source of the cross-coupled NMOS pair), the tail node,
+    and every device with a terminal on the tank."""
     ports, instances = subcircuit(netlist, "vco")
     tank = {ports[index] for index in TANK_PORTS}
-    bias = ports[BIAS_PORT]
     pair = [(name, nets) for name, nets, model in instances
             if "nfet" in model and nets[0] in tank and nets[1] in tank and nets[0] != nets[1]]
     sources = {nets[2] for _, nets in pair}
@@ -465,28 +463,26 @@ def tail_devices(netlist):
              and name not in dict(pair)}
     if not tails:
         raise BudgetError(f"{netlist}: no device drives the vco's tail node {tail_net}")
-
-    # A MOSFET's gate adds no noise to its net, so the search neither enters nor leaves through one.
-    reached, mirror, grown = {bias}, set(), True
-    while grown:
-        grown = False
-        for name, nets, model in instances:
-            if name in mirror or name in tails or name in dict(pair) or tank & set(nets):
-                continue
-            terminals = [nets[0], *nets[2:]] if "fet" in model else nets
-            if reached & set(terminals):
-                mirror.add(name)
-                reached |= {net for net in terminals if net not in ports}
-                grown = True
-    return sorted(tails), sorted(mirror), tail_net
+    on_tank = {name for name, nets, _ in instances if tank & set(nets)}
+    return sorted(tails), tail_net, sorted(on_tank)
 
 
-def pushed(names, tails, mirror, cell="xvco"):
-    """Devices whose baseband noise reaches the VCO through its tail current, and so through pushing:
-    the bias cell, the VCO's mirror and its tail."""
-    own = {f"{cell}.{name}" for name in (*tails, *mirror)}
-    return np.array(["xbias" in name or any(re.search(rf"(^|\.){re.escape(device)}(\.|$)", name)
-                                            for device in own) for name in names])
+def instances_in(names, instances, cell="xvco"):
+    """Which noise names belong to the given instances of cell, matched on whole name parts."""
+    own = [f"{cell}.{name}" for name in instances]
+    return np.array([any(re.search(rf"(^|\.){re.escape(device)}(\.|$)", name) for device in own)
+                     for name in names])
+
+
+def tail_path(names, on_tank, at_tail, floor=1e-9):
+    """Devices whose baseband noise reaches the VCO through its tail current, and so through pushing.
+    With the tank held, a device off the tank can reach the tail node only through the tail current
+    (the bias cell, the mirror with its gate filter, the tail and anything in its source), so those
+    whose noise shows there are taken. at_tail holds each device's noise there, in any unit."""
+    at_tail = np.asarray(at_tail, dtype=float)
+    if at_tail.shape != (len(names),) or not np.all(np.isfinite(at_tail)) or not np.any(at_tail > 0):
+        raise BudgetError("no device noise at the tail node to sort the devices by")
+    return ~instances_in(names, on_tank) & (at_tail > floor * at_tail.max())
 
 
 # PUMP AND ITS REFERENCE
@@ -780,13 +776,15 @@ def device_noise(parameters, push, work, header, netlist, vdd):
     phases, tank = bias_points(time, positive, negative, rise, period)
     order = np.argsort(theta)
     h = odd_part(np.interp(phases, theta[order], steps[order], period=2 * np.pi))
-    tails, mirror, tail_net = tail_devices(netlist)
+    tails, tail_net, on_tank = tail_devices(netlist)
     noise = vco_noise(header, netlist, vdd, band, vctrl, tank, 1 / period, work / "vco", tail_net)
     names, baseband, carrier = noise["names"], noise["baseband"], noise["carrier"]
     in_bias = np.array(["xbias" in name for name in names])
-    through_tail = pushed(names, tails, mirror)
-    if not np.any(through_tail & ~in_bias):
-        raise BudgetError(f"no device of {', '.join(tails + mirror)} is in the VCO noise run")
+    at_1mhz = NOISE_BASEBAND.index(1e6)
+    through_tail = tail_path(names, on_tank, np.mean(noise["tail"][:, :, at_1mhz], axis=0))
+    if not np.all(through_tail[instances_in(names, tails)]) or not np.any(instances_in(names, tails)):
+        raise BudgetError(f"the tail device {', '.join(tails)} is missing from the VCO noise run or shows no "
+                          "noise at the tail node")
 
     vco, bias_vco = sensitivity_paths(frequency, h, baseband, carrier, in_bias, through_tail)
     coil_noise = np.mean(h ** 2) * noise["coil"] / (2 * np.pi * frequency) ** 2
@@ -794,11 +792,14 @@ def device_noise(parameters, push, work, header, netlist, vdd):
     signs = np.repeat(np.sign(noise["transfer"])[:, None], through_tail.sum(), axis=1)
     tail_check = vco_phase_noise(frequency, h, baseband[:, through_tail], 0 * carrier[:, through_tail], signs)
     density = bias_input_density(noise["tail"], noise["tail_gain"], through_tail)
-    groups = {"bias cell": in_bias, "mirror": pushed(names, [], mirror) & ~in_bias,
-              "tail": pushed(names, tails, []) & ~in_bias}
-    at_1mhz = NOISE_BASEBAND.index(1e6)
-    shares = {group: float(bias_input_density(noise["tail"], noise["tail_gain"], mask)[at_1mhz] / density[at_1mhz])
-              for group, mask in groups.items()}
+    groups = {"bias cell": in_bias, "tail": instances_in(names, tails)}
+    groups["rest of the VCO"] = through_tail & ~groups["bias cell"] & ~groups["tail"]
+    shares = {group: float(bias_input_density(noise["tail"], noise["tail_gain"], mask & through_tail)[at_1mhz]
+                           / density[at_1mhz]) for group, mask in groups.items()}
+    largest = max((index for index in np.nonzero(through_tail)[0]),
+                  key=lambda index: np.mean(noise["tail"][:, index, at_1mhz] / noise["tail_gain"]))
+    shares[names[largest]] = float(np.mean(noise["tail"][:, largest, at_1mhz] / noise["tail_gain"])
+                                   / density[at_1mhz])
     pushing = pushing_phase_noise(frequency, push["push_bias_hz_a"], density)
 
     np.savetxt(work / "sensitivity.txt", np.column_stack((theta[order], steps[order])),
@@ -897,9 +898,9 @@ def report(result, loop_only=False, stream=sys.stdout):
     say(f"# pushing by the bias input {result['push_bias_mhz_ua']:.3f} MHz/uA measured, "
         f"{result['push_isf_mhz_ua']:.3f} MHz/uA from the sensitivity and the signed tail transfer alone")
     say(f"# noise into the bias input {result['bias_input_pa_rthz']:.3g} pA/rtHz at 1 MHz from "
-        f"{len(result['pushed_devices'])} devices of the bias cell, mirror and tail, which reach the phase "
-        "only through pushing")
-    say("# its power at 1 MHz by group: " + ", ".join(f"{group} {100 * share:.1f} %"
+        f"{len(result['pushed_devices'])} devices off the tank that show at the tail node, which reach the "
+        "phase only through pushing")
+    say("# its power at 1 MHz by group, and its largest device: " + ", ".join(f"{group} {100 * share:.1f} %"
                                                      for group, share in result["bias_input_shares"].items()))
     say(f"# pushing alone at 1 MHz: {result['vco_pushing_1mhz_dbc_hz']:.1f} dBc/Hz, against "
         f"{result['vco_isf_tail_1mhz_dbc_hz']:.1f} dBc/Hz for the same devices through the signed "

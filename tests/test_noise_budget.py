@@ -411,34 +411,30 @@ def test_bias_input_density_takes_pushed_devices_over_the_gain():
         budget.bias_input_density(at_tail, np.array([1e12, 0.0]), np.array([True, False, True]))
 
 
-VCO_NETLIST = """* two-stage mirror into the tail, gate filtered
+VCO_NETLIST = """* mirror into a filtered tail gate, foot switch under the tail
 .subckt vco vctrl band4 band3 band2 band1 band0 en outp outn ibias VDD VSS
 XMP1 outp outn VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=480 nf=60 ad='int((nf+1)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' m=1
 XMP2 outn outp VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=480 nf=60 m=1
 XMN1 outp outn tail VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=96 nf=12 m=1
 XMN2 outn outp tail VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=96 nf=12 m=1
-XMDIODE ibias ibias VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=20 nf=1 m=1
-XMEN ibias en vgate VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=1 m=1
-XRF vgate vtail VSS sky130_fd_pr__res_xhigh_po W=0.35 L=50 mult=1 m=1
+XMREF ibias ibias VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 m=1
+XMDIODE vdiode vdiode VSS VSS sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 m=8
+XRF vtail vdiode VSS sky130_fd_pr__res_xhigh_po W=0.35 L=50 mult=1 m=1
 XCF vtail VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 MF=1 m=1
-XMOFF vtail en_b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 m=1
-XMTAIL tail vtail VSS VSS sky130_fd_pr__nfet_01v8 L=1 W=100 nf=1 m=1
-XMINV en_b en VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 m=1
-XMDIVEN vdiv en_b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=40 nf=10 m=1
-XRDIV vbias vdiv VSS sky130_fd_pr__res_high_po W=0.35 L=14.95 mult=4 m=4
-XRB vbias gap VSS sky130_fd_pr__res_high_po W=0.35 L=3.3 mult=1 m=1
+XMTAIL tail vtail foot VSS sky130_fd_pr__nfet_01v8 L=0.5 W=5 nf=1 m=240
+XMFOOT foot en VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=100 nf=1 m=1
 XCC gap outp sky130_fd_pr__cap_mim_m3_1 W=31 L=31 MF=1 m=1
 .ends
 """
 
 
-def test_tail_and_mirror_are_found_by_their_nets(tmp_path):
+def test_tail_and_tank_devices_are_found_by_their_nets(tmp_path):
     path = tmp_path / "vco.spice"
     path.write_text(VCO_NETLIST)
-    tails, mirror, tail_net = budget.tail_devices(path)
+    tails, tail_net, on_tank = budget.tail_devices(path)
     assert tails == ["xmtail"] and tail_net == "tail"
-    assert mirror == ["xcf", "xmdiode", "xmen", "xmoff", "xrf"]
+    assert on_tank == ["xcc", "xmn1", "xmn2", "xmp1", "xmp2"]
 
 
 def test_vco_without_a_tail_fails(tmp_path):
@@ -454,12 +450,17 @@ def test_vco_without_a_tail_fails(tmp_path):
         budget.tail_devices(path)
 
 
-def test_pushed_devices_match_whole_instance_names():
+def test_tail_path_takes_devices_off_the_tank_that_reach_the_tail_node():
     names = ["m.xvco.xmtail.msky130_fd_pr__nfet_01v8", "m.xvco.xmtail2.msky130_fd_pr__nfet_01v8",
              "m.xvco.xmn1.msky130_fd_pr__nfet_01v8_lvt", "m.xbias.xmo_vco.msky130_fd_pr__pfet_01v8_lvt",
-             "r.xvco.xrf.rsky130_fd_pr__res_xhigh_po", "m.xdiode_pi.msky130_fd_pr__nfet_01v8"]
-    chosen = budget.pushed(names, ["xmtail"], ["xrf"])
-    assert chosen.tolist() == [True, False, False, True, True, False]
+             "r.xvco.xrf.rsky130_fd_pr__res_xhigh_po", "m.xvco.xmsw4.msky130_fd_pr__nfet_01v8"]
+    at_tail = [1.0, 0.5, 3.0, 0.2, 0.1, 1e-15]
+    chosen = budget.tail_path(names, ["xmn1", "xmp1"], at_tail)
+    assert chosen.tolist() == [True, True, False, True, True, False]
+    with pytest.raises(budget.BudgetError, match="tail node"):
+        budget.tail_path(names, ["xmn1"], [0.0] * 6)
+    with pytest.raises(budget.BudgetError, match="tail node"):
+        budget.tail_path(names, ["xmn1"], [1.0, np.nan, 1, 1, 1, 1])
 
 
 def test_input_gain_from_output_and_referred_noise(tmp_path):
