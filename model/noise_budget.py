@@ -59,7 +59,7 @@ ALIGNMENT_NAMES = ("ref_rise_delay_s", "ref_fall_delay_s", "release_delay_s")  #
 POSITIVE = ("r_ohm", "c1_f", "c_vco_f", "pfd_reset_s", "kvco_low_hz_v", "kvco_high_hz_v", "vctrl_lock_v")
 SOURCES = ("reference", "pump", "bias", "resistor", "vco", "pushing", "divider")
 PUSHING_NAMES = ("push_bias_hz_a", "push_vdd_hz_v")
-GAIN_FREQUENCY = 1.0      # where the bias input's transfer to the tail is taken as its DC value
+GAIN_FREQUENCY = 1.0      # where a transfer from the bias input is taken as its DC value, below any gate filter
 TANK_PORTS = (7, 8)       # outp and outn of the vco subcircuit
 BIAS_PORT = 9             # ibias
 
@@ -616,7 +616,7 @@ def vco_noise(header, netlist, vdd, band, vctrl, tank_points, f_carrier, workdir
         runs.append((deck.sweep("out", NOISE_BASEBAND), deck.sweep("out", (f_carrier,))))
         tail.append((deck.sweep(f"xvco.{tail_net}", NOISE_BASEBAND, "ipush"),
                      deck.sweep(f"xvco.{tail_net}", (GAIN_FREQUENCY,), "ipush")))
-        deck.commands += [f"ac lin 1 {NOISE_BASEBAND[0]:g} {NOISE_BASEBAND[0]:g}", "let transfer = real(v(out))",
+        deck.commands += [f"ac lin 1 {GAIN_FREQUENCY:g} {GAIN_FREQUENCY:g}", "let transfer = real(v(out))",
                           "print transfer"]
     coil = deck.sweep("outc", (f_carrier,))
     spectra = deck.run(circuit, guess=True)
