@@ -501,7 +501,8 @@ Tail current noise missing from the budget
   −1.30 MHz/µA against −4.25 MHz/µA measured at tt. The present tail then gives −81.1 dBc/Hz
   at 1 MHz free-running and 7.19 ps of random jitter at tt (model bench, schematic). The
   mirror diode makes 59 % of the noise power into the bias input and the bias cell most of
-  the rest.
+  the rest. With the filtered tail gate below, the budget reads 0.50 ps at tt, ss_hot and
+  ff_cold (``runs/random_jitter.md``).
 
 VCO tail noise reaching the phase by frequency pushing
 ------------------------------------------------------
@@ -521,3 +522,14 @@ VCO tail noise reaching the phase by frequency pushing
   low and for about 100 ns after it rises, which returns the channel charge that the tail
   takes from the gate at wake. The VCO then reads −107.0 dBc/Hz at 1 MHz at tt and
   −109.7 dBc/Hz at ss_hot by the same method (`runs/vco_tail_noise.md`).
+
+VCO start run drifting at ss_hot with the filtered tail gate
+-----------------------------------------------------------
+
+- Seen: after the VCO's tail gate was filtered (1adfd8a), the ``model`` bench stopped at
+  ss_hot with "the VCO frequency still moves +0.022 % over the last quarter of the start run".
+  tt and ff_cold passed.
+- Cause: not analysed yet. The start run lasts 250 ns, while the gate filter's own time
+  constant is about 21 µs once the wake bypass opens, so any error left on the gate at that
+  point is still settling when the run ends.
+- Fix: open.
