@@ -529,7 +529,7 @@ VCO start run drifting at ss_hot with the filtered tail gate
 - Seen: after the VCO's tail gate was filtered (1adfd8a), the ``model`` bench stopped at
   ss_hot with "the VCO frequency still moves +0.022 % over the last quarter of the start run".
   tt and ff_cold passed.
-- Cause: not analysed yet. The start run lasts 250 ns, while the gate filter's own time
-  constant is about 21 µs once the wake bypass opens, so any error left on the gate at that
-  point is still settling when the run ends.
+- Cause: not analysed. A likely one is the gate filter, whose time constant is about 21 µs
+  once the wake bypass opens, so that an error left on the gate at that point is still
+  settling when the 250 ns start run ends.
 - Fix: open.
