@@ -61,7 +61,6 @@ SOURCES = ("reference", "pump", "bias", "resistor", "vco", "pushing", "divider")
 PUSHING_NAMES = ("push_bias_hz_a", "push_vdd_hz_v")
 GAIN_FREQUENCY = 1.0      # where a transfer from the bias input is taken as its DC value, below any gate filter
 TANK_PORTS = (7, 8)       # outp and outn of the vco subcircuit
-BIAS_PORT = 9             # ibias
 
 
 class BudgetError(Exception):
