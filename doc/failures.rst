@@ -499,6 +499,26 @@ Slow edges on the late sign lines
   0.61 ns rise on sign_i_late and 2.86 ns with a 1.24 ns fall on sign_i_late_b. The fall on
   sign_i_late_b shrank by only a quarter, so most of it seems to follow the slow input ramp.
 
+
+Tail current noise missing from the budget
+------------------------------------------
+
+- Seen: the budget gave 0.33 to 0.39 ps of random jitter at the three corners, while 0.25 µA
+  into the VCO's bias input moved the VCO by about 1 MHz.
+- Cause: the sensitivity path took the square root of each device's ``.noise`` density, which
+  drops the sign of its transfer to the tank. The tail current reaches the tank on whichever
+  side conducts, so its transfer turns over every half cycle, and without the sign its mean and
+  its upconverted noise came to zero. The budget had no pushing term either.
+- Fix: the model bench measures the pushing by the bias current and by the supply, and the
+  budget refers the noise of the bias cell, the VCO's mirror and its tail to the bias input and
+  adds it through the measured pushing. These devices keep only their carrier terms in the
+  sensitivity path, so nothing is counted twice. With the sign kept, the sensitivity alone gives
+  −1.30 MHz/µA against −4.25 MHz/µA measured at tt. The present tail then gives −81.1 dBc/Hz
+  at 1 MHz free-running and 7.19 ps of random jitter at tt (model bench, schematic). The
+  mirror diode makes 59 % of the noise power into the bias input and the bias cell most of
+  the rest. With the filtered tail gate below, the budget reads 0.50 ps at tt, ss_hot and
+  ff_cold (``runs/random_jitter.md``).
+
 VCO tail noise reaching the phase by frequency pushing
 ------------------------------------------------------
 
@@ -530,3 +550,17 @@ VCO start run too short at ss_hot
   filtered tail the frequency starts 1.5 % off its end value 50 ns after enable against 1.0 %
   before. A shorter bypass window did not change the drift.
 - Fix: the start run is 350 ns long.
+
+
+  −109.7 dBc/Hz at ss_hot by the same method (`runs/vco_tail_noise.md`).
+
+VCO start run drifting at ss_hot with the filtered tail gate
+-----------------------------------------------------------
+
+- Seen: after the VCO's tail gate was filtered (1adfd8a), the ``model`` bench stopped at
+  ss_hot with "the VCO frequency still moves +0.022 % over the last quarter of the start run".
+  tt and ff_cold passed.
+- Cause: not analysed. A likely one is the gate filter, whose time constant is about 21 µs
+  once the wake bypass opens, so that an error left on the gate at that point is still
+  settling when the 250 ns start run ends.
+- Fix: open.

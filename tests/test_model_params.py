@@ -356,8 +356,8 @@ def test_folder_from_given_results(tmp_path):
     assert times.size > 20 and errors[0] == pytest.approx(1e-9, abs=10e-12)
 
 
-def test_step_response_set_leaves_out_only_the_start():
-    assert set(mp.EVERY_MEASUREMENT) - set(mp.STEP_RESPONSE) == {"vco_start"}
+def test_step_response_set_leaves_out_only_the_start_and_pushing():
+    assert set(mp.EVERY_MEASUREMENT) - set(mp.STEP_RESPONSE) == {"vco_start", "pushing"}
 
 
 def test_unknown_measurement_fails(tmp_path):
@@ -372,3 +372,25 @@ def test_measurement_neither_taken_nor_given_fails(tmp_path):
     with pytest.raises(ParameterError, match="pump"):
         mp.measure_parameters(header(tmp_path), tmp_path / "cells.spice", 1.8, tmp_path / "params",
                               measurements=(), given=given)
+
+
+# FREQUENCY PUSHING
+
+@pytest.mark.parametrize("raised, lowered, gain", [(3.0009e9, 2.9991e9, 3.6e12), (2.9991e9, 3.0009e9, -3.6e12)])
+def test_pushing_gain_keeps_its_sign(raised, lowered, gain):
+    assert mp.pushing_gain(raised, lowered, 0.25e-6) == pytest.approx(gain, rel=1e-9)
+
+
+@pytest.mark.parametrize("raised, lowered, step", [(math.nan, 3e9, 0.25e-6), (3e9, 0.0, 0.25e-6), (3e9, 3e9, 0.0)])
+def test_garbled_pushing_runs_fail(raised, lowered, step):
+    with pytest.raises(ParameterError):
+        mp.pushing_gain(raised, lowered, step)
+
+
+def test_last_cycles_frequency_reads_the_end_of_the_run():
+    time = np.arange(0, 20e-9, 1e-12)
+    # 3.000 GHz for the first half, 3.003 GHz after
+    phase = 2 * np.pi * np.cumsum(np.where(time < 10e-9, 3.0e9, 3.003e9)) * 1e-12
+    assert mp.last_cycles_frequency(time, np.sin(phase)) == pytest.approx(3.003e9, rel=2e-6)
+    with pytest.raises(ParameterError, match="rises"):
+        mp.last_cycles_frequency(time[:5000], np.sin(phase[:5000]), cycles=24)
