@@ -11,7 +11,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from orange_sweep import measure, model_params  # noqa: E402
+from orange_sweep import measure, model_params, pump_charge  # noqa: E402
 
 F_REF = 125e6
 T_REF = 1 / F_REF
@@ -211,6 +211,19 @@ def pump_dc(env):
     return max(mismatch.values()), icp, float(np.abs(hold).max())
 
 
+# DELIVERED CHARGE
+
+def delivered_charge(env, load, icp):
+    try:
+        errors, charges, _ = pump_charge.charge_curve(env["header"], env["netlist"], env["vdd"], env["workdir"] / "charge",
+                                                      load, VCTRL_LOCK, model_params.bias_lines)
+        gain = pump_charge.charge_gain(errors, charges)
+    except ValueError as error:
+        raise BenchError(f"charge curve: {error}") from None
+    pump_charge.write_curve(env["workdir"] / "charge_curve.txt", errors, charges, icp)
+    return gain
+
+
 # FIGURES
 
 def main():
@@ -230,6 +243,8 @@ def main():
     power = sum(measure.mean_power(time, data[f"i({name})"], env["vdd"], start, time[-1]) for name in SUPPLIES)
 
     mismatch, icp, leak = pump_dc(env)
+    gain = delivered_charge(env, load, icp)
+    ratio = gain / icp
 
     print(f"ref_spur_dbc = {spur:.2f}")
     print(f"ripple_mv = {ripple * 1e3:.3f}")
@@ -238,6 +253,9 @@ def main():
     print(f"mismatch_pct = {mismatch:.2f}")
     print(f"leak_na = {leak * 1e9:.4g}")
     print(f"icp_ua = {icp * 1e6:.2f}")
+    print(f"charge_gain_ua = {gain * 1e6:.2f}")
+    print(f"charge_gain_ratio = {ratio:.4f}")
+    print(f"charge_tracking_pct = {100 * abs(ratio - 1):.2f}")
     print(f"power_mw = {power * 1e3:.3f}")
     print(f"vco_load_ff = {load * 1e15:.1f}")
 

@@ -12,7 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from orange_sweep import measure, vco_char  # noqa: E402
+from orange_sweep import measure, pump_charge, vco_char  # noqa: E402
 
 # FREQUENCY PLAN
 F_REF = 125e6
@@ -143,10 +143,24 @@ def pump_current(path, vctrl):
     return current
 
 
+def delivered_gain(path):
+    """Charge per unit of phase error near zero from the measured curve, which sets the loop gain."""
+    if not Path(path).is_file():
+        raise BudgetError(f"{path} is missing")
+    try:
+        gain = pump_charge.charge_gain(*pump_charge.read_curve(path))
+    except (pump_charge.ChargeError, ValueError) as error:
+        raise BudgetError(f"{path}: {error}") from None
+    if gain <= 0:
+        raise BudgetError(f"{path}: the delivered charge does not rise with the phase error")
+    return gain
+
+
 def load_folder(folder):
     folder = Path(folder)
     parameters = read_parameters(folder / "model_params.txt")
     parameters["icp_a"] = pump_current(folder / "pump_table.txt", parameters["vctrl_lock_v"])
+    parameters["loop_gain_a"] = delivered_gain(folder / "charge_curve.txt")
     parameters["c2_total_f"] = parameters["c2_f"] + parameters["c_vco_f"]
     return parameters
 
@@ -209,7 +223,7 @@ def loop_dynamics(params):
     parameters = params if isinstance(params, dict) else load_folder(params)
     ends = {}
     for end in ("low", "high"):
-        ends[end] = loop_figures(parameters["icp_a"], parameters["r_ohm"], parameters["c1_f"],
+        ends[end] = loop_figures(parameters["loop_gain_a"], parameters["r_ohm"], parameters["c1_f"],
                                  parameters["c2_total_f"], parameters[f"kvco_{end}_hz_v"])
     result = {"bw_mhz": worst_bandwidth([ends["low"]["bw_hz"], ends["high"]["bw_hz"]]) / 1e6,
               "pm_deg": min(ends["low"]["pm_deg"], ends["high"]["pm_deg"]),
@@ -220,6 +234,7 @@ def loop_dynamics(params):
         result[f"pm_{end}_deg"] = figures["pm_deg"]
         result[f"peaking_{end}_db"] = figures["peaking_db"]
     result["icp_ua"] = parameters["icp_a"] * 1e6
+    result["loop_gain_ua"] = parameters["loop_gain_a"] * 1e6
     result["c2_total_pf"] = parameters["c2_total_f"] * 1e12
     return result
 
@@ -570,7 +585,7 @@ def gated_pump(frequency, points, spectrum, duty):
 
 def output_spectra(frequency, parameters, sources):
     """Phase noise at the output (rad^2/Hz, single-sided) from each source."""
-    icp, r, c1, c2 = parameters["icp_a"], parameters["r_ohm"], parameters["c1_f"], parameters["c2_total_f"]
+    icp, r, c1, c2 = parameters["loop_gain_a"], parameters["r_ohm"], parameters["c1_f"], parameters["c2_total_f"]
     kvco = lock_gain(parameters)
     gain = open_loop(frequency, icp, r, c1, c2, kvco)
     low_pass = np.abs(gain / (1 + gain)) ** 2
@@ -682,7 +697,8 @@ def report(result, loop_only=False, stream=sys.stdout):
     for end in ("low", "high"):
         say(f"# at kvco_{end}: bw {result[f'bw_{end}_mhz']:.3f} MHz, fc {result[f'fc_{end}_mhz']:.3f} MHz, "
             f"pm {result[f'pm_{end}_deg']:.2f} deg, peaking {result[f'peaking_{end}_db']:.3f} dB")
-    say(f"# icp {result['icp_ua']:.2f} uA at the lock point, C2 with the VCO load {result['c2_total_pf']:.3f} pF")
+    say(f"# icp {result['icp_ua']:.2f} uA at the lock point, delivered {result['loop_gain_ua']:.2f} uA per unit of "
+        f"phase error near zero, C2 with the VCO load {result['c2_total_pf']:.3f} pF")
     if loop_only:
         return
     say(f"# peak density in 100 kHz: pi {result['psd_peak_pi_db']:.2f} dB, "

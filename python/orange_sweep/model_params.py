@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, vco_char
+from . import measure, pump_charge, vco_char
 
 ROOT = Path(__file__).resolve().parents[2]
 PI_DECK = ROOT / "benches" / "pi.sp"
@@ -751,6 +751,8 @@ def measure_parameters(header, netlist, vdd, work, workers=WORKERS, usage=None):
         if not 0 < c_vco < 5e-12:
             raise ParameterError(f"the VCO's vctrl load of {c_vco:g} F is not plausible")
         submit("pfd_reset", pfd_reset, header, netlist, vdd, runs / "pfd", c_vco, vctrl_lock)
+        submit("charge", pump_charge.charge_curve, header, netlist, vdd, runs / "charge", c_vco, vctrl_lock,
+               bias_lines)
         latency, cycles, last_edge = result("div12_latency")
         alignment = result("reference_alignment")
         phases = result("pi_table")
@@ -760,7 +762,10 @@ def measure_parameters(header, netlist, vdd, work, workers=WORKERS, usage=None):
         resistance, c1, c2 = result("filter")
         start, _ = result("vco_start")
         reset = result("pfd_reset")
+        errors, charges, _ = result("charge")
     mismatch = pump_mismatch(levels, up, down)
+    charge_gain = pump_charge.charge_gain(errors, charges)
+    pump_charge.write_curve(work / "charge_curve.txt", errors, charges, pump_current((levels, up, down), vctrl_lock))
     write_table(work / "pump_table.txt", f"vctrl_v i_up_a i_dn_a, trim {TRIM}, magnitudes",
                 list(zip(levels, up, down)), (".2f", ".6e", ".6e"))
     write_table(work / "pi_table.txt", "code phase_codes, output advance in codes with the mean offset removed",
@@ -769,6 +774,7 @@ def measure_parameters(header, netlist, vdd, work, workers=WORKERS, usage=None):
     parameters = [
         ("r_ohm", resistance, ".6g"), ("c1_f", c1, ".6e"), ("c2_f", c2, ".6e"), ("c_vco_f", c_vco, ".6e"),
         ("leak_a", leak, ".6e"), ("pfd_reset_s", reset, ".6e"), ("mismatch_pct", mismatch, ".4f"),
+        ("charge_gain_a", charge_gain, ".6e"),
         ("vco_start_s", start, ".6e"), ("div12_latency_s", latency, ".6e"),
         ("kvco_low_hz_v", kvco[0], ".6e"), ("kvco_high_hz_v", kvco[1], ".6e"),
         ("vctrl_lock_v", vctrl_lock, ".5f"), ("band_lock", band, "d"),
@@ -780,6 +786,8 @@ def measure_parameters(header, netlist, vdd, work, workers=WORKERS, usage=None):
         "# c2_f is the drawn C2 with the filter cell's own wire load",
         "# c_vco_f and leak_a are taken at vctrl_lock_v in band_lock",
         "# leak_a: pump in hold with the filter on vctrl, positive charges vctrl up",
+        f"# charge_gain_a: delivered charge per unit of phase error within {pump_charge.NEAR_ZERO * 1e12:g} ps "
+        "of zero, at vctrl_lock_v with the filter and the VCO load",
         "# mismatch_pct: largest |i_up - i_dn| over their mean, "
         f"{MISMATCH_RANGE[0]:g} to {MISMATCH_RANGE[1]:g} V",
         f"# vco_start_s: from en to {START_AMPLITUDE:.0%} of the final swing with every later cycle "

@@ -5,9 +5,10 @@ HERE = Path(__file__).resolve().parent
 F_VCO = 3.0e9
 
 # Made-up ideal-ish tables, not measured: linear bands (band 31 the slowest, as in
-# the VCO), a flat 100 uA pump with no mismatch and an ideal interpolator. The
-# leakage pulls vctrl down, so a cold start from 0 V meets the ground rail. The
-# folder is committed with this script, which writes it again when rerun.
+# the VCO), a flat 100 uA pump with no mismatch that delivers 100 uA times the phase
+# error, and an ideal interpolator. The leakage pulls vctrl down, so a cold start from
+# 0 V meets the ground rail. The folder is committed with this script, which writes it
+# again when rerun.
 BAND_TOP_HZ = 3.214e9
 BAND_STEP_HZ = 14e6
 KVCO_HZ_V = 80e6
@@ -54,6 +55,10 @@ def write(folder: Path) -> None:
 
     lines = [f"{code} {code}\n" for code in range(32)]
     (folder / "pi_table.txt").write_text(header + "".join(lines))
+
+    errors = (-1000, -500, -200, -50, -20, 0, 20, 50, 200, 500, 1000)
+    lines = [f"{error * 1e-12:.4e} {100e-6 * error * 1e-12:.5e}\n" for error in errors]
+    (folder / "charge_curve.txt").write_text(header + "".join(lines))
 
 
 if __name__ == "__main__":

@@ -40,6 +40,9 @@ def write_folder(folder, parameters=NOMINAL, icp=100e-6):
     levels = 0.30 + 0.05 * np.arange(26)
     (folder / "pump_table.txt").write_text(
         "\n".join([NOTE] + [f"{level:.2f} {icp:.6g} {icp:.6g}" for level in levels]) + "\n")
+    errors = np.array([-1000, -200, -50, -20, 0, 20, 50, 200, 1000]) * 1e-12
+    (folder / "charge_curve.txt").write_text(
+        "\n".join([NOTE] + [f"{error:.4e} {icp * error:.5e}" for error in errors]) + "\n")
     return folder
 
 
