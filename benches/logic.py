@@ -158,6 +158,8 @@ def write_parameters(folder: Path, table: np.ndarray, alignment: dict) -> None:
     (folder / "pump_table.txt").write_text(
         "".join(f"{0.30 + 0.05 * step:.2f} 100e-6 100e-6\n" for step in range(26)))
     (folder / "pi_table.txt").write_text("".join(f"{code} {code}\n" for code in range(32)))
+    (folder / "charge_curve.txt").write_text(
+        "".join(f"{error * 1e-12:.4e} {100e-6 * error * 1e-12:.5e}\n" for error in (-1000, -50, 0, 50, 1000)))
 
 
 # BUILD AND RUN

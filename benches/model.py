@@ -8,7 +8,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from orange_sweep import model_params  # noqa: E402
+from orange_sweep import model_params, pump_charge  # noqa: E402
 
 MODEL_FIGURES = ("cold_lock_us", "relock_us", "spread_ppm_pi", "spread_ppm_fallback",
                  "profile_khz_pi", "profile_khz_fallback")
@@ -39,6 +39,9 @@ def main_parameters(folder):
     pump = model_params.read_pump_table(folder / "pump_table.txt")
     icp = model_params.pump_current(pump, values["vctrl_lock_v"])
     show("icp_ua", icp * 1e6)
+    gain = pump_charge.charge_gain(*pump_charge.read_curve(folder / "charge_curve.txt"))
+    show("charge_gain_ua", gain * 1e6)
+    show("charge_gain_ratio", gain / icp)
     show("kvco_low_mhz_v", values["kvco_low_hz_v"] / 1e6)
     show("kvco_high_mhz_v", values["kvco_high_hz_v"] / 1e6)
     show("r_kohm", values["r_ohm"] / 1e3)

@@ -159,30 +159,30 @@ C {lab_pin.sym} 1860 760 0 0 {name=l90 lab=vbp}
 C {lab_pin.sym} 1900 790 0 0 {name=l91 lab=pr1}
 C {lab_pin.sym} 1900 760 0 0 {name=l92 lab=VDD}
 T {1/4 of the up source, same density} 1920 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 760 0 0 {name=Mprc L=0.5 W=5 nf=1 mult=16 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2300 760 0 0 {name=Mprc L=0.5 W=5 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 2320 730 0 0 {name=l93 lab=pr1}
 C {lab_pin.sym} 2280 760 0 0 {name=l94 lab=vbpc}
 C {lab_pin.sym} 2320 790 0 0 {name=l95 lab=vbp}
 C {lab_pin.sym} 2320 760 0 0 {name=l96 lab=VDD}
-T {cascode, holds Mpr at the source's Vds} 2340 700 0 0 0.2 0.2 {}
+T {cascode, holds Mpr at the source's Vds, same density as Mpc} 2340 700 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 980 0 0 {name=Mpk L=1 W=5 nf=1 mult=16 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 220 950 0 0 {name=l97 lab=VDD}
 C {lab_pin.sym} 180 980 0 0 {name=l98 lab=vbp}
 C {lab_pin.sym} 220 1010 0 0 {name=l99 lab=pk1}
 C {lab_pin.sym} 220 980 0 0 {name=l100 lab=VDD}
 T {copy of the trimmed current for the down side} 240 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 980 0 0 {name=Mpkc L=0.5 W=5 nf=1 mult=16 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 620 980 0 0 {name=Mpkc L=0.5 W=5 nf=1 mult=8 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 640 950 0 0 {name=l101 lab=pk1}
 C {lab_pin.sym} 600 980 0 0 {name=l102 lab=vbpc}
 C {lab_pin.sym} 640 1010 0 0 {name=l103 lab=vbn}
 C {lab_pin.sym} 640 980 0 0 {name=l104 lab=VDD}
-T {cascode} 660 920 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 980 0 0 {name=Mnrc L=0.5 W=2.75 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
+T {cascode, same density as Mpc} 660 920 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 980 0 0 {name=Mnrc L=0.5 W=2.75 nf=1 mult=2 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 950 0 0 {name=l105 lab=vbn}
 C {lab_pin.sym} 1020 980 0 0 {name=l106 lab=vbnc}
 C {lab_pin.sym} 1060 1010 0 0 {name=l107 lab=nr1}
 C {lab_pin.sym} 1060 980 0 0 {name=l108 lab=VSS}
-T {cascode, holds Mnr at the sink's Vds} 1080 920 0 0 0.2 0.2 {}
+T {cascode, holds Mnr at the sink's Vds, same density as Mnc} 1080 920 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 980 0 0 {name=Mnr L=1 W=2.75 nf=1 mult=4 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 950 0 0 {name=l109 lab=nr1}
 C {lab_pin.sym} 1440 980 0 0 {name=l110 lab=vbn}
@@ -219,12 +219,12 @@ C {lab_pin.sym} 1020 1200 0 0 {name=l130 lab=vbp}
 C {lab_pin.sym} 1060 1230 0 0 {name=l131 lab=pc1}
 C {lab_pin.sym} 1060 1200 0 0 {name=l132 lab=VDD}
 T {up source 100 uA, 64 units at half density for headroom at 1.25 V on a 1.71 V supply. W is 0.6 % over the 4:1 ratio, which centres its droop on the sink's current} 1080 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 1200 0 0 {name=Mpc L=0.5 W=5 nf=1 mult=64 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1460 1200 0 0 {name=Mpc L=0.5 W=5 nf=1 mult=32 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1480 1170 0 0 {name=l133 lab=pc1}
 C {lab_pin.sym} 1440 1200 0 0 {name=l134 lab=vbpc}
 C {lab_pin.sym} 1480 1230 0 0 {name=l135 lab=upc}
 C {lab_pin.sym} 1480 1200 0 0 {name=l136 lab=VDD}
-T {cascode} 1500 1140 0 0 0.2 0.2 {}
+T {cascode, half the source's units. upc follows vctrl during a pulse, and its capacitance takes charge that never reaches the filter, so its drain is kept small} 1500 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1880 1200 0 0 {name=Msuv L=0.35 W=20 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1900 1170 0 0 {name=l137 lab=upc}
 C {lab_pin.sym} 1860 1200 0 0 {name=l138 lab=g_upv}
@@ -249,12 +249,12 @@ C {lab_pin.sym} 600 1420 0 0 {name=l150 lab=g_dnd}
 C {lab_pin.sym} 640 1450 0 0 {name=l151 lab=dnc}
 C {lab_pin.sym} 640 1420 0 0 {name=l152 lab=VSS}
 T {same as the vctrl switch} 660 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 1420 0 0 {name=Mnc L=0.5 W=2.75 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1420 0 0 {name=Mnc L=0.5 W=2.75 nf=1 mult=8 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 1390 0 0 {name=l153 lab=dnc}
 C {lab_pin.sym} 1020 1420 0 0 {name=l154 lab=vbnc}
 C {lab_pin.sym} 1060 1450 0 0 {name=l155 lab=nc1}
 C {lab_pin.sym} 1060 1420 0 0 {name=l156 lab=VSS}
-T {cascode} 1080 1360 0 0 0.2 0.2 {}
+T {cascode, half the sink's units to keep dnc light, as Mpc} 1080 1360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1460 1420 0 0 {name=Mns L=1 W=2.75 nf=1 mult=16 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 1390 0 0 {name=l157 lab=nc1}
 C {lab_pin.sym} 1440 1420 0 0 {name=l158 lab=vbn}
@@ -273,97 +273,97 @@ C {lab_pin.sym} 2280 1420 0 0 {name=l166 lab=hold}
 C {lab_pin.sym} 2320 1450 0 0 {name=l167 lab=VSS}
 C {lab_pin.sym} 2320 1420 0 0 {name=l168 lab=VSS}
 T {nmos of the same inverter} 2340 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 1640 0 0 {name=Mguvpa L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 1640 0 0 {name=Mguvpa L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1610 0 0 {name=l169 lab=VDD}
 C {lab_pin.sym} 180 1640 0 0 {name=l170 lab=up}
 C {lab_pin.sym} 220 1670 0 0 {name=l171 lab=g_upv}
 C {lab_pin.sym} 220 1640 0 0 {name=l172 lab=VDD}
-T {vctrl switch of the up source} 240 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 1640 0 0 {name=Mguvpb L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {vctrl switch of the up source, driven hard so a 150 ps pulse turns it fully on at ss_hot} 240 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 1640 0 0 {name=Mguvpb L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 1610 0 0 {name=l173 lab=VDD}
 C {lab_pin.sym} 600 1640 0 0 {name=l174 lab=hold_b}
 C {lab_pin.sym} 640 1670 0 0 {name=l175 lab=g_upv}
 C {lab_pin.sym} 640 1640 0 0 {name=l176 lab=VDD}
 T {nand pmos, in parallel} 660 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 1640 0 0 {name=Mguvna L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1640 0 0 {name=Mguvna L=0.15 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 1610 0 0 {name=l177 lab=g_upv}
 C {lab_pin.sym} 1020 1640 0 0 {name=l178 lab=up}
 C {lab_pin.sym} 1060 1670 0 0 {name=l179 lab=guv_s}
 C {lab_pin.sym} 1060 1640 0 0 {name=l180 lab=VSS}
 T {nand nmos, two in series} 1080 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 1640 0 0 {name=Mguvnb L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 1640 0 0 {name=Mguvnb L=0.15 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 1610 0 0 {name=l181 lab=guv_s}
 C {lab_pin.sym} 1440 1640 0 0 {name=l182 lab=hold_b}
 C {lab_pin.sym} 1480 1670 0 0 {name=l183 lab=VSS}
 C {lab_pin.sym} 1480 1640 0 0 {name=l184 lab=VSS}
 T {nand nmos, two in series} 1500 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 1640 0 0 {name=Mgudpa L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 1640 0 0 {name=Mgudpa L=0.15 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1900 1610 0 0 {name=l185 lab=VDD}
 C {lab_pin.sym} 1860 1640 0 0 {name=l186 lab=up_b}
 C {lab_pin.sym} 1900 1670 0 0 {name=l187 lab=gud_s}
 C {lab_pin.sym} 1900 1640 0 0 {name=l188 lab=VDD}
-T {dummy switch of the up source} 1920 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 1640 0 0 {name=Mgudpb L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {dummy switch of the up source, edges matched to the vctrl switch} 1920 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 1640 0 0 {name=Mgudpb L=0.15 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 1610 0 0 {name=l189 lab=gud_s}
 C {lab_pin.sym} 2280 1640 0 0 {name=l190 lab=hold}
 C {lab_pin.sym} 2320 1670 0 0 {name=l191 lab=g_upd}
 C {lab_pin.sym} 2320 1640 0 0 {name=l192 lab=VDD}
 T {nor pmos, two in series so four times the nmos} 2340 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1860 0 0 {name=Mgudna L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1860 0 0 {name=Mgudna L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1830 0 0 {name=l193 lab=g_upd}
 C {lab_pin.sym} 180 1860 0 0 {name=l194 lab=up_b}
 C {lab_pin.sym} 220 1890 0 0 {name=l195 lab=VSS}
 C {lab_pin.sym} 220 1860 0 0 {name=l196 lab=VSS}
 T {nor nmos, in parallel} 240 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 1860 0 0 {name=Mgudnb L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1860 0 0 {name=Mgudnb L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 1830 0 0 {name=l197 lab=g_upd}
 C {lab_pin.sym} 600 1860 0 0 {name=l198 lab=hold}
 C {lab_pin.sym} 640 1890 0 0 {name=l199 lab=VSS}
 C {lab_pin.sym} 640 1860 0 0 {name=l200 lab=VSS}
 T {nor nmos, in parallel} 660 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 1860 0 0 {name=Mgdvpa L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1860 0 0 {name=Mgdvpa L=0.15 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 1830 0 0 {name=l201 lab=VDD}
 C {lab_pin.sym} 1020 1860 0 0 {name=l202 lab=dn_b}
 C {lab_pin.sym} 1060 1890 0 0 {name=l203 lab=gdv_s}
 C {lab_pin.sym} 1060 1860 0 0 {name=l204 lab=VDD}
-T {vctrl switch of the down sink} 1080 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 1860 0 0 {name=Mgdvpb L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {vctrl switch of the down sink, driven hard as the up switch} 1080 1800 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 1860 0 0 {name=Mgdvpb L=0.15 W=12 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 1830 0 0 {name=l205 lab=gdv_s}
 C {lab_pin.sym} 1440 1860 0 0 {name=l206 lab=hold}
 C {lab_pin.sym} 1480 1890 0 0 {name=l207 lab=g_dnv}
 C {lab_pin.sym} 1480 1860 0 0 {name=l208 lab=VDD}
 T {nor pmos, two in series so four times the nmos} 1500 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 1860 0 0 {name=Mgdvna L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 1860 0 0 {name=Mgdvna L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1900 1830 0 0 {name=l209 lab=g_dnv}
 C {lab_pin.sym} 1860 1860 0 0 {name=l210 lab=dn_b}
 C {lab_pin.sym} 1900 1890 0 0 {name=l211 lab=VSS}
 C {lab_pin.sym} 1900 1860 0 0 {name=l212 lab=VSS}
 T {nor nmos, in parallel} 1920 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 1860 0 0 {name=Mgdvnb L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 1860 0 0 {name=Mgdvnb L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 1830 0 0 {name=l213 lab=g_dnv}
 C {lab_pin.sym} 2280 1860 0 0 {name=l214 lab=hold}
 C {lab_pin.sym} 2320 1890 0 0 {name=l215 lab=VSS}
 C {lab_pin.sym} 2320 1860 0 0 {name=l216 lab=VSS}
 T {nor nmos, in parallel} 2340 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 2080 0 0 {name=Mgddpa L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 2080 0 0 {name=Mgddpa L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 2050 0 0 {name=l217 lab=VDD}
 C {lab_pin.sym} 180 2080 0 0 {name=l218 lab=dn}
 C {lab_pin.sym} 220 2110 0 0 {name=l219 lab=g_dnd}
 C {lab_pin.sym} 220 2080 0 0 {name=l220 lab=VDD}
-T {dummy switch of the down sink} 240 2020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 2080 0 0 {name=Mgddpb L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {dummy switch of the down sink, edges matched to the vctrl switch} 240 2020 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 620 2080 0 0 {name=Mgddpb L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 2050 0 0 {name=l221 lab=VDD}
 C {lab_pin.sym} 600 2080 0 0 {name=l222 lab=hold_b}
 C {lab_pin.sym} 640 2110 0 0 {name=l223 lab=g_dnd}
 C {lab_pin.sym} 640 2080 0 0 {name=l224 lab=VDD}
 T {nand pmos, in parallel} 660 2020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 2080 0 0 {name=Mgddna L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 2080 0 0 {name=Mgddna L=0.15 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 2050 0 0 {name=l225 lab=g_dnd}
 C {lab_pin.sym} 1020 2080 0 0 {name=l226 lab=dn}
 C {lab_pin.sym} 1060 2110 0 0 {name=l227 lab=gdd_s}
 C {lab_pin.sym} 1060 2080 0 0 {name=l228 lab=VSS}
 T {nand nmos, two in series} 1080 2020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 2080 0 0 {name=Mgddnb L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 2080 0 0 {name=Mgddnb L=0.15 W=6 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 2050 0 0 {name=l229 lab=gdd_s}
 C {lab_pin.sym} 1440 2080 0 0 {name=l230 lab=hold_b}
 C {lab_pin.sym} 1480 2110 0 0 {name=l231 lab=VSS}
@@ -399,10 +399,10 @@ C {lab_pin.sym} 1020 2300 0 0 {name=l250 lab=nref}
 C {lab_pin.sym} 1060 2330 0 0 {name=l251 lab=VSS}
 C {lab_pin.sym} 1060 2300 0 0 {name=l252 lab=VSS}
 T {tail 150 uA, covers a whole pump current at trim 11} 1080 2240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 2300 0 0 {name=Cdum model=cap_mim_m3_1 W=15 L=15 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1460 2300 0 0 {name=Cdum model=cap_mim_m3_1 W=15 L=15 MF=4 spiceprefix=X}
 C {lab_pin.sym} 1460 2270 0 0 {name=l253 lab=dummy}
 C {lab_pin.sym} 1460 2330 0 0 {name=l254 lab=VSS}
-T {0.46 pF holds dummy through the switching} 1500 2240 0 0 0.2 0.2 {}
+T {1.84 pF holds dummy while one side runs alone on vctrl} 1500 2240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 2300 0 0 {name=Mh1 L=1 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1900 2270 0 0 {name=l255 lab=h1}
 C {lab_pin.sym} 1860 2300 0 0 {name=l256 lab=vctrl}

@@ -37,18 +37,18 @@ C {lab_pin.sym} 1440 100 0 0 {name=l14 lab=rst}
 C {lab_pin.sym} 1480 130 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 1480 100 0 0 {name=l16 lab=VSS}
 T {rst holds x low} 1500 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 100 0 0 {name=Mu3 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 100 0 0 {name=Mu3 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1900 70 0 0 {name=l17 lab=xu}
 C {lab_pin.sym} 1860 100 0 0 {name=l18 lab=rsti}
 C {lab_pin.sym} 1900 130 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 1900 100 0 0 {name=l20 lab=VSS}
-T {reset discharges x, sized to beat the keeper} 1920 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 100 0 0 {name=Mu4 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {reset discharges x, wide for a fast nmos edge in the reset loop} 1920 40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 100 0 0 {name=Mu4 L=0.15 W=2.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 70 0 0 {name=l21 lab=VDD}
 C {lab_pin.sym} 2280 100 0 0 {name=l22 lab=xu}
 C {lab_pin.sym} 2320 130 0 0 {name=l23 lab=qbu}
 C {lab_pin.sym} 2320 100 0 0 {name=l24 lab=VDD}
-T {x low clears the flop} 2340 40 0 0 0.2 0.2 {}
+T {x low clears the flop. Narrow, so this pmos edge sets most of the reset width, because pmos edges spread less over the corners than nmos edges} 2340 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 320 0 0 {name=Mu5 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 290 0 0 {name=l25 lab=qbu}
 C {lab_pin.sym} 180 320 0 0 {name=l26 lab=ref}
@@ -91,12 +91,12 @@ C {lab_pin.sym} 180 540 0 0 {name=l50 lab=qbu}
 C {lab_pin.sym} 220 570 0 0 {name=l51 lab=qu}
 C {lab_pin.sym} 220 540 0 0 {name=l52 lab=VDD}
 T {q drives the reset gate and the output split} 240 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 540 0 0 {name=Muqn L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 620 540 0 0 {name=Muqn L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 510 0 0 {name=l53 lab=qu}
 C {lab_pin.sym} 600 540 0 0 {name=l54 lab=qbu}
 C {lab_pin.sym} 640 570 0 0 {name=l55 lab=VSS}
 C {lab_pin.sym} 640 540 0 0 {name=l56 lab=VSS}
-T {nmos of the same inverter} 660 480 0 0 0.2 0.2 {}
+T {nmos of the same inverter, wide for the reset edge} 660 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 540 0 0 {name=Mukqp L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 510 0 0 {name=l57 lab=VDD}
 C {lab_pin.sym} 1020 540 0 0 {name=l58 lab=qu}
@@ -121,13 +121,13 @@ C {lab_pin.sym} 2280 540 0 0 {name=l70 lab=qu}
 C {lab_pin.sym} 2320 570 0 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 2320 540 0 0 {name=l72 lab=VSS}
 T {nmos of the same inverter} 2340 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 760 0 0 {name=Muop L=0.15 W=2.52 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 200 760 0 0 {name=Muop L=0.15 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 730 0 0 {name=l73 lab=VDD}
 C {lab_pin.sym} 180 760 0 0 {name=l74 lab=upa}
 C {lab_pin.sym} 220 790 0 0 {name=l75 lab=up}
 C {lab_pin.sym} 220 760 0 0 {name=l76 lab=VDD}
-T {drives the pump's steering gates} 240 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 760 0 0 {name=Muon L=0.15 W=1.26 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {drives the pump's steering gates, sized for their larger drivers} 240 700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 760 0 0 {name=Muon L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 730 0 0 {name=l77 lab=up}
 C {lab_pin.sym} 600 760 0 0 {name=l78 lab=upa}
 C {lab_pin.sym} 640 790 0 0 {name=l79 lab=VSS}
@@ -145,13 +145,13 @@ C {lab_pin.sym} 1440 760 0 0 {name=l86 lab=VSS}
 C {lab_pin.sym} 1480 790 0 0 {name=l87 lab=qu}
 C {lab_pin.sym} 1480 760 0 0 {name=l88 lab=VDD}
 T {pmos of the same transmission gate} 1500 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 760 0 0 {name=Muobp L=0.15 W=2.52 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 760 0 0 {name=Muobp L=0.15 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1900 730 0 0 {name=l89 lab=VDD}
 C {lab_pin.sym} 1860 760 0 0 {name=l90 lab=upt}
 C {lab_pin.sym} 1900 790 0 0 {name=l91 lab=up_b}
 C {lab_pin.sym} 1900 760 0 0 {name=l92 lab=VDD}
 T {same size as the true output} 1920 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 760 0 0 {name=Muobn L=0.15 W=1.26 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 760 0 0 {name=Muobn L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 730 0 0 {name=l93 lab=up_b}
 C {lab_pin.sym} 2280 760 0 0 {name=l94 lab=upt}
 C {lab_pin.sym} 2320 790 0 0 {name=l95 lab=VSS}
@@ -196,18 +196,18 @@ C {lab_pin.sym} 1020 1200 0 0 {name=l120 lab=rst}
 C {lab_pin.sym} 1060 1230 0 0 {name=l121 lab=VSS}
 C {lab_pin.sym} 1060 1200 0 0 {name=l122 lab=VSS}
 T {rst holds x low} 1080 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1460 1200 0 0 {name=Md3 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1460 1200 0 0 {name=Md3 L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 1170 0 0 {name=l123 lab=xd}
 C {lab_pin.sym} 1440 1200 0 0 {name=l124 lab=rsti}
 C {lab_pin.sym} 1480 1230 0 0 {name=l125 lab=VSS}
 C {lab_pin.sym} 1480 1200 0 0 {name=l126 lab=VSS}
-T {reset discharges x, sized to beat the keeper} 1500 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 1200 0 0 {name=Md4 L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+T {reset discharges x, wide for a fast nmos edge in the reset loop} 1500 1140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 1200 0 0 {name=Md4 L=0.15 W=2.2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1900 1170 0 0 {name=l127 lab=VDD}
 C {lab_pin.sym} 1860 1200 0 0 {name=l128 lab=xd}
 C {lab_pin.sym} 1900 1230 0 0 {name=l129 lab=qbd}
 C {lab_pin.sym} 1900 1200 0 0 {name=l130 lab=VDD}
-T {x low clears the flop} 1920 1140 0 0 0.2 0.2 {}
+T {x low clears the flop. Narrow to set the reset width, as Mu4} 1920 1140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 1200 0 0 {name=Md5 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 1170 0 0 {name=l131 lab=qbd}
 C {lab_pin.sym} 2280 1200 0 0 {name=l132 lab=fb}
@@ -250,12 +250,12 @@ C {lab_pin.sym} 2280 1420 0 0 {name=l156 lab=qbd}
 C {lab_pin.sym} 2320 1450 0 0 {name=l157 lab=qd}
 C {lab_pin.sym} 2320 1420 0 0 {name=l158 lab=VDD}
 T {q drives the reset gate and the output split} 2340 1360 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1640 0 0 {name=Mdqn L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1640 0 0 {name=Mdqn L=0.15 W=3 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1610 0 0 {name=l159 lab=qd}
 C {lab_pin.sym} 180 1640 0 0 {name=l160 lab=qbd}
 C {lab_pin.sym} 220 1670 0 0 {name=l161 lab=VSS}
 C {lab_pin.sym} 220 1640 0 0 {name=l162 lab=VSS}
-T {nmos of the same inverter} 240 1580 0 0 0.2 0.2 {}
+T {nmos of the same inverter, wide for the reset edge} 240 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 1640 0 0 {name=Mdkqp L=1 W=0.42 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 1610 0 0 {name=l163 lab=VDD}
 C {lab_pin.sym} 600 1640 0 0 {name=l164 lab=qd}
@@ -280,13 +280,13 @@ C {lab_pin.sym} 1860 1640 0 0 {name=l176 lab=qd}
 C {lab_pin.sym} 1900 1670 0 0 {name=l177 lab=VSS}
 C {lab_pin.sym} 1900 1640 0 0 {name=l178 lab=VSS}
 T {nmos of the same inverter} 1920 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 1640 0 0 {name=Mdop L=0.15 W=2.52 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 1640 0 0 {name=Mdop L=0.15 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 1610 0 0 {name=l179 lab=VDD}
 C {lab_pin.sym} 2280 1640 0 0 {name=l180 lab=dna}
 C {lab_pin.sym} 2320 1670 0 0 {name=l181 lab=dn}
 C {lab_pin.sym} 2320 1640 0 0 {name=l182 lab=VDD}
-T {drives the pump's steering gates} 2340 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 1860 0 0 {name=Mdon L=0.15 W=1.26 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {drives the pump's steering gates, sized for their larger drivers} 2340 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 1860 0 0 {name=Mdon L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1830 0 0 {name=l183 lab=dn}
 C {lab_pin.sym} 180 1860 0 0 {name=l184 lab=dna}
 C {lab_pin.sym} 220 1890 0 0 {name=l185 lab=VSS}
@@ -304,13 +304,13 @@ C {lab_pin.sym} 1020 1860 0 0 {name=l192 lab=VSS}
 C {lab_pin.sym} 1060 1890 0 0 {name=l193 lab=qd}
 C {lab_pin.sym} 1060 1860 0 0 {name=l194 lab=VDD}
 T {pmos of the same transmission gate} 1080 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 1860 0 0 {name=Mdobp L=0.15 W=2.52 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 1860 0 0 {name=Mdobp L=0.15 W=5 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 1830 0 0 {name=l195 lab=VDD}
 C {lab_pin.sym} 1440 1860 0 0 {name=l196 lab=dnt}
 C {lab_pin.sym} 1480 1890 0 0 {name=l197 lab=dn_b}
 C {lab_pin.sym} 1480 1860 0 0 {name=l198 lab=VDD}
 T {same size as the true output} 1500 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 1860 0 0 {name=Mdobn L=0.15 W=1.26 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 1860 0 0 {name=Mdobn L=0.15 W=2.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1900 1830 0 0 {name=l199 lab=dn_b}
 C {lab_pin.sym} 1860 1860 0 0 {name=l200 lab=dnt}
 C {lab_pin.sym} 1900 1890 0 0 {name=l201 lab=VSS}
@@ -343,18 +343,18 @@ C {lab_pin.sym} 2280 2080 0 0 {name=l218 lab=qd}
 C {lab_pin.sym} 2320 2110 0 0 {name=l219 lab=rsa}
 C {lab_pin.sym} 2320 2080 0 0 {name=l220 lab=VDD}
 T {nand pmos, in parallel} 2340 2020 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 2300 0 0 {name=Mrana L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 200 2300 0 0 {name=Mrana L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 2270 0 0 {name=l221 lab=rsa}
 C {lab_pin.sym} 180 2300 0 0 {name=l222 lab=qu}
 C {lab_pin.sym} 220 2330 0 0 {name=l223 lab=ra_s}
 C {lab_pin.sym} 220 2300 0 0 {name=l224 lab=VSS}
-T {nand nmos, two in series} 240 2240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 2300 0 0 {name=Mranb L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+T {nand nmos, two in series, wide for the reset edge} 240 2240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 2300 0 0 {name=Mranb L=0.15 W=4 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 2270 0 0 {name=l225 lab=ra_s}
 C {lab_pin.sym} 600 2300 0 0 {name=l226 lab=qd}
 C {lab_pin.sym} 640 2330 0 0 {name=l227 lab=VSS}
 C {lab_pin.sym} 640 2300 0 0 {name=l228 lab=VSS}
-T {nand nmos, two in series} 660 2240 0 0 0.2 0.2 {}
+T {nand nmos, two in series, wide for the reset edge} 660 2240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 2300 0 0 {name=Mrip L=0.15 W=4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 2270 0 0 {name=l229 lab=VDD}
 C {lab_pin.sym} 1020 2300 0 0 {name=l230 lab=rsa}

@@ -484,3 +484,20 @@ Edges lost behind the drawn output wiring
   again make about 160 fF on each output. In the CI run of eff7293 `div12` lost no edge at any
   corner. The fallback count at ss_hot still reads 1, with a residual of 0.51 cycles rather
   than a whole edge, and stays open in `signoff/pending`.
+
+Pump charge lost on long pulses
+-------------------------------
+
+- Seen: over the first ten cycles of the loop benches' settling runs the charge reaching the
+  filter was 0.75, 0.55 and 1.21 of the nominal 100 µA times the PFD error at tt, ss_hot and
+  ff_cold, against DC currents of 1.0, 0.8 and 1.24 of nominal. With 0.55 of the charge at
+  ss_hot the loop equations put the bandwidth at 1.08 to 1.25 MHz, under its 1.4 MHz floor.
+- Cause: the charge curve of `pfd_cp` (schematic, before the fix) shows a pump that tracks
+  its DC current near zero error (1.07 to 1.10 of it within 50 ps) but delivers only 0.75 to
+  0.84 of it for errors of 0.5 to 1 ns at tt and ss_hot. During a long pulse vctrl rises by
+  about 95 mV/ns on C2, and the source node upc follows it. The cascode's 64 units put
+  about 175 fF on upc, which took some 10 µA of the 80 µA at ss_hot. When the pulse ended,
+  upc returned to the dummy, which had drooped by up to 70 mV because the other side kept
+  drawing on it alone, so that charge went to the dummy and never reached the filter.
+- Fix: the cascodes have a quarter of the units (16 for the source, 4 for the sink, with
+  their bias replicas scaled to the same density), and the dummy capacitor is 1.84 pF.
