@@ -493,11 +493,29 @@ Pump charge lost on long pulses
   ff_cold, against DC currents of 1.0, 0.8 and 1.24 of nominal. With 0.55 of the charge at
   ss_hot the loop equations put the bandwidth at 1.08 to 1.25 MHz, under its 1.4 MHz floor.
 - Cause: the charge curve of `pfd_cp` (schematic, before the fix) shows a pump that tracks
-  its DC current near zero error (1.07 to 1.10 of it within 50 ps) but delivers only 0.75 to
-  0.84 of it for errors of 0.5 to 1 ns at tt and ss_hot. During a long pulse vctrl rises by
-  about 95 mV/ns on C2, and the source node upc follows it. The cascode's 64 units put
-  about 175 fF on upc, which took some 10 µA of the 80 µA at ss_hot. When the pulse ended,
-  upc returned to the dummy, which had drooped by up to 70 mV because the other side kept
-  drawing on it alone, so that charge went to the dummy and never reached the filter.
-- Fix: the cascodes have a quarter of the units (16 for the source, 4 for the sink, with
-  their bias replicas scaled to the same density), and the dummy capacitor is 1.84 pF.
+  its DC current within 50 ps of zero (1.07 to 1.10 of it) but delivers only 0.75 to 0.84 of
+  it for errors of 0.5 to 1 ns at tt and ss_hot, which are the errors of the first cycles.
+  During a long pulse vctrl rises by about 95 mV/ns on C2 and the source node upc follows it.
+  The cascode's 64 units put about 175 fF on upc, which took some 10 µA of the 80 µA at
+  ss_hot. When the pulse ended, upc went back to the dummy, which had drooped by up to 70 mV
+  because the other side kept drawing on it alone, so that charge went to the dummy.
+- Fix: the cascodes have half their units, with their bias replicas at the same density, and
+  the dummy capacitor is 1.84 pF. The vctrl and dummy switches get drivers two to three
+  times wider, and the PFD's output stages twice the width to drive them.
+- Open: within 50 ps of zero the pump now delivers more than its DC current at ss_hot. The
+  up switch turns on later than the down switch inside the reset pulse, and upc rises while
+  both up switches are off at the end of it, so each event carries switching charge that
+  moves with the error. Make-before-break steering edges are the next step
+  (`runs/pump_charge_tracking.md`).
+
+PFD reset pulse too long at ss_hot
+----------------------------------
+
+- Seen: the reset pulse read 291 ps at ss_hot and 174 ps at ff_cold (`pfd_cp`, schematic),
+  against 150 to 250 ps. The ratio of the two is 1.67, which leaves no room to scale it.
+- Cause: most of the reset loop's delay sat in nmos pull-downs (the nand, the discharge of x
+  and the flop's output inverter), whose delay grows 1.8 times from ff_cold to ss_hot. A
+  pmos pull-up grows only about 1.5 times.
+- Fix: the nmos of those stages are twice as wide and the pmos that clears each flop (Mu4,
+  Md4) is narrower, so the pmos edge sets the width. A reset deck with the pump loads read
+  237, 201 and 174 ps at ss_hot, tt and ff_cold.

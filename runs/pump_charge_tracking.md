@@ -1,0 +1,32 @@
+# pump_charge_tracking and pfd_reset_width
+
+`pfd_cp` measures the charge that reaches the filter and the VCO load in each reference cycle,
+against the phase error at the PFD inputs, from -1 to +1 ns with 5 to 10 ps steps within
+50 ps of zero. Each error is held for two cycles and the second is measured. The row takes the
+slope of a straight line through the points within 50 ps of zero, over the DC current at the
+lock point, and reads its distance from 1.
+
+Every attempt below is the schematic. The attempts before the last ran the curve's deck
+(`python/orange_sweep/pump_charge.py`) by hand with the corner's `signoff sim` header and the
+cells of that attempt. Their reset widths come from a shorter deck of the PFD with the pump,
+the filter and the VCO load, which reads about 4 ps under the bench at ss_hot. Charge ratios
+at ±1 ns are the charge over the DC current times the error, fb late and fb early. Where an
+attempt had no DC sweep of its own, its ratios use the DC current of the nearest attempt,
+which lay within 0.6 % at every corner.
+
+| Attempt | Change | Gain near zero over DC, ss_hot | tt | ff_cold | At ±1 ns, ss_hot | Reset, ss_hot / ff_cold (ps) | Mismatch, ss_hot (%) |
+|---|---|---|---|---|---|---|---|
+| 0 | as landed | 1.07 | 1.10 | 1.06 | 0.84, 0.75 | 291 / 174 | 1.44 |
+| 1 | cascodes at a quarter of their units, dummy capacitor 1.84 pF | 1.05 | 1.06 | | 0.91, 0.89 | 291 / 174 | 2.49 at tt |
+| 2 | 1 with the reset loop's nmos doubled and Mu4, Md4 at 2.5 µm (`signoff sim` pfd_cp at ss_hot) | 1.25 | | | 0.91, 0.90 | 244 / 158 | 2.99 |
+| 3 | cascodes at half their units, switch drivers two to three times wider, PFD output stages doubled | 1.17 | | | 0.89, 0.84 | 224 / 164 | 1.81 |
+| 4 | 3 with Mu4 and Md4 at 2.2 µm | 1.13 | | | 0.88, 0.84 | 237 / 174 | 1.81 |
+
+Shortening the reset pulse raised the gain near zero. In the ss_hot waveforms of attempt 4 the
+down switch turns on about 150 ps before the up switch inside the reset pulse, so the pump
+pulls about 80 µA out of vctrl for that time, and at the end of the pulse upc rises to 1.09 V
+while both up switches are off and then sends a 200 µA spike into vctrl. Both transients are
+a few fC and move with the error, which adds to the slope within 50 ps of zero. The wider
+drivers of attempt 3 took the excess from 1.25 to 1.17. The next step is make-before-break
+steering, so the dummy switch is on before the vctrl switch turns off, and matched turn-on
+of the up and down switches.
