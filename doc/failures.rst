@@ -501,21 +501,23 @@ Pump charge lost on long pulses
   because the other side kept drawing on it alone, so that charge went to the dummy.
 - Fix: the cascodes have half their units, with their bias replicas at the same density, and
   the dummy capacitor is 1.84 pF. The vctrl and dummy switches get drivers two to three
-  times wider, and the PFD's output stages twice the width to drive them.
-- Open: within 50 ps of zero the pump now delivers more than its DC current at ss_hot. The
-  up switch turns on later than the down switch inside the reset pulse, and upc rises while
-  both up switches are off at the end of it, so each event carries switching charge that
-  moves with the error. Make-before-break steering edges are the next step
+  times wider, and the PFD's output stages twice the width to drive them. At ss_hot the pump
+  now delivers 0.87 and 0.83 of its DC current for fb 1 ns late and 1 ns early (`pfd_cp`).
+- Open: within 50 ps of zero the pump delivers 1.10 to 1.13 of its DC current (`pfd_cp`,
+  schematic, all corners), mostly on the fb-late side. The up switch turns on later than the
+  down switch inside the reset pulse, and upc rises while both up switches are off at the end
+  of it, so each event carries switching charge that moves with the error. Make-before-break
+  steering and matched turn-on of the two switches are the next step
   (`runs/pump_charge_tracking.md`).
 
 PFD reset pulse too long at ss_hot
 ----------------------------------
 
-- Seen: the reset pulse read 291 ps at ss_hot and 174 ps at ff_cold (`pfd_cp`, schematic),
-  against 150 to 250 ps. The ratio of the two is 1.67, which leaves no room to scale it.
+- Seen: the reset pulse read 291 ps at ss_hot (`pfd_cp`, schematic) and 174 ps at ff_cold (a
+  deck of the PFD with the pump, the filter and the VCO load, schematic), against 150 to 250 ps. The ratio of the two is 1.67, which leaves no room to scale it.
 - Cause: most of the reset loop's delay sat in nmos pull-downs (the nand, the discharge of x
   and the flop's output inverter), whose delay grows 1.8 times from ff_cold to ss_hot. A
   pmos pull-up grows only about 1.5 times.
 - Fix: the nmos of those stages are twice as wide and the pmos that clears each flop (Mu4,
-  Md4) is narrower, so the pmos edge sets the width. A reset deck with the pump loads read
-  237, 201 and 174 ps at ss_hot, tt and ff_cold.
+  Md4) is narrower, so the pmos edge sets the width. `pfd_cp` reads 240, 204 and 173 ps at ss_hot,
+  tt and ff_cold.

@@ -21,6 +21,13 @@ which lay within 0.6 % at every corner.
 | 2 | 1 with the reset loop's nmos doubled and Mu4, Md4 at 2.5 µm (`signoff sim` pfd_cp at ss_hot) | 1.25 | | | 0.91, 0.90 | 244 / 158 | 2.99 |
 | 3 | cascodes at half their units, switch drivers two to three times wider, PFD output stages doubled | 1.17 | | | 0.89, 0.84 | 224 / 164 | 1.81 |
 | 4 | 3 with Mu4 and Md4 at 2.2 µm | 1.13 | | | 0.88, 0.84 | 237 / 174 | 1.81 |
+| 4, bench | the same cells, `signoff sim` pfd_cp at the three corners | 1.11 | 1.10 | 1.13 | 0.87, 0.83 | 240 / 173 (204 at tt) | 1.81 |
+
+The bench run of attempt 4 is the design as committed. It meets pfd_reset_width, pump_mismatch
+(1.23, 1.81 and 1.18 % at tt, ss_hot and ff_cold) and reference_spur (-79.1, -78.3 and
+-72.4 dBc), and misses pump_charge_tracking at ss_hot (11.3 %) and ff_cold (13.4 %), with tt at
+the limit (10.0 %). The excess sits on the fb-late side, where the points within 50 ps read
+1.14 to 1.27 of the DC current at every corner, against 0.96 to 1.08 on the fb-early side.
 
 Shortening the reset pulse raised the gain near zero. In the ss_hot waveforms of attempt 4 the
 down switch turns on about 150 ps before the up switch inside the reset pulse, so the pump
