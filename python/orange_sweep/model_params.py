@@ -774,7 +774,6 @@ def measure_parameters(header, netlist, vdd, work, workers=WORKERS, usage=None):
     parameters = [
         ("r_ohm", resistance, ".6g"), ("c1_f", c1, ".6e"), ("c2_f", c2, ".6e"), ("c_vco_f", c_vco, ".6e"),
         ("leak_a", leak, ".6e"), ("pfd_reset_s", reset, ".6e"), ("mismatch_pct", mismatch, ".4f"),
-        ("charge_gain_a", charge_gain, ".6e"),
         ("vco_start_s", start, ".6e"), ("div12_latency_s", latency, ".6e"),
         ("kvco_low_hz_v", kvco[0], ".6e"), ("kvco_high_hz_v", kvco[1], ".6e"),
         ("vctrl_lock_v", vctrl_lock, ".5f"), ("band_lock", band, "d"),
@@ -786,8 +785,8 @@ def measure_parameters(header, netlist, vdd, work, workers=WORKERS, usage=None):
         "# c2_f is the drawn C2 with the filter cell's own wire load",
         "# c_vco_f and leak_a are taken at vctrl_lock_v in band_lock",
         "# leak_a: pump in hold with the filter on vctrl, positive charges vctrl up",
-        f"# charge_gain_a: delivered charge per unit of phase error within {pump_charge.NEAR_ZERO * 1e12:g} ps "
-        "of zero, at vctrl_lock_v with the filter and the VCO load",
+        f"# charge_curve.txt gives {charge_gain * 1e6:.2f} uA of delivered charge per unit of phase error within "
+        f"{pump_charge.NEAR_ZERO * 1e12:g} ps of zero, at vctrl_lock_v with the filter and the VCO load",
         "# mismatch_pct: largest |i_up - i_dn| over their mean, "
         f"{MISMATCH_RANGE[0]:g} to {MISMATCH_RANGE[1]:g} V",
         f"# vco_start_s: from en to {START_AMPLITUDE:.0%} of the final swing with every later cycle "
