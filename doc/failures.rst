@@ -564,3 +564,40 @@ VCO start run drifting at ss_hot with the filtered tail gate
   once the wake bypass opens, so that an error left on the gate at that point is still
   settling when the 250 ns start run ends.
 - Fix: open.
+
+Pump charge lost on long pulses
+-------------------------------
+
+- Seen: over the first ten cycles of the loop benches' settling runs the charge reaching the
+  filter was 0.75, 0.55 and 1.21 of the nominal 100 µA times the PFD error at tt, ss_hot and
+  ff_cold, against DC currents of 1.0, 0.8 and 1.24 of nominal. With 0.55 of the charge at
+  ss_hot the loop equations put the bandwidth at 1.08 to 1.25 MHz, under its 1.4 MHz floor.
+- Cause: the charge curve of `pfd_cp` (schematic, before the fix) shows a pump that tracks
+  its DC current within 50 ps of zero (1.07 to 1.10 of it) but delivers only 0.75 to 0.84 of
+  it for errors of 0.5 to 1 ns at tt and ss_hot, which are the errors of the first cycles.
+  During a long pulse vctrl rises by about 95 mV/ns on C2 and the source node upc follows it.
+  The cascode's 64 units put about 175 fF on upc, which took some 10 µA of the 80 µA at
+  ss_hot. When the pulse ended, upc went back to the dummy, which had drooped by up to 70 mV
+  because the other side kept drawing on it alone, so that charge went to the dummy.
+- Fix: the cascodes have half their units, with their bias replicas at the same density, and
+  the dummy capacitor is 1.84 pF. The vctrl and dummy switches get drivers two to three
+  times wider, and the PFD's output stages twice the width to drive them. At ss_hot the pump
+  now delivers 0.87 and 0.83 of its DC current for fb 1 ns late and 1 ns early (`pfd_cp`).
+- Open: within 50 ps of zero the pump delivers 1.10 to 1.13 of its DC current (`pfd_cp`,
+  schematic, all corners), mostly on the fb-late side. The up switch turns on later than the
+  down switch inside the reset pulse, and upc rises while both up switches are off at the end
+  of it, so each event carries switching charge that moves with the error. Make-before-break
+  steering and matched turn-on of the two switches are the next step
+  (`runs/pump_charge_tracking.md`).
+
+PFD reset pulse too long at ss_hot
+----------------------------------
+
+- Seen: the reset pulse read 291 ps at ss_hot (`pfd_cp`, schematic) and 174 ps at ff_cold (a
+  deck of the PFD with the pump, the filter and the VCO load, schematic), against 150 to 250 ps. The ratio of the two is 1.67, which leaves no room to scale it.
+- Cause: most of the reset loop's delay sat in nmos pull-downs (the nand, the discharge of x
+  and the flop's output inverter), whose delay grows 1.8 times from ff_cold to ss_hot. A
+  pmos pull-up grows only about 1.5 times.
+- Fix: the nmos of those stages are twice as wide and the pmos that clears each flop (Mu4,
+  Md4) is narrower, so the pmos edge sets the width. `pfd_cp` reads 240, 204 and 173 ps at ss_hot,
+  tt and ff_cold.

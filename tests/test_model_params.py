@@ -315,6 +315,7 @@ def given_results():
     curve = lambda band: 3.2e9 - 13e6 * band + 100e6 * (levels - 1.1)
     pump_levels = np.array(mp.PUMP_LEVELS)
     current = np.full(pump_levels.size, 100e-6)
+    errors = np.array([-1000, -200, -50, -20, 0, 20, 50, 200, 1000]) * 1e-12
     return {
         "vco_table": {0: (levels, curve(0)), 31: (levels, curve(31))},
         "pi_table": np.arange(32) + 0.2 * np.sin(np.arange(32) * np.pi / 8),
@@ -326,6 +327,7 @@ def given_results():
         "leak": (None, {}, {}, np.array([-2e-12, -2e-12])),
         "filter": (27e3, 19.2e-12, 0.44e-12),
         "pfd_reset": 200e-12,
+        "charge": (errors, 100e-6 * errors, None),
     }
 
 

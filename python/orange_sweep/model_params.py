@@ -9,7 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, vco_char
+from . import measure, pump_charge, vco_char
 
 ROOT = Path(__file__).resolve().parents[2]
 PI_DECK = ROOT / "benches" / "pi.sp"
@@ -89,9 +89,9 @@ PFD_PERIODS = 4                     # the last two are measured
 # running, so it leaves out the VCO start time, which is written as zero, and the pushing, which
 # only the noise budget reads.
 EVERY_MEASUREMENT = ("vco_table", "pi_table", "div12_latency", "reference_alignment", "vco_start",
-                     "vctrl_load", "pump", "leak", "filter", "pfd_reset", "pushing")
+                     "vctrl_load", "pump", "leak", "filter", "pfd_reset", "charge", "pushing")
 STEP_RESPONSE = ("vco_table", "pi_table", "div12_latency", "reference_alignment", "vctrl_load",
-                 "pump", "leak", "filter", "pfd_reset")
+                 "pump", "leak", "filter", "pfd_reset", "charge")
 OPTIONAL = ("vco_start", "pushing")
 
 FAILURE = re.compile(r"^(?!code ).*(\berror\b|Timestep too small|simulation\(s\) aborted|no such vector|"
@@ -853,6 +853,8 @@ def measure_parameters(header, netlist, vdd, work, workers=WORKERS, usage=None,
         if not 0 < c_vco < 5e-12:
             raise ParameterError(f"the VCO's vctrl load of {c_vco:g} F is not plausible")
         submit("pfd_reset", pfd_reset, header, netlist, vdd, runs / "pfd", c_vco, vctrl_lock)
+        submit("charge", pump_charge.charge_curve, header, netlist, vdd, runs / "charge", c_vco, vctrl_lock,
+               bias_lines)
         latency, cycles, last_edge = result("div12_latency")
         alignment = result("reference_alignment")
         phases = result("pi_table")
@@ -863,11 +865,14 @@ def measure_parameters(header, netlist, vdd, work, workers=WORKERS, usage=None,
         started = "vco_start" in jobs or "vco_start" in given
         start = result("vco_start")[0] if started else 0.0
         reset = result("pfd_reset")
+        errors, charges, _ = result("charge")
         pushed = "pushing" in jobs or "pushing" in given
         pushing = result("pushing") if pushed else None
     if pushed:
         write_pushing(work / "pushing.txt", pushing)
     mismatch = pump_mismatch(levels, up, down)
+    charge_gain = pump_charge.charge_gain(errors, charges)
+    pump_charge.write_curve(work / "charge_curve.txt", errors, charges, pump_current((levels, up, down), vctrl_lock))
     write_table(work / "pump_table.txt", f"vctrl_v i_up_a i_dn_a, trim {TRIM}, magnitudes",
                 list(zip(levels, up, down)), (".2f", ".6e", ".6e"))
     write_table(work / "pi_table.txt", "code phase_codes, output advance in codes with the mean offset removed",
@@ -887,6 +892,8 @@ def measure_parameters(header, netlist, vdd, work, workers=WORKERS, usage=None,
         "# c2_f is the drawn C2 with the filter cell's own wire load",
         "# c_vco_f and leak_a are taken at vctrl_lock_v in band_lock",
         "# leak_a: pump in hold with the filter on vctrl, positive charges vctrl up",
+        f"# charge_curve.txt gives {charge_gain * 1e6:.2f} uA of delivered charge per unit of phase error within "
+        f"{pump_charge.NEAR_ZERO * 1e12:g} ps of zero, at vctrl_lock_v with the filter and the VCO load",
         "# mismatch_pct: largest |i_up - i_dn| over their mean, "
         f"{MISMATCH_RANGE[0]:g} to {MISMATCH_RANGE[1]:g} V",
         f"# vco_start_s: from en to {START_AMPLITUDE:.0%} of the final swing with every later cycle "
