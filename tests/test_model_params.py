@@ -396,3 +396,15 @@ def test_last_cycles_frequency_reads_the_end_of_the_run():
     assert mp.last_cycles_frequency(time, np.sin(phase)) == pytest.approx(3.003e9, rel=2e-6)
     with pytest.raises(ParameterError, match="rises"):
         mp.last_cycles_frequency(time[:5000], np.sin(phase[:5000]), cycles=24)
+
+
+# NGSPICE LOG CHECK
+
+@pytest.mark.parametrize("line", ["Warning: vector v(fb) is not available", "Error: no such vector v(fb)",
+                                  "doAnalyses: TRAN:  Timestep too small"])
+def test_failure_lines_are_caught(line):
+    assert mp.FAILURE.search(f"Circuit: deck\n{line}\nDone\n")
+
+
+def test_clean_log_passes():
+    assert mp.FAILURE.search("Circuit: deck\ncode 3 phase 0.1 error 0.02\nDone\n") is None

@@ -95,7 +95,7 @@ STEP_RESPONSE = ("vco_table", "pi_table", "div12_latency", "reference_alignment"
 OPTIONAL = ("vco_start", "pushing")
 
 FAILURE = re.compile(r"^(?!code ).*(\berror\b|Timestep too small|simulation\(s\) aborted|no such vector|"
-                     r"Too (few|many) parameters|failed!).*$", re.M | re.I)
+                     r"vector \S+ is not available|Too (few|many) parameters|failed!).*$", re.M | re.I)
 
 
 class ParameterError(RuntimeError):
