@@ -27,6 +27,7 @@ module cp_model (
   real  leak_a;
   real  vdd_v;
   real  reset_s;
+  real  v_curve;                    // vctrl at which the charge curve was measured
   real  error_table [0:CHARGE_POINTS-1];
   real  charge_table [0:CHARGE_POINTS-1];
   int   charge_points;
@@ -73,6 +74,7 @@ module cp_model (
     real   error, charge;
 
     reset_s       = parameters.value("pfd_reset_s");
+    v_curve       = parameters.value("vctrl_lock_v");
     file          = parameters.table_file("charge_curve");
     fd            = parameters.open(file);
     charge_points = 0;
@@ -151,7 +153,9 @@ module cp_model (
   // CHARGE LAW
   // The currents above give Icp times the error, which the transistors do not deliver. The
   // difference to the measured curve is added while both flops are set, once the error is known.
-  // Past the curve's ends the difference is held at its end value.
+  // Past the curve's ends the difference is held at its end value. The curve is taken at the
+  // lock point, so the difference is scaled by the pump current at vctrl over its value there,
+  // and fades out near a rail as the currents do.
   real  t_up, t_dn, correction_a;
   logic both;
 
@@ -162,14 +166,16 @@ module cp_model (
   always @(posedge dn) t_dn = $realtime;
 
   always @(posedge both) begin
-    real error, side, target;
+    real error, side, target, at_curve;
     wait (ready);
     error = t_dn - t_up;
     if (error < error_table[0]) error = error_table[0];
     if (error > error_table[charge_points-1]) error = error_table[charge_points-1];
-    side   = (error > 0.0) ? i_up(vctrl) : i_dn(vctrl);
-    target = curve(error) - curve(0.0);
-    correction_a = (en_bias && !hold) ? trim(icp_trim) * (target - side * error) / reset_s : 0.0;
+    side     = (error > 0.0) ? i_up(vctrl) : i_dn(vctrl);
+    at_curve = (error > 0.0) ? i_up(v_curve) : i_dn(v_curve);
+    target   = curve(error) - curve(0.0);
+    correction_a = (en_bias && !hold && at_curve > 0.0)
+                   ? trim(icp_trim) * side * (target / at_curve - error) / reset_s : 0.0;
   end
 
   always @(negedge both) correction_a = 0.0;
