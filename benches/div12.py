@@ -37,7 +37,20 @@ SCHEDULE = ([(0, 0)]
             + [(4, 0), (4, 0), (8, 0), (4, 0)]
             + [(0, 1)]
             + [(16, 1)] * (LANDINGS // 2))
-T_SETTLE = 4 / 3 * 1e-9     # after the predicted fb rise, 4 ns from either fb fall
+T_SETTLE = 4 / 3 * 1e-9     # words change this long after the predicted fb rise, landings after the fall
+T_FB_HIGH = 16 / F_VCO      # 8 of the 12 PI cycles
+T_REF = CYCLES_NOMINAL / F_VCO
+
+# RETIME SET-UP
+# A bisection of the data lead before the clock fall, with a rising and a falling data edge in
+# each run, so the result is the worse of the two.
+SETUP_STEPS = 8
+SETUP_EARLY = 1.0e-9
+SETUP_LATE = -0.4e-9
+SETUP_GROWTH = 1.1          # clock-to-q may grow by 10 %
+T_SETUP_RISE = 1e-9
+T_SETUP_FALL = 6e-9
+T_SETUP_STOP = 10.5e-9
 
 
 class BenchError(Exception):
@@ -65,8 +78,9 @@ def environment():
 
 # WORDS
 # The words follow rtl/code_sequencer.sv and rtl/pi_decode.sv. An update registers word_a and
-# word_b on the ref edge where sel rises, and the retime flops take word_a on the fb fall while
-# sel is high and word_b on the next one.
+# word_b on the ref edge where sel rises, and the retime flops catch word_a on the fb fall while
+# sel is high and word_b on the next one. Each word reaches the PI on the fb rise after it is
+# caught.
 
 def decode(code):
     """{sign_i, sign_q, weight7..weight0} of a code, as rtl/pi_decode.sv."""
@@ -92,13 +106,16 @@ def sequence(schedule):
 
 
 def timeline(schedule, t_first, f_vco):
-    """Predicted fb rises, one more than the falls, for the codes that the schedule loads."""
-    codes = [0] + sequence(schedule)
+    """Predicted fb rises and the codes that the schedule loads. A code caught on the fall in
+    period k is applied on the next rise and shortens period k + 1, so there are two more rises
+    than codes."""
+    loaded = sequence(schedule)
+    applied = [0, 0] + loaded
     rises = [t_first]
-    for before, after in zip(codes[:-1], codes[1:]):
+    for before, after in zip(applied[:-1], applied[1:]):
         advance = (after - before) % 32
         rises.append(rises[-1] + (CYCLES_NOMINAL - advance / CODES_PER_CYCLE) / f_vco)
-    return rises, codes[1:]
+    return rises, loaded
 
 
 def pwl(points, vdd, t_edge=50e-12):
@@ -115,7 +132,9 @@ def pwl(points, vdd, t_edge=50e-12):
 def stimulus(schedule, t_first, vdd):
     """Sources for sel, word_a, word_b and the landing code, and their change times."""
     rises, codes = timeline(schedule, t_first, F_VCO)
-    changes = [rise + T_SETTLE for rise in rises[:-1]]
+    changes = [rise + T_SETTLE for rise in rises[:len(codes)]]
+    # The landing code of a word is set while fb is low after the fall that catches it.
+    landings = [change + T_FB_HIGH for change in changes]
     words = [decode(code) for code in codes]
     sel = [(0, 0)] + [(changes[2 * k], 1) for k in range(len(schedule))] \
         + [(changes[2 * k + 1], 0) for k in range(len(schedule))]
@@ -126,7 +145,7 @@ def stimulus(schedule, t_first, vdd):
         for bit in range(10):
             word_a[bit].append((changes[2 * k], words[2 * k][bit]))
             word_b[bit].append((changes[2 * k], words[2 * k + 1][bit]))
-    landing = [(0, 0)] + [(change, index % LANDINGS) for index, change in enumerate(changes)]
+    landing = [(0, 0)] + [(moment, index % LANDINGS) for index, moment in enumerate(landings)]
     lines = [f"vsel sel_drv 0 {pwl(sel, vdd)}", "rsel sel_drv sel 1k"]
     for position, net in enumerate(WORD_NETS):
         index = 9 - position
@@ -139,7 +158,7 @@ def stimulus(schedule, t_first, vdd):
         inverse = [(moment, 1 - value) for moment, value in points]
         lines += [f"vlanding{bit} landing{bit} 0 {pwl(points, vdd)}",
                   f"vlanding_b{bit} landing_b{bit} 0 {pwl(inverse, vdd)}"]
-    return lines, changes, rises
+    return lines, changes + landings, rises
 
 
 # DECK
@@ -155,14 +174,14 @@ def fet(name, drain, gate, source, body, kind, width, length=0.15):
 def landing_delay(vdd):
     lines = [
         "* LANDING DELAY",
-        "* The retime clock is fb delayed by an RC whose capacitance is set by the landing code,",
-        "* so the 8-code steps land at 16 points across the 1.5 GHz cycle. The rising edge is",
-        "* not delayed, which leaves the capacitors charged to the supply while the code changes.",
+        "* The retime clock is fb with its rise delayed by an RC whose capacitance is set by the",
+        "* landing code, so the 8-code steps land at 16 points across the 1.5 GHz cycle. The fall",
+        "* is not delayed, and the code changes while fb is low, with every capacitor at ground.",
         fet("mland_ip", "fb_b", "fb", "VDD", "VDD", "p", 1),
         fet("mland_in", "fb_b", "fb", "0", "0", "n", 0.5),
-        fet("mland_up", "land_rc", "fb_b", "VDD", "VDD", "p", 4),
-        fet("mland_dn", "land_x", "fb_b", "0", "0", "n", 2),
-        "xland_r land_rc land_x 0 sky130_fd_pr__res_xhigh_po W=0.35 L=1.0",
+        fet("mland_up", "land_x", "fb_b", "VDD", "VDD", "p", 4),
+        fet("mland_dn", "land_rc", "fb_b", "0", "0", "n", 2),
+        "xland_r land_x land_rc 0 sky130_fd_pr__res_xhigh_po W=0.35 L=1.0",
     ]
     # 10, 20, 40, 80 fF of MIM at about 2 fF per square micron
     for bit, side in enumerate((2.2, 3.2, 4.5, 6.3)):
@@ -341,10 +360,9 @@ def figures(data, vdd, changes):
     if rises.size < 3:
         raise BenchError(f"only {rises.size} fb rises after the release")
 
-    # retimed code just before every fb rise
+    # code that made each fb rise, read mid-period after the rise that applied it
     codes = []
-    for rise in rises:
-        sample = rise - 0.1e-9
+    for sample in measure.code_read_times(rises, T_REF):
         bits = [int(np.interp(sample, t, data[f"v({net})"]) > level) for net in WORD_NETS]
         codes.append(word_code(bits))
 
@@ -352,32 +370,37 @@ def figures(data, vdd, changes):
     advance, error, edges = period_counts(rises[1:], codes[1:], F_VCO)
     starts = rises[1:-1]
 
-    # Every fb fall must be clear of the word, select and landing changes.
+    # Every fb edge must be clear of the word, select and landing changes.
     changes = np.asarray(changes)
-    margin = min(float(np.min(np.abs(changes - fall))) for fall in falls[falls < rises[-1]])
+    edges_fb = np.concatenate((rises, falls[falls < rises[-1]]))
+    margin = min(float(np.min(np.abs(changes - edge))) for edge in edges_fb)
 
     # LANDING POINTS OF THE 8-CODE STEPS
-    # The landing is the first word line that switches after the fb fall, against the last
-    # rising zero crossing of the interpolator output before that fall.
+    # A step is applied on the fb rise that starts its period. The landing is the first word
+    # line that switches after that rise, against the last rising zero crossing of the
+    # interpolator output before it.
     t_pi = 2 / F_VCO
     output = measure.crossings(t, data["v(pi_p)"] - data["v(pi_n)"], 0.0, "rise")
     lines = [measure.crossings(t, data[f"v({net})"], level, "both") for net in WORD_NETS]
     phases = []
     for start, step in zip(starts, advance):
-        if step != 8 or not np.any(falls > start):
+        if step != 8:
             continue
-        fall = falls[(falls > start)][0]
-        switched = [edge[edge > fall][0] for edge in lines if np.any(edge > fall)]
-        before = output[output < fall]
+        switched = [edge[edge > start][0] for edge in lines if np.any(edge > start)]
+        before = output[output < start]
         if not switched or before.size == 0:
-            raise BenchError(f"no word change or no output crossing near {fall * 1e9:.2f} ns")
+            raise BenchError(f"no word change or no output crossing near {start * 1e9:.2f} ns")
         phases.append(((min(switched) - before[-1]) / t_pi) % 1.0)
 
     for start, step, cycles, lost in zip(starts, advance, error, edges):
         print(f"period at {start * 1e9:7.2f} ns: advance {step:4.0f} codes, "
               f"error {cycles:+.3f} cycles, {lost:+d} edges")
     print("landing phases: " + " ".join(f"{phase:.3f}" for phase in sorted(phases)))
+    # A period whose word is not a code cannot be judged, and leaves landing_codes unprinted.
+    landing = None if np.any(np.isnan(error)) else measure.landing_codes(error)
     return {
+        "landing_codes": landing,
+        "fb_fall_edge_s": fall_time(t, data["v(fb)"], vdd, falls[falls > rises[1]]),
         "eight_code_steps": len(phases),
         "pi_steps": int(np.sum((advance > 0) & (advance < 8))),
         "count_error_max_cycles": float(np.nanmax(np.abs(error))),
@@ -386,6 +409,113 @@ def figures(data, vdd, changes):
         "landing_gap_cycles": landing_gap(phases) if phases else 1.0,
         "stimulus_margin_ns": margin * 1e9,
     }
+
+
+def fall_time(t, v, vdd, falls):
+    """Mean 10 to 90 % time of the given fb falls."""
+    upper = measure.crossings(t, v, 0.9 * vdd, "fall")
+    lower = measure.crossings(t, v, 0.1 * vdd, "fall")
+    times = []
+    for fall in falls:
+        before, after = upper[upper < fall], lower[lower > fall]
+        if before.size == 0 or after.size == 0 or after[0] - before[-1] > 1e-9:
+            raise BenchError(f"the fb fall at {fall * 1e9:.2f} ns does not swing rail to rail")
+        times.append(after[0] - before[-1])
+    if not times:
+        raise BenchError("no fb fall to take the clock edge from")
+    return float(np.mean(times))
+
+
+# RETIME SET-UP
+
+def setup_deck(env, lead, edge, save):
+    """One retime cell with a rising and one with a falling data edge, lead before the clock
+    fall, each loaded by a PI control input. The clock has fb's own fall time."""
+    vdd = env["vdd"]
+    ramp = edge / 0.8
+    fall = T_SETUP_FALL - ramp / 2
+    rise_again = T_SETUP_FALL + T_REF - T_FB_HIGH
+    clock = (f"pwl(0 0 {T_SETUP_RISE:.5e} 0 {T_SETUP_RISE + ramp:.5e} {vdd:g} {fall:.5e} {vdd:g} "
+             f"{fall + ramp:.5e} 0 {rise_again:.5e} 0 {rise_again + ramp:.5e} {vdd:g})")
+    data_at = T_SETUP_FALL - lead - 25e-12
+    lines = [
+        "* retime set-up against the fb fall",
+        f'.include "{env["header"]}"',
+        f'.include "{env["netlist"]}"',
+        "",
+        "vdd VDD 0 {vdd}",
+        f"vclk clk_src 0 {clock}",
+        "rclk clk_src clk 100",
+        "Cwire_clk clk 0 20f",
+        "vsel sel 0 {vdd}",
+        "",
+        "* The logic's flops drive the data through 1 kohm with 50 ps edges.",
+        f"vup up_src 0 pwl(0 0 {data_at:.5e} 0 {data_at + 50e-12:.5e} {vdd:g})",
+        "rup up_src up 1k",
+        f"vdown down_src 0 pwl(0 {vdd:g} {data_at:.5e} {vdd:g} {data_at + 50e-12:.5e} 0)",
+        "rdown down_src down 1k",
+        "",
+        "* Each cell drives a PI control input, an inverter of 1 and 0.5 um.",
+    ]
+    for name in ("up", "down"):
+        lines += [
+            f"xrt_{name} {name} {name} sel clk q_{name} VDD 0 retime",
+            fet(f"mpi_p_{name}", f"q_{name}_b", f"q_{name}", "VDD", "VDD", "p", 1),
+            fet(f"mpi_n_{name}", f"q_{name}_b", f"q_{name}", "0", "0", "n", 0.5),
+            f"Cwire_q_{name} q_{name} 0 2f",
+        ]
+    saved = "v(clk) v(xrt_up.caught) v(xrt_down.caught) v(q_up) v(q_down)"
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=12",
+        f"save {saved}",
+        f"tran 1p {T_SETUP_STOP:.5e} 0 2p",
+        f"wrdata {save} {saved}",
+        ".endc",
+        ".end",
+    ]
+    return lines
+
+
+def setup_trial(env, lead, edge, index):
+    """Clock-to-q of the first flop (fb fall to its output) for a rising and a falling data
+    edge, or None for an edge that was not caught and applied."""
+    vdd = env["vdd"]
+    save = env["workdir"] / f"setup{index}.txt"
+    run(env["workdir"] / f"setup{index}.sp", setup_deck(env, lead, edge, save))
+    data = {name.lower(): values for name, values in measure.read_wrdata(save).items()}
+    t = data["time"]
+    falls = measure.crossings(t, data["v(clk)"], vdd / 2, "fall")
+    if falls.size != 1:
+        raise BenchError(f"the set-up clock falls {falls.size} times in setup{index}.sp")
+    delays = []
+    # The first flop's output is the inverse of its data.
+    for name, caught_edge, final in (("up", "fall", 1), ("down", "rise", 0)):
+        edges = measure.crossings(t, data[f"v(xrt_{name}.caught)"], vdd / 2, caught_edge)
+        edges = edges[edges > falls[0]]
+        applied = int(data[f"v(q_{name})"][-1] > vdd / 2) == final
+        delays.append(float(edges[0] - falls[0]) if edges.size and applied else None)
+    return delays
+
+
+def retime_setup(env, edge):
+    """Shortest data lead before the fb fall that the first flop catches with its clock-to-q
+    at most 10 % over that with a long lead, for both data edges."""
+    count = [0]
+    reference = setup_trial(env, SETUP_EARLY, edge, 0)
+    if None in reference:
+        raise BenchError(f"the retime cell misses data {SETUP_EARLY * 1e9:.1f} ns ahead of the clock")
+
+    def passes(lead):
+        count[0] += 1
+        delays = setup_trial(env, lead, edge, count[0])
+        return all(delay is not None and delay <= SETUP_GROWTH * base for delay, base in zip(delays, reference))
+
+    return measure.setup_time(passes, SETUP_EARLY, SETUP_LATE, SETUP_STEPS), max(reference)
 
 
 # MAIN
@@ -407,11 +537,12 @@ def main():
         print(f"{name} = {results[name]}")
     for name in ("count_error_max_cycles", "landing_gap_cycles", "stimulus_margin_ns"):
         print(f"{name} = {results[name]:.3f}")
-    usage = os.times()
-    print(f"cpu_s = {usage.children_user + usage.children_system + usage.user + usage.system:.0f}")
+    if results["landing_codes"] is not None:
+        print(f"landing_codes = {results['landing_codes']:.2f}")
+    print(f"fb_fall_ps = {results['fb_fall_edge_s'] * 1e12:.0f}")
 
     # A pass needs all 16 landings of the 8-code steps, with no gap over 3/16 of the cycle
-    # between them, the PI-mode steps and every fb fall clear of the stimulus. A lost edge is
+    # between them, the PI-mode steps and every fb edge clear of the stimulus. A lost edge is
     # a failure however the landings fell.
     seen = (results["eight_code_steps"] == LANDINGS and results["pi_steps"] >= 8
             and results["unread_periods"] == 0 and results["landing_gap_cycles"] <= 3 / LANDINGS
@@ -419,6 +550,12 @@ def main():
     if results["edge_errors"] == 0 and not seen:
         raise BenchError("the run did not cover the 8-code landings and the PI-mode steps")
     print(f"edge_errors = {results['edge_errors']}")
+
+    setup, clock_to_q = retime_setup(env, results["fb_fall_edge_s"])
+    print(f"retime_clock_to_q_ps = {clock_to_q * 1e12:.0f}")
+    print(f"retime_setup_ps = {setup * 1e12:.0f}")
+    usage = os.times()
+    print(f"cpu_s = {usage.children_user + usage.children_system + usage.user + usage.system:.0f}")
     return 0
 
 

@@ -68,7 +68,9 @@ C_RETIME_CLOCKS = "50f"  # ten retime flop clock pins, about 5 fF each
 C_LOGIC_CLOCK = "10f"    # the logic's clock pin, which the decks drive from ref
 R_BIAS_LOAD = "15k"      # stands for the diode inputs of the mirrors the stand-in removes
 
-TRANSISTOR_CYCLES = 11
+# In fallback the first whole-cycle step lands in periods 9 and 10 of the run, so period 11
+# is there to show that nothing spills out of them.
+TRANSISTOR_CYCLES = 12
 TRANSISTOR_ERROR = 0.3e-9
 POWER_CYCLES = 5
 SHRINK_FACTOR = 0.9
@@ -364,7 +366,7 @@ def standin_deck(path: Path, header: Path, netlist: Path, vvp: Path, vdd: float,
         "",
         "* REFERENCE ALIGNMENT",
         "* The logic stays on ref. Its words change a replica delay earlier than on ref_match, and",
-        "* the retime flops still load them at the same fb fall.",
+        "* the retime flops still catch them at the same fb fall.",
         "xalign ref rst_div rep_a ref_match rst_release ref_start replica_rst VDD VSS ref_align",
         "xrepa ref_start replica_rst rep_a rep_a_b VDD VSS tspc_div2",
         "xrepb rep_a replica_rst rep_b rep_b_b VDD VSS tspc_div2",
@@ -596,7 +598,7 @@ def pfd_errors(data: dict, t_loop_start: float, t_stop: float, vdd: float):
 
 
 def code_steps(t: np.ndarray, codes: np.ndarray, fb_edges: np.ndarray) -> np.ndarray:
-    return np.diff(np.round(np.interp(fb_edges, t, codes)))
+    return np.diff(np.round(np.interp(measure.code_read_times(fb_edges, T_REF), t, codes)))
 
 
 def settling_figures(data: dict, t_loop_start: float, t_stop: float, mode: str, vdd: float) -> dict:
@@ -639,13 +641,17 @@ def transistor_figures(data: dict, t_loop_start: float, t_stop: float, vdd: floa
     fb_edges = fb_edges[(fb_edges > times[0] - T_REF / 2) & (fb_edges < t_stop)]
 
     # VCO CYCLES PER FB PERIOD
-    # The code in force at each fb rise is the one the retime flops loaded at the fall before.
-    levels = np.array([np.interp(fb_edges, t, data[f"v({line})"]) for line in PI_LINES]) > vdd / 2
+    # codes[k] is the word that made fb edge k, applied by the retime flops on the rise before.
+    read = measure.code_read_times(fb_edges, T_REF)
+    levels = np.array([np.interp(read, t, data[f"v({line})"]) for line in PI_LINES]) > vdd / 2
     codes = measure.unwrap_codes(measure.decode_pi_words(levels[0], levels[1], levels[2:].T))
     vco_edges = measure.crossings(t, data["v(xdut.vco_p)"] - data["v(xdut.vco_n)"], 0.0, "rise")
     cycles = measure.cycles_between(vco_edges, fb_edges)
     count_error = measure.count_error(cycles, np.diff(codes))
     worst = float(np.max(np.abs(count_error)))
+    for index, (start, advance, error) in enumerate(zip(fb_edges, np.diff(codes), count_error)):
+        print(f"transistor period {index:2d} at {start * 1e9:7.2f} ns: advance {int(advance):2d} codes, "
+              f"count error {error:+.3f} cycles")
 
     # CORRECTION ON THE PFD ERROR
     # The modulator's own advance is taken out of the error, leaving the phase that the VCO's
@@ -664,6 +670,7 @@ def transistor_figures(data: dict, t_loop_start: float, t_stop: float, vdd: floa
     return {
         "transistor_count_error": f"{round(worst):d}",
         "transistor_count_residual": f"{worst:.3f}",
+        "transistor_landing_codes": f"{measure.landing_codes(count_error):.2f}",
         "transistor_periods": f"{cycles.size:d}",
         "transistor_codes_advanced": f"{int(codes[-1] - codes[0]):d}",
         "transistor_correction": "1" if (np.sign(rise) == np.sign(errors[0]) != 0 and shrunk) else "0",
@@ -734,9 +741,10 @@ def ideal_comparison(data: dict, t_loop_start: float, t_stop: float, vdd: float,
     t = data["time"]
     fb_edges = measure.crossings(t, data["v(fb)"], vdd / 2, "rise")
     fb_edges = fb_edges[fb_edges > t_loop_start]
-    codes = np.round(np.interp(fb_edges, t, data["v(codes)"]))
-    # codes change a few ns before each fb edge, at the fall
-    changes = fb_edges - 3e-9 - t_loop_start
+    # The stand-in's codes move just after an fb rise and make the next one, so they are read
+    # mid-period and placed half a period before the edge they make.
+    codes = np.round(np.interp(measure.code_read_times(fb_edges, T_REF), t, data["v(codes)"]))
+    changes = fb_edges - T_REF / 2 - t_loop_start
     ideal_times, ideal_errors = ideal_loop(changes, codes, C2_FILTER + figures["c_vco"], figures["kvco"],
                                            errors[0], min(t_stop - t_loop_start, 1.2e-6), pump)
     count = min(ideal_errors.size, errors.size)

@@ -79,28 +79,34 @@ module loop_logic #(
   );
 
   // RETIMED CODE COUNT
-  // The retime flops take word A while sel is high and word B while it is low,
-  // on each fb fall. The phase-domain stand-in sums this count, which gains 32
-  // for every turn of the interpolator, as the feedback divider does. It is ten
-  // bits wide because d_cosim hangs with more than 32 outputs, and it does not
-  // wrap within 4 us at m = 15.
+  // The retime flops catch word A while sel is high and word B while it is low
+  // on each fb fall, and apply it to the PI on the next fb rise. The
+  // phase-domain stand-in sums the applied count, which gains 32 for every
+  // turn of the interpolator, as the feedback divider does. It is ten bits
+  // wide because d_cosim hangs with more than 32 outputs, and it does not wrap
+  // within 4 us at m = 15.
   logic [9:0] retimed;
   logic [3:0] level;
   logic       odd;
   logic [2:0] offset;
   logic [4:0] code;
   logic [4:0] advance;
+  logic [9:0] caught;               // count of the word caught on the last fb fall
 
   assign retimed = sel ? word_a : word_b;
   assign level   = 4'($countones(retimed[7:0]));
   assign odd     = retimed[9] ^ retimed[8];
   assign offset  = odd ? level[2:0] : 3'(4'd8 - level);
   assign code    = {retimed[8], odd, offset};
-  assign advance = code - count[4:0];
+  assign advance = code - caught[4:0];
 
   always_ff @(negedge fb or negedge rst_n)
+    if (!rst_n) caught <= 10'd0;
+    else        caught <= caught + {5'd0, advance};
+
+  always_ff @(posedge fb or negedge rst_n)
     if (!rst_n) count <= 10'd0;
-    else        count <= count + {5'd0, advance};
+    else        count <= caught;
 
 endmodule
 

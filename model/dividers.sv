@@ -23,7 +23,8 @@ module dividers_model (
 
   real  phase_table [0:31];           // interpolator output phase of each code, in codes
   real  latency_s;                    // from a PI output edge to the fb edge
-  int   code;                         // unwrapped: one count per code advanced
+  int   code;                         // unwrapped: one count per code advanced, applied at the PI
+  int   caught;                       // unwrapped code caught on the last fb fall
   real  pi_edge;                      // PI output edge count of the latest fb rise
   logic started;                      // a first rise has been found since release
   int   transition;                   // 2 k + level of the latest fb transition
@@ -64,6 +65,7 @@ module dividers_model (
 
     // The retime flops are taken to power up holding code 0, the logic's reset word.
     code        = 0;
+    caught      = 0;
     fb          = 1'b0;
     waiting     = 1'b0;
     align       = 1'b0;
@@ -114,13 +116,19 @@ module dividers_model (
     return 16 * sign_q + 8 * odd + (offset % 8);
   endfunction
 
-  task automatic clock_retime();
+  // A word is caught on the fb fall and applied on the next fb rise, so a step has a
+  // whole fb period to land.
+  task automatic catch_word();
     int step;
-    step = (decode(sel ? word_a : word_b) - code) & 31;
+    step = (decode(sel ? word_a : word_b) - caught) & 31;
     if (step > 16) step = step - 32;
     assert (step >= 0 && step <= 8)
       else $error("dividers_model: a step of %0d codes was loaded at once", step);
-    code = code + step;
+    caught = caught + step;
+  endtask
+
+  task automatic apply_word();
+    code = caught;
   endtask
 
   // RESET AND RELEASE
@@ -131,7 +139,7 @@ module dividers_model (
     started     = 1'b0;
     if (fb) begin
       fb = 1'b0;
-      clock_retime();
+      catch_word();
     end
   end
 
@@ -161,9 +169,10 @@ module dividers_model (
       fb = fb_due % 2;
       if (fb) begin
         check_count();
+        apply_word();
         wait_for_edge(pi_edge + FB_HIGH);
       end else begin
-        clock_retime();
+        catch_word();
         pi_edge = pi_edge + 12;
         wait_for_edge(pi_edge);
       end

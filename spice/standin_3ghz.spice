@@ -97,7 +97,8 @@ aclk clk_d clk_bd os_inv
 aa [a_d sel_d] pa os_and
 ab [b_d sel_bd] pb os_and
 am [pa pb] d os_or
-af d clk_bd null null q_d q_bd os_ff
+acatch d clk_bd null null caught caught_b os_ff
+aapply caught clk_d null null q_d q_bd os_ff
 aout [q_d] [q] os_out
 .ends retime
 

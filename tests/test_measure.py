@@ -6,10 +6,12 @@ import numpy as np
 import pytest
 
 from orange_sweep.measure import (
+    code_read_times,
     count_error,
     crossings,
     cycles_between,
     decode_pi_words,
+    landing_codes,
     lock_time,
     mean_frequency,
     mean_power,
@@ -18,6 +20,7 @@ from orange_sweep.measure import (
     phase_error,
     read_wrdata,
     ref_spur_dbc,
+    setup_time,
     unwrap_codes,
 )
 
@@ -482,3 +485,67 @@ def test_modulator_free_error_bad_input():
         modulator_free_error([0, 8 * NS], [0, 0], [0], 3e9, 8 * NS)
     with pytest.raises(ValueError):
         modulator_free_error([0, 8 * NS], [0, 0], [0, 1], 0, 8 * NS)
+
+
+def test_landing_codes_of_a_spilled_half_step():
+    # half of an 8-code step counted in the next period reads 4 codes there
+    assert landing_codes([0.0, 0.25, -0.25, 0.01]) == pytest.approx(4.0)
+
+
+def test_landing_codes_takes_the_worst_in_either_order():
+    assert landing_codes([0.03, -0.511]) == pytest.approx(8.176)
+    assert landing_codes([-0.511, 0.03]) == pytest.approx(8.176)
+    assert landing_codes([0.02, -0.01]) == pytest.approx(0.32)
+    assert landing_codes([-0.01, 0.02]) == pytest.approx(0.32)
+
+
+def test_landing_codes_bad_input():
+    with pytest.raises(ValueError):
+        landing_codes([])
+    with pytest.raises(ValueError):
+        landing_codes([0.1, float("nan")])
+    with pytest.raises(ValueError):
+        landing_codes([[0.1, 0.2]])
+
+
+def test_code_read_times_mid_period():
+    edges = np.array([10.3, 18.3, 26.2, 34.4]) * NS
+    expected = np.array([6.3, 14.3, 22.25, 30.3]) * NS
+    assert code_read_times(edges, 8 * NS) == pytest.approx(expected, abs=1e-15)
+
+
+def test_code_read_times_bad_input():
+    with pytest.raises(ValueError):
+        code_read_times([18.3 * NS, 10.3 * NS], 8 * NS)
+    with pytest.raises(ValueError):
+        code_read_times([10.3 * NS, float("nan")], 8 * NS)
+    with pytest.raises(ValueError):
+        code_read_times([10.3 * NS, 18.3 * NS], 0)
+
+
+def test_setup_time_finds_the_edge():
+    calls = []
+
+    def passes(lead):
+        calls.append(lead)
+        return lead >= 137 * PS
+
+    found = setup_time(passes, 1 * NS, -0.2 * NS, 9)
+    assert len(calls) == 11
+    assert 137 * PS <= found <= 137 * PS + 1.2 * NS / 2 ** 9
+
+
+def test_setup_time_of_a_negative_setup():
+    found = setup_time(lambda lead: lead >= -60 * PS, 1 * NS, -0.2 * NS, 10)
+    assert found == pytest.approx(-60 * PS, abs=1.2 * NS / 2 ** 10)
+
+
+def test_setup_time_needs_a_bracket():
+    with pytest.raises(ValueError, match="fails"):
+        setup_time(lambda lead: False, 1 * NS, -0.2 * NS, 8)
+    with pytest.raises(ValueError, match="passes"):
+        setup_time(lambda lead: True, 1 * NS, -0.2 * NS, 8)
+    with pytest.raises(ValueError):
+        setup_time(lambda lead: lead > 0, -0.2 * NS, 1 * NS, 8)
+    with pytest.raises(ValueError):
+        setup_time(lambda lead: lead > 0, 1 * NS, -0.2 * NS, 0)

@@ -307,6 +307,42 @@ def count_error(cycles, code_steps):
     return cycles - (24 - code_steps / 16)
 
 
+def landing_codes(count_errors):
+    # A step that lands in the next fb period moves its codes there, so the worst count error
+    # in codes (16 a VCO cycle) shows how much of a step spilled.
+    return float(np.max(np.abs(_array(count_errors, "count_errors")))) * 16
+
+
+def setup_time(passes, early, late, steps):
+    # Bisection over the data lead before the capturing clock edge. passes(lead) must hold at
+    # the early end and fail at the late end, and the result is the shortest lead that passed.
+    early = _number(early, "early")
+    late = _number(late, "late")
+    if not early > late:
+        raise ValueError("the early lead must be longer than the late one")
+    if int(steps) != steps or steps < 1:
+        raise ValueError(f"steps must be a positive whole number, not {steps!r}")
+    if not passes(early):
+        raise ValueError(f"capture fails with the data {early:g} s ahead of the clock")
+    if passes(late):
+        raise ValueError(f"capture passes with the data {late:g} s ahead of the clock")
+    for _ in range(int(steps)):
+        middle = (early + late) / 2
+        if passes(middle):
+            early = middle
+        else:
+            late = middle
+    return early
+
+
+def code_read_times(fb_edges, t_ref):
+    # The retime flops apply a word on an fb rise, and it makes the next rise. It is read
+    # mid-period, clear of the flops' clock-to-q and of the fb fall that catches the next word.
+    fb = _increasing(fb_edges, "fb_edges")
+    t_ref = _number(t_ref, "t_ref", positive=True)
+    return np.concatenate(([fb[0] - t_ref / 2], (fb[:-1] + fb[1:]) / 2))
+
+
 def modulator_free_error(times, errors, codes_advanced, f_vco, t_ref):
     # PFD error with the codes' own advance taken out, against a VCO held at f_vco, so what is
     # left is the phase that the VCO's frequency has gained since the first edge.

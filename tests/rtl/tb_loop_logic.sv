@@ -33,7 +33,8 @@ module tb_loop_logic;
 
   // RETIME MODEL
   // An fb fall follows each ref edge by 5.33 ns, and each retime flop takes
-  // word A while sel is high and word B while it is low.
+  // word A while sel is high and word B while it is low. The count moves on
+  // the fb rise after that fall.
   int  codes_pi [$];
   int  codes_fallback [$];
   int  counts_pi [$];
@@ -50,7 +51,12 @@ module tb_loop_logic;
       if (first_sample_ns < 0.0) first_sample_ns = $realtime;
       codes_pi.push_back(retimed(dout_pi));
       codes_fallback.push_back(retimed(dout_fallback));
-      #0.1;
+    end
+  end
+
+  always @(posedge fb) begin
+    #0.1;
+    if (counts_pi.size() < codes_pi.size()) begin
       counts_pi.push_back(dout_pi[30:21]);
       counts_fallback.push_back(dout_fallback[30:21]);
     end
@@ -132,7 +138,7 @@ module tb_loop_logic;
     // The count gains each retimed half step, so it must equal the codes summed.
     unwrapped = 0;
     miscounted = 0;
-    for (int k = 1; k < codes_pi.size(); k++) begin
+    for (int k = 1; k < counts_pi.size(); k++) begin
       unwrapped += (codes_pi[k] - codes_pi[k - 1] + 32) % 32;
       if (counts_pi[k] != unwrapped % 1024) miscounted++;
     end
@@ -140,7 +146,7 @@ module tb_loop_logic;
           $sformatf("%0d samples wrong, %0d codes", miscounted, unwrapped));
     unwrapped = 0;
     miscounted = 0;
-    for (int k = 1; k < codes_fallback.size(); k++) begin
+    for (int k = 1; k < counts_fallback.size(); k++) begin
       unwrapped += (codes_fallback[k] - codes_fallback[k - 1] + 32) % 32;
       if (counts_fallback[k] != unwrapped % 1024) miscounted++;
     end
