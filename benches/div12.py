@@ -48,9 +48,9 @@ SETUP_STEPS = 8
 SETUP_EARLY = 1.0e-9
 SETUP_LATE = -0.4e-9
 SETUP_GROWTH = 1.1          # clock-to-q may grow by 10 %
-T_SETUP_RISE = 1e-9
-T_SETUP_FALL = 6e-9
-T_SETUP_STOP = 10.5e-9
+T_SETUP_FIRST = 1e-9       # a first fall sets both cells to their starting data
+T_SETUP_FALL = 9e-9
+T_SETUP_STOP = 13.5e-9
 
 
 class BenchError(Exception):
@@ -199,6 +199,17 @@ def landing_delay(vdd):
     return lines
 
 
+def retime_start(vdd, prefix):
+    """Initial state of the retime flops' first stage for code 0. Its evaluation nodes float
+    while fb is held low, and the operating point would leave them wherever leakage puts them."""
+    lines = ["* first flop of each retime cell holding code 0"]
+    for index in range(10):
+        data = 0 if index >= 8 else 1
+        lines.append(f".ic v({prefix}xrt{index}.catch_x)={(1 - data) * vdd:.2f} "
+                     f"v({prefix}xrt{index}.catch_y)={data * vdd:.2f}")
+    return lines
+
+
 def deck_lines(env, sources, t_stop, save):
     vdd = env["vdd"]
     ports_pi = " ".join(WORD_NETS)
@@ -268,6 +279,7 @@ def deck_lines(env, sources, t_stop, save):
         "* initial code 0: signs low, every weight high",
         ".ic " + " ".join(f"v({net})=0" for net in WORD_NETS[:2]) + " "
         + " ".join(f"v({net})={vdd:.2f}" for net in WORD_NETS[2:]),
+        *retime_start(vdd, ""),
         "",
         "* KLU takes a quarter off the run time of this deck.",
         ".option klu",
@@ -433,10 +445,11 @@ def setup_deck(env, lead, edge, save):
     fall, each loaded by a PI control input. The clock has fb's own fall time."""
     vdd = env["vdd"]
     ramp = edge / 0.8
-    fall = T_SETUP_FALL - ramp / 2
-    rise_again = T_SETUP_FALL + T_REF - T_FB_HIGH
-    clock = (f"pwl(0 0 {T_SETUP_RISE:.5e} 0 {T_SETUP_RISE + ramp:.5e} {vdd:g} {fall:.5e} {vdd:g} "
-             f"{fall + ramp:.5e} 0 {rise_again:.5e} 0 {rise_again + ramp:.5e} {vdd:g})")
+    low = T_REF - T_FB_HIGH
+    points = [(0, 1)]
+    for moment in (T_SETUP_FIRST, T_SETUP_FALL):
+        points += [(moment - ramp / 2, 1), (moment + ramp / 2, 0), (moment + low, 0), (moment + low + ramp, 1)]
+    clock = "pwl(" + " ".join(f"{moment:.5e} {level * vdd:g}" for moment, level in points) + ")"
     data_at = T_SETUP_FALL - lead - 25e-12
     lines = [
         "* retime set-up against the fb fall",

@@ -473,6 +473,9 @@ def transistor_deck(path: Path, header: Path, netlist: Path, vvp: Path, vdd: flo
         f"v(xdut.vco_n)={common - 0.1:.3f}",
         # code 0: signs low, every weight high
         ".ic v(xdut.sign_i)=0 v(xdut.sign_q)=0 " + " ".join(f"v(xdut.weight{index})={vdd:.2f}" for index in range(8)),
+        # The retime flops' first stage floats while fb is held low, so it starts on code 0 too.
+        *(f".ic v(xdut.xrt{index}.catch_x)={vdd * (index >= 8):.2f} v(xdut.xrt{index}.catch_y)={vdd * (index < 8):.2f}"
+          for index in range(10)),
         "",
         "* SOLVER",
         ".option klu",
