@@ -503,8 +503,9 @@ def setup_trial(env, lead, edge, index):
     data = {name.lower(): values for name, values in measure.read_wrdata(save).items()}
     t = data["time"]
     falls = measure.crossings(t, data["v(clk)"], vdd / 2, "fall")
-    if falls.size != 1:
+    if falls.size != 2:
         raise BenchError(f"the set-up clock falls {falls.size} times in setup{index}.sp")
+    falls = falls[1:]
     delays = []
     # The first flop's output is the inverse of its data.
     for name, caught_edge, final in (("up", "fall", 1), ("down", "rise", 0)):
