@@ -484,3 +484,23 @@ Edges lost behind the drawn output wiring
   again make about 160 fF on each output. In the CI run of eff7293 `div12` lost no edge at any
   corner. The fallback count at ss_hot still reads 1, with a residual of 0.51 cycles rather
   than a whole edge, and stays open in `signoff/pending`.
+
+Steps landing in the next fb period
+-----------------------------------
+
+- Seen: in the clean-clone CI run of eff7293 the fallback transistor run at ss_hot counted
+  +0.511, -0.081 and -0.432 VCO cycles of error over the three periods around one whole-cycle
+  step, so both 8-code half-steps were counted in the period after their own. The PI-mode
+  transistor runs of the same CI run showed this for every sign-only step (7 to 9, 15 to 17,
+  23 to 25, 31 to 1) at every corner, by up to 0.15 VCO cycles.
+- Cause: the retime flop caught its word on the fb fall and drove the interpolator at once,
+  so a step had only the 2.67 ns of fb low time to land before the ÷12 counted the edge it
+  moves. Clock-to-q, the converter and the ÷12 take 0.93 ns of that at ss_hot, while the
+  interpolator switches its unit 7 weight 2.3 to 2.4 ns after the flop and its sign lines 3.8
+  to 4.0 ns after.
+- Fix: the retime cell still catches the word on the fb fall, in a TSPC flop behind a
+  transmission-gate select, and a clocked-inverter latch that is open while fb is high applies
+  it on the next fb rise. A step now has a whole fb period to land. The cell has 23 devices
+  instead of 34. Its first stage floats while fb is held low, so the benches start it on code
+  0 by initial conditions.
+

@@ -127,3 +127,11 @@ def test_landing_gap(div12):
     assert div12.landing_gap([0.1, 0.9]) == pytest.approx(0.8)
     with pytest.raises(ValueError):
         div12.landing_gap([])
+
+
+def test_timeline_applies_each_code_a_period_later(div12):
+    # the codes caught in periods 0 and 1 shorten periods 1 and 2 by half a VCO cycle each
+    f_vco = 3e9
+    rises, codes = div12.timeline([(16, 1)], 10e-9, f_vco)
+    assert codes == [8, 16]
+    assert np.diff(rises) * f_vco == pytest.approx([24, 23.5, 23.5])
