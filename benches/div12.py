@@ -158,7 +158,7 @@ def stimulus(schedule, t_first, vdd):
         inverse = [(moment, 1 - value) for moment, value in points]
         lines += [f"vlanding{bit} landing{bit} 0 {pwl(points, vdd)}",
                   f"vlanding_b{bit} landing_b{bit} 0 {pwl(inverse, vdd)}"]
-    return lines, changes + landings, rises
+    return lines, (changes, landings), rises
 
 
 # DECK
@@ -382,10 +382,13 @@ def figures(data, vdd, changes):
     advance, error, edges = period_counts(rises[1:], codes[1:], F_VCO)
     starts = rises[1:-1]
 
-    # Every fb edge must be clear of the word, select and landing changes.
-    changes = np.asarray(changes)
-    edges_fb = np.concatenate((rises, falls[falls < rises[-1]]))
-    margin = min(float(np.min(np.abs(changes - edge))) for edge in edges_fb)
+    # Every fb fall must be clear of the word and select changes. A landing code changes while
+    # fb is low, and must be clear of both fb edges.
+    words, landings = (np.asarray(moments) for moments in changes)
+    caught = falls[falls < rises[-1]]
+    margin = min(float(np.min(np.abs(words - fall))) for fall in caught)
+    edges_fb = np.concatenate((rises, caught))
+    landing_margin = min(float(np.min(np.abs(landings - edge))) for edge in edges_fb)
 
     # LANDING POINTS OF THE 8-CODE STEPS
     # A step is applied on the fb rise that starts its period. The landing is the first word
@@ -420,6 +423,7 @@ def figures(data, vdd, changes):
         "edge_errors": int(np.sum(np.abs(edges))),
         "landing_gap_cycles": landing_gap(phases) if phases else 1.0,
         "stimulus_margin_ns": margin * 1e9,
+        "landing_margin_ns": landing_margin * 1e9,
     }
 
 
@@ -549,18 +553,18 @@ def main():
 
     for name in ("eight_code_steps", "pi_steps", "unread_periods"):
         print(f"{name} = {results[name]}")
-    for name in ("count_error_max_cycles", "landing_gap_cycles", "stimulus_margin_ns"):
+    for name in ("count_error_max_cycles", "landing_gap_cycles", "stimulus_margin_ns", "landing_margin_ns"):
         print(f"{name} = {results[name]:.3f}")
     if results["landing_codes"] is not None:
         print(f"landing_codes = {results['landing_codes']:.2f}")
     print(f"fb_fall_ps = {results['fb_fall_edge_s'] * 1e12:.0f}")
 
     # A pass needs all 16 landings of the 8-code steps, with no gap over 3/16 of the cycle
-    # between them, the PI-mode steps and every fb edge clear of the stimulus. A lost edge is
-    # a failure however the landings fell.
+    # between them, the PI-mode steps, every fb fall clear of the words and every fb edge clear
+    # of the landing code. A lost edge is a failure however the landings fell.
     seen = (results["eight_code_steps"] == LANDINGS and results["pi_steps"] >= 8
             and results["unread_periods"] == 0 and results["landing_gap_cycles"] <= 3 / LANDINGS
-            and results["stimulus_margin_ns"] >= 1)
+            and results["stimulus_margin_ns"] >= 1 and results["landing_margin_ns"] >= 0.5)
     if results["edge_errors"] == 0 and not seen:
         raise BenchError("the run did not cover the 8-code landings and the PI-mode steps")
     print(f"edge_errors = {results['edge_errors']}")
