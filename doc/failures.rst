@@ -501,6 +501,11 @@ Steps landing in the next fb period
 - Fix: the retime cell still catches the word on the fb fall, in a TSPC flop behind a
   transmission-gate select, and a clocked-inverter latch that is open while fb is high applies
   it on the next fb rise. A step now has a whole fb period to land. The cell has 23 devices
-  instead of 34. Its first stage floats while fb is held low, so the benches start it on code
-  0 by initial conditions.
+  instead of 34. With it the fallback transistor run at ss_hot read a worst count error of
+  0.003 cycles, and `div12` at ss_hot 0.034 cycles (0.54 codes), both from `signoff sim` on
+  the schematic with the extracted interpolator.
+- Open: the first stage's evaluation nodes float while fb is held low, so the operating point
+  leaves them wherever leakage puts them. The benches start them on code 0 by initial
+  conditions. After a long divider reset, as in standby, the first word applied may not be the
+  one caught before the reset, and this has not been simulated.
 

@@ -224,7 +224,10 @@ def linear_loop(times, initial_error, kvco, f_vco):
 def test_step_response_follows_the_linear_loop(tmp_path):
     band, vctrl = lock_point()
     times, errors = model_run.step_response(IDEAL, tmp_path, "pi", 1e-9, vctrl, band, 1.6e-6)
-    expected = linear_loop(times, 1e-9, 80e6, 3e9 * (1 - 15 / 3072))
+    # A word reaches the PI on the fb rise after its catch, a period later than the mean
+    # advance of 1.875 codes a period assumes, so fb starts that much later.
+    lag = 1.875 / (32 * 1.5e9)
+    expected = linear_loop(times, 1e-9 + lag, 80e6, 3e9 * (1 - 15 / 3072))
     assert times[-1] > 1.5e-6
     assert np.max(np.abs(errors - expected)) < 0.06e-9
     # the undershoot, with the modulator's quantization on top
