@@ -521,8 +521,8 @@ def run_whole(name: str, header: Path, netlist: Path, vvp: Path, vdd: float, fig
     session.wait()
 
     # SECOND FB EDGE AND VCO FREQUENCY
-    # The first fb fall loads code 0 into the retime flops, so fb's period is steady from
-    # its second edge on.
+    # The retime flops start on code 0 and catch code 0 again at the first fb fall, so fb's
+    # period is steady from its second edge on.
     data = measure.read_wrdata(str(probe), ["v(fb)"])
     fb_edges = measure.crossings(data["time"], data["v(fb)"], vdd / 2, "rise")
     fb_edges = fb_edges[fb_edges > T_DIVIDER_RELEASE]
