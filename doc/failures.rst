@@ -503,7 +503,9 @@ Steps landing in the next fb period
   it on the next fb rise. A step now has a whole fb period to land. The cell has 23 devices
   instead of 34. With it the fallback transistor run at ss_hot read a worst count error of
   0.003 cycles, and `div12` at ss_hot 0.034 cycles (0.54 codes), both from `signoff sim` on
-  the schematic with the extracted interpolator.
+  the schematic with the extracted interpolator. `div12` reads 0.62 codes at tt and 1.02 at
+  ff_cold, where the worst pair of periods looks like the interpolator's own phase error
+  between codes 8, 12 and 16 (`runs/div12_landing_codes.md`).
 - Open: the first stage's evaluation nodes float while fb is held low, so the operating point
   leaves them wherever leakage puts them. The benches start them on code 0 by initial
   conditions. After a long divider reset, as in standby, the first word applied may not be the

@@ -1,0 +1,26 @@
+# div12_landing_codes with the retime pipeline
+
+The row takes the largest count error of any fb period in the `div12` bench, in codes (16 a VCO
+cycle). A step that spills into the next period reads up to 8 codes there. Before the retime
+change the same bench read 0.505 cycles at ss_hot, which is 8.08 codes.
+
+| Attempt | Change | tt | ss_hot | ff_cold | Run |
+|---|---|---|---|---|---|
+| 1 | retime words caught on the fb fall and applied on the next fb rise | 0.62 | 0.54 | 1.02 | `signoff sim` of div12, fb44e65 at ss_hot, c156b32 at tt and ff_cold |
+
+At ff_cold the worst periods are the two 4-code PI-mode steps from code 8 to 12 and from 12 to
+16, at +0.064 and -0.059 cycles. The 8-code fallback steps read at most 0.015 cycles there, and
+every 8-code step at ss_hot, where the interpolator is slowest, read at most 0.009. We take the
+ff_cold pair to be the interpolator's own phase error between those codes rather than a late
+landing, but this was not checked against the `pi` bench at ff_cold. The row counts both.
+
+| Corner | retime_setup_ps | retime_clock_to_q_ps | fb_fall_ps | edge_errors | cpu_s |
+|---|---|---|---|---|---|
+| tt | 16 | 213 | 69 | 0 | 546 |
+| ss_hot | 43 | 281 | 87 | 0 | 507 |
+| ff_cold | 5 | 166 | 58 | 0 | 600 |
+
+The set-up time is that of the retime cell's first flop against the fb fall, by bisection over
+eight runs between 1.0 ns and -0.4 ns of data lead, with a rising and a falling data edge in
+each run and fb's own fall time at the corner. Clock-to-q is from the fb fall to the first
+flop's output.
