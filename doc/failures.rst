@@ -601,3 +601,30 @@ PFD reset pulse too long at ss_hot
 - Fix: the nmos of those stages are twice as wide and the pmos that clears each flop (Mu4,
   Md4) is narrower, so the pmos edge sets the width. `pfd_cp` reads 240, 204 and 173 ps at ss_hot,
   tt and ff_cold.
+
+Steps landing in the next fb period
+-----------------------------------
+
+- Seen: in the clean-clone CI run of eff7293 the fallback transistor run at ss_hot counted
+  +0.511, -0.081 and -0.432 VCO cycles of error over the three periods around one whole-cycle
+  step, so both 8-code half-steps were counted in the period after their own. The PI-mode
+  transistor runs of the same CI run showed this for every sign-only step (7 to 9, 15 to 17,
+  23 to 25, 31 to 1) at every corner, by up to 0.15 VCO cycles.
+- Cause: the retime flop caught its word on the fb fall and drove the interpolator at once,
+  so a step had only the 2.67 ns of fb low time to land before the ÷12 counted the edge it
+  moves. Clock-to-q, the converter and the ÷12 take 0.93 ns of that at ss_hot, while the
+  interpolator switches its unit 7 weight 2.3 to 2.4 ns after the flop and its sign lines 3.8
+  to 4.0 ns after.
+- Fix: the retime cell still catches the word on the fb fall, in a TSPC flop behind a
+  transmission-gate select, and a clocked-inverter latch that is open while fb is high applies
+  it on the next fb rise. A step now has a whole fb period to land. The cell has 23 devices
+  instead of 34. With it the fallback transistor run at ss_hot read a worst count error of
+  0.003 cycles, and `div12` at ss_hot 0.034 cycles (0.54 codes), both from `signoff sim` on
+  the schematic with the extracted interpolator. `div12` reads 0.62 codes at tt and 1.02 at
+  ff_cold, where the worst pair of periods looks like the interpolator's own phase error
+  between codes 8, 12 and 16 (`runs/div12_landing_codes.md`).
+- Open: the first stage's evaluation nodes float while fb is held low, so the operating point
+  leaves them wherever leakage puts them. The benches start them on code 0 by initial
+  conditions. After a long divider reset, as in standby, the first word applied may not be the
+  one caught before the reset, and this has not been simulated.
+
