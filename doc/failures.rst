@@ -549,21 +549,9 @@ VCO start run too short at ss_hot
 - Cause: the varactor bias network settles over some 200 ns after enable, and with the
   filtered tail the frequency starts 1.5 % off its end value 50 ns after enable against 1.0 %
   before. A shorter bypass window did not change the drift.
-- Fix: the start run is 350 ns long.
+- Fix: the start run is 350 ns long. The `model` bench then passed at ss_hot, tt and ff_cold
+  (`signoff sim`, schematic, on the merged design).
 
-
-  −109.7 dBc/Hz at ss_hot by the same method (`runs/vco_tail_noise.md`).
-
-VCO start run drifting at ss_hot with the filtered tail gate
------------------------------------------------------------
-
-- Seen: after the VCO's tail gate was filtered (1adfd8a), the ``model`` bench stopped at
-  ss_hot with "the VCO frequency still moves +0.022 % over the last quarter of the start run".
-  tt and ff_cold passed.
-- Cause: not analysed. A likely one is the gate filter, whose time constant is about 21 µs
-  once the wake bypass opens, so that an error left on the gate at that point is still
-  settling when the 250 ns start run ends.
-- Fix: open.
 
 Pump charge lost on long pulses
 -------------------------------
@@ -623,8 +611,13 @@ Steps landing in the next fb period
   the schematic with the extracted interpolator. `div12` reads 0.62 codes at tt and 1.02 at
   ff_cold, where the worst pair of periods looks like the interpolator's own phase error
   between codes 8, 12 and 16 (`runs/div12_landing_codes.md`).
-- Open: the first stage's evaluation nodes float while fb is held low, so the operating point
-  leaves them wherever leakage puts them. The benches start them on code 0 by initial
-  conditions. After a long divider reset, as in standby, the first word applied may not be the
-  one caught before the reset, and this has not been simulated.
+- Open: the first stage's evaluation nodes and q itself are held only by charge while fb is
+  low, so the operating point leaves them wherever leakage puts them. The benches start them on
+  code 0 by initial conditions. After a long divider reset, as in standby, q can leak towards
+  mid-rail at the interpolator's decode inputs and the first word applied may not be the one
+  caught before the reset. This has not been simulated in the loop. A version with ten keeper
+  devices held every node within a few mV over 5 µs stops at all three corners, but its catch
+  was about 120 ps slower and the `div12` bench at ss_hot then stopped on its own check that the
+  16 landing phases cover the fb cycle (largest gap 0.196 cycles against 3/16), so it was not
+  taken (`runs/div12_landing_codes.md`).
 
