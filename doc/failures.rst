@@ -621,3 +621,22 @@ Steps landing in the next fb period
   16 landing phases cover the fb cycle (largest gap 0.196 cycles against 3/16), so it was not
   taken (`runs/div12_landing_codes.md`).
 
+
+Model pump on the measured charge curve
+---------------------------------------
+
+- Seen: in the clean-clone CI run of 5021c31 the model read 14.5 %, 11.0 % and 24.4 % against
+  the settling runs of `loop_pi` at tt, ss_hot and ff_cold, where the same comparison had read
+  8.1 % and 15.8 % at tt and ff_cold before the charge law went into the model's pump.
+- Cause: two faults. The model's step response raised `run` for the logic edge at the loop
+  start whatever its update phase, so on a non-update edge its codes moved one fb period after
+  the settling run's, which always starts on an update edge (38 ps of the 78 ps gap at 32 ns
+  at tt). And the charge curve, taken with each error repeated at the lock point, gives less
+  charge for errors of 0.5 to 1 ns (0.82 to 0.94 of the DC current at ff_cold) than the pump
+  delivers in the first cycles of a settling run, where vctrl rises by 0.3 V.
+- Fix: the model's loop start now lands on an update edge. The model's pump keeps its DC
+  sweep, and the loop equations of the noise budget take their gain from the curve within
+  50 ps of zero. Rerun on the saved settling runs of the same CI run, the model then reads
+  10.1 %, 5.7 % and 18.3 % at tt, ss_hot and ff_cold (18.2 % at ff_cold with the curve
+  replaced by the DC current, 22.6 % with the curve). The model's pump on the delivered law
+  stays open (`model_charge_law` in `signoff/pending`).

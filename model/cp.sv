@@ -1,4 +1,4 @@
-// Charge pump: measured currents and charge law, leakage, window comparators.
+// Charge pump: up and down currents from the measured sweep, leakage, window comparators.
 `timescale 1s/1fs
 
 module cp_model (
@@ -20,17 +20,11 @@ module cp_model (
   localparam real V_STEP  = 0.05;
   localparam real V_LOW   = 0.5;    // window comparator thresholds
   localparam real V_HIGH  = 1.2;
-  localparam int  CHARGE_POINTS = 64;
 
   real  up_table [0:POINTS-1];
   real  down_table [0:POINTS-1];
   real  leak_a;
   real  vdd_v;
-  real  reset_s;
-  real  v_curve;                    // vctrl at which the charge curve was measured
-  real  error_table [0:CHARGE_POINTS-1];
-  real  charge_table [0:CHARGE_POINTS-1];
-  int   charge_points;
   logic ready = 1'b0;
 
   // TABLE
@@ -63,36 +57,8 @@ module cp_model (
     for (int k = 0; k < POINTS; k++)
       if (seen[k] != 1)
         $fatal(1, "cp_model: %s: %.2f V given %0d times", file, V_FIRST + k * V_STEP, seen[k]);
-    read_charge_curve();
     ready = 1'b1;
   end
-
-  // Charge per event against phase error (fb later than ref is positive), at trim 01.
-  task automatic read_charge_curve();
-    string file, line, extra;
-    int    fd, fields;
-    real   error, charge;
-
-    reset_s       = parameters.value("pfd_reset_s");
-    v_curve       = parameters.value("vctrl_lock_v");
-    file          = parameters.table_file("charge_curve");
-    fd            = parameters.open(file);
-    charge_points = 0;
-    while ($fgets(line, fd)) begin
-      line   = parameters.strip(line);
-      fields = $sscanf(line, "%f %f %s", error, charge, extra);
-      if (fields <= 0) continue;
-      if (fields != 2 || charge_points >= CHARGE_POINTS
-          || (charge_points > 0 && error <= error_table[charge_points-1]))
-        $fatal(1, "cp_model: %s: bad line '%s'", file, line);
-      error_table[charge_points]  = error;
-      charge_table[charge_points] = charge;
-      charge_points++;
-    end
-    $fclose(fd);
-    if (charge_points < 5 || error_table[0] >= 0.0 || error_table[charge_points-1] <= 0.0)
-      $fatal(1, "cp_model: %s: %0d points do not span zero", file, charge_points);
-  endtask
 
   // CURRENT LAWS
   // Above the sweep the up current falls linearly to zero at VDD, and below it the
@@ -142,46 +108,8 @@ module cp_model (
     endcase
   endfunction
 
-  function automatic real curve(input real error);
-    int k;
-    k = 0;
-    while (k < charge_points - 2 && error > error_table[k+1]) k++;
-    return charge_table[k] + (error - error_table[k]) * (charge_table[k+1] - charge_table[k])
-                             / (error_table[k+1] - error_table[k]);
-  endfunction
-
-  // CHARGE LAW
-  // The currents above give Icp times the error, which the transistors do not deliver. The
-  // difference to the measured curve is added while both flops are set, once the error is known.
-  // Past the curve's ends the difference is held at its end value. The curve is taken at the
-  // lock point, so the difference is scaled by the pump current at vctrl over its value there,
-  // and fades out near a rail as the currents do.
-  real  t_up, t_dn, correction_a;
-  logic both;
-
-  assign both = up && dn;
-
-  initial correction_a = 0.0;
-  always @(posedge up) t_up = $realtime;
-  always @(posedge dn) t_dn = $realtime;
-
-  always @(posedge both) begin
-    real error, side, target, at_curve;
-    wait (ready);
-    error = t_dn - t_up;
-    if (error < error_table[0]) error = error_table[0];
-    if (error > error_table[charge_points-1]) error = error_table[charge_points-1];
-    side     = (error > 0.0) ? i_up(vctrl) : i_dn(vctrl);
-    at_curve = (error > 0.0) ? i_up(v_curve) : i_dn(v_curve);
-    target   = curve(error) - curve(0.0);
-    correction_a = (en_bias && !hold && at_curve > 0.0)
-                   ? trim(icp_trim) * side * (target / at_curve - error) / reset_s : 0.0;
-  end
-
-  always @(negedge both) correction_a = 0.0;
-
   // PUMP
-  always @(up, dn, hold, en_bias, icp_trim, vctrl, correction_a) begin
+  always @(up, dn, hold, en_bias, icp_trim, vctrl) begin
     real source, sink;
     wait (ready);
     source = 0.0;
@@ -192,7 +120,7 @@ module cp_model (
     end
     assert (source >= 0.0 && sink >= 0.0)
       else $error("cp_model: negative pump current (up %g A, down %g A) at %g V", source, sink, vctrl);
-    i_pump = leakage(vctrl) + source - sink + correction_a;
+    i_pump = leakage(vctrl) + source - sink;
   end
 
   // WINDOW COMPARATORS

@@ -143,9 +143,17 @@ module loop_bench;
 
     // With codes still and the pump held, fb keeps its period, so the rise two periods
     // on is known, and the loop starts on a ref edge initial_error before it.
+    // The loop-start edge must be an update edge, as in the loop benches' settling run, so the
+    // codes move from the first fb period. With sel low now, two more edges would land the
+    // start on a non-update edge, so the aligned clock then starts one period earlier and the
+    // loop one fb period later.
+    wait (!ref_pre);
     t_loop  = t_fb1 + 2.0 * (t_fb1 - t_fb0) - initial_error;
     t_first = t_loop - T_REF - ref_rise_s;
-    wait (!ref_pre);
+    if (!sel) begin
+      t_loop  = t_loop + (t_fb1 - t_fb0);
+      t_first = t_loop - 2.0 * T_REF - ref_rise_s;
+    end
     if (t_first <= $realtime) $fatal(1, "loop_bench: no room for the ref edge before the loop start");
     aligned = 1'b1;
     fork

@@ -234,14 +234,9 @@ def test_step_response_follows_the_linear_loop(tmp_path):
     assert errors.min() == pytest.approx(expected.min(), abs=25e-12)
 
 
-def test_step_response_sees_half_the_delivered_charge(tmp_path):
-    # The DC table stays at 100 uA, so only the charge law can slow the loop.
-    half = copy_case(tmp_path, "half_charge")
-    lines = []
-    for line in (IDEAL / "charge_curve.txt").read_text().splitlines():
-        fields = line.split()
-        lines.append(line if line.startswith("#") else f"{fields[0]} {0.5 * float(fields[1]):.5e}")
-    (half / "charge_curve.txt").write_text("\n".join(lines) + "\n")
+def test_step_response_sees_half_the_pump(tmp_path):
+    half = copy_case(tmp_path, "half_pump")
+    (half / "pump_table.txt").write_text((IDEAL / "pump_table.txt").read_text().replace("100e-6", "50e-6"))
     band, vctrl = lock_point()
     runs = {}
     for name, folder in (("full", IDEAL), ("half", half)):
@@ -251,7 +246,7 @@ def test_step_response_sees_half_the_delivered_charge(tmp_path):
     _, half_errors = runs["half"]
     assert full[0] == pytest.approx(1e-9, abs=5e-12)
 
-    # fb late: the pump must pull fb earlier, and half the charge does it half as fast.
+    # fb late: the pump must pull fb earlier, and half the current does it half as fast.
     # The first period is left out, because its codes have not moved yet.
     first_full = full[2] - full[8]
     first_half = half_errors[2] - half_errors[8]

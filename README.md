@@ -18,7 +18,7 @@ standby state that keeps its band.
         ├────────────┤ div12 │◄┼──────────┤ pi+cml2  │◄────┤ div2  │◄┘
         │            │ TSPC  │ │    CMOS  │  cmos    │     │ CML   │
         │            └───▲───┘ │          └────▲─────┘     └───────┘
-        │        rst_div │     │ hold, preset  │ PI words, retimed on fb falls
+        │        rst_div │     │ hold, preset  │ PI words, caught on fb falls, applied on fb rises
         │            ┌───┴─────▼───────────────┴──────────────────────────────┐
         └───────────►│ logic on ref_clk: sequencer, band search, lock detect, │
                      │ standby, registers, profile, modulators, code sequencer│
@@ -45,9 +45,12 @@ settling run costs about two CPU-hours per microsecond:
   with fb 1 ns late and runs for 1500 ns plus 1024 ns. It gives lock_ns, phase_error_ps and
   fout_ppm.
 - The transistor run has every block on transistors and starts with fb 0.3 ns late. It counts
-  the VCO cycles in each fb period against 24 less a sixteenth of the codes advanced in it, so
-  a lost 1.5 GHz edge reads 2, checks that the error less the codes' own advance shrinks while
-  vctrl rises, and gives the supply power.
+  the VCO cycles in each fb period against 24 less a sixteenth of the codes in force in it, so
+  a lost 1.5 GHz edge reads 2 and a step that lands in the next period reads up to 8 codes
+  (the landing rows, in codes). It checks that the error less the codes' own advance shrinks
+  while vctrl rises, and gives the supply power. It runs twelve fb periods, which hold the two
+  half-steps of a whole-cycle step with a rest period after them in fallback mode, and a
+  sign-only step (code 7 to 9) in PI mode.
 
 | Row | tt | ss_hot | ff_cold | Limit | Bench, source |
 |---|---|---|---|---|---|
@@ -141,16 +144,32 @@ schematic, all 32 bands) are below them.
 | Complementary LC VCO with split varactor and 5-bit MIM bank (coil outside) | `vco` | 7.65 mW | not drawn | `vco`, CI run, schematic |
 | CML output buffer, 1.41 Vppd into 150 fF per side | `outbuf` | 6.52 mW | not drawn | `vco`, CI run, schematic |
 | CML ÷2, quadrature | `div2` | 3.35 mW | not drawn | `pi`, CI run, schematic |
-| CML interpolator, 32 codes, staggered weight and sign switching | `pi` | 4.15 mW | 11097 µm², 1423 fF of wiring (`signoff/pi.toml` lvs and pex, extracted, capacitance only) | `pi`, CI run, extracted |
+| CML interpolator, 32 codes, staggered weight and sign switching | `pi` | 4.15 mW | 11097 µm², 1430 fF of extracted wiring, of which 116.5 fF is the plate-to-plate capacitance that extraction adds beside the 17 MIM devices, so 1314 fF without it (`signoff/pi.toml` pex, extracted, capacitance only) | `pi`, CI run, extracted |
 | CML to CMOS converter | `cml2cmos` | 1.28 mW | not drawn | `cml2cmos` bench run while the cell was designed, schematic |
 | TSPC ÷2, ÷2, ÷3 (high 2 of 3) | `tspc_div2`, `tspc_div3` | 0.22 mW | not drawn | `div12` bench run while the cells were designed, schematic |
-| Retime flop with A/B select, one per PI control line | `retime` | 0.12 mW for ten | not drawn | `div12` bench run while the cell was designed, schematic |
+| Retime stage with A/B select, one per PI control line: TSPC flop on the fb fall, latch applying on the fb rise | `retime` | | not drawn | `div12`, schematic |
 | Release flop and reference replica of the divider (`ref_match`) | `ref_align` | 0.13 mW with the PFD's ref side | not drawn | `reference_alignment` step of the `model` bench, schematic |
 
 An 8-code step of the interpolator moves its output one code at a time, because each weight
 line switches one unit after the other and the sign lines switch last. Without this, a step
 that landed just after the new phase's rising crossing left a runt that the converter dropped,
 and fallback mode lost one 1.5 GHz edge per half-step (`doc/failures.rst`).
+
+The code words leave the logic on the update edge. Each `retime` cell (23 devices) catches the
+selected word in a TSPC flop on the fb fall, word A while sel is high and word B while it is
+low, and a latch that is open while fb is high applies it to the interpolator on the next fb
+rise. A step therefore has a whole fb period to land before the ÷12 counts the edge it moves.
+The earlier single flop drove the interpolator from the fb fall, which left a step only the
+2.67 ns of fb low time less 0.93 ns of converter and ÷12 at ss_hot, while the interpolator
+switches its last weight 2.3 ns and its sign lines up to 4 ns after the flop. Both half-steps
+of every whole-cycle step then counted in the period after their own at ss_hot (0.51 VCO
+cycles). The `div12` bench measures the first flop's set-up against the fb fall for the logic
+flow's output-delay constraint: 16, 43 and 5 ps at tt, ss_hot and ff_cold (schematic). While fb
+is stopped the cell holds its word only by charge, which is listed in `signoff/pending`
+(`retime_hold`). The late sign lines of the drawn interpolator carry 42 to 52 fF of wiring,
+and their drivers are two units wide, so a sign-only step (code 7 to 9) switches its line
+3.35 ns after the flop at ss_hot (4.0 ns before). A bypass that would switch it at once is not
+built (`pi_sign_bypass`).
 
 ## Interpolator layout
 
@@ -230,9 +249,28 @@ table, the pump sweep, R, C1, C2 and the varactor load, the PFD reset, leakage, 
 ÷12 latency, the delays of `ref_align` and the interpolator's code law), runs the model's cases,
 and runs the noise budget (`model/noise_budget.py`). The VCO table simulates bands 0 and 31 and
 the lock band with its two neighbours, and fills the others linear in 1/f² across the band code.
-The budget takes the loop's transfer functions from the same parameters, pump and bias noise from `.noise`, the VCO's phase noise from an impulse
-sensitivity function and `.noise` at 16 bias points of the cycle, a stated figure for the
-divider chain, and an assumed reference of −135 dBc/Hz at 10 kHz with a −150 dBc/Hz floor.
+The budget takes the loop's transfer functions from the same parameters, pump and bias noise
+from `.noise`, the VCO's phase noise from an impulse sensitivity function and `.noise` at 16 bias
+points of the cycle, a stated figure for the divider chain, and an assumed reference of
+−135 dBc/Hz at 10 kHz with a −150 dBc/Hz floor.
+
+The VCO's tail current pushes its frequency, so the noise of every device behind the tail
+reaches the phase directly. The `model` bench measures the pushing by the bias current and by
+VDD at the lock point, with two 20 ns transients each (−3.60, −2.98 and −3.78 MHz/µA, and
+−308, −284 and −345 MHz/V at tt, ss_hot and ff_cold, schematic). The budget refers the `.noise`
+density of those devices at the tail node to the bias input, keeps the sign of each transfer,
+and adds K²·S/f² as its own source (`pushing`), high-passed by the loop like the VCO. Those
+devices keep only their carrier terms in the impulse-sensitivity path, so nothing is counted
+twice. The benches' supply is an ideal source, so the supply pushing is printed and no supply
+noise term is added.
+
+The pump's gain in the loop equations, and the pump model, come from the charge that the pump
+delivers per event against the phase error (`python/orange_sweep/pump_charge.py`, −1 to +1 ns,
+5 to 10 ps steps within 50 ps of zero, real ref and fb edges, the filter at the corner and the
+VCO's load). The model's pump adds the difference between that curve and Icp·Δt while both PFD
+outputs are high, scaled by the pump current at vctrl so that it fades at a rail like the
+currents do. The loop gain is the slope of the curve within 50 ps of zero: 109.7, 88.7 and
+141.7 µA at tt, ss_hot and ff_cold, against DC currents of 99.7, 79.9 and 124.8 µA.
 
 ![phase noise](doc/plots/phase_noise_tt.png)
 
