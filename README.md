@@ -264,13 +264,15 @@ devices keep only their carrier terms in the impulse-sensitivity path, so nothin
 twice. The benches' supply is an ideal source, so the supply pushing is printed and no supply
 noise term is added.
 
-The pump's gain in the loop equations, and the pump model, come from the charge that the pump
-delivers per event against the phase error (`python/orange_sweep/pump_charge.py`, −1 to +1 ns,
-5 to 10 ps steps within 50 ps of zero, real ref and fb edges, the filter at the corner and the
-VCO's load). The model's pump adds the difference between that curve and Icp·Δt while both PFD
-outputs are high, scaled by the pump current at vctrl so that it fades at a rail like the
-currents do. The loop gain is the slope of the curve within 50 ps of zero: 109.7, 88.7 and
-141.7 µA at tt, ss_hot and ff_cold, against DC currents of 99.7, 79.9 and 124.8 µA.
+The pump's gain in the loop equations comes from the charge that the pump delivers per event
+against the phase error (`python/orange_sweep/pump_charge.py`, −1 to +1 ns, 5 to 10 ps steps
+within 50 ps of zero, real ref and fb edges, the filter at the corner and the VCO's load). The
+loop gain is the slope of that curve within 50 ps of zero: 109.7, 88.7 and 141.7 µA at tt,
+ss_hot and ff_cold, against DC currents of 99.7, 79.9 and 124.8 µA (`model` bench, schematic).
+The model's pump still takes the DC sweep. With the curve in its pump the model read 22.6 %
+against the ff_cold settling run, because the curve, taken with each error repeated at the lock
+point, under-states the charge of a settling run's first cycles (`model_charge_law` in
+`signoff/pending`).
 
 ![phase noise](doc/plots/phase_noise_tt.png)
 
