@@ -27,8 +27,10 @@ standby state that keeps its band.
 
 ## Results
 
-Every figure below comes from one `.ci/run` in a clean clone of commit eff7293, with an empty
-HOME. Each figure is from the schematic, with the interpolator simulated from its extracted
+Every figure below comes from one `.ci/run` in a clean clone of commit 5021c31, with an empty
+HOME, except the model's rows, which come from `signoff sim` of the `model` bench at each
+corner on 2a3526f, where the model's loop start and pump were mended after that run, and
+model_agreement, which is that model run again on the CI run's saved settling runs. Each figure is from the schematic, with the interpolator simulated from its extracted
 layout (capacitance only) wherever it takes part, or from the real-number model, whose
 parameters the `model` bench measures from the same netlists at the same corner. The corners
 are tt (1.8 V, 25 °C), ss_hot (1.71 V, 125 °C, high R and C) and ff_cold (1.89 V, −40 °C, low R
@@ -54,41 +56,45 @@ settling run costs about two CPU-hours per microsecond:
 
 | Row | tt | ss_hot | ff_cold | Limit | Bench, source |
 |---|---|---|---|---|---|
-| band_low (GHz) | 2.789 | 2.679 | 2.880 | ≤ 2.96 | `vco`, schematic |
-| band_high (GHz) | 3.220 | 3.117 | 3.295 | ≥ 3.04 | `vco`, schematic |
-| band_overlap (MHz) | 45.5 | 36.3 | 52.8 | ≥ 1 | `vco`, schematic |
-| lock_pi, lock_pi_tt (ns) | 896 | 968 | 792 | ≤ 1500 | `loop_pi` settling run, schematic, interpolator extracted |
-| phase_error_pi, phase_error_pi_tt (ps) | 28.8 | 17.8 | 47.6 | ≤ 100 | `loop_pi` settling run, schematic, interpolator extracted |
-| frequency_pi, frequency_pi_tt (ppm) | −4891.7 | −4903.4 | −4884.7 | −4983 to −4783 | `loop_pi` settling run, schematic, interpolator extracted |
-| lock_fallback, lock_fallback_tt (ns) | 144 | 200 | 488 | ≤ 1500 | `loop_fallback` settling run, schematic, interpolator extracted |
-| phase_error_fallback, phase_error_fallback_tt (ps) | 171.3 | 171.9 | 191.3 | ≤ 400 | `loop_fallback` settling run, schematic, interpolator extracted |
-| frequency_fallback, frequency_fallback_tt (ppm) | −4898.0 | −4916.7 | −4885.4 | −4983 to −4783 | `loop_fallback` settling run, schematic, interpolator extracted |
-| loop_count_pi, loop_count_fallback (VCO cycles) | 0, 0 | 0, 1 | 0, 0 | 0 | transistor runs, schematic, interpolator extracted (worst residual 0.51 cycles, fallback at ss_hot, unmet) |
-| loop_correction_pi, loop_correction_fallback | 1, 1 | 1, 1 | 1, 1 | 1 | transistor runs, schematic, interpolator extracted (C1 rises 8.0 to 25.2 mV, error 306 to 354 ps down to 146 to 214 ps) |
-| power (mW) | 24.7 | 23.0 | 27.8 | ≤ 50 at tt | `loop_pi` transistor run, schematic, interpolator extracted |
-| standin_pi (ps) | 28.9 | 40.8 | 35.4 | ≤ 100 | `loop_pi`, stand-in against the transistor run, schematic, interpolator extracted |
-| model_agreement (%) | 8.4 | 12.6 | 15.9 | ≤ 20 | `loop_pi`, model against the settling run, both |
+| band_low (GHz) | 2.777 | 2.687 | 2.844 | ≤ 2.96 | `vco`, schematic |
+| band_high (GHz) | 3.193 | 3.122 | 3.231 | ≥ 3.04 | `vco`, schematic |
+| band_overlap (MHz) | 42.9 | 37.2 | 46.3 | ≥ 1 | `vco`, schematic |
+| lock_pi, lock_pi_tt (ns) | 840 | 856 | 792 | ≤ 1500 | `loop_pi` settling run, schematic, interpolator extracted |
+| phase_error_pi, phase_error_pi_tt (ps) | 33.8 | 32.0 | 54.3 | ≤ 100 | `loop_pi` settling run, schematic, interpolator extracted |
+| frequency_pi, frequency_pi_tt (ppm) | −4890.4 | −4900.6 | −4884.8 | −4983 to −4783 | `loop_pi` settling run, schematic, interpolator extracted |
+| lock_fallback, lock_fallback_tt (ns) | 144 | 152 | 496 | ≤ 1500 | `loop_fallback` settling run, schematic, interpolator extracted |
+| phase_error_fallback, phase_error_fallback_tt (ps) | 177.4 | 182.9 | 195.0 | ≤ 400 | `loop_fallback` settling run, schematic, interpolator extracted |
+| frequency_fallback, frequency_fallback_tt (ppm) | −4896.7 | −4909.0 | −4886.2 | −4983 to −4783 | `loop_fallback` settling run, schematic, interpolator extracted |
+| loop_count_pi, loop_count_fallback (VCO cycles) | 0, 0 | 0, 0 | 0, 0 | 0 | transistor runs, schematic, interpolator extracted (worst residual 0.068 cycles, PI mode at ff_cold) |
+| loop_landing_pi, loop_landing_fallback (codes) | 0.61, 0.04 | 0.48, 0.05 | 1.09, 0.08 | ≤ 1 | transistor runs, schematic, interpolator extracted (PI mode at ff_cold unmet) |
+| loop_correction_pi, loop_correction_fallback | 1, 1 | 1, 1 | 1, 1 | 1 | transistor runs, schematic, interpolator extracted (C1 rises 10.9 to 29.4 mV, error 318 to 330 ps down to 59 to 233 ps) |
+| power (mW) | 25.4 | 23.4 | 28.8 | ≤ 50 at tt | `loop_pi` transistor run, schematic, interpolator extracted |
+| standin_pi (ps) | 29.5 | 9.2 | 43.6 | ≤ 100 | `loop_pi`, stand-in against the transistor run, schematic, interpolator extracted |
+| model_agreement (%) | 10.1 | 5.7 | 18.3 | ≤ 20 | `loop_pi` settling run against the model, both (the model run again on the CI run's saved settling runs after its start was put on an update edge) |
 | cold_start (µs) | 11.27 | 11.27 | 11.27 | ≤ 20 | `model`, model |
-| relock (µs) | 1.44 | 1.78 | 1.20 | ≤ 2 | `model`, model, worst of eight restart phases |
-| spread_pi, spread_fallback (ppm) | 4899, 4912 | 4902, 4915 | 4898, 4911 | 4700 to 5000 | `model`, model |
+| relock (µs) | 1.43 | 1.74 | 1.22 | ≤ 2 | `model`, model, worst of eight restart phases |
+| spread_pi, spread_fallback (ppm) | 4901, 4914 | 4902, 4916 | 4899, 4913 | 4700 to 5000 | `model`, model |
 | profile_pi, profile_fallback (kHz) | 32.55 | 32.56 | 32.55 | 30 to 33 | `model`, model |
-| loop_bw (MHz) | 1.95 | 1.55 | 2.32 | 1.4 to 2.6 | `model`, noise budget on measured parameters |
-| phase_margin (°) | 65.8 | 67.8 | 62.1 | ≥ 55 | `model`, noise budget |
-| peaking (dB, stretch) | 1.39 | 1.27 | 1.93 | ≤ 1 | `model`, noise budget, unmet stretch row |
-| random_jitter (ps rms, estimate) | 0.37 | 0.39 | 0.33 | ≤ 2.0 | `model`, noise budget |
-| psd_advantage (dB, stretch) | 7.41 | 6.60 | 7.86 | ≥ 2 | `model`, model and noise budget |
-| pi_inl, pi_monotonic (codes, 10 samples at tt) | 0.42 to 0.76, ≥ 0.64 | | | ≤ 1, ≥ 0.1 | `pi`, interpolator extracted, divider and converter schematic |
+| loop_bw (MHz) | 1.77 | 1.73 | 2.48 | 1.4 to 2.6 | `model`, noise budget on measured parameters, pump gain from the delivered charge |
+| phase_margin (°) | 65.4 | 67.5 | 61.5 | ≥ 55 | `model`, noise budget |
+| peaking (dB, stretch) | 1.49 | 1.18 | 2.00 | ≤ 1 | `model`, noise budget, unmet stretch row |
+| random_jitter (ps rms, estimate) | 0.47 | 0.47 | 0.46 | ≤ 2.0 | `model`, noise budget with the pushing term |
+| psd_advantage (dB, stretch) | 7.09 | 6.53 | 7.31 | ≥ 2 | `model`, model and noise budget |
+| pi_inl, pi_monotonic (codes, 10 samples at tt) | 0.44 to 0.64, ≥ 0.66 | | | ≤ 1, ≥ 0.1 | `pi`, interpolator extracted, divider and converter schematic |
 | pi_inl_corners, pi_monotonic_corners (codes) | 0.39, 0.77 | 0.28, 0.82 | 0.64, 0.61 | ≤ 1, ≥ 0.1 | `pi`, interpolator extracted, divider and converter schematic |
-| pi_inl_drawn (codes) | 0.42 | 0.26 | 0.60 | ≤ 1 | `pi` in `signoff/pi.toml`, the extracted cell alone |
-| reference_spur (dBc) | −83.9 | −82.2 | −74.4 | ≤ −42 | `pfd_cp`, schematic |
-| pump_mismatch (%) | 0.90 | 1.44 | 0.71 | ≤ 2 | `pfd_cp`, schematic, worst of the four trim codes |
+| pi_inl_drawn (codes) | 0.30 | 0.16 | 0.54 | ≤ 1 | `pi` in `signoff/pi.toml`, the extracted cell alone, driven through the divider's load |
+| reference_spur (dBc) | −79.5 | −78.3 | −73.1 | ≤ −42 | `pfd_cp`, schematic |
+| pump_mismatch (%) | 1.23 | 1.81 | 1.18 | ≤ 2 | `pfd_cp`, schematic, worst of the four trim codes |
+| pump_charge_tracking (%) | 9.9 | 11.2 | 13.4 | ≤ 10 | `pfd_cp`, schematic, charge within 50 ps of zero against the DC current (unmet at ss_hot and ff_cold) |
+| pfd_reset_width (ps) | 204 | 240 | 173 | 150 to 250 | `pfd_cp`, schematic |
 | div12_landing (lost or extra edges) | 0 | 0 | 0 | 0 | `div12`, schematic, interpolator extracted |
+| div12_landing_codes (codes) | 0.62 | 0.54 | 1.02 | ≤ 1 | `div12`, schematic, interpolator extracted (unmet at ff_cold) |
 | logic_cases, logic_failures | 13, 0 | | | ≥ 4, 0 | `logic`, logic around the model in Icarus |
 | logic_reset (unknown outputs) | 0 | | | 0 | `reset`, Icarus |
 | logic_setup_slack, logic_hold_slack, logic_route | not built | | | ≥ 0, ≥ 0, 0 | the flow script is still to come |
 
 The stand-in's limit of 100 ps is a third of the transistor run's 0.3 ns start error. Most of
-the 29 to 41 ps read comes from the VCO running about 0.08 % faster in the transistor run than on
+the 9 to 44 ps read comes from the VCO running about 0.08 % faster in the transistor run than on
 the `vco` bench, which the stand-in is fitted to, so the row catches a stand-in whose frequency law
 or code law is wrong by more than that, but not a 20 % error in its gain. The gain is checked by
 the model comparison over the whole step response instead.
@@ -108,26 +114,33 @@ mismatch samples the INL spreads wider than on the schematic, which has not been
 The smallest output swing at tt falls from 904 mVppd (`signoff sim` of the `pi` bench at tt,
 schematic without its wire estimates, 8.5 µm loads) to 724 mVppd.
 
-One loop row is missed with the extracted cell: the fallback transistor run at ss_hot has one
-fb period with 0.51 VCO cycles more than its codes allow, so loop_count_fallback reads 1. It is
-listed in `signoff/pending` with its two attempts so far (`runs/loop_count_fallback.md`).
+The fallback transistor run at ss_hot now counts at most 0.003 VCO cycles of error in any fb
+period, where both half-steps of every whole-cycle step used to land 0.51 cycles late, so
+loop_count_fallback is met at every corner (`runs/loop_count_fallback.md`, attempt 3). The PI-mode
+landing row reads 1.09 codes at ff_cold. There every sign-only step lands in its own period, and
+the worst periods are the 2-code steps 5 to 7 and 13 to 15, which follow the interpolator's own
+INL at that corner (`runs/loop_landing.md`). The row stays in `signoff/pending`, as do
+div12_landing_codes at ff_cold (1.02 codes, the 4-code steps 8 to 12 and 12 to 16) and
+pump_charge_tracking at ss_hot and ff_cold.
 
 Both loop runs use the KLU solver. ngspice lowers trtol to 1 in any circuit with an XSPICE
 device, so the transistor run sets it back to 7 and steps at exactly 50 a VCO cycle, as the
-`vco` bench does, and the stand-in takes 2. In the CI run above, with all six loop runs side by
-side on eight cores, a settling run cost 831 to 1039 CPU-s and a transistor run 1230 to 1421,
-against the 600 and 900 planned (`transistor_run_budget` in `signoff/pending`). The `ref_align`
-replica in the settling deck about doubled its cost. The `model` bench cost 719 to 940 CPU-s a
-corner against 720 (`model_budget`).
+`vco` bench does, and the stand-in takes 2. The transistor run starts its loop after three slow
+reference edges for the `ref_align` replica, and the interpolator law of both loop benches comes
+from the model's own interpolator run. In the CI run above, with both configurations side by
+side on eight cores, a settling run cost 685 to 836 CPU-s and a transistor run 833 to 953 CPU-s
+(`transistor_run_budget` in `signoff/pending`), and the `model` bench 874 to 963 CPU-s a
+corner (`model_budget`).
 
-Lock transient at tt, schematic with the interpolator extracted, from the CI run
-(`doc/plots/lock_transient_pi.png` and
-`doc/plots/lock_transient_fallback.png`, made by `benches/plot_loop.py`). In PI mode the error
-falls from the first compared edge with no jump, and the tail sits between −30 and +13 ps with
-the modulator's pattern. In fallback mode the codes rest for the first nine periods while the
-modulator's accumulator fills, then each 16-code step arrives as two 8-code halves, and the tail
-is a sawtooth within ±170 ps. The VCO tuning curves at tt (`doc/plots/tuning_tt.png`,
-schematic, all 32 bands) are below them.
+Lock transients at tt, schematic with the interpolator extracted, from the CI run above
+(`doc/plots/lock_transient_pi.png` and `doc/plots/lock_transient_fallback.png`, made by
+`benches/plot_loop.py`). In PI mode the error falls from the first compared edge with no jump,
+and the tail sits between −33 and +1 ps with the modulator's pattern. In fallback mode the codes
+rest for the first nine periods while the modulator's accumulator fills, then each 16-code step
+arrives as two 8-code halves in consecutive periods, and the tail is a sawtooth within ±160 ps.
+The same plots at ss_hot and ff_cold show the same shapes, with PI-mode tails of −26 to +6 ps
+and −54 to −9 ps. The VCO tuning curves at tt (`doc/plots/tuning_tt.png`, schematic, all 32
+bands) are below them.
 
 ![lock transient, PI mode](doc/plots/lock_transient_pi.png)
 ![lock transient, fallback mode](doc/plots/lock_transient_fallback.png)
