@@ -242,9 +242,11 @@ VCO and its noise budget, the logic around the model, and CI's own schedule. Cha
      - A second flop in ``retime`` applies the word caught on the fb fall at the next fb
        rise, so a step has a whole fb period. The stand-in's count, the model's dividers
        and the ``div12`` bench follow the new timing.
-     - ``loop_landing_pi``, ``loop_landing_fallback`` and ``div12_landing_codes`` at
-       every corner, and ``loop_count_fallback``. The transistor runs hold both half-
-       steps of a whole-cycle step and a sign-only step.
+     - ``loop_count_fallback`` at every corner (0.003 cycles at ss_hot, 0.511 before), and
+       ``loop_landing_pi``, ``loop_landing_fallback`` and ``div12_landing_codes`` at every
+       corner (the PI-mode and ``div12`` rows miss at ff_cold on the interpolator's own
+       law and stand in ``signoff/pending``). The transistor runs hold both half-steps of
+       a whole-cycle step and the sign-only steps 7 to 9 and 15 to 17.
    * - 25
      - The tail mirror of the VCO (92:1, nothing on its gate) is the largest low-
        frequency noise source, and the tail current pushes the frequency by 3.3 to 3.8
