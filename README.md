@@ -150,12 +150,12 @@ bands) are below them.
 
 | Block | Cell | Power at tt | Layout | Run |
 |---|---|---|---|---|
-| PFD, tri-state with reset input, 223 ps reset pulse | `pfd` | 1.34 mW with the pump and bias | not drawn | `pfd_cp`, CI run, schematic |
-| Cascoded current-steering pump, 100 µA, 2-bit trim, window comparators, preset switch | `cp` | (above) | not drawn | `pfd_cp`, CI run, schematic |
+| PFD, tri-state with reset input, 204 ps reset pulse | `pfd` | 1.40 mW with the pump and bias | not drawn | `pfd_cp`, CI run of 5021c31, schematic |
+| Cascoded current-steering pump, 100 µA, 2-bit trim, window comparators, preset switch, 1.84 pF dummy capacitor | `cp` | (above) | not drawn | `pfd_cp`, CI run of 5021c31, schematic |
 | Filter, 27 kΩ, 19.2 pF, 0.44 pF | `lpf` | | not drawn | |
 | Beta-multiplier bias, pump reference of VDD over a resistor replica, preset ladder | `bias` | (above) | not drawn | `pfd_cp`, CI run, schematic |
-| Complementary LC VCO with split varactor and 5-bit MIM bank (coil outside) | `vco` | 7.65 mW | not drawn | `vco`, CI run, schematic |
-| CML output buffer, 1.41 Vppd into 150 fF per side | `outbuf` | 6.52 mW | not drawn | `vco`, CI run, schematic |
+| Complementary LC VCO with split varactor, 5-bit MIM bank, 30:1 tail mirror with its gate filtered near 6 kHz and a foot switch (coil outside) | `vco` | 8.24 mW | not drawn | `vco`, CI run of 5021c31, schematic |
+| CML output buffer, 1.41 Vppd into 150 fF per side | `outbuf` | 6.51 mW | not drawn | `vco`, CI run of 5021c31, schematic (swing from the CI run of eff7293) |
 | CML ÷2, quadrature | `div2` | 3.35 mW | not drawn | `pi`, CI run, schematic |
 | CML interpolator, 32 codes, staggered weight and sign switching | `pi` | 4.15 mW | 11097 µm², 1430 fF of extracted wiring, of which 116.5 fF is the plate-to-plate capacitance that extraction adds beside the 17 MIM devices, so 1314 fF without it (`signoff/pi.toml` pex, extracted, capacitance only) | `pi`, CI run, extracted |
 | CML to CMOS converter | `cml2cmos` | 1.28 mW | not drawn | `cml2cmos` bench run while the cell was designed, schematic |
