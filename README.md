@@ -153,11 +153,11 @@ bands) are below them.
 | PFD, tri-state with reset input, 204 ps reset pulse | `pfd` | 1.40 mW with the pump and bias | not drawn | `pfd_cp`, CI run of 5021c31, schematic |
 | Cascoded current-steering pump, 100 µA, 2-bit trim, window comparators, preset switch, 1.84 pF dummy capacitor | `cp` | (above) | not drawn | `pfd_cp`, CI run of 5021c31, schematic |
 | Filter, 27 kΩ, 19.2 pF, 0.44 pF | `lpf` | | not drawn | |
-| Beta-multiplier bias, pump reference of VDD over a resistor replica, preset ladder | `bias` | (above) | not drawn | `pfd_cp`, CI run, schematic |
+| Beta-multiplier bias, pump reference of VDD over a resistor replica, preset ladder | `bias` | (above) | not drawn | `pfd_cp`, CI run of 5021c31, schematic |
 | Complementary LC VCO with split varactor, 5-bit MIM bank, 30:1 tail mirror with its gate filtered near 6 kHz and a foot switch (coil outside) | `vco` | 8.24 mW | not drawn | `vco`, CI run of 5021c31, schematic |
 | CML output buffer, 1.41 Vppd into 150 fF per side | `outbuf` | 6.51 mW | not drawn | `vco`, CI run of 5021c31, schematic (swing from the CI run of eff7293) |
-| CML ÷2, quadrature | `div2` | 3.35 mW | not drawn | `pi`, CI run, schematic |
-| CML interpolator, 32 codes, staggered weight and sign switching | `pi` | 4.15 mW | 11097 µm², 1430 fF of extracted wiring, of which 116.5 fF is the plate-to-plate capacitance that extraction adds beside the 17 MIM devices, so 1314 fF without it (`signoff/pi.toml` pex, extracted, capacitance only) | `pi`, CI run, extracted |
+| CML ÷2, quadrature | `div2` | 3.35 mW | not drawn | `pi`, CI run of eff7293, schematic |
+| CML interpolator, 32 codes, staggered weight and sign switching | `pi` | 4.15 mW | 11097 µm², 1430 fF of extracted wiring, of which 116.5 fF is the plate-to-plate capacitance that extraction adds beside the 17 MIM devices, so 1314 fF without it (`signoff/pi.toml` pex, extracted, capacitance only) | `pi`, CI run of eff7293 (before the wider sign drivers), extracted; wiring from the pex of the current cell |
 | CML to CMOS converter | `cml2cmos` | 1.28 mW | not drawn | `cml2cmos` bench run while the cell was designed, schematic |
 | TSPC ÷2, ÷2, ÷3 (high 2 of 3) | `tspc_div2`, `tspc_div3` | 0.22 mW | not drawn | `div12` bench run while the cells were designed, schematic |
 | Retime stage with A/B select, one per PI control line: TSPC flop on the fb fall, latch applying on the fb rise | `retime` | | not drawn | `div12`, schematic |
