@@ -83,3 +83,14 @@ STANDIN_SIM ?= build/signoff/orange_sweep.sim.loop_pi/spec/loop_pi/tt
 .PHONY: standin-compare
 standin-compare:
 	python3 benches/standin_compare.py --sim $(STANDIN_SIM)
+
+# WHOLE-TRANSISTOR SETTLING
+# Settles the loop at tt on every analog block's transistors from the settling run's start, and
+# runs the settling run beside it, from the header and cells of the last loop_fallback run. The
+# whole run takes about two and a half hours of one core in fallback and four with the interpolator.
+WHOLE_SIM ?= build/signoff/orange_sweep.sim.loop_fallback/spec/loop_fallback/tt
+WHOLE_MODE ?= fallback
+
+.PHONY: whole-settling
+whole-settling:
+	python3 benches/whole_settling.py --sim $(WHOLE_SIM) --mode $(WHOLE_MODE)
