@@ -80,7 +80,37 @@ CASES = [
     ("unused_address", "unused_address", "tt", ALIGNED, {}),
     ("override_fail", "override_fail", "tt", ALIGNED, {"override_band": 31, "override_level": 3}),
     ("standby_refresh", "standby_refresh", "tt", LATE, {"moved_table": "tt_cool"}),
+    ("lost_reference", "lost_reference", "tt", ALIGNED, {}),
+    ("m_ramp", "m_ramp", "tt", ALIGNED, {}),
+    ("standby_early", "standby_early", "tt", ALIGNED, {}),
+    ("standby_override", "standby_override", "tt", ALIGNED, {}),
+    ("silent_band", "silent_band", "tt", ALIGNED, {"silent_band": 16}),
+    ("dead_vco", "dead_vco", "tt", ALIGNED, {"vco_dead": 1}),
+    ("wide_step", "wide_step", "wide_step", ALIGNED, {}),
 ]
+
+# Cases that end in cal_fail before any calibration
+NO_CALIBRATION = {"override_fail", "silent_band", "dead_vco"}
+
+# The wide_step table is synthetic: bands 46.2 MHz apart with the tt gain of 77 MHz/V, so
+# the band step is 0.6 V of the 0.7 V window. Band 10 reaches 3 GHz at 0.55 V, where the
+# spread's 0.19 V swing would take vctrl under the window, and band 11 at 1.15 V.
+WIDE_STEP_HZ = 46.2e6
+WIDE_KVCO_HZ_V = 77e6
+
+
+def wide_step_table() -> np.ndarray:
+    grid = np.array(VCTRL_GRID)
+    return np.array([F_TARGET + (10 - band) * WIDE_STEP_HZ + WIDE_KVCO_HZ_V * (grid - 0.55)
+                     for band in range(32)])
+
+
+def write_table(path: Path, table: np.ndarray) -> None:
+    path.write_text("".join(f"{band} {vctrl:.2f} {table[band, step]:.6e}\n"
+                            for band in range(32) for step, vctrl in enumerate(VCTRL_GRID)))
+
+
+GENERATED_TABLES = {"wide_step": wide_step_table}
 
 SUMMARY = re.compile(r"^(\d+) passed, (\d+) failed$", re.MULTILINE)
 CALIBRATION = re.compile(r"^calibrated band (\d+) level (\d+)$", re.MULTILINE)
@@ -122,12 +152,16 @@ def race_threshold(start_error: float) -> float:
 
 
 def calibration(table: np.ndarray, threshold: float) -> tuple:
+    """Band and level of the search and refinement; a band still fast at level 0 gives way to the next."""
     fast = [band for band in range(32) if frequency(table, band, SEARCH_VCTRL) > threshold]
     if not fast:
         return 0, 7
     band = max(fast)
-    level = next((level for level, vctrl in enumerate(LEVELS) if frequency(table, band, vctrl) > threshold), 7)
-    return band, level
+    while True:
+        level = next((level for level, vctrl in enumerate(LEVELS) if frequency(table, band, vctrl) > threshold), 7)
+        if level != 0 or band == 31:
+            return band, level
+        band += 1
 
 
 def start_window(alignment: dict) -> tuple:
@@ -196,9 +230,14 @@ def build(work: Path) -> Path:
 def run_case(work: Path, compiled: Path, name: str, case: str, table_name: str, alignment: dict,
              extra: dict) -> tuple:
     """Returns (passed, misses) for one case; a case that cannot run is one miss."""
-    table_path = CASES_DIR / f"vco_table_{table_name}.txt"
-    table = read_table(table_path)
     params = work / name
+    if table_name in GENERATED_TABLES:
+        params.mkdir(parents=True, exist_ok=True)
+        table_path = params / f"vco_table_{table_name}.txt"
+        write_table(table_path, GENERATED_TABLES[table_name]())
+    else:
+        table_path = CASES_DIR / f"vco_table_{table_name}.txt"
+    table = read_table(table_path)
     write_parameters(params, table, alignment)
     args = [f"+params={params}", f"+vco_table={table_path}", f"+case={case}"]
     tables = [table]
@@ -249,7 +288,7 @@ def run_case(work: Path, compiled: Path, name: str, case: str, table_name: str, 
         else:
             misses.append(f"{name}: band {pair[0]} level {pair[1]} is not one the races can give "
                           f"({sorted(allowed)})")
-    if case != "override_fail" and not found and summaries:
+    if case not in NO_CALIBRATION and not found and summaries:
         misses.append(f"{name}: no calibration reported")
 
     cpu = (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)

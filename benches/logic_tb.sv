@@ -57,10 +57,13 @@ module logic_tb;
     .restart_phase (restart_phase)
   );
 
+  // The reference can be stopped low for whole periods.
+  logic ref_stopped = 1'b0;
+
   initial begin
     #(2e-9);
     forever begin
-      ref_clk = 1'b1;
+      if (!ref_stopped) ref_clk = 1'b1;
       #(T_REF / 2.0) ref_clk = 1'b0;
       #(T_REF / 2.0);
     end
@@ -132,6 +135,89 @@ module logic_tb;
       state_seen = dut.logic_top.sequencer.state;
     end
   end
+
+  // SHORT PULSES
+  // Every level on lock, en, hold, rst_pfd and rst_div is timed, and one that
+  // lasts two ref periods or less is counted, which is stricter than the one
+  // period the logic must keep. en falling before hold and rst_pfd are high is
+  // counted apart.
+  real   t_line [0:4] = '{-1.0, -1.0, -1.0, -1.0, -1.0};
+  int    short_pulses = 0;
+  string short_lines  = "";
+  int    en_first     = 0;
+  int    en_falls     = 0;
+
+  task automatic line_edge(input int index, input string name);
+    if (t_line[index] >= 0.0 && $realtime - t_line[index] < 2.0 * T_REF + 1e-12) begin
+      short_pulses++;
+      short_lines = {short_lines, $sformatf(" %s %.1f ns at %.3f us", name,
+                                            ($realtime - t_line[index]) * 1e9, $realtime * 1e6)};
+    end
+    t_line[index] = $realtime;
+  endtask
+
+  always @(lock)        if (rst_n) line_edge(0, "lock");
+  always @(dut.en)      if (rst_n) line_edge(1, "en");
+  always @(dut.hold)    if (rst_n) line_edge(2, "hold");
+  always @(dut.rst_pfd) if (rst_n) line_edge(3, "rst_pfd");
+  always @(dut.rst_div) if (rst_n) line_edge(4, "rst_div");
+
+  always @(negedge dut.en)
+    if (rst_n) begin
+      en_falls++;
+      #(1e-15);
+      if (dut.hold !== 1'b1 || dut.rst_pfd !== 1'b1) en_first++;
+    end
+
+  // RACES
+  // A race runs from a divider release to the next hold in SEARCH, REFINE or
+  // REFRESH, and its fb rises are counted.
+  real        race_start [$];
+  real        race_end [$];
+  int         race_edges [$];
+  logic [4:0] race_band [$];
+  logic       racing = 1'b0;
+  int         edges  = 0;
+
+  always @(negedge dut.rst_div) begin
+    #(1e-12);
+    if (dut.logic_top.sequencer.state == SEARCH || dut.logic_top.sequencer.state == REFINE ||
+        dut.logic_top.sequencer.state == REFRESH) begin
+      racing = 1'b1;
+      edges  = 0;
+      race_start.push_back($realtime);
+      race_band.push_back(dut.band);
+    end
+  end
+
+  always @(posedge dut.fb) if (racing) edges++;
+
+  always @(posedge dut.rst_div)
+    if (racing) begin
+      racing = 1'b0;
+      race_end.push_back($realtime);
+      race_edges.push_back(edges);
+    end
+
+  // m STEPS
+  // Steps of m while lock is high, the smallest time between them, and m when
+  // lock rises.
+  int  m_last     = 0;
+  int  m_jumps    = 0;
+  real t_m_step   = -1.0;
+  real m_gap_min  = 1.0;
+  int  m_at_lock  = -1;
+
+  always @(dut.logic_top.spread_path.m) begin
+    if (lock === 1'b1) begin
+      if (dut.logic_top.spread_path.m > m_last + 1 || dut.logic_top.spread_path.m + 1 < m_last) m_jumps++;
+      if (t_m_step >= 0.0 && $realtime - t_m_step < m_gap_min) m_gap_min = $realtime - t_m_step;
+      t_m_step = $realtime;
+    end
+    m_last = dut.logic_top.spread_path.m;
+  end
+
+  always @(posedge lock) if (m_at_lock < 0) m_at_lock = dut.logic_top.spread_path.m;
 
   // ZERO-TIME WATCHDOG
   // A model loop that keeps changing vctrl without time advancing would hang
@@ -565,6 +651,138 @@ module logic_tb;
           $sformatf("%.3f V", dut.analog.vctrl));
   endtask
 
+  task automatic case_lost_reference();
+    real t_stop, t_return, lock_high;
+    int  lost, searched;
+    cold_start(8'b0000_0001, 4'd0);
+    run_for(2e-6);
+    lost     = losses;
+    searched = searches;
+    @(negedge ref_clk) ref_stopped = 1'b1;
+    t_stop = $realtime;
+    while (lock && $realtime < t_stop + 2e-6) #(1e-9);
+    check("lock falls within 100 ns of the reference stopping", !lock && $realtime - t_stop < 100e-9,
+          $sformatf("lock %b after %.1f ns", lock, ($realtime - t_stop) * 1e9));
+    run_for(t_stop + 2e-6 - $realtime);
+    $display("stopped_vctrl_v = %.3f", dut.analog.vctrl);
+    ref_stopped = 1'b0;
+    @(posedge ref_clk);
+    t_return  = $realtime;
+    lock_high = 0.0;
+    while ($realtime < t_return + 1e-6) begin
+      #(0.1e-9);
+      if (lock === 1'b1) lock_high += 0.1e-9;
+    end
+    $display("return_lock_high_ns = %.1f", lock_high * 1e9);
+    check("lock stays low for 1 us after the reference returns", lock_high == 0.0,
+          $sformatf("lock high for %.1f ns", lock_high * 1e9));
+    check("the lost reference counts as one loss and starts a new search",
+          losses == lost + 1 && searches == searched + 1,
+          $sformatf("%0d losses, %0d searches", losses - lost, searches - searched));
+    wait_lock(40e-6);
+    check("relock after the reference returns", lock === 1'b1 && cal_fail === 1'b0,
+          $sformatf("lock %b cal_fail %b", lock, cal_fail));
+    report_calibration();
+    hold_lock(3e-6, 100.0);
+  endtask
+
+  task automatic case_m_ramp();
+    real t_full;
+    cold_start(8'b0000_1001, 4'd15);
+    check("m is 0 when lock rises", m_at_lock == 0, $sformatf("m %0d", m_at_lock));
+    while (dut.logic_top.spread_path.m != 4'd15 && $realtime < t_lock + 20e-6) begin
+      hold_lock(2e-6, 100.0);
+    end
+    t_full = $realtime;
+    $display("m_ramp_us = %.2f", (t_full - t_lock) * 1e6);
+    check("m reaches 15 within 20 us of lock", dut.logic_top.spread_path.m == 4'd15,
+          $sformatf("m %0d", dut.logic_top.spread_path.m));
+    check("m climbs one step at a time, at most one step each 64 updates",
+          m_jumps == 0 && m_gap_min > 64 * 2 * T_REF - T_REF,
+          $sformatf("%0d jumps, %.3f us between steps", m_jumps, m_gap_min * 1e6));
+    hold_lock(2e-6, 100.0);
+  endtask
+
+  task automatic case_standby_early();
+    int parked_races;
+    start(8'b0000_0101, 4'd0);
+    while (!(dut.logic_top.sequencer.state == REFINE && dut.logic_top.sequencer.parking) &&
+           !cal_fail && $realtime < t_release + COLD_LIMIT) @(posedge dut.ref_match);
+    check("standby requested before lock parks the loop without raising lock",
+          dut.logic_top.sequencer.state == REFINE && dut.logic_top.sequencer.parking && lock_rises == 0,
+          $sformatf("state %0d, %0d lock rises", dut.logic_top.sequencer.state, lock_rises));
+    parked_races = race_start.size();
+    run_for(0.5e-6);
+    write_register(CTRL, 8'b0000_0001);
+    wait_lock(10e-6);
+    check("a standby cleared during the park races closes the loop and locks",
+          lock === 1'b1 && race_start.size() == parked_races + 3 && en_falls == 0,
+          $sformatf("lock %b, %0d park races, en fell %0d times", lock, race_start.size() - parked_races,
+                    en_falls));
+    report_calibration();
+    hold_lock(2e-6, 100.0);
+    check("no pulse of two ref periods or less on lock, en, hold, rst_pfd or rst_div", short_pulses == 0,
+          $sformatf("%0d:%s", short_pulses, short_lines));
+  endtask
+
+  task automatic case_standby_override();
+    logic [4:0] band_code;
+    logic [2:0] level;
+    real wake_lock, worst;
+    cold_start(8'b0000_0001, 4'd0);
+    band_code = dut.logic_top.sequencer.band_code;
+    level     = dut.logic_top.sequencer.level;
+    write_register(PRESET, {5'd0, level});
+    write_register(BAND, {3'b100, band_code});
+    run_for(1e-6);
+    check("a BAND override written while locked leaves the loop locked on its band",
+          lock === 1'b1 && dut.band === band_code && losses == 0, $sformatf("band %0d", dut.band));
+    standby_and_wake(wake_lock, worst);
+    $display("wake_lock_us = %.3f", wake_lock * 1e6);
+    check("wake with the override locks within 2 us", lock === 1'b1 && wake_lock < 2e-6,
+          $sformatf("lock %b after %.2f us", lock, wake_lock * 1e6));
+    check("hold and rst_pfd rise no later than en falls", en_falls == 1 && en_first == 0,
+          $sformatf("en fell %0d times, %0d before hold", en_falls, en_first));
+    check("no pulse of two ref periods or less on lock, en, hold, rst_pfd or rst_div", short_pulses == 0,
+          $sformatf("%0d:%s", short_pulses, short_lines));
+  endtask
+
+  // Races up to cal_fail, for a band or a VCO that never oscillates
+  task automatic silent_races(input string what);
+    start(8'b0000_0001, 4'd0);
+    while (!cal_fail && !lock && $realtime < t_release + COLD_LIMIT) @(posedge dut.ref_match);
+    for (int i = 0; i < race_start.size() && i < race_end.size(); i++)
+      $display("race %0d: band %0d, %0d fb edges, %.3f to %.3f us", i, race_band[i], race_edges[i],
+               race_start[i] * 1e6, race_end[i] * 1e6);
+    check($sformatf("%s ends in cal_fail without lock", what), cal_fail === 1'b1 && lock_rises == 0,
+          $sformatf("cal_fail %b, %0d lock rises, state %0d", cal_fail, lock_rises,
+                    dut.logic_top.sequencer.state));
+    check("the silent race runs once more on the same band, then no other race",
+          race_end.size() == 2 && race_start.size() == 2 && race_edges[0] == 0 && race_edges[1] == 0 &&
+          race_band[1] == race_band[0],
+          $sformatf("%0d races", race_start.size()));
+    if (race_start.size() >= 2 && race_end.size() >= 1) begin
+      $display("rerun_wait_ns = %.1f", (race_start[1] - race_end[0]) * 1e9);
+      check("the second race waits the VCO start time", race_start[1] - race_end[0] > 200e-9,
+            $sformatf("%.1f ns", (race_start[1] - race_end[0]) * 1e9));
+    end
+  endtask
+
+  task automatic case_wide_step();
+    real lock_vctrl;
+    cold_start(8'b0000_1001, 4'd15);
+    lock_vctrl = dut.analog.vctrl;
+    $display("lock_vctrl_v = %.3f", lock_vctrl);
+    check("lock point at least 0.2 V above the window's bottom", lock_vctrl > 0.7,
+          $sformatf("%.3f V", lock_vctrl));
+    while (dut.logic_top.spread_path.m != 4'd15 && $realtime < t_lock + 20e-6) hold_lock(2e-6, 100.0);
+    hold_lock(2e-6, 100.0);
+    check("lock held through the ramp to m = 15", losses == 0 && lock_rises == 1 &&
+          dut.logic_top.spread_path.m == 4'd15,
+          $sformatf("%0d losses, %0d lock rises, m %0d", losses, lock_rises, dut.logic_top.spread_path.m));
+    $display("spread_vctrl_v = %.3f", dut.analog.vctrl);
+  endtask
+
   // RUN
   initial begin
     int band_code, level;
@@ -591,6 +809,20 @@ module logic_tb;
       case_start_error(1'b1);
     else if (case_name == "fb_late")
       case_start_error(1'b0);
+    else if (case_name == "lost_reference")
+      case_lost_reference();
+    else if (case_name == "m_ramp")
+      case_m_ramp();
+    else if (case_name == "standby_early")
+      case_standby_early();
+    else if (case_name == "standby_override")
+      case_standby_override();
+    else if (case_name == "silent_band")
+      silent_races("a band that never oscillates");
+    else if (case_name == "dead_vco")
+      silent_races("a VCO that never starts");
+    else if (case_name == "wide_step")
+      case_wide_step();
     else if (case_name == "unused_address")
       case_unused_address();
     else if (case_name == "override_fail") begin

@@ -20,6 +20,14 @@ module vco_model (
   output logic       running
 );
 
+  // A band named by +silent_band=N never oscillates, and +vco_dead=1 keeps the
+  // whole VCO from starting, for the logic bench's fault cases.
+  int   silent_band = -1;
+  int   dead        = 0;
+  logic live;
+
+  assign live = en && !dead && band != silent_band;
+
   model_parameters parameters ();
 
   localparam int  BANDS   = 32;
@@ -49,6 +57,8 @@ module vco_model (
     int    seen [0:BANDS*POINTS-1];
     real   v, f;
 
+    if (!$value$plusargs("silent_band=%d", silent_band)) silent_band = -1;
+    if (!$value$plusargs("vco_dead=%d", dead)) dead = 0;
     start_s = parameters.value("vco_start_s");
     if (!(start_s >= 0.0))
       $fatal(1, "vco_model: vco_start_s = %g s", start_s);
@@ -211,16 +221,16 @@ module vco_model (
   end
 
   // START AND STOP
-  // The oscillation builds up for vco_start_s after en, and the restart phase sets
-  // where the first 1.5 GHz edge falls in the cycle.
-  always @(posedge en) begin
+  // The oscillation builds up for vco_start_s after en, or after leaving a silent
+  // band, and the restart phase sets where the first 1.5 GHz edge falls in the cycle.
+  always @(posedge live) begin
     wait (ready);
     start_epoch++;
     start_due <= #(start_s) start_epoch;
   end
 
   always @(start_due)
-    if (start_due == start_epoch && en && !running) begin
+    if (start_due == start_epoch && live && !running) begin
       real offset;
       offset       = 2.0 * restart_phase / 8.0 - phase_anchor;
       phase_anchor = phase_anchor + offset - 2.0 * $floor(offset / 2.0);
@@ -229,7 +239,7 @@ module vco_model (
       predict();
     end
 
-  always @(negedge en) begin
+  always @(negedge live) begin
     wait (ready);
     anchor_now();
     running = 1'b0;
