@@ -219,6 +219,23 @@ module logic_tb;
 
   always @(posedge lock) if (m_at_lock < 0) m_at_lock = dut.logic_top.spread_path.m;
 
+  // TRACE
+  // +trace=FILE writes vctrl, lock, en, m and the state every 4 ns, for plots.
+  int trace = 0;
+
+  initial begin
+    string file;
+    if ($value$plusargs("trace=%s", file)) begin
+      trace = $fopen(file, "w");
+      if (trace == 0) $fatal(1, "logic_tb: cannot write %s", file);
+      forever begin
+        #(T_REF / 2.0);
+        $fdisplay(trace, "%.4e %.4f %0d %0d %0d %0d %0d", $realtime, dut.analog.vctrl, lock, dut.en,
+                  dut.logic_top.spread_path.m, dut.logic_top.sequencer.state, ref_clk);
+      end
+    end
+  end
+
   // ZERO-TIME WATCHDOG
   // A model loop that keeps changing vctrl without time advancing would hang
   // the run, so the case ends as a miss after 10000 changes at one instant.
@@ -563,12 +580,17 @@ module logic_tb;
   task automatic case_mode_spread();
     logic [7:0] status;
     int previous;
+    real t_request;
     cold_start(8'b0000_1001, 4'd15);
     hold_lock(3e-6, 100.0);
+    while (dut.logic_top.spread_path.m != 4'd15 && $realtime < t_lock + 20e-6) @(posedge dut.ref_match);
+    check("m held at 15 once the ramp from lock ends", dut.logic_top.spread_path.m == 4'd15,
+          $sformatf("m %0d", dut.logic_top.spread_path.m));
 
     // PI to fallback with m held at 15: ramp to 0, switch, back to 15
+    t_request = $realtime;
     write_register(CTRL, 8'b0000_1011);
-    while (!dut.logic_top.spread_path.fallback && $realtime < t_lock + 25e-6) @(posedge dut.ref_match);
+    while (!dut.logic_top.spread_path.fallback && $realtime < t_request + 22e-6) @(posedge dut.ref_match);
     check("fallback becomes active after the ramp to m = 0", dut.logic_top.spread_path.fallback === 1'b1,
           $sformatf("m %0d", dut.logic_top.spread_path.m));
     run_for(1e-6);
@@ -581,8 +603,9 @@ module logic_tb;
     check("fallback codes on quadrature phases", bad_words == 0, $sformatf("%0d words", bad_words));
 
     // spreading stop with m held
+    t_request = $realtime;
     write_register(CTRL, 8'b0000_1010);
-    while (dut.logic_top.spread_path.m != 4'd0 && $realtime < t_lock + 60e-6) @(posedge dut.ref_match);
+    while (dut.logic_top.spread_path.m != 4'd0 && $realtime < t_request + 36e-6) @(posedge dut.ref_match);
     check("spreading stop ramps m to 0 with hold set", dut.logic_top.spread_path.m == 4'd0, "");
     hold_lock(2e-6, 400.0);
     previous = moves;
@@ -661,6 +684,7 @@ module logic_tb;
     @(negedge ref_clk) ref_stopped = 1'b1;
     t_stop = $realtime;
     while (lock && $realtime < t_stop + 2e-6) #(1e-9);
+    $display("lock_fall_ns = %.0f", ($realtime - t_stop) * 1e9);
     check("lock falls within 100 ns of the reference stopping", !lock && $realtime - t_stop < 100e-9,
           $sformatf("lock %b after %.1f ns", lock, ($realtime - t_stop) * 1e9));
     run_for(t_stop + 2e-6 - $realtime);

@@ -60,6 +60,7 @@ module loop_logic #(
     .ref_clk       (ref_clk),
     .rst_n         (reset_pipe[1]),
     .run           (run),            // raised between ref edges by the bench
+    .m_ceiling     (4'd15),          // m = 15 from the start, as the closed-loop runs need
     .reg_addr      (reg_addr),
     .reg_wdata     (reg_wdata),
     .reg_write     (reg_write),

@@ -31,6 +31,7 @@ module loop_bench;
     .ref_clk       (ref_match),
     .rst_n         (rst_n),
     .run           (run),
+    .m_ceiling     (4'd15),          // m = 15 from the start, as in the loop benches
     .reg_addr      (reg_addr),
     .reg_wdata     (reg_wdata),
     .reg_write     (reg_write),

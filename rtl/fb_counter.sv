@@ -5,6 +5,7 @@ module fb_counter (
   input  logic       fb,
   input  logic       rst_div,      // divider held, counters cleared
   output logic       race_done,    // the 129th fb edge since release has come
+  output logic       fb_seen,      // an fb edge has come since release
   output logic [3:0] count_gray    // fb edges since release, Gray coded
 );
 
@@ -20,6 +21,7 @@ module fb_counter (
     if (rst_div) begin
       race_count <= 8'd0;
       race_done  <= 1'b0;
+      fb_seen    <= 1'b0;
       count      <= 4'd0;
       count_gray <= 4'd0;
     end else begin
@@ -27,6 +29,7 @@ module fb_counter (
         race_count <= race_count + 8'd1;
       if (race_count == 8'd128)
         race_done <= 1'b1;
+      fb_seen    <= 1'b1;
       count      <= count_next;
       count_gray <= count_next ^ (count_next >> 1);
     end

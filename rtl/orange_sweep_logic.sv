@@ -44,6 +44,11 @@ module orange_sweep_logic #(
   logic [2:0] override_level;
   logic       m_zero;
   logic       race_done;
+  logic       fb_seen;
+  logic       reference_lost;        // fb domain
+  logic [1:0] lost_pipe;
+  logic       lock_held;             // the sequencer's lock, cleared at once by a lost reference
+  logic [3:0] m_ceiling;
   logic [3:0] count_gray;
   logic       stable;
   logic       slip;
@@ -61,8 +66,25 @@ module orange_sweep_logic #(
     .fb         (fb),
     .rst_div    (rst_div),
     .race_done  (race_done),
+    .fb_seen    (fb_seen),
     .count_gray (count_gray)
   );
+
+  // REFERENCE WATCHDOG
+  // lock is gated by the flag itself, since a stopped ref clocks nothing.
+  ref_watchdog ref_watchdog (
+    .ref_clk (ref_clk),
+    .rst_n   (rst_sync_n),
+    .fb      (fb),
+    .arm     (tracking),
+    .lost    (reference_lost)
+  );
+
+  always_ff @(posedge ref_clk or negedge rst_sync_n)
+    if (!rst_sync_n) lost_pipe <= 2'b00;
+    else             lost_pipe <= {lost_pipe[0], reference_lost};
+
+  assign lock = lock_held && !reference_lost;
 
   lock_detect lock_detect (
     .ref_clk    (ref_clk),
@@ -87,6 +109,8 @@ module orange_sweep_logic #(
     .ref_clk         (ref_clk),
     .rst_n           (rst_sync_n),
     .race_done       (race_done),
+    .fb_seen         (fb_seen),
+    .reference_lost  (lost_pipe[1]),
     .stable          (stable),
     .slip            (slip),
     .window_ok       (window_ok),
@@ -106,8 +130,9 @@ module orange_sweep_logic #(
     .band            (band),
     .run             (run),
     .tracking        (tracking),
-    .lock            (lock),
-    .cal_fail        (cal_fail)
+    .lock            (lock_held),
+    .cal_fail        (cal_fail),
+    .m_ceiling       (m_ceiling)
   );
 
   // SPREADING PATH
@@ -115,6 +140,7 @@ module orange_sweep_logic #(
     .ref_clk       (ref_clk),
     .rst_n         (rst_sync_n),
     .run           (run),
+    .m_ceiling     (m_ceiling),
     .reg_addr      (reg_addr),
     .reg_wdata     (reg_wdata),
     .reg_write     (reg_write),

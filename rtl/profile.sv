@@ -9,6 +9,7 @@ module profile (
   input  logic       spread_en,
   input  logic       m_hold,
   input  logic [3:0] m_hold_value,
+  input  logic [3:0] m_ceiling,      // the hold goes no higher
   input  logic       mode_request,   // 0 PI, 1 fallback
   output logic [3:0] m,
   output logic       mode            // active mode
@@ -20,11 +21,13 @@ module profile (
   logic       holding;
   logic       stopping;
   logic       step_due;
+  logic [3:0] hold_level;
 
   assign change_pending = mode_request != mode;
   assign holding        = spread_en && m_hold && !change_pending;
   assign stopping       = !spread_en || change_pending;
   assign step_due       = dwell == 6'd63;
+  assign hold_level     = m_hold_value < m_ceiling ? m_hold_value : m_ceiling;
 
   // A stop or a mode change ramps m down at the normal rate even from a hold,
   // so the loop never sees the whole spread removed in one frequency step.
@@ -36,7 +39,7 @@ module profile (
       mode   <= 1'b0;
     end else if (update) begin
       if (holding) begin
-        m      <= m_hold_value;
+        m      <= hold_level;
         dwell  <= 6'd0;
         rising <= 1'b1;
       end else if (!run) begin

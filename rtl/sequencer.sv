@@ -12,6 +12,8 @@ module sequencer #(
   input  logic       ref_clk,
   input  logic       rst_n,            // synchronised to ref_clk
   input  logic       race_done,        // fb domain
+  input  logic       fb_seen,          // fb domain, the race has counted an fb edge
+  input  logic       reference_lost,   // synchronised watchdog flag
   input  logic       stable,
   input  logic       slip,
   input  logic       window_ok,
@@ -32,7 +34,8 @@ module sequencer #(
   output logic       run,
   output logic       tracking,         // counts compared by the lock detector
   output logic       lock,
-  output logic       cal_fail
+  output logic       cal_fail,
+  output logic [3:0] m_ceiling         // m allowed by the spreading path, rises from lock
 );
 
   localparam logic [3:0] RESET   = 4'd0;
@@ -73,6 +76,10 @@ module sequencer #(
   logic [2:0]  kept_level_next;
   logic        race_fast;
   logic        race_fast_next;
+  logic        race_silent;
+  logic        race_silent_next;
+  logic        rerun;                  // the present race repeats a silent one
+  logic        rerun_next;
   logic        timed_out;
   logic        timed_out_next;
   logic        end_check;              // the extra race at band 0
@@ -111,6 +118,7 @@ module sequencer #(
   logic failing;
   logic opening;
   logic waking;
+  logic lost;                          // loss of lock in ACQUIRE, LOCKED or PARK
 
   always_comb begin
     state_next      = state;
@@ -121,6 +129,8 @@ module sequencer #(
     level_next      = level;
     kept_level_next = kept_level;
     race_fast_next  = race_fast;
+    race_silent_next = race_silent;
+    rerun_next      = rerun;
     timed_out_next  = timed_out;
     end_check_next  = end_check;
     parking_next    = parking;
@@ -131,6 +141,7 @@ module sequencer #(
     failing         = 1'b0;
     opening         = 1'b0;
     waking          = 1'b0;
+    lost            = slip || !window_ok || reference_lost;
 
     case (state)
       RESET: begin
@@ -164,13 +175,25 @@ module sequencer #(
           // The terminal flag is sampled directly on the 128th ref edge after
           // the one the first fb edge meets, so it gives the sign of the
           // frequency error.
-          if (timer == count_t'(RACE_SAMPLE))
-            race_fast_next = race_done;
+          if (timer == count_t'(RACE_SAMPLE)) begin
+            race_fast_next   = race_done;
+            race_silent_next = !fb_seen;
+          end
           if (timer == count_t'(RACE_SAMPLE + 1)) begin
             released_next = 1'b0;
             timer_next    = '0;
             div_hold_next = 1'b1;
-            if (state == SEARCH && end_check) begin
+            rerun_next    = 1'b0;
+            // A race that counted no fb edge says nothing about the band, and the
+            // VCO may have stopped, so it runs again once after the VCO start time.
+            if (race_silent) begin
+              if (rerun)
+                failing = 1'b1;
+              else begin
+                rerun_next = 1'b1;
+                timer_next = count_t'(-VCO_START_CYCLES);
+              end
+            end else if (state == SEARCH && end_check) begin
               // band 0 raced on its own, because the binary search never tries it
               if (race_fast) refine  = 1'b1;
               else           failing = 1'b1;
@@ -183,13 +206,22 @@ module sequencer #(
               level_next = race_result_level;
               if (bit_index != 3'd0)
                 bit_next = bit_index - 3'd1;
-              else if (parking) begin
+              else if (race_result_level == 3'd0) begin
+                // Still fast at 0.85 V puts the lock point too near vlow for the
+                // spread's swing, so the next, slower band is refined.
+                if (band_code == 5'd31)
+                  failing = 1'b1;
+                else begin
+                  band_next = band_code + 5'd1;
+                  refine    = 1'b1;
+                end
+              end else if (parking && standby_request) begin
                 state_next   = STANDBY;
                 parking_next = 1'b0;
-              end else if (band_code == 5'd31 && race_result_level == 3'd0)
-                failing = 1'b1;       // slowest band still fast at 0.85 V
-              else
-                state_next = CLOSE;
+              end else begin
+                state_next   = CLOSE;
+                parking_next = 1'b0;
+              end
             end
           end
         end
@@ -208,9 +240,13 @@ module sequencer #(
         end
       end
 
+      // A standby request already waiting sends the loop to PARK, and lock
+      // stays low.
       ACQUIRE:
-        if (stable) begin
-          state_next     = LOCKED;
+        if (reference_lost)
+          calibrate = 1'b1;
+        else if (stable) begin
+          state_next     = standby_request ? PARK : LOCKED;
           timed_out_next = 1'b0;
         end else if (timer == count_t'(TIMEOUT_CYCLES - 1)) begin
           if (timed_out || band_override)
@@ -222,21 +258,28 @@ module sequencer #(
         end
 
       LOCKED:
-        if (slip || !window_ok)
+        if (lost)
           calibrate = 1'b1;
         else if (standby_request)
           state_next = PARK;
 
+      // With the override the pump is held one cycle before en falls, so hold
+      // and rst_pfd are high first.
       PARK:
-        if (slip || !window_ok)
+        if (lost)
           calibrate = 1'b1;
-        else if (!standby_request)
-          state_next = LOCKED;
-        else if (m_zero) begin
-          opening = 1'b1;
-          if (band_override)
-            state_next = STANDBY;
-          else begin
+        else if (!standby_request) begin
+          state_next     = LOCKED;
+          loop_open_next = 1'b0;
+        end else if (m_zero) begin
+          if (band_override) begin
+            loop_open_next = 1'b1;
+            if (loop_open) begin
+              opening    = 1'b1;
+              state_next = STANDBY;
+            end
+          end else begin
+            opening      = 1'b1;
             refine       = 1'b1;
             parking_next = 1'b1;
           end
@@ -276,6 +319,8 @@ module sequencer #(
       released_next  = 1'b0;
       timer_next     = '0;
     end
+    if (calibrate || failing || refine)
+      rerun_next = 1'b0;
     if (calibrate) begin
       end_check_next = 1'b0;
       parking_next   = 1'b0;
@@ -290,7 +335,7 @@ module sequencer #(
       end
     end
     if (refine) begin
-      state_next     = state == STANDBY ? REFRESH : REFINE;
+      state_next     = state == STANDBY || state == REFRESH ? REFRESH : REFINE;
       end_check_next = 1'b0;
       bit_next       = 3'd2;
       level_next     = 3'd7;
@@ -317,6 +362,8 @@ module sequencer #(
       level      <= 3'd7;
       kept_level <= 3'd7;
       race_fast  <= 1'b0;
+      race_silent <= 1'b0;
+      rerun      <= 1'b0;
       timed_out  <= 1'b0;
       end_check  <= 1'b0;
       parking    <= 1'b0;
@@ -331,6 +378,8 @@ module sequencer #(
       level      <= level_next;
       kept_level <= kept_level_next;
       race_fast  <= race_fast_next;
+      race_silent <= race_silent_next;
+      rerun      <= rerun_next;
       timed_out  <= timed_out_next;
       end_check  <= end_check_next;
       parking    <= parking_next;
@@ -364,8 +413,25 @@ module sequencer #(
       preset   <= searching_next ? 3'd7 : refining_next ? trial_level_next : level_next;
       run      <= closed_next;
       tracking <= closed_next || state_next == ACQUIRE;
-      lock     <= closed_next;
+      lock     <= state_next == LOCKED || (state_next == PARK && lock);
       cal_fail <= state_next == FAIL;
+    end
+
+  // m CEILING
+  // One step each 128 ref cycles (64 updates) from lock, the profile's own rate.
+  logic [6:0] ceiling_timer;
+
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) begin
+      m_ceiling     <= 4'd0;
+      ceiling_timer <= 7'd0;
+    end else if (!closed_next) begin
+      m_ceiling     <= 4'd0;
+      ceiling_timer <= 7'd0;
+    end else begin
+      ceiling_timer <= ceiling_timer + 7'd1;
+      if (ceiling_timer == 7'd127 && m_ceiling != 4'd15)
+        m_ceiling <= m_ceiling + 4'd1;
     end
 
   // HALF-PERIOD RELEASES

@@ -5,6 +5,7 @@ module spread_path (
   input  logic       ref_clk,
   input  logic       rst_n,          // synchronised to ref_clk
   input  logic       run,            // codes move while high
+  input  logic [3:0] m_ceiling,      // highest held m
   input  logic [3:0] reg_addr,
   input  logic [7:0] reg_wdata,
   input  logic       reg_write,
@@ -78,6 +79,7 @@ module spread_path (
     .spread_en    (spread_en && !standby),
     .m_hold       (m_hold),
     .m_hold_value (m_hold_value),
+    .m_ceiling    (m_ceiling),
     .mode_request (mode_request),
     .m            (m),
     .mode         (fallback)

@@ -29,6 +29,7 @@ module tb_fallback;
     .ref_clk       (ref_clk),
     .rst_n         (rst_n),
     .run           (1'b1),
+    .m_ceiling     (4'd15),
     .reg_addr      (reg_addr),
     .reg_wdata     (reg_wdata),
     .reg_write     (reg_write),

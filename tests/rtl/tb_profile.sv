@@ -25,6 +25,7 @@ module tb_profile;
     .spread_en    (spread_en),
     .m_hold       (m_hold),
     .m_hold_value (m_hold_value),
+    .m_ceiling    (4'd15),
     .mode_request (mode_request),
     .m            (m),
     .mode         (mode)

@@ -161,6 +161,15 @@ module tb_sequencer;
     repeat (3) @(negedge ref_clk);   // reset synchroniser
   endtask
 
+  task automatic wait_m(input logic [3:0] wanted, input int limit);
+    int cycles;
+    cycles = 0;
+    while (dut.spread_path.m != wanted && cycles < limit) begin
+      @(posedge ref_clk);
+      cycles++;
+    end
+  endtask
+
   // Expected search result: the slowest band fast at 1.10 V, and the lowest
   // level at which it is still fast
   function automatic int expected_band();
@@ -262,8 +271,18 @@ module tb_sequencer;
           $sformatf("STATUS %b", data));
 
     // CODES AFTER LOCK
+    // The held m climbs from 0 by one step each 128 cycles after lock.
     write_register(4'd1, 8'd15);
     write_register(4'd0, 8'b0000_1001);
+    cycles = 0;
+    while (dut.spread_path.m != 4'd15 && cycles < 2500) begin
+      @(posedge ref_clk);
+      #0.1;
+      cycles++;
+    end
+    check("the held m reaches 15 by the profile's rate after lock",
+          dut.spread_path.m == 4'd15 && cycles > 14 * 128 && cycles < 16 * 128 + 10,
+          $sformatf("m %0d after %0d cycles", dut.spread_path.m, cycles));
     moves = 0;
     previous_code = word_to_code(word_b);
     repeat (64) begin
@@ -298,6 +317,8 @@ module tb_sequencer;
 
     // STANDBY AND WAKE
     // Spreading is on at m = 15, so PARK must wait for m to ramp down to 0.
+    write_register(4'd0, 8'b0000_1001);
+    wait_m(4'd15, 2500);
     write_register(4'd0, 8'b0000_0101);
     wait_state(PARK, 10, cycles);
     check("standby request in LOCKED enters PARK", dut.sequencer.state === PARK,
@@ -508,7 +529,7 @@ module tb_sequencer;
     write_register(4'd1, 8'd15);
     write_register(4'd0, 8'b0000_1001);
     wait_state(LOCKED, 12000, cycles);
-    repeat (100) @(posedge ref_clk);
+    wait_m(4'd15, 2500);
     write_register(4'd0, 8'b0000_0101);
     wait_state(PARK, 10, cycles);
     repeat (200) @(posedge ref_clk);
