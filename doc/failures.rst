@@ -640,3 +640,82 @@ Model pump on the measured charge curve
   10.1 %, 5.7 % and 18.3 % at tt, ss_hot and ff_cold (18.2 % at ff_cold with the curve
   replaced by the DC current, 22.6 % with the curve). The model's pump on the delivered law
   stays open (`model_charge_law` in `signoff/pending`).
+
+Lock held through a lost reference
+----------------------------------
+
+- Seen: in the `lost_reference` case of the `logic` bench, with ref_clk stopped for 2 µs
+  while locked, lock stayed high for the whole stop while vctrl fell to 3 mV, and for 17 ns
+  more once ref returned.
+- Cause: lock is a flop on the aligned reference, so it holds its value when ref stops, and
+  after ref returns the slip and window detectors need their pipelines before the sequencer
+  sees the loss.
+- Fix: an fb-clocked watchdog (`ref_watchdog`) counts fb rises that see no new ref count. Four
+  in a row set a flag that gates lock off at once and is taken by the sequencer as a loss of
+  lock. The flag is cleared only when the sequencer leaves ACQUIRE, LOCKED or PARK, so lock
+  stays low until a new search has locked. Lock now falls 54 ns after the stop and stays low
+  after ref returns.
+
+Reference toggle aliased by a slow fb
+-------------------------------------
+
+- Seen: the first watchdog sampled a ref toggle on fb. In `tb_sequencer` an override band out
+  of reach, whose fb ran 1.3 times slower than ref in ACQUIRE, flagged a lost reference eight
+  cycles after CLOSE, so the timeout came 17 cycles late.
+- Cause: when two ref edges fall between fb rises the toggle reads unchanged. Together with
+  the reset state of the synchroniser this gave four quiet rises in a row.
+- Fix: the ref side counts in a two-bit Gray code, which reads unchanged only for four ref
+  edges between fb rises. `tb_watchdog` holds fb 1.3 and 1.9 times slower and 1.3 times
+  faster than ref without a flag.
+
+Held m applied whole at lock
+----------------------------
+
+- Seen: in the `m_ramp` case, with m_hold set and M_HOLD = 15 from reset, m was already 15
+  when lock rose.
+- Cause: the profile loaded M_HOLD whenever the hold was on, whether or not the codes ran.
+- Fix: the sequencer drives an m ceiling into `spread_path`. It is 0 until lock and then
+  rises by one every 64 updates, and the hold takes the lower of M_HOLD and the ceiling. m now
+  reaches 15 16.0 µs after lock in single steps. The loop benches and the model's loop bench
+  tie the ceiling at 15, and the codes of `loop_logic` over 70 µs in both modes are the same
+  as before.
+
+Short pulses on the standby path
+--------------------------------
+
+- Seen: in the `standby_early` case, with standby requested before lock and cleared during
+  the park races, lock pulsed high for 16 ns and en dropped for 8 ns. In `standby_override`
+  en fell 4 ns before hold and rst_pfd rose.
+- Cause: ACQUIRE always went through LOCKED, the park races always ended in STANDBY, and on
+  the override path en (a rising-edge flop) fell half a period before the falling-edge copy
+  of the loop's hold.
+- Fix: ACQUIRE goes to PARK with lock low when standby is already requested. The park races
+  end in CLOSE when standby has been cleared. On the override path PARK holds the pump one
+  cycle before it enters STANDBY. The bench counts levels of two ref periods or less on lock,
+  en, hold, rst_pfd and rst_div, and finds none.
+
+Silent races
+------------
+
+- Seen: in the `silent_band` case, with band 16 not oscillating, the next race began 64 ns
+  after it while the VCO needs 200 ns to start again. The search took eight races and was
+  still in ACQUIRE 20 µs after reset, with no cal_fail. With a VCO that never starts
+  (`dead_vco`) the six races ran 64 ns apart, each read as slow.
+- Cause: a race that counted no fb edge was read as a slow band.
+- Fix: `fb_counter` reports whether any fb edge came in the race. A silent race is run again
+  on the same band after the VCO start time and the settle (368 ns), and a second silent race
+  sets cal_fail. Both cases now end in cal_fail after two races, 3.8 µs after reset. A band
+  that never oscillates is therefore a calibration failure, like a dead VCO.
+
+No room below the lock point for the spread
+-------------------------------------------
+
+- Seen: in the `wide_step` case, on a table whose band step is 0.6 V of vctrl, the search
+  kept band 10 at level 0 and the loop locked at 0.549 V. The 0.19 V of the spread took vctrl
+  under vlow, lock was lost and the phase error reached 3969 ps.
+- Cause: refinement ending at level 0 was a failure on band 31 only, and was taken as it was
+  on every other band.
+- Fix: a band still fast at level 0 (0.85 V) gives way to the next, slower band, which is
+  refined again, on any band. Band 31 at level 0 still sets cal_fail. A lock point above
+  0.85 V leaves 0.35 V above vlow, more than the spread's swing for any Kvco above 42 MHz/V.
+  The case now locks on band 11 at 1.151 V and holds lock at m = 15 with vctrl at 0.960 V.
