@@ -81,6 +81,38 @@ def test_calibration_known_table():
     assert bench.calibration(linear_table(2.9e9), 3e9) == (0, 7)
 
 
+def test_calibration_takes_the_next_band_after_level_zero():
+    bench = logic_bench()
+    # 60 MHz between bands: band 16 is 28 MHz fast at 1.10 V and still 8 MHz fast at 0.85 V,
+    # so band 17, 32 MHz slow at 1.10 V, is refined and stays at level 7
+    table = linear_table(3.2e9 + 788e6, step_hz=60e6)
+    assert bench.calibration(table, 3e9) == (17, 7)
+    # 9 MHz less and band 16 is 1 MHz slow at 0.85 V but fast at level 1, so it is kept
+    assert bench.calibration(table - 9e6, 3e9) == (16, 1)
+    # band 31 fast at level 0 is kept, as the logic fails there
+    assert bench.calibration(linear_table(3.0e9 + 31 * 12e6 + 40e6), 3e9) == (31, 0)
+
+
+def test_wide_step_table():
+    bench = logic_bench()
+    table = bench.wide_step_table()
+    assert bench.frequency(table, 10, 0.55) == pytest.approx(3e9)
+    assert bench.frequency(table, 11, 1.15) == pytest.approx(3e9)
+    assert bench.frequency(table, 10, 1.10) - bench.frequency(table, 11, 1.10) == pytest.approx(46.2e6)
+    assert bench.allowed_calibrations(table, bench.ALIGNED) == {(11, 7)}
+
+
+def test_written_table_reads_back(tmp_path):
+    bench = logic_bench()
+    table = bench.wide_step_table()
+    path = tmp_path / "table.txt"
+    bench.write_table(path, table)
+    assert np.allclose(bench.read_table(path), table, rtol=1e-6)
+    path.write_text(path.read_text().replace("31 1.50", "31 1.57"))
+    with pytest.raises(bench.BenchError):
+        bench.read_table(path)
+
+
 def test_start_windows():
     bench = logic_bench()
     early, late = bench.start_window(bench.ALIGNED)
