@@ -76,8 +76,8 @@ module sequencer #(
   logic [2:0]  kept_level_next;
   logic        race_fast;
   logic        race_fast_next;
-  logic        race_silent;
-  logic        race_silent_next;
+  logic        silent;                 // the last race counted no fb edge
+  logic        silent_next;
   logic        rerun;                  // the present race repeats a silent one
   logic        rerun_next;
   logic        timed_out;
@@ -118,7 +118,7 @@ module sequencer #(
   logic failing;
   logic opening;
   logic waking;
-  logic lost;                          // loss of lock in ACQUIRE, LOCKED or PARK
+  logic lost;                          // loss of lock in LOCKED or PARK
 
   always_comb begin
     state_next      = state;
@@ -129,7 +129,7 @@ module sequencer #(
     level_next      = level;
     kept_level_next = kept_level;
     race_fast_next  = race_fast;
-    race_silent_next = race_silent;
+    silent_next     = silent;
     rerun_next      = rerun;
     timed_out_next  = timed_out;
     end_check_next  = end_check;
@@ -176,8 +176,8 @@ module sequencer #(
           // the one the first fb edge meets, so it gives the sign of the
           // frequency error.
           if (timer == count_t'(RACE_SAMPLE)) begin
-            race_fast_next   = race_done;
-            race_silent_next = !fb_seen;
+            race_fast_next = race_done;
+            silent_next    = !fb_seen;
           end
           if (timer == count_t'(RACE_SAMPLE + 1)) begin
             released_next = 1'b0;
@@ -186,7 +186,7 @@ module sequencer #(
             rerun_next    = 1'b0;
             // A race that counted no fb edge says nothing about the band, and the
             // VCO may have stopped, so it runs again once after the VCO start time.
-            if (race_silent) begin
+            if (silent) begin
               if (rerun)
                 failing = 1'b1;
               else begin
@@ -319,7 +319,7 @@ module sequencer #(
       released_next  = 1'b0;
       timer_next     = '0;
     end
-    if (calibrate || failing || refine)
+    if (calibrate || failing || refine || waking)
       rerun_next = 1'b0;
     if (calibrate) begin
       end_check_next = 1'b0;
@@ -362,7 +362,7 @@ module sequencer #(
       level      <= 3'd7;
       kept_level <= 3'd7;
       race_fast  <= 1'b0;
-      race_silent <= 1'b0;
+      silent     <= 1'b0;
       rerun      <= 1'b0;
       timed_out  <= 1'b0;
       end_check  <= 1'b0;
@@ -378,7 +378,7 @@ module sequencer #(
       level      <= level_next;
       kept_level <= kept_level_next;
       race_fast  <= race_fast_next;
-      race_silent <= race_silent_next;
+      silent     <= silent_next;
       rerun      <= rerun_next;
       timed_out  <= timed_out_next;
       end_check  <= end_check_next;
