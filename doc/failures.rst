@@ -685,7 +685,7 @@ Short pulses on the standby path
 
 - Seen: in the `standby_early` case, with standby requested before lock and cleared during
   the park races, lock pulsed high for 16 ns and en dropped for 8 ns. In `standby_override`
-  en fell 4 ns before hold and rst_pfd rose.
+  en fell before hold and rst_pfd rose.
 - Cause: ACQUIRE always went through LOCKED, the park races always ended in STANDBY, and on
   the override path en (a rising-edge flop) fell half a period before the falling-edge copy
   of the loop's hold.
@@ -717,5 +717,6 @@ No room below the lock point for the spread
   on every other band.
 - Fix: a band still fast at level 0 (0.85 V) gives way to the next, slower band, which is
   refined again, on any band. Band 31 at level 0 still sets cal_fail. A lock point above
-  0.85 V leaves 0.35 V above vlow, more than the spread's swing for any Kvco above 42 MHz/V.
+  about 0.85 V leaves 0.35 V above vlow, more than the spread's swing for any Kvco above
+  42 MHz/V.
   The case now locks on band 11 at 1.151 V and holds lock at m = 15 with vctrl at 0.960 V.
