@@ -89,7 +89,7 @@ settling run costs about two CPU-hours per microsecond:
 | pfd_reset_width (ps) | 204 | 240 | 173 | 150 to 250 | `pfd_cp`, schematic |
 | div12_landing (lost or extra edges) | 0 | 0 | 0 | 0 | `div12`, schematic, interpolator extracted |
 | div12_landing_codes (codes) | 0.62 | 0.54 | 1.02 | ≤ 1 | `div12`, schematic, interpolator extracted (unmet at ff_cold) |
-| logic_cases, logic_failures | 13, 0 | | | ≥ 4, 0 | `logic`, logic around the model in Icarus |
+| logic_cases, logic_failures | 20, 0 | | | ≥ 4, 0 | `logic`, logic around the model in Icarus |
 | logic_reset (unknown outputs) | 0 | | | 0 | `reset`, Icarus |
 | logic_setup_slack, logic_hold_slack, logic_route | not built | | | ≥ 0, ≥ 0, 0 | the flow script is still to come |
 
@@ -218,7 +218,8 @@ divider's stages, so the races, the lock detector and the PFD see the edge that 
 edge after a release meets. `ref_align` also retimes rst_div onto the ref rise. `spread_path` holds the registers, the profile generator, both
 modulators and the code words, with a `run` input. The sequencer around it drives `run` and the
 analog controls. The loop benches instantiate `spread_path` alone with `run` raised at the loop
-start, because through the sequencer m would reach 15 only after about 16 µs.
+start and its m ceiling tied at 15, because through the sequencer m climbs from 0 at lock and
+reaches 15 only after about 16 µs.
 
 | Address | Register | Bits |
 |---|---|---|
@@ -229,29 +230,44 @@ start, because through the sequencer m would reach 15 only after about 16 µs.
 | 4 | ICP | pump trim (2 bits, reset 01) |
 | 5 | STATUS | bits 7:4 sequencer state, active mode, cal_fail, lock |
 
+A BAND override written while locked takes effect at the next calibration, which a loss of lock
+or an acquisition timeout starts. Until then the loop stays on the band and level of the last
+search. With the override set, a standby request parks without the refinement races, the level
+is not refreshed in standby, and a wake that times out ends in FAIL instead of a search.
+
 | Code | State | Leaves when |
 |---|---|---|
 | 0 | RESET | rst_n released |
 | 1, 2 | BIAS, START | 1 µs of bias, then 0.3 µs of VCO start |
-| 3 | SEARCH | five races of ÷12 against 128 ref cycles, MSB first |
-| 4 | REFINE | three races for the lowest preset level still fast |
+| 3 | SEARCH | five races of ÷12 against 128 ref cycles, MSB first; a race that counts no fb edge runs again once after the VCO start time, and a second silent race ends in FAIL |
+| 4 | REFINE | three races for the lowest preset level still fast; a band still fast at level 0 gives way to the next band, which is refined again (FAIL at band 31); the park races end in STANDBY, or in CLOSE when standby has been cleared |
 | 5 | CLOSE | ÷12 released on a ref edge, PFD and pump released before the first aligned pair |
-| 6 | ACQUIRE | 128 equal counts with vctrl inside 0.5 to 1.2 V, or a 10 µs timeout that starts a full search |
-| 7 | LOCKED | a slip of one count, vctrl leaving its window, or a standby request |
-| 8 | PARK | m ramped to 0 and the three refinement races run again |
+| 6 | ACQUIRE | 128 equal counts with vctrl inside 0.5 to 1.2 V (to PARK with lock low when standby is already requested), a lost reference or a 10 µs timeout, either of which starts a full search |
+| 7 | LOCKED | a slip of one count, vctrl leaving its window, a lost reference, or a standby request |
+| 8 | PARK | m ramped to 0 and the three refinement races run again; with the override, the pump is held for one cycle, then STANDBY |
 | 9 | STANDBY | standby cleared, or 1 ms in standby without the band override (REFRESH); en low, band and level kept, preset switch closed |
 | 10 | WAKE | VCO start time, then CLOSE |
 | 11 | FAIL | rst_n; cal_fail high |
 | 12 | REFRESH | VCO start time, then the three refinement races on the kept band; back to STANDBY with the new level, or to WAKE with the previous level when standby is cleared |
 
-The `logic` bench closes the logic's loops around the model in Icarus. Its thirteen cases are cold
+An fb-clocked watchdog (`ref_watchdog`) counts fb rises that see no new ref count through a
+two-flop synchroniser. Four in a row, 48 to 56 ns after the last ref fall, set a flag that clears
+lock at once and that the sequencer takes as a loss of lock. The flag holds until the sequencer
+leaves ACQUIRE, LOCKED or PARK, so lock stays low after ref returns until a new search has
+locked. With m_hold set, the held m is limited by a ceiling from the sequencer that is 0 until
+lock and rises by one every 64 updates, so m reaches 15 16.0 µs after lock.
+
+The `logic` bench closes the logic's loops around the model in Icarus. Its twenty cases are cold
 starts on the tt, ss_hot and ff_cold VCO tables (measured from the schematic by the `model`
 bench's parameter step, `tests/cases/vco_table_*.txt`), a table that cannot reach 3 GHz, loss of
 lock with vctrl forced to a rail, standby and wake, a wake whose kept band no longer reaches
 3 GHz, a mode change and a spreading stop with m held, starts with fb early and late, bad
 register input, and a 1 ms standby in which the VCO table moves by one preset level, where the
 refresh must find the new level before the wake locks and a second refresh is cut short by the
-wake.
+wake. Seven more cases stop the reference for 2 µs while locked, hold m at 15
+from reset, request standby before lock and clear it during the park races, request standby with
+the band override, give a band that never oscillates and a VCO that never starts, and use a
+synthetic table whose band step is 0.6 V of vctrl.
 
 ## Model and noise budget
 
