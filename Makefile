@@ -75,6 +75,23 @@ loop-plot: all
 layout-plot: build/layout/pi.gds
 	klayout -zz -r layout/plot_layout.py -rd gds=$< -rd out=doc/plots/pi_layout.png
 
+# DATASHEET PLOTS
+# Drawn from the folders of a finished whole run. The tuning curves are simulated again from each
+# corner's vco header and cells, about 15 CPU-minutes a corner on one core.
+SIGNOFF_SPEC ?= build/signoff/orange_sweep/spec
+MODEL_RUN ?= $(SIGNOFF_SPEC)/model/tt/model
+
+.PHONY: datasheet-plots
+datasheet-plots:
+	for corner in tt ss_hot ff_cold; do \
+	  python3 benches/plot_tuning.py $(SIGNOFF_SPEC)/vco/$$corner build/plots/tuning_$$corner doc/plots/tuning_$$corner.png || exit 1; \
+	done
+	python3 benches/plot_loop.py $(SIGNOFF_SPEC)/loop_pi/tt/pi doc/plots/lock_transient_pi.png
+	python3 benches/plot_loop.py $(SIGNOFF_SPEC)/loop_fallback/tt/fallback doc/plots/lock_transient_fallback.png \
+	  --title "fallback mode, tt, m held at 15"
+	python3 benches/plot_phase_noise.py $(SIGNOFF_SPEC)/model/tt/budget/phase_noise.txt doc/plots/phase_noise_tt.png
+	python3 benches/plot_spectrum.py $(MODEL_RUN) doc/plots/spectrum_tt.png
+
 # STAND-IN COMPARISON
 # Runs both settling stand-ins at tt from the header and cells of the last loop_pi run, and
 # writes runs/standin_comparison.md. The 3 GHz stand-in takes over an hour of one core a mode.

@@ -282,8 +282,9 @@ def read_frequency(path):
     return time, frequency
 
 
-def peak_density_db(path, resolution=100e3):
-    """Largest power of the carrier exp(j phase) in one resolution bandwidth, in dB of the whole."""
+def carrier_spectrum(path, resolution=100e3):
+    """Power of the carrier exp(j phase) in one resolution bandwidth about each bin, in dB of the
+    whole, against the bandwidth's centre frequency in Hz. The ends wrap at the reference rate."""
     time, frequency = read_frequency(path)
     period = float(np.median(np.diff(time)))
     span = period * time.size
@@ -295,7 +296,15 @@ def peak_density_db(path, resolution=100e3):
     phase = 2 * np.pi * np.cumsum((frequency - frequency.mean()) * period)
     power = np.abs(np.fft.fft(np.exp(1j * phase))) ** 2 / time.size ** 2
     window = np.convolve(np.concatenate((power, power[:bins - 1])), np.ones(bins), mode="valid")
-    return float(10 * np.log10(window.max()))
+    centre = frequency.mean() + np.fft.fftfreq(time.size, period) + (bins - 1) / (2 * span)
+    order = np.argsort(centre)
+    return centre[order], 10 * np.log10(np.maximum(window[order], 1e-30))
+
+
+def peak_density_db(path, resolution=100e3):
+    """Largest power of the carrier in one resolution bandwidth, in dB of the whole."""
+    _, density = carrier_spectrum(path, resolution)
+    return float(density.max())
 
 
 def psd_advantage(frequency_files):
