@@ -33,7 +33,6 @@ def main() -> int:
                         help="one corner of a signoff run's vco bench, with header.spice and cells.spice")
     parser.add_argument("work", type=Path)
     parser.add_argument("output", type=Path)
-    parser.add_argument("--run", default="", help="run named in the title")
     args = parser.parse_args()
 
     header = args.bench_folder / "header.spice"
@@ -55,8 +54,7 @@ def main() -> int:
     axes.axhspan(2.96, 3.04, color="0.9", zorder=0, label="2.96 to 3.04 GHz")
     axes.set_xlabel("vctrl (V)")
     axes.set_ylabel("frequency (GHz)")
-    run = f", {args.run}" if args.run else ""
-    axes.set_title(f"VCO tuning, all 32 bands, {corner} ({vdd:g} V), schematic{run}", fontsize=9)
+    axes.set_title(f"VCO tuning, all 32 bands, {corner} ({vdd:g} V), schematic")
     axes.legend(fontsize=8, loc="upper left")
     figure.tight_layout()
     args.output.parent.mkdir(parents=True, exist_ok=True)
