@@ -25,6 +25,8 @@ standby state that keeps its band.
                      └────────────────────────────────────────────────────────┘
 ```
 
+The datasheet, [doc/datasheet.md](doc/datasheet.md), compares both modes at every corner.
+
 ## Results
 
 Every figure below comes from one `.ci/run` in a clean clone of commit 5021c31, with an empty

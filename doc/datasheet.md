@@ -1,0 +1,259 @@
+# orange-sweep datasheet
+
+orange-sweep is a 3 GHz spread-spectrum transmit clock for the serializer of a SATA 6 Gb/s PHY,
+built on SKY130 (sky130A) from one 1.8 V supply. An integer-N charge-pump PLL with an LC VCO
+multiplies a 125 MHz reference by 24 and spreads the output down by 4883 ppm with a 32.55 kHz
+triangle. In PI mode the spread comes from moving the feedback phase in interpolator steps of
+1/32 of the 1.5 GHz cycle (20.8 ps). In fallback mode the same interpolator moves in whole VCO
+cycles of 16 codes, as a swallowing divider would. The mode is chosen by a register bit.
+
+## Figures and runs
+
+Every figure below names its run and its source:
+
+- **CI run of 5021c31** is one `.ci/run` in a clean clone of commit 5021c31, read from its
+  `build/signoff/` folder. Its loop figures come from the schematic with the interpolator
+  simulated from its extracted layout (capacitance only).
+- **Model bench on 2a3526f** is `signoff sim` of the `model` bench at each corner after the
+  model's pump was put back on its DC sweep and its step response was started on an update
+  edge. Its parameters are measured from the same netlists as the CI run.
+- **Model runner on 139323b** is `model_run.model_figures` of the final tree at tt, run on the
+  parameter folder that the CI run's `model` bench measured at tt. It made the spectra below.
+
+The corners are tt (1.8 V, 25 °C), ss_hot (1.71 V, 125 °C, high R and C) and ff_cold (1.89 V,
+−40 °C, low R and C). Random jitter and phase noise are estimates from the model's noise
+budget, because ngspice has no periodic noise analysis.
+
+## Pins
+
+No top level joins the analog part and the logic yet. The analog top level
+(`spice/orange_sweep_analog.spice`) has the supply, reference and output pins, and the logic
+(`orange_sweep_logic` in `rtl/orange_sweep_logic.sv`) has the reset, the register port and the
+status outputs. The loop benches join only the logic's `spread_path` to the analog top level,
+through d_cosim.
+
+| Pin | Direction | Function | Built in |
+|---|---|---|---|
+| VDD | supply | 1.8 V, 1.71 to 1.89 V | analog top level |
+| VSS | supply | ground | analog top level |
+| ref_clk | input | 125 MHz reference | analog top level (`ref`) |
+| rst_n | input | asynchronous reset, active low, released through a two-flop synchroniser | logic |
+| reg_addr[3:0] | input | register address | logic |
+| reg_wdata[7:0] | input | register write data | logic |
+| reg_write | input | writes reg_wdata at reg_addr on the logic's clock edge | logic |
+| reg_rdata[7:0] | output | register read data, combinational from reg_addr | logic |
+| clk_out_p, clk_out_n | output | 3 GHz CML clock, at least 1.41 Vppd into 150 fF per side at tt | analog top level |
+| lock | output | high in LOCKED and PARK, while the codes run | logic |
+| cal_fail | output | band search or acquisition failed, held until rst_n | logic |
+
+The logic is clocked by `ref_match`, which is the reference after the `ref_align` copy of the
+divider's stages (1.00 ns later at tt in the CI run of 5021c31). The register port is
+synchronous to that clock. The logic has not been through synthesis or place and route, so it
+has no timing figures yet.
+
+## Registers
+
+| Address | Register | Bits | Reset | Access |
+|---|---|---|---|---|
+| 0 | CTRL | 0 spread_en, 1 mode (0 PI, 1 fallback), 2 standby, 3 m_hold | 0 | read, write |
+| 1 | M_HOLD | 3:0 m held while m_hold is set | 0 | read, write |
+| 2 | BAND | 7 band override enable, 4:0 band code | 0 | read, write |
+| 3 | PRESET | 2:0 preset level used with the band override | 0 | read, write |
+| 4 | ICP | 1:0 pump trim (00, 01, 10, 11 give 0.8, 1, 1.12 and 1.24 times 100 µA) | 01 | read, write |
+| 5 | STATUS | 7:4 sequencer state, 2 active mode, 1 cal_fail, 0 lock | | read only |
+
+Other addresses read 0 and ignore writes. The sequencer states read in STATUS are:
+
+| Code | State | Code | State |
+|---|---|---|---|
+| 0 | RESET | 7 | LOCKED |
+| 1 | BIAS | 8 | PARK |
+| 2 | START | 9 | STANDBY |
+| 3 | SEARCH | 10 | WAKE |
+| 4 | REFINE | 11 | FAIL |
+| 5 | CLOSE | 12 | REFRESH |
+| 6 | ACQUIRE | | |
+
+## Operation
+
+After rst_n is released the sequencer turns on the bias and the VCO, picks the band by five
+counter races of the divided VCO against 128 reference cycles, and picks the vctrl preset by
+three more. It then closes the loop and flags lock when the reference and feedback counts stay
+equal for 128 cycles with vctrl inside 0.5 to 1.2 V. Spreading is off at reset, so start-up and
+relock are the same in both modes.
+
+Spreading starts when spread_en is set and stops by ramping m back to 0. A mode change waits
+for m = 0. With m_hold set, m stops at the M_HOLD value instead of following the triangle. A
+standby request parks the loop with its band and preset level kept, and a wake restarts it from
+them.
+
+## The two modes
+
+Both modes make the same mean frequency, 3 GHz·(1 − m/3072). In PI mode a multi-bit modulator
+advances the interpolator by 0 to 4 codes an update, so the phase error seen by the PFD stays
+within about one code. In fallback mode a modulator of modulus 128 advances it by 16 codes
+(one VCO cycle) on its carry, as two 8-code halves in consecutive fb periods.
+
+| Figure | Corner | PI mode | Fallback mode | Limit | Run, source |
+|---|---|---|---|---|---|
+| Down-spread (ppm) | tt, ss_hot, ff_cold | 4901, 4902, 4899 | 4914, 4916, 4913 | 4700 to 5000 | model bench on 2a3526f, model |
+| Profile rate (kHz) | tt, ss_hot, ff_cold | 32.55, 32.56, 32.55 | 32.55, 32.56, 32.55 | 30 to 33 | model bench on 2a3526f, model |
+| Peak power in 100 kHz (dB of the carrier) | tt | −18.7 | −11.6 | | model runner on 139323b, model |
+| Peak density, fallback less PI (dB) | tt, ss_hot, ff_cold | 7.09, 6.53, 7.31 | | ≥ 2 (stretch) | model bench on 2a3526f, model |
+| Lock on the settling run (ns) | tt, ss_hot, ff_cold | 840, 856, 792 | 144, 152, 496 | ≤ 1500 | CI run of 5021c31, schematic, interpolator extracted |
+| Peak PFD error over the last 500 ns (ps) | tt, ss_hot, ff_cold | 33.8, 32.0, 54.3 | 177.4, 182.9, 195.0 | ≤ 100 PI, ≤ 400 fallback | CI run of 5021c31, schematic, interpolator extracted |
+| Mean output frequency (ppm) | tt, ss_hot, ff_cold | −4890.4, −4900.6, −4884.8 | −4896.7, −4909.0, −4886.2 | −4983 to −4783 | CI run of 5021c31, schematic, interpolator extracted |
+| Worst step landing (codes) | tt, ss_hot, ff_cold | 0.61, 0.48, 1.09 | 0.04, 0.05, 0.08 | ≤ 1 | CI run of 5021c31, transistor run, schematic, interpolator extracted |
+| Supply power, locked (mW) | tt, ss_hot, ff_cold | 25.35, 23.36, 28.83 | 25.42, 23.41, 28.88 | ≤ 50 at tt | CI run of 5021c31, transistor run, schematic, interpolator extracted |
+| Deterministic jitter over the profile | | not measured | not measured | | |
+
+Note that the settling run declares lock when the PFD error stays within 100 ps in PI mode and
+within 400 ps in fallback mode, so the two lock times are not taken against the same window.
+Fallback mode also leaves its codes at rest for the first nine fb periods while its accumulator
+fills. The mean frequency is taken over the last 1024 ns, a whole number of modulator periods,
+with m held at 15.
+
+The PI-mode landing of 1.09 codes at ff_cold misses its limit. There every step still lands in
+its own fb period, and the worst periods follow the interpolator's own phase law at that
+corner.
+
+### Spectra
+
+![output spectrum of both modes](plots/spectrum_tt.png)
+
+The spectra are the VCO's output over two profile periods with m following the triangle, from
+the model at tt (model runner on 139323b), in a 100 kHz resolution bandwidth. They are computed
+by the same code as the peak density row. The model has no random noise, so the plot shows only
+the spreading and the patterns of the modulators. We see the following:
+
+- Both modes fill 2.985 to 3.000 GHz at a median of −21.8 dB (PI) and −22.2 dB (fallback) in
+  100 kHz, close to the −21.7 dB of an ideal flat spread over 14.65 MHz.
+- The PI-mode peak (−18.7 dB) is one of the ripples near the low edge, at 2.986 GHz.
+- The fallback peak (−11.6 dB) is a line at 3.000 GHz. At m = 1 and 2 the whole-cycle steps
+  come 1.02 and 0.51 µs apart, against a loop bandwidth of 1.77 MHz, and we read the line as
+  the VCO returning to 3 GHz between steps.
+- Outside the spread the fallback skirts are far higher. At 3 MHz beyond either edge the PI
+  mode is below −55 dB and fallback reaches −39 dB, and at 10 MHz the figures are −70 and
+  −45 dB.
+
+The same run reproduces the model bench on 2a3526f at tt (down-spread 4901 and 4914 ppm,
+relock 1.43 µs, cold start 11.27 µs and a peak density advantage of 7.09 dB).
+
+## Figures common to both modes
+
+| Figure | tt | ss_hot | ff_cold | Limit | Run, source |
+|---|---|---|---|---|---|
+| Cold start to lock, band search included (µs) | 11.27 | 11.27 | 11.27 | ≤ 20 | model bench on 2a3526f, model |
+| Relock from standby to under 20 ps, spreading off (µs) | 1.43 | 1.74 | 1.22 | ≤ 2 | model bench on 2a3526f, model, worst of eight restart phases |
+| Loop bandwidth (MHz) | 1.77 | 1.73 | 2.48 | 1.4 to 2.6 | model bench on 2a3526f, noise budget |
+| Phase margin (°) | 65.4 | 67.5 | 61.5 | ≥ 55 | model bench on 2a3526f, noise budget |
+| Closed-loop peaking (dB) | 1.49 | 1.18 | 2.00 | ≤ 1 (stretch, not met) | model bench on 2a3526f, noise budget |
+| Random jitter, 10 kHz to 62.5 MHz, spreading off (ps rms, estimate) | 0.47 | 0.47 | 0.46 | ≤ 2.0 | model bench on 2a3526f, noise budget |
+| Reference spur (dBc) | −79.5 | −78.3 | −73.1 | ≤ −42 | CI run of 5021c31, `pfd_cp`, schematic |
+| Lowest band, lowest frequency (GHz) | 2.777 | 2.687 | 2.844 | ≤ 2.96 | CI run of 5021c31, `vco`, schematic |
+| Highest band, highest frequency (GHz) | 3.193 | 3.122 | 3.231 | ≥ 3.04 | CI run of 5021c31, `vco`, schematic |
+| Smallest overlap of neighbouring bands (MHz) | 42.9 | 37.2 | 46.3 | ≥ 1 | CI run of 5021c31, `vco`, schematic |
+| Kvco in the bands that can lock (MHz/V) | 75.6 to 81.4 | 71.2 to 75.6 | 71.2 to 87.6 | | CI run of 5021c31, `vco`, schematic |
+
+The tuning range is taken over vctrl from 0.45 to 1.25 V, the pump's control range. The
+reference spur is taken from the ripple of vctrl in lock on the `pfd_cp` bench and the VCO gain
+at the corner. The relock case starts with the lock point just above a ladder tap,
+so the preset is a whole step off.
+
+### Random jitter by source
+
+The budget integrates each source's phase noise at the output from 10 kHz to 62.5 MHz with
+spreading off. The reference is an assumed −135 dBc/Hz at 10 kHz with a −150 dBc/Hz floor, and
+the divider chain is a stated 0.2 ps rms a stage. Every other source comes from the schematic's
+`.noise` and the VCO's impulse sensitivity at the corner. The figures are from the CI run of
+5021c31. The budget and its inputs have not changed since, and the model bench on 2a3526f
+printed the same totals.
+
+| Source (ps rms, estimate) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| Reference (assumed) | 0.107 | 0.102 | 0.114 |
+| PFD and pump | 0.283 | 0.308 | 0.248 |
+| Bias | 0.007 | 0.005 | 0.008 |
+| Filter resistor | 0.085 | 0.105 | 0.068 |
+| VCO tank and pair | 0.117 | 0.132 | 0.105 |
+| VCO pushing by the tail current | 0.324 | 0.278 | 0.342 |
+| Divider chain (stated) | 0.084 | 0.078 | 0.091 |
+| Total, root sum square | 0.474 | 0.466 | 0.464 |
+
+![phase noise by source](plots/phase_noise_tt.png)
+
+The phase noise plot is the same budget at tt (CI run of 5021c31). The total is −104 dBc/Hz
+at 10 kHz, −108 dBc/Hz at 1 MHz and −130 dBc/Hz at 10 MHz. The assumed reference leads at
+10 kHz. From about 50 kHz to 10 MHz the pump and the VCO's pushing by its tail current lie
+within 4 dB of each other and set the total, and above 10 MHz the pushing and the VCO's own
+noise lead. Pushing is the largest share of the jitter at tt and ff_cold, and the pump's is the
+largest at ss_hot.
+
+### Tuning curves
+
+The tuning curves come from the plot script's own sweep of all 32 bands at five vctrl points
+from 0.45 to 1.25 V, run on the header and cells of the CI run's `vco` bench at each corner
+(schematic). Its lowest and highest frequencies agree with the bench's within 1 MHz.
+
+- Each band tunes 47 to 71 MHz over the range, while neighbouring bands lie 9 to 15 MHz apart
+  at 0.85 V.
+- Four to six bands reach 3 GHz inside the 0.5 to 1.2 V window at every corner (bands 11 to 14
+  at tt, 5 to 8 at ss_hot and 15 to 20 at ff_cold).
+- The gain falls from about 68 to 58 MHz/V across the range at ss_hot and rises from about 60
+  to 86 MHz/V at ff_cold. At tt it rises from about 65 to 74 MHz/V.
+
+![tuning at tt](plots/tuning_tt.png)
+![tuning at ss_hot](plots/tuning_ss_hot.png)
+![tuning at ff_cold](plots/tuning_ff_cold.png)
+
+### Lock transients
+
+The lock transients at tt are from the CI run of 5021c31 (schematic, interpolator extracted).
+Each shows the settling run, whose oscillator and dividers are a phase-domain stand-in fitted at
+the corner, and the whole-transistor run of twelve fb periods started 0.3 ns late.
+
+- In PI mode the settling run's error falls steadily from 1.0 ns, with no jump, and its tail
+  stays between −34 and +2 ps. The transistor run's error falls from 324 to 142 ps over its
+  twelve periods.
+- In fallback mode the codes rest for the first nine periods, so the transistor run's error
+  first grows from 324 to 472 ps. Each 16-code step then arrives as two 8-code halves of about
+  167 ps in consecutive periods. The tail is a sawtooth from −178 to +154 ps.
+- On the settling run vctrl overshoots to 1.31 V (PI) and 1.35 V (fallback) and settles near
+  1.03 V.
+
+![lock transient, PI mode](plots/lock_transient_pi.png)
+![lock transient, fallback mode](plots/lock_transient_fallback.png)
+
+## Layout
+
+Only the interpolator is drawn (`layout/pi.tcl`). In the CI run of 5021c31 the cell covers
+11097 µm² and its extraction holds 1430 fF of wiring, or 1314 fF without the 116.5 fF of
+plate-to-plate capacitance that extraction adds beside its 17 MIM devices. Its INL there
+(extracted) is 0.39, 0.28 and 0.64 codes at tt, ss_hot and ff_cold, and 0.44 to 0.64 codes over
+ten mismatch samples at tt, against 1 code. No code step is smaller than 0.61 codes, so the
+cell is monotonic. Every other block is simulated from its schematic with estimated wire loads.
+
+![interpolator layout](plots/pi_layout.png)
+
+## Not met, not measured or not built
+
+- The PI-mode step landing reads 1.09 codes at ff_cold against 1 code, and the `div12` bench
+  reads 1.02 codes there.
+- The pump's delivered charge per unit of phase error is 11.2 and 13.4 % off its DC current at
+  ss_hot and ff_cold, against 10 %.
+- Closed-loop peaking (a stretch row) is 1.18 to 2.00 dB against 1 dB.
+- The model agreed with the settling runs within 24.4 % at ff_cold in the CI run of 5021c31,
+  against 20 %. The model bench on 2a3526f, run again on that run's saved settling runs, reads
+  10.1, 5.7 and 18.3 % at tt, ss_hot and ff_cold.
+- Deterministic jitter over the profile is not reported by the model yet.
+- The logic has no synthesis, timing or routing figures, and no top level joins it to the
+  analog part.
+- When the reference stops, lock stays high, because the reference watchdog is not built.
+- In standby and during the band races the retime cells hold their code word only by charge.
+- lock, en, hold and rst_pfd can pulse for less than a reference period on the standby path.
+- With m_hold set, m is already at M_HOLD when lock is flagged, instead of ramping there.
+- A band that does not oscillate reads slow in the band search, and a dead VCO does not raise
+  cal_fail.
+- The band search does not yet keep the lock point the spread's vctrl swing (about 0.2 V) above
+  the bottom of the window.
+- No block but the interpolator is drawn, and the coil is a pi model of Q 10.
