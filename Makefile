@@ -83,3 +83,27 @@ STANDIN_SIM ?= build/signoff/orange_sweep.sim.loop_pi/spec/loop_pi/tt
 .PHONY: standin-compare
 standin-compare:
 	python3 benches/standin_compare.py --sim $(STANDIN_SIM)
+
+# CORNER CROSSINGS
+# The block benches at the four crossings of the ranges, three runs at a time, one core each.
+# The configuration sits under signoff/crossings/, so CI never runs it.
+CROSSING_CONFIG := signoff/crossings/crossings.toml
+CROSSING_BENCHES := vco pi pfd_cp div12
+CROSSING_CORNERS := slow_cold fast_hot_low rc_high rc_low
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),build/crossings/$(bench)/$(corner).done))
+
+.PHONY: crossings crossing-runs
+crossings: all
+	rm -rf build/crossings
+	-$(MAKE) -j3 crossing-runs
+	python3 benches/crossings.py build/crossings runs/crossings.md
+
+crossing-runs: $(CROSSING_RUNS)
+
+# A failed run still leaves its status, log and CPU time for the table.
+build/crossings/%.done:
+	@mkdir -p $(dir $@)
+	/usr/bin/time -f '%U %S %e' -o build/crossings/$*.time \
+	  signoff sim $(CROSSING_CONFIG) $(firstword $(subst /, ,$*)) --corner $(notdir $*) --samples 0 -j 1 \
+	  --out build/crossings/$*.out > build/crossings/$*.log 2>&1; echo $$? > build/crossings/$*.status
+	@touch $@
