@@ -8,7 +8,7 @@ CONFIG = Path("signoff/crossings/crossings.toml")
 BENCHES = ["vco", "pi", "pfd_cp", "div12"]
 CORNERS = ["slow_cold", "fast_hot_low", "rc_high", "rc_low"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})\s*$", re.M)
+FIGURE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*({NUMBER})(?:\s|$)", re.M)
 ROW = re.compile(r"^row (\w+), ([^:]+): (.*)$", re.M)
 
 
@@ -74,14 +74,20 @@ def read_run(runs, bench, corner, rows):
     for name, word, detail in ROW.findall(text):
         run["rows"][name] = (word, detail)
 
-    log = bench_log(stem.with_suffix(".out"), bench, corner)
-    if log is None:
-        run["failures"].append("the bench left no log")
-    else:
-        run["log"] = log
-        run["figures"] = FIGURE.findall(log.read_text())
-        if not run["figures"]:
-            run["failures"].append(f"the bench printed no figure ({log})")
+    # The figures are those that signoff read, with a figure printed more than once as its range.
+    for line in summaries:
+        run["figures"] += re.findall(rf"(\w+)=({NUMBER}(?:\.\.{NUMBER})?|none)(?=, |$| and \d+ more$)", line.split(": ", 1)[1])
+    if any(re.search(r" and \d+ more$", line) for line in summaries):
+        log = bench_log(stem.with_suffix(".out"), bench, corner)
+        seen = dict(run["figures"])
+        printed = {}
+        for name, value in FIGURE.findall(log.read_text()) if log else []:
+            printed.setdefault(name, []).append(float(value))
+        for name, values in printed.items():
+            if name not in seen:
+                run["figures"].append((name, f"{min(values):.5g}" + (f"..{max(values):.5g}" if len(set(values)) > 1 else "")))
+    if summaries and not run["figures"]:
+        run["failures"].append("the bench printed no figure")
 
     # Every row on this bench must come back from signoff with its word.
     for row in rows:
