@@ -95,6 +95,8 @@ CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING
 .PHONY: crossings crossing-runs
 crossings: all
 	rm -rf build/crossings
+	mkdir -p build/crossings
+	git rev-parse --short HEAD > build/crossings/commit
 	-$(MAKE) -j3 crossing-runs
 	python3 benches/crossings.py build/crossings runs/crossings.md
 
