@@ -640,3 +640,50 @@ Model pump on the measured charge curve
   10.1 %, 5.7 % and 18.3 % at tt, ss_hot and ff_cold (18.2 % at ff_cold with the curve
   replaced by the DC current, 22.6 % with the curve). The model's pump on the delivered law
   stays open (`model_charge_law` in `signoff/pending`).
+
+
+Lost edges on whole-cycle half-steps at slow_cold
+-------------------------------------------------
+
+- Seen: at slow_cold (ss, 1.71 V, −40 °C) the `div12` bench lost a 1.5 GHz edge on 7 of the
+  14 fallback half-steps of 8 codes that it applied, so `div12_landing` read 7 edges and
+  `div12_landing_codes` 32.13 codes (`make crossings`, schematic, interpolator extracted). The
+  PI-mode steps of 2 and 4 codes landed with no lost edge. The same bench loses no edge at
+  rc_high and rc_low, nor at tt, ss_hot and ff_cold in the clean-clone CI run of 5021c31.
+- Cause: when a half-step flips a sign line and the weights together, the interpolator's
+  output makes one half-cycle of 220 to 240 ps whose differential peak is only 88 to 96 mV
+  at slow_cold, against a steady peak of 345 mV. `cml2cmos` does not toggle on it. The same
+  half-cycle peaks at 132 mV at rc_high and 159 mV at ss_hot, where the converter passes it.
+  At slow_cold the interpolator's swing and supply current are also at their lowest (`pi`
+  bench, 458 mVppd and 3.11 mW against 526 mVppd and 3.80 mW at ss_hot).
+- Fix: not made. The dip sits in the drawn interpolator's transient and the converter's
+  sensitivity, and a change to either moves the loop rows, which this run did not repeat.
+  The sign bypass (`pi_sign_bypass`) or a tail current that holds its swing in the cold are
+  the candidates.
+
+Up pump current short at the top of the range, fast and hot at low supply
+--------------------------------------------------------------------------
+
+- Seen: `pump_mismatch` read 2.22 % at fast_hot_low (ff, 1.71 V, 125 °C) against 2 %, with
+  trim code 00 at vctrl = 1.25 V, and 2.20 % with code 11 (`make crossings`, schematic). It
+  reads 1.81 % at ss_hot and 1.39 % at slow_cold.
+- Cause: the same headroom as at ss_hot. At 1.71 V only about 0.46 V is left across the up
+  source and its cascode at vctrl = 1.25 V, and the up current bends down above 1.15 V while
+  the sink stays flat. The droop at fast_hot_low is larger than at ss_hot.
+- Fix: not made. The pump's cascode bias and switch drivers also set `pump_charge_tracking`,
+  which is still open, so the two should be sized together.
+
+Landing delay of the div12 bench stuck at fast_hot_low
+------------------------------------------------------
+
+- Seen: at fast_hot_low the `div12` bench applied no step. Every fb period read an advance
+  of 0 codes, two periods had words that were not a code, and one period counted a VCO cycle
+  too many, so `div12_landing` read 1 edge and `landing_codes` was not printed (`make
+  crossings`). The retime clock rt_clk stayed at 0 V for the whole run.
+- Cause: the bench's landing-delay stage has nodes that are defined only through an off
+  pmos and the resistor while fb is low. At this corner the operating point needed gmin
+  stepping and settled with land_x at 9.05 V and land_rc at −2.14 V, and the transient kept
+  them there. With the retime flops never clocked, sign_i and sign_q, held low by charge
+  alone, leaked past 0.3 V after 82 to 87 ns and past mid-rail after 147 to 150 ns.
+- Fix: an initial condition of 0 V on land_x, land_rc and the four landing capacitors. In a
+  30 ns probe of the same deck rt_clk then follows fb. The bench itself is not changed yet.
