@@ -1,0 +1,45 @@
+# Attempts on the crossing misses
+
+The first `make crossings` run on 139323b (`runs/crossings.md`) missed four rows. We made one
+attempt on `pfd_reset_width`, and one rerun of `div12` with its stimulus mended. Both ran as
+`signoff sim signoff/crossings/crossings.toml BENCH --corner CORNER --samples 0 -j 1` in a
+copy of the tree with the one change, on the schematic with the interpolator extracted.
+Neither change is committed.
+
+## pfd_reset_width at slow_cold
+
+The reset pulse reads 273 ps at slow_cold against 150 to 250 ps. Over the seven corners that
+have run it spans 173 ps (ff_cold) to 273 ps (slow_cold), so a common cut of 8 to 13 % would fit
+the window. We widened the pmos that clears each PFD flop (Mu4, Md4), which sets most of the
+width.
+
+| Attempt | Change | Reset, slow_cold / tt / ff_cold (ps) | Charge tracking, slow_cold / tt / ff_cold (%) | CPU (s) |
+|---|---|---|---|---|
+| 0 | as committed (`make crossings`, CI run of 5021c31 for tt and ff_cold) | 273.0 / 204.2 / 173.1 | 7.00 / 9.94 / 13.36 | 339 at slow_cold |
+| 1 | Mu4 and Md4 at 2.8 µm in place of 2.2 µm | 244.9 / 185.0 / 155.2 | 14.95 / 16.20 / 18.74 | 521, 493, 608 |
+
+Attempt 1 meets the reset row at the three corners, but `pump_charge_tracking` moves from met
+to missed at slow_cold and tt. The shorter pulse raises the charge delivered near zero error,
+as in `runs/pump_charge_tracking.md`, so it was not taken. Mismatch did not move (1.39, 1.23
+and 1.18 %), and the spur moved by less than 0.7 dB. The reset width has to be set
+together with the pump's make-before-break steering.
+
+## div12 at fast_hot_low
+
+The bench's landing-delay stage settled at a false operating point at fast_hot_low, so rt_clk
+never toggled and no step was applied (`doc/failures.rst`). With an initial condition of 0 V
+on land_x, land_rc and land_c0 to land_c3 added to its `landing_delay`, the same bench read:
+
+| Figure | Value |
+|---|---|
+| edge_errors | 0 (row div12_landing met) |
+| landing_codes | 0.66 (row div12_landing_codes met) |
+| eight_code_steps, pi_steps, unread_periods | 16, 10, 0 |
+| count_error_max_cycles | 0.041 |
+| landing_gap_cycles | 0.162 |
+| stimulus_margin_ns, landing_margin_ns | 3.770, 0.965 |
+| retime_clock_to_q_ps, retime_setup_ps | 191, 10 |
+| CPU (s) | 505 |
+
+So the block meets both rows at fast_hot_low once the bench applies its steps. The bench
+change is not committed here.
