@@ -685,5 +685,20 @@ Landing delay of the div12 bench stuck at fast_hot_low
   stepping and settled with land_x at 9.05 V and land_rc at −2.14 V, and the transient kept
   them there. With the retime flops never clocked, sign_i and sign_q, held low by charge
   alone, leaked past 0.3 V after 82 to 87 ns and past mid-rail after 147 to 150 ns.
-- Fix: an initial condition of 0 V on land_x, land_rc and the four landing capacitors. In a
-  30 ns probe of the same deck rt_clk then follows fb. The bench itself is not changed yet.
+- Fix: an initial condition of 0 V on land_x, land_rc and the four landing capacitors. With
+  it the bench at fast_hot_low lost no edge and read 0.66 codes, in a copy of the tree
+  (`runs/crossing_attempts.md`). The bench itself is not changed yet.
+
+PFD reset pulse too long at slow_cold
+-------------------------------------
+
+- Seen: `pfd_reset_width` read 273 ps at slow_cold against 150 to 250 ps (`make crossings`,
+  schematic). It reads 204 to 205 ps at fast_hot_low, rc_high and rc_low, and 173 to 240 ps
+  at the sign-off corners.
+- Cause: the pmos that clears each flop (Mu4, Md4) sets the width, and a pmos edge is slowest
+  with slow devices at −40 °C and 1.71 V. Over the seven corners the width spans 173 to
+  273 ps, which fills the window.
+- Fix: not made. Mu4 and Md4 at 2.8 µm put the width at 245, 185 and 155 ps at slow_cold, tt
+  and ff_cold, but `pump_charge_tracking` then read 15.0, 16.2 and 18.7 %, so the row went
+  from met to missed at slow_cold and tt (`runs/crossing_attempts.md`). The width has to be
+  set together with the pump's make-before-break steering.
