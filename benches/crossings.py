@@ -80,10 +80,10 @@ def read_run(runs, bench, corner, rows):
     if any(re.search(r" and \d+ more$", line) for line in summaries):
         log = bench_log(stem.with_suffix(".out"), bench, corner)
         seen = dict(run["figures"])
-        printed = {}
+        from_log = {}
         for name, value in FIGURE.findall(log.read_text()) if log else []:
-            printed.setdefault(name, []).append(float(value))
-        for name, values in printed.items():
+            from_log.setdefault(name, []).append(float(value))
+        for name, values in from_log.items():
             if name not in seen:
                 run["figures"].append((name, f"{min(values):.5g}" + (f"..{max(values):.5g}" if len(set(values)) > 1 else "")))
     if summaries and not run["figures"]:
