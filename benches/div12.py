@@ -195,6 +195,9 @@ def landing_delay(vdd):
         fet("mland_bn", "land_buf", "land_rc", "0", "0", "n", 0.5),
         fet("mland_cp", "rt_clk", "land_buf", "VDD", "VDD", "p", 4),
         fet("mland_cn", "rt_clk", "land_buf", "0", "0", "n", 2),
+        "* At ff, 1.71 V and 125 C the operating point found land_x at 9 V through gmin stepping,",
+        "* so rt_clk never toggled. The stage starts discharged, as it is while fb is low.",
+        ".ic v(land_x)=0 v(land_rc)=0 " + " ".join(f"v(land_c{bit})=0" for bit in range(4)),
     ]
     return lines
 
