@@ -640,3 +640,26 @@ Model pump on the measured charge curve
   10.1 %, 5.7 % and 18.3 % at tt, ss_hot and ff_cold (18.2 % at ff_cold with the curve
   replaced by the DC current, 22.6 % with the curve). The model's pump on the delivered law
   stays open (`model_charge_law` in `signoff/pending`).
+
+
+Lock detector and sequencer in one reference period
+---------------------------------------------------
+
+- Seen: in the first run of the logic through the stock flow (sky130hd, routed, slow corner
+  ss_100C_1v60 with the kit's largest wiring RC and a 5 % derate) the sequencer's run,
+  tracking, band and preset flops missed set-up by up to 0.33 ns at 8 ns.
+- Cause: the Gray decode of the fb count, the count difference, its comparison and the
+  sequencer's next state made one path of about 8.2 ns at that corner.
+- Fix: the lock detector registers slip, so the sequencer sees a slip one reference cycle
+  later. The `logic` bench still reads 13 cases and no failure.
+
+Loop release late for its half period
+-------------------------------------
+
+- Seen: in the same flow runs rst_pfd, hold and preset_en reached their ports 0.09 ns after
+  they were due, 0.5 ns before the ref_clk rise that follows the fall they leave on.
+- Cause: their flop resets to 1, so synthesis built it from a set flop behind a clock
+  inverter, whose clock-to-q is about 1.2 ns at the slow corner. The ref_clk fall already
+  comes up to 1.16 ns late, because ref_align delays the fall more than the rise.
+- Fix: the sequencer keeps the loop state inverted in a falling-edge flop with a reset, and
+  the three outputs take its inverse.

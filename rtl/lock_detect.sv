@@ -11,7 +11,7 @@ module lock_detect #(
   input  logic       vlow,         // asynchronous, vctrl below 0.5 V
   input  logic       vhigh,        // asynchronous, vctrl above 1.2 V
   output logic       stable,       // counts equal and vctrl inside for LOCK_CYCLES
-  output logic       slip,         // the count difference moved this cycle
+  output logic       slip,         // the count difference moved last cycle
   output logic       window_ok
 );
 
@@ -21,6 +21,7 @@ module lock_detect #(
   logic [3:0] ref_count;
   logic [3:0] difference;
   logic [3:0] held_difference;
+  logic       moved;
   logic [7:0] streak;
   logic [1:0] vlow_pipe;
   logic [1:0] vhigh_pipe;
@@ -54,7 +55,7 @@ module lock_detect #(
   // Only the difference of the two counts is judged, so the pipeline delay of
   // the fb count needs no matching ref delay.
   assign difference = fb_count - ref_count;
-  assign slip       = difference != held_difference;
+  assign moved      = difference != held_difference;
   assign stable     = streak == LOCK_CYCLES[7:0];
 
   always_ff @(posedge ref_clk or negedge rst_n)
@@ -68,12 +69,18 @@ module lock_detect #(
       streak          <= 8'd0;
     end else begin
       ref_count <= ref_count + 4'd1;
-      if (slip || !window_ok) begin
+      if (moved || !window_ok) begin
         held_difference <= difference;
         streak          <= 8'd0;
       end else if (!stable) begin
         streak <= streak + 8'd1;
       end
     end
+
+  // The count comparison and the sequencer's response do not fit in one ref_clk
+  // period at the slow corner, so the sequencer sees a slip one cycle late.
+  always_ff @(posedge ref_clk or negedge rst_n)
+    if (!rst_n) slip <= 1'b0;
+    else        slip <= moved;
 
 endmodule

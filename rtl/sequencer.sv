@@ -84,7 +84,7 @@ module sequencer #(
   logic        loop_open;
   logic        loop_open_next;
   logic        div_hold_fall;
-  logic        loop_open_fall;
+  logic        loop_closed_fall;
   logic [4:0]  trial_band;
   logic [2:0]  trial_level;
   logic [4:0]  trial_band_next;
@@ -371,18 +371,21 @@ module sequencer #(
   // HALF-PERIOD RELEASES
   // rst_pfd, hold and the preset switch open half a period before the first
   // aligned ref edge, after the last ref edge that has no fb partner.
+  // The loop state is kept inverted so that it maps to a falling-edge flop with
+  // a reset, about 0.5 ns faster at the slow corner than a set flop behind a
+  // clock inverter, which missed the half period.
   always_ff @(negedge ref_clk or negedge rst_n)
     if (!rst_n) begin
-      div_hold_fall  <= 1'b1;
-      loop_open_fall <= 1'b1;
+      div_hold_fall    <= 1'b1;
+      loop_closed_fall <= 1'b0;
     end else begin
-      div_hold_fall  <= div_hold;
-      loop_open_fall <= loop_open;
+      div_hold_fall    <= div_hold;
+      loop_closed_fall <= !loop_open;
     end
 
   assign rst_div   = DIV12_LEAD_HALVES % 2 == 1 ? div_hold_fall : div_hold;
-  assign rst_pfd   = loop_open_fall;
-  assign hold      = loop_open_fall;
-  assign preset_en = loop_open_fall;
+  assign rst_pfd   = !loop_closed_fall;
+  assign hold      = !loop_closed_fall;
+  assign preset_en = !loop_closed_fall;
 
 endmodule
