@@ -40,6 +40,12 @@ build/layout/pi.gds: layout/pi.tcl
 clean:
 	rm -rf build
 
+# LOGIC FLOW
+# The stock OpenROAD flow on sky130hd, in build/flow. The flow bench runs it too.
+.PHONY: flow
+flow:
+	flow/run.sh
+
 # TESTS AND SIGN-OFF
 # Every configuration in signoff/ runs whole, and the worst exit status wins.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -1,0 +1,76 @@
+# CLOCKS
+create_clock -name ref_clk -period 8 [get_ports ref_clk]
+create_clock -name fb -period 8 -waveform {0 5.333} [get_ports fb]
+
+# ref_clk is ref_match, whose fall ref_align delays by up to 1.16 ns more than its rise
+# (2.36 against 1.20 ns at ss_hot). The fall is given that much late source latency, so
+# the negative-edge flops of the lock detector and the sequencer see their shortest half period.
+set_clock_latency -source -fall -early 0    [get_clocks ref_clk]
+set_clock_latency -source -fall -late  1.16 [get_clocks ref_clk]
+
+# In lock fb rises within 1 ns of ref_clk (the loop starts from 1 ns of error), so fb is
+# timed as the same clock with 1 ns of early and late source latency. Its counts are
+# sampled on the ref_clk fall, half a period from the edge they lock to.
+set_clock_latency -source -early -1.0 [get_clocks fb]
+set_clock_latency -source -late   1.0 [get_clocks fb]
+
+set_timing_derate -early 0.95
+set_timing_derate -late  1.05
+
+# PI WORDS
+# The retime flop catches sel and the words on the fb fall 5.3 ns after the update edge,
+# and needs 43 ps of set-up at ss_hot (div12, schematic), so they must arrive by 5.257 ns.
+set words_due [expr {5.3 - 0.043}]
+set pi_ports [get_ports {sel word_a[*] word_b[*]}]
+set_output_delay -clock ref_clk -max [expr {8 - $words_due}] $pi_ports
+set_output_delay -clock ref_clk -min 0 $pi_ports
+
+# OTHER PORTS
+# The raw reference, which clocks the host and ref_align's release flop, leads ref_clk by
+# up to 1.20 ns. The register port may therefore change 1 ns before the ref_clk rise, and
+# rst_div and the host's outputs are due 1.5 ns before the next one. The other analog
+# controls act on edges of ref_clk itself and are due 0.5 ns before it.
+set register_inputs [get_ports {reg_addr[*] reg_wdata[*] reg_write}]
+set_input_delay -clock ref_clk -max 0    $register_inputs
+set_input_delay -clock ref_clk -min -1.0 $register_inputs
+
+set raw_ref_outputs [get_ports {reg_rdata[*] rst_div lock cal_fail}]
+set_output_delay -clock ref_clk -max 1.5 $raw_ref_outputs
+set_output_delay -clock ref_clk -min 0   $raw_ref_outputs
+
+set analog_outputs [get_ports {en_bias en rst_pfd hold preset_en preset[*] band[*] icp_trim[*]}]
+set_output_delay -clock ref_clk -max 0.5 $analog_outputs
+set_output_delay -clock ref_clk -min 0   $analog_outputs
+
+set_input_transition 0.15 [all_inputs]
+set_load 0.02 [all_outputs]
+
+# EXCEPTIONS
+# rst_n, vlow and vhigh are asynchronous and each enters through two flops.
+set_false_path -from [get_ports {rst_n vlow vhigh}]
+
+# A race reads race_done on the ref_clk rise that its 129th fb edge races, and the side it
+# lands on is the result. The path is not timed, because a hold buffer in it would offset
+# every race.
+set race_flop [get_cells {sequencer.race_fast*}]
+if {[llength $race_flop] != 1} {
+  error "race_fast flop not found"
+}
+set_false_path -from [get_clocks fb] -to $race_flop
+
+# A register read is launched and caught by the same host edge, so the path from the address
+# to reg_rdata has no hold requirement.
+set_false_path -hold -from $register_inputs -to $raw_ref_outputs
+
+# fb stands still while rst_div holds the divider, and its first edge comes a ref period
+# after the release, so only recovery is checked on the fb counters' reset.
+set_false_path -hold -from [get_clocks ref_clk] -to [get_clocks fb]
+
+# Every flop of the profile, both modulators and the code sequencer is enabled only on
+# update edges, which come every second ref_clk rise, so paths among them have two periods.
+set update_flops [get_cells {spread_path.profile.* spread_path.pi_modulator.* spread_path.fallback_modulator.* spread_path.code_sequencer.*}]
+if {[llength $update_flops] == 0} {
+  error "no update-edge flops found"
+}
+set_multicycle_path -setup 2 -from $update_flops -to $update_flops
+set_multicycle_path -hold 1 -from $update_flops -to $update_flops
