@@ -19,7 +19,9 @@ export ABC_CLOCK_PERIOD_IN_PS = 4000
 export CORNERS           = slow fast
 export SLOW_LIB_FILES    = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES    = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
-export HOLD_SLACK_MARGIN = 0.1
+# The flow's own extraction reads about 0.2 ns more hold slack than the kit's minimum RC that
+# the flow bench times the fast corner with, so hold is repaired to 0.3 ns.
+export HOLD_SLACK_MARGIN = 0.3
 
 # FLOORPLAN AND RUN
 export CORE_UTILIZATION = 40
