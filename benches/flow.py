@@ -35,7 +35,7 @@ def parse_corner_slacks(text: str, corner: str) -> tuple[float, float]:
             value = float(found[0])
         except ValueError:
             raise ReportError(f"{corner}: {kind} slack {found[0]!r} is not a number") from None
-        if not math.isfinite(value):
+        if not math.isfinite(value) or abs(value) >= 1000:
             raise ReportError(f"{corner}: {kind} slack {found[0]!r} has no path behind it")
         slacks.append(value)
     return slacks[0], slacks[1]

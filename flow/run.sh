@@ -1,5 +1,4 @@
 #!/bin/sh
-# Runs the stock flow on the logic in build/flow; extra arguments go to its make.
 set -eu
 
 root=$(cd "$(dirname "$0")/.." && pwd)

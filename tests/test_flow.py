@@ -39,6 +39,7 @@ def test_corner_slacks_keep_their_corner():
     "corner slow setup_slack_ns 1.0\n",
     "corner slow setup_slack_ns 1.0\ncorner slow hold_slack_ns abc\n",
     "corner slow setup_slack_ns inf\ncorner slow hold_slack_ns 0.1\n",
+    "corner slow setup_slack_ns 1.0\ncorner slow hold_slack_ns 1e+21\n",
     "corner slow setup_slack_ns 1.0\ncorner slow setup_slack_ns 2.0\ncorner slow hold_slack_ns 0.1\n",
 ])
 def test_missing_or_garbled_slack_fails(text):
