@@ -14,12 +14,14 @@ set_clock_latency -source -fall -late  1.16 [get_clocks ref_clk]
 set_clock_latency -source -early -1.0 [get_clocks fb]
 set_clock_latency -source -late   1.0 [get_clocks fb]
 
+# DERATE
 set_timing_derate -early 0.95
 set_timing_derate -late  1.05
 
 # PI WORDS
-# The retime flop catches sel and the words on the fb fall 5.3 ns after the update edge,
-# and needs 43 ps of set-up at ss_hot (div12, schematic), so they must arrive by 5.257 ns.
+# The retime flop catches sel and the words on the fb fall 5.3 ns after the update edge, and
+# needs 43 ps of set-up at ss_hot (div12 in the clean-clone CI run of 5021c31, schematic with
+# the interpolator extracted), so they must arrive by 5.257 ns.
 set words_due [expr {5.3 - 0.043}]
 set pi_ports [get_ports {sel word_a[*] word_b[*]}]
 set_output_delay -clock ref_clk -max [expr {8 - $words_due}] $pi_ports
@@ -27,8 +29,8 @@ set_output_delay -clock ref_clk -min 0 $pi_ports
 
 # OTHER PORTS
 # The raw reference, which clocks the host and ref_align's release flop, leads ref_clk by
-# up to 1.20 ns. The register port may therefore change 1 ns before the ref_clk rise, and
-# rst_div and the host's outputs are due 1.5 ns before the next one. The other analog
+# up to 1.20 ns. The register port therefore changes from 1 ns before the ref_clk rise until
+# that rise, and rst_div and the host's outputs are due 1.5 ns before the next one. The other analog
 # controls act on edges of ref_clk itself and are due 0.5 ns before it.
 set register_inputs [get_ports {reg_addr[*] reg_wdata[*] reg_write}]
 set_input_delay -clock ref_clk -max 0    $register_inputs
