@@ -30,8 +30,8 @@ set_output_delay -clock ref_clk -min 0 $pi_ports
 # OTHER PORTS
 # The raw reference, which clocks the host and ref_align's release flop, leads ref_clk by
 # up to 1.20 ns. The register port therefore changes from 1 ns before the ref_clk rise until
-# that rise, and rst_div and the host's outputs are due 1.5 ns before the next one. The other analog
-# controls act on edges of ref_clk itself and are due 0.5 ns before it.
+# that rise, and rst_div and the host's outputs are due 1.5 ns before the next one. The
+# other analog controls act on edges of ref_clk itself and are due 0.5 ns before it.
 set register_inputs [get_ports {reg_addr[*] reg_wdata[*] reg_write}]
 set_input_delay -clock ref_clk -max 0    $register_inputs
 set_input_delay -clock ref_clk -min -1.0 $register_inputs
