@@ -4,7 +4,7 @@ The `flow` bench runs `flow/run.sh`, the stock OpenROAD flow on sky130hd with CO
 fast (ss_100C_1v60 and ff_n40C_1v95), and then times the routed design once for each corner
 in its own OpenROAD session with only that corner's Liberty, the kit's maximum (slow) or
 minimum (fast) RC rules from its calibre decks, and a 5 % derate. Figures are in ns. Runs 1 to 5
-were started by hand from the worktree, and run 6 is `signoff sim` of the bench.
+were started by hand from the worktree, and run 6 is `signoff sim` of the bench on 0a6127c.
 
 | Run | Change | Slow setup | Slow hold | Fast setup | Fast hold | Router violations |
 |---|---|---|---|---|---|---|
@@ -24,6 +24,8 @@ fast corner missed hold by 62 ps from reg_addr[0] to a band register, where the 
 extraction had left 0.17 ns after global routing.
 
 Run 6 met all three rows, and its routed netlist (1068 cells) left no output unknown in the
-reset test. The bench took 12.5 minutes of wall time and 1075 CPU-s on 2 cores. Pin access
+reset test. The bench took 12.5 minutes of wall time and 1075 CPU-s on 2 cores. `signoff sim`
+of the bench on faefb42, whose constraints differ only in comments, read the same figures in
+12.1 minutes and 1080 CPU-s. Pin access
 took about 2.3 minutes before each of global and detailed routing, and detailed routing
 about 7 minutes, so the bench is longer than the few minutes planned for it.
