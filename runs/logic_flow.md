@@ -26,6 +26,6 @@ extraction had left 0.17 ns after global routing.
 Run 6 met all three rows, and its routed netlist (1068 cells) left no output unknown in the
 reset test. The bench took 12.5 minutes of wall time and 1075 CPU-s on 2 cores. `signoff sim`
 of the bench on faefb42, whose constraints differ only in comments, read the same figures in
-12.1 minutes and 1080 CPU-s. Pin access
-took about 2.3 minutes before each of global and detailed routing, and detailed routing
-about 7 minutes, so the bench is longer than the few minutes planned for it.
+12.1 minutes and 1080 CPU-s. Pin access took about 2.3 minutes before each of global and
+detailed routing, and detailed routing about 7 minutes, so the bench is longer than the few
+minutes planned for it.
