@@ -41,5 +41,11 @@ on land_x, land_rc and land_c0 to land_c3 added to its `landing_delay`, the same
 | retime_clock_to_q_ps, retime_setup_ps | 191, 10 |
 | CPU (s) | 505 |
 
-So the block meets both rows at fast_hot_low once the bench applies its steps. The bench
-change is not committed here.
+So the block meets both rows at fast_hot_low once the bench applies its steps.
+
+The same initial condition is now in `benches/div12.py`. On the tree that holds it, with the
+logic changes merged (the div12 bench does not use the logic), `signoff sim
+signoff/crossings/crossings.toml div12 --corner fast_hot_low --samples 0 -j 1` read 0 edges
+and 0.66 codes (517 CPU-s), and `signoff sim signoff/orange_sweep.toml div12 --corner tt -j 1`
+read 0 edges and 0.62 codes, with every printed figure as in the clean-clone CI run of
+5021c31 (534 CPU-s). `runs/crossings.md` still shows the first run, before the change.
