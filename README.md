@@ -93,7 +93,8 @@ settling run costs about two CPU-hours per microsecond:
 | div12_landing_codes (codes) | 0.62 | 0.54 | 1.02 | ≤ 1 | `div12`, schematic, interpolator extracted (unmet at ff_cold) |
 | logic_cases, logic_failures | 20, 0 | | | ≥ 4, 0 | `logic`, logic around the model in Icarus |
 | logic_reset (unknown outputs) | 0 | | | 0 | `reset`, Icarus |
-| logic_setup_slack, logic_hold_slack, logic_route | not built | | | ≥ 0, ≥ 0, 0 | the flow script is still to come |
+| logic_setup_slack, logic_hold_slack, logic_route (ns, ns, violations) | 0.444, 0.151, 0 | | | ≥ 0, ≥ 0, 0 | `flow`, stock OpenROAD flow on sky130hd, worst of the slow and fast corners each timed alone with a 5 % derate |
+| logic_gate_reset (unknown outputs) | 0 | | | 0 | `flow`, reset test on the routed netlist in Icarus |
 
 The stand-in's limit of 100 ps is a third of the transistor run's 0.3 ns start error. Most of
 the 9 to 44 ps read comes from the VCO running about 0.08 % faster in the transistor run than on
