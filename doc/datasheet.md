@@ -48,8 +48,11 @@ through d_cosim.
 
 The logic is clocked by `ref_match`, which is the reference after the `ref_align` copy of the
 divider's stages (1.00 ns later at tt in the CI run of 5021c31). The register port is
-synchronous to that clock. The logic has not been through synthesis or place and route, so it
-has no timing figures yet.
+synchronous to that clock. The logic goes through the stock OpenROAD flow on sky130hd
+(`flow/`, 1068 cells). Timed alone at the slow and at the fast corner with a 5 % derate, it
+leaves 0.444 ns of setup slack and 0.151 ns of hold slack with no router violation
+(`signoff sim` of the `flow` bench on e06de21). Its port budgets for the analog controls, the
+register port and fb are assumed, not measured.
 
 ## Registers
 
@@ -246,14 +249,14 @@ cell is monotonic. Every other block is simulated from its schematic with estima
   against 20 %. The model bench on 2a3526f, run again on that run's saved settling runs, reads
   10.1, 5.7 and 18.3 % at tt, ss_hot and ff_cold.
 - Deterministic jitter over the profile is not reported by the model yet.
-- The logic has no synthesis, timing or routing figures, and no top level joins it to the
-  analog part.
-- When the reference stops, lock stays high, because the reference watchdog is not built.
+- No top level joins the logic to the analog part.
 - In standby and during the band races the retime cells hold their code word only by charge.
-- lock, en, hold and rst_pfd can pulse for less than a reference period on the standby path.
-- With m_hold set, m is already at M_HOLD when lock is flagged, instead of ramping there.
-- A band that does not oscillate reads slow in the band search, and a dead VCO does not raise
-  cal_fail.
-- The band search does not yet keep the lock point the spread's vctrl swing (about 0.2 V) above
-  the bottom of the window.
+- With m_hold set, m ramps from 0 at lock, but returns to M_HOLD in one step after a mode
+  change, after a standby request cleared during the park ramp, and on an M_HOLD write while
+  locked.
+- At the crossings of the ranges (`runs/crossings.md`, block benches on 139323b, schematic)
+  `div12` loses 1.5 GHz edges on whole-cycle half-steps at ss, 1.71 V and −40 °C, where the
+  interpolator's half-cycle at a sign change peaks at only 88 to 96 mV. The pump's mismatch
+  reads 2.22 % at ff, 1.71 V and 125 °C against 2 %, and the PFD reset pulse 273 ps at ss,
+  1.71 V and −40 °C against 250 ps.
 - No block but the interpolator is drawn, and the coil is a pi model of Q 10.
