@@ -8,11 +8,16 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from orange_sweep import model_params, pump_charge  # noqa: E402
+from orange_sweep import model_params, pump_charge, spread_jitter  # noqa: E402
 
 MODEL_FIGURES = ("cold_lock_us", "relock_us", "spread_ppm_pi", "spread_ppm_fallback",
                  "profile_khz_pi", "profile_khz_fallback")
 BUDGET_FIGURES = ("bw_mhz", "pm_deg", "peaking_db", "rj_ps", "psd_advantage_db")
+SPREAD_FIGURES = ("dj_pi_ps", "dj_fallback_ps", "dj_pi_hp_ps", "dj_fallback_hp_ps", "dj_pi_delay_ns",
+                  "dj_fallback_delay_ns", "dj_pi_end_step_ps", "dj_fallback_end_step_ps",
+                  "psd_peak_pi_100khz_db", "psd_peak_fallback_100khz_db", "psd_peak_pi_1mhz_db",
+                  "psd_peak_fallback_1mhz_db", "psd_advantage_1mhz_db")
+DENSITY_BANDWIDTHS = {"100khz": 100e3, "1mhz": 1e6}
 NOISE_BUDGET = ROOT / "model" / "noise_budget.py"
 
 
@@ -141,9 +146,43 @@ def main():
 
     print(f"cpu_s_budget = {cpu_seconds() - spent:.1f}", flush=True)
 
+    # SPREADING ON
+    spent = cpu_seconds()
+    for mode, path in frequency_files.items():
+        if not path.exists():
+            for name in SPREAD_FIGURES:
+                if f"_{mode}_" in name:
+                    reasons[name] = f"the model run gave no {path.name}"
+            continue
+        try:
+            figures.update(spread_jitter.mode_figures(path, mode, model_work))
+        except spread_jitter.JitterError:
+            traceback.print_exc()
+            failed = True
+            for name in SPREAD_FIGURES:
+                if name.startswith(f"dj_{mode}_"):
+                    reasons[name] = "the deterministic jitter measurement failed"
+        for label, bandwidth in DENSITY_BANDWIDTHS.items():
+            name = f"psd_peak_{mode}_{label}_db"
+            if budget is None:
+                reasons[name] = f"{NOISE_BUDGET.relative_to(ROOT)} is not there"
+                continue
+            try:
+                figures[name] = budget.peak_density_db(path, resolution=bandwidth)
+            except Exception:
+                traceback.print_exc()
+                failed = True
+                reasons[name] = "the spectral density failed"
+    if "psd_peak_pi_1mhz_db" in figures and "psd_peak_fallback_1mhz_db" in figures:
+        figures["psd_advantage_1mhz_db"] = figures["psd_peak_fallback_1mhz_db"] - figures["psd_peak_pi_1mhz_db"]
+    else:
+        reasons.setdefault("psd_advantage_1mhz_db", "a mode has no density in 1 MHz")
+
+    print(f"cpu_s_spread = {cpu_seconds() - spent:.1f}", flush=True)
+
     # FIGURES
     shares = sorted(name for name in figures if name.startswith("rj_share_"))
-    for name in (*MODEL_FIGURES, *BUDGET_FIGURES, *shares):
+    for name in (*MODEL_FIGURES, *BUDGET_FIGURES, *SPREAD_FIGURES, *shares):
         if name in figures:
             show(name, figures[name])
         else:
