@@ -149,23 +149,26 @@ def main():
     # SPREADING ON
     spent = cpu_seconds()
     for mode, path in frequency_files.items():
-        if not path.exists():
-            for name in SPREAD_FIGURES:
-                if f"_{mode}_" in name:
-                    reasons[name] = f"the model run gave no {path.name}"
-            continue
-        try:
-            figures.update(spread_jitter.mode_figures(path, mode, model_work))
-        except spread_jitter.JitterError:
-            traceback.print_exc()
+        long_record = model_work / f"vco_frequency_{mode}_long.txt"
+        if not long_record.exists():
             failed = True
             for name in SPREAD_FIGURES:
                 if name.startswith(f"dj_{mode}_"):
-                    reasons[name] = "the deterministic jitter measurement failed"
+                    reasons[name] = f"the model run gave no {long_record.name}"
+        else:
+            try:
+                figures.update(spread_jitter.mode_figures(long_record, mode, model_work))
+            except spread_jitter.JitterError:
+                traceback.print_exc()
+                failed = True
+                for name in SPREAD_FIGURES:
+                    if name.startswith(f"dj_{mode}_"):
+                        reasons[name] = "the deterministic jitter measurement failed"
+
         for label, bandwidth in DENSITY_BANDWIDTHS.items():
             name = f"psd_peak_{mode}_{label}_db"
-            if budget is None:
-                reasons[name] = f"{NOISE_BUDGET.relative_to(ROOT)} is not there"
+            if budget is None or not path.exists():
+                reasons[name] = f"no {NOISE_BUDGET.relative_to(ROOT)} or no {path.name}"
                 continue
             try:
                 figures[name] = budget.peak_density_db(path, resolution=bandwidth)

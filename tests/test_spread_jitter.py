@@ -5,6 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from orange_sweep import model_run
 from orange_sweep import spread_jitter as jitter
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
@@ -16,7 +17,7 @@ ROWS = 2 * jitter.PROFILE_REF_PERIODS
 START = 1.0e-6
 
 
-def record(delay=0.0, extra=lambda t: 0.0 * t, rows=ROWS, sign=1.0):
+def record(delay=0.0, extra=lambda t: 0.0 * t, rows=ROWS + jitter.SKIP_REF_PERIODS, sign=1.0):
     """Mean frequency over each ref period of an ideal spread, delayed, plus extra phase in seconds."""
     edges = START + T * np.arange(rows + 1)
     spread = jitter.ideal_phase(edges, START + delay) - jitter.F_OUT0 * (edges - START)
@@ -105,6 +106,22 @@ def test_ideal_spread_has_no_jitter_and_its_delay_is_found():
     assert result["hp_rms_s"] < 0.05e-12
 
 
+def test_first_dwell_is_left_out():
+    bump = lambda t: np.where(t - START < 100 * T, 300e-12 * np.sin(np.pi * (t - START) / (100 * T)), 0.0)
+    result = jitter.deterministic_jitter(*record(extra=bump))
+    assert result["rms_s"] < 0.05e-12
+    assert result["edges_s"][0] == pytest.approx(START + jitter.SKIP_REF_PERIODS * T)
+    assert result["edges_s"].size == ROWS + 1
+
+
+def test_spread_run_keeps_every_row_for_the_jitter(tmp_path):
+    time, frequency = record()
+    model_run.spread_figures({"frequency": np.column_stack((time, frequency))}, "fallback", tmp_path)
+    assert np.loadtxt(tmp_path / "vco_frequency_fallback_long.txt").shape == (ROWS + jitter.SKIP_REF_PERIODS, 2)
+    assert np.loadtxt(tmp_path / "vco_frequency_fallback.txt").shape == (ROWS, 2)
+    assert model_run.SETTLE_PERIODS >= jitter.SKIP_REF_PERIODS
+
+
 def test_sine_on_the_spread_is_found_and_high_passed():
     result = jitter.deterministic_jitter(*record(delay=3 * T, extra=sine(10e-12, 61)))
     assert result["rms_s"] == pytest.approx(10e-12 / math.sqrt(2), rel=0.02)
@@ -130,8 +147,10 @@ def test_spread_of_the_wrong_sign_is_all_jitter():
 
 def test_short_or_garbled_record_fails(tmp_path):
     time, frequency = record()
-    with pytest.raises(jitter.JitterError, match="two profile periods"):
+    with pytest.raises(jitter.JitterError, match="the window needs"):
         jitter.deterministic_jitter(time[:-1], frequency[:-1])
+    with pytest.raises(jitter.JitterError, match="fewer than two profile periods"):
+        jitter.deterministic_jitter(time[:ROWS - 1], frequency[:ROWS - 1])
     broken = frequency.copy()
     broken[100] = np.nan
     with pytest.raises(jitter.JitterError, match="NaN"):
@@ -141,15 +160,15 @@ def test_short_or_garbled_record_fails(tmp_path):
     with pytest.raises(jitter.JitterError, match="one ref period"):
         jitter.deterministic_jitter(uneven, frequency)
     with pytest.raises(jitter.JitterError, match="missing"):
-        jitter.mode_figures(tmp_path / "vco_frequency_pi.txt", "pi")
-    text = tmp_path / "vco_frequency_fallback.txt"
+        jitter.mode_figures(tmp_path / "vco_frequency_pi_long.txt", "pi")
+    text = tmp_path / "vco_frequency_fallback_long.txt"
     text.write_text("1e-6 3e9\n2e-6 fast\n")
     with pytest.raises(jitter.JitterError):
         jitter.mode_figures(text, "fallback")
 
 
 def test_mode_figures_from_a_file(tmp_path):
-    path = tmp_path / "vco_frequency_pi.txt"
+    path = tmp_path / "vco_frequency_pi_long.txt"
     np.savetxt(path, np.column_stack(record(delay=2 * T, extra=sine(4e-12, 123))), fmt="%.15e")
     figures = jitter.mode_figures(path, "pi", tmp_path)
     assert figures["dj_pi_ps"] == pytest.approx(4 / math.sqrt(2), rel=0.02)

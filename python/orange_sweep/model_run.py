@@ -13,6 +13,7 @@ T_REF = 8e-9
 PROFILE_UPDATES = 1920
 PROFILE_PERIODS = 2 * PROFILE_UPDATES        # ref periods in one profile period
 MEAN_PERIODS = 128                            # 64 updates
+SETTLE_PERIODS = 128                          # the m = 0 dwell after the second profile period
 PRESET_TAPS = [0.85 + level * 0.25 / 7 for level in range(8)]
 SEARCH_VCTRL = PRESET_TAPS[-1]
 TAP_MARGIN_V = 2e-3
@@ -305,6 +306,7 @@ def spread_figures(record: dict, mode: str, work: Path) -> dict:
     frequency = record.get("frequency", np.zeros((0, 2)))
     if frequency.shape[0] < PROFILE_PERIODS * 2:
         raise ModelError(f"{mode}: fewer than two profile periods of VCO frequency")
+    np.savetxt(Path(work) / f"vco_frequency_{mode}_long.txt", frequency, fmt="%.12e")
     frequency = frequency[:PROFILE_PERIODS * 2]
     np.savetxt(Path(work) / f"vco_frequency_{mode}.txt", frequency, fmt="%.12e")
 
@@ -348,12 +350,13 @@ def step_response(params: Path, work: Path, mode: str, initial_error_s: float, v
 
 
 def spread_case(params: Path, work: Path, mode: str, vvp: Path = None) -> dict:
-    """Two profile periods from the loop start at 3 GHz with m running, spread_path driven directly."""
+    """Two profile periods and the next m = 0 dwell from the loop start at 3 GHz with m running,
+    spread_path driven directly."""
     params, folder, work = _prepare(params, work)
     vvp = vvp or compile_bench("loop_bench", work)
     band = search_band(folder["vco"])
     vctrl0 = lock_vctrl(folder["vco"], band)
-    length = 2 * PROFILE_PERIODS * T_REF + 2 * T_REF
+    length = (2 * PROFILE_PERIODS + SETTLE_PERIODS) * T_REF + 2 * T_REF
     record = read_record(run_bench(vvp, _loop_arguments(params, mode, "running", band, vctrl0, 0.0, length),
                                    work, f"spread_{mode}"))
     return spread_figures(record, mode, work)

@@ -13,6 +13,9 @@ PROFILE_REF_PERIODS = PROFILE.size * DWELL_UPDATES * UPDATE_PERIODS
 JITTER_BAND = (10e3, 62.5e6)
 RECEIVER_CORNER_HZ = 6e9 / 1667    # first-order clock recovery of a 6 Gb/s receiver
 DELAY_RANGE = (-16 * T_REF, 64 * T_REF)
+# The window starts after the first m = 0 dwell and ends after the one that follows the second
+# period, so that the loop has settled from the last fallback carry at both ends.
+SKIP_REF_PERIODS = DWELL_UPDATES * UPDATE_PERIODS
 
 
 class JitterError(ValueError):
@@ -29,8 +32,7 @@ def _samples(time, frequency):
     if not (np.all(np.isfinite(time)) and np.all(np.isfinite(frequency))):
         raise JitterError("time or frequency contains NaN or infinity")
     if time.size < 2 * PROFILE_REF_PERIODS:
-        raise JitterError(f"{time.size} ref periods of VCO frequency, two profile periods need "
-                          f"{2 * PROFILE_REF_PERIODS}")
+        raise JitterError(f"{time.size} ref periods of VCO frequency, fewer than two profile periods")
     step = np.diff(time)
     if np.any(step <= 0):
         raise JitterError("time is not strictly increasing")
@@ -106,27 +108,31 @@ def band_rms(values, period, band=JITTER_BAND, corner=None):
 def residual_seconds(edges, phase, start, delay):
     """VCO phase less the ideal spread phase, in seconds of the carrier, with the ends matched."""
     residual = (phase - ideal_phase(edges, start + delay)) / F_OUT0
-    # A line through the ends takes out what is left of the start transient at the record's end, so
-    # the record is periodic for the transform. It is reported, since a frequency error would land here.
+    # A line through the ends takes out what is left of the last carry's settling at the window's end,
+    # so the record is periodic for the transform. Its size is reported because a frequency error
+    # would also land here.
     line = residual[0] + (residual[-1] - residual[0]) * np.arange(residual.size) / (residual.size - 1)
     return residual - line, float(residual[-1] - residual[0])
 
 
 # DETERMINISTIC JITTER
 
-def deterministic_jitter(time, frequency, start=None, corner=RECEIVER_CORNER_HZ):
-    """In-band jitter of the VCO phase against the ideal spread phase over whole profile periods.
+def deterministic_jitter(time, frequency, start=None, corner=RECEIVER_CORNER_HZ, skip=SKIP_REF_PERIODS):
+    """In-band jitter of the VCO phase against the ideal spread phase over two profile periods.
 
     start is the first update edge with the codes running, by default one ref period before the
-    first row. Returns rms_s, hp_rms_s (through the receiver's high-pass), delay_s, end_step_s and
-    residual_s, the phase less the ideal one at every ref edge."""
+    first row. Returns rms_s, hp_rms_s (through the receiver's high-pass), delay_s, end_step_s,
+    and edges_s and residual_s, the phase less the ideal one at every ref edge of the window."""
     edges, phase = vco_phase(time, frequency)
-    periods = (edges.size - 1) // PROFILE_REF_PERIODS * PROFILE_REF_PERIODS
-    edges, phase = edges[:periods + 1], phase[:periods + 1]
     period = float(np.median(np.diff(edges)))
     if abs(period - T_REF) > 1e-3 * T_REF:
         raise JitterError(f"rows are {period * 1e9:.4f} ns apart, not one ref period")
     start = edges[0] if start is None else float(start)
+    if edges.size - 1 < skip + 2 * PROFILE_REF_PERIODS:
+        raise JitterError(f"{edges.size - 1} ref periods of VCO frequency, the window needs "
+                          f"{skip + 2 * PROFILE_REF_PERIODS}")
+    window = slice(skip, skip + 2 * PROFILE_REF_PERIODS + 1)
+    edges, phase = edges[window], phase[window]
 
     def in_band(delay):
         return band_rms(residual_seconds(edges, phase, start, delay)[0][:-1], period)
