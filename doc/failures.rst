@@ -720,3 +720,18 @@ No room below the lock point for the spread
   about 0.85 V leaves 0.35 V above vlow, more than the spread's swing for any Kvco above
   42 MHz/V.
   The case now locks on band 11 at 1.151 V and holds lock at m = 15 with vctrl at 0.960 V.
+
+Jitter window cut inside a fallback carry
+-----------------------------------------
+
+- Seen: the first deterministic jitter figure from the model at tt read 105 ps rms in
+  fallback over the first two profile periods, and the phase less the ideal spread phase
+  drifted from +150 to −200 ps across the record.
+- Cause: the spread run ended on the last update of the m = 1 dwell, whose carry had moved
+  the interpolator a whole VCO cycle that the loop had not yet followed. The record began
+  at rest, so its ends differed by 308 ps, and the line through the ends that makes the
+  record periodic tilted the whole residual.
+- Fix: the spread run goes on for the m = 0 dwell after the second period, and the window
+  starts one dwell in, so both ends are at m = 0 after the loop has settled. The ends now
+  differ by 16 ps and fallback reads 50 ps rms. The spread figures and the density still
+  take the first two periods.
