@@ -308,6 +308,35 @@ point, under-states the charge of a settling run's first cycles (`model_charge_l
 
 ![phase noise](doc/plots/phase_noise_tt.png)
 
+With spreading on, the `model` bench also gives the deterministic jitter of each mode from the
+model's own VCO phase (`python/orange_sweep/spread_jitter.py`). The phase at each ref edge is
+the sum of the model's mean frequency over each ref period. We subtract the ideal spread phase,
+that of F_OUT0·(1 − m(t)/3072) with the profile's m(t), and integrate the rest from 10 kHz to
+62.5 MHz. Any time shift of the ideal spread clock is as ideal as another, so the ideal phase
+takes the delay that leaves the least in-band jitter. The window is two profile periods, from
+the end of the first m = 0 dwell to the end of the dwell after the second period, so the loop
+has settled from the last carry at both ends. The same residual is also taken through a
+first-order high-pass at 3.6 MHz (6 Gb/s over 1667), which stands for a serial receiver's clock
+recovery, so the spread's slow wander is not counted. These figures are deterministic, because
+the model has no noise sources.
+
+| Spreading on (`model` bench on 0da2dd4, model on schematic parameters) | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| dj_pi_ps, 10 kHz to 62.5 MHz | 22.2 | 29.6 | 18.0 |
+| dj_fallback_ps | 50.1 | 52.5 | 49.7 |
+| dj_pi_hp_ps, through the 3.6 MHz high-pass | 3.32 | 3.35 | 3.45 |
+| dj_fallback_hp_ps | 15.3 | 13.6 | 16.7 |
+| peak density in 100 kHz, PI and fallback (dB) | −18.7, −11.6 | −18.6, −12.1 | −18.6, −11.3 |
+| peak density in 1 MHz, PI and fallback (dB) | −11.2, −8.7 | −11.3, −9.2 | −11.2, −8.5 |
+
+In PI mode the full-band figure is mostly the loop lagging the profile. On each ramp the
+residual sits 13 to 27 ps to one side, the constant phase error of a type-2 loop on a frequency
+ramp, and each step of m adds a transient of about 20 ps. Both lie far below 3.6 MHz, so a
+receiver tracks them. In fallback each carry moves the phase by a whole VCO cycle (333 ps). At
+m = 1 the carries are 1 µs apart, so the residual ramps by a whole cycle before the loop pulls it
+back, and much of that lies near 1 MHz, where the high-pass removes only part of it.
+
+
 ## Building and running
 
 The project needs the sky130A PDK under `PDK_ROOT`, ngspice 45 with the XSPICE `d_cosim`

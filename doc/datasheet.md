@@ -108,7 +108,9 @@ within about one code. In fallback mode a modulator of modulus 128 advances it b
 | Mean output frequency (ppm) | tt, ss_hot, ff_cold | −4890.4, −4900.6, −4884.8 | −4896.7, −4909.0, −4886.2 | −4983 to −4783 | CI run of 5021c31, schematic, interpolator extracted |
 | Worst step landing (codes) | tt, ss_hot, ff_cold | 0.61, 0.48, 1.09 | 0.04, 0.05, 0.08 | ≤ 1 | CI run of 5021c31, transistor run, schematic, interpolator extracted |
 | Supply power, locked (mW) | tt, ss_hot, ff_cold | 25.35, 23.36, 28.83 | 25.42, 23.41, 28.88 | ≤ 50 at tt | CI run of 5021c31, transistor run, schematic, interpolator extracted |
-| Deterministic jitter over the profile | | not measured | not measured | | |
+| Deterministic jitter over the profile, 10 kHz to 62.5 MHz (ps rms) | tt, ss_hot, ff_cold | 22.2, 29.6, 18.0 | 50.1, 52.5, 49.7 | | model bench on 0da2dd4, model |
+| The same through a 3.6 MHz first-order high-pass (ps rms) | tt, ss_hot, ff_cold | 3.32, 3.35, 3.45 | 15.3, 13.6, 16.7 | | model bench on 0da2dd4, model |
+| Peak power in 1 MHz (dB of the carrier) | tt, ss_hot, ff_cold | −11.2, −11.3, −11.2 | −8.7, −9.2, −8.5 | | model bench on 0da2dd4, model |
 
 Note that the settling run declares lock when the PFD error stays within 100 ps in PI mode and
 within 400 ps in fallback mode, so the two lock times are not taken against the same window.
@@ -248,7 +250,6 @@ cell is monotonic. Every other block is simulated from its schematic with estima
 - The model agreed with the settling runs within 24.4 % at ff_cold in the CI run of 5021c31,
   against 20 %. The model bench on 2a3526f, run again on that run's saved settling runs, reads
   10.1, 5.7 and 18.3 % at tt, ss_hot and ff_cold.
-- Deterministic jitter over the profile is not reported by the model yet.
 - No top level joins the logic to the analog part.
 - In standby and during the band races the retime cells hold their code word only by charge.
 - With m_hold set, m ramps from 0 at lock, but returns to M_HOLD in one step after a mode
