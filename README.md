@@ -365,6 +365,17 @@ side (`orange_sweep.toml`, and `pi.toml` for the drawn interpolator's DRC, LVS, 
 `pi_inl_drawn`), and prints `signoff/pending`. `make layout-plot` redraws
 `doc/plots/pi_layout.png` from the GDS.
 
+The `flow` bench of `make ci` runs `flow/run.sh`, the stock OpenROAD flow on sky130hd for
+`orange_sweep_logic`, with `$FLOW_HOME` pointing at the flow scripts (`make flow` runs it alone).
+Longer runs stay out of CI and record their results under `runs/`, failures too:
+
+| Target | What it runs | Record |
+|---|---|---|
+| `make crossings` | the `vco`, `pi`, `pfd_cp` and `div12` benches at the four crossings of the ranges in `signoff/crossings/crossings.toml`, about 2 CPU-hours | `runs/crossings.md` |
+| `make whole-settling` | the loop settled on every analog block's transistors at tt, beside the settling run from the same start, about 2.5 CPU-hours in fallback mode (`WHOLE_MODE=pi` for the interpolator) | `runs/whole_transistor_settling.md` |
+| `make standin-compare` | the phase-domain stand-in against the 3 GHz stand-in at tt | `runs/standin_comparison.md` |
+| `make datasheet-plots` | the tuning curves, lock transients, phase noise and spectra of `doc/datasheet.md`, from a CI run's `build/signoff/` folder | `doc/plots/` |
+
 ## Layout of the repository
 
 | Folder | Contents |
@@ -378,5 +389,6 @@ side (`orange_sweep.toml`, and `pi.toml` for the drawn interpolator's DRC, LVS, 
 | `python/orange_sweep/` | measurements, VCO characterisation, model parameters and the model runner |
 | `tests/` | unit tests, logic testbenches, planted faults and test inputs (`tests/cases/`) |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
-| `doc/` | design review, design failures, plots |
-| `runs/` | records of loop runs, model rows and the multi-finger check |
+| `doc/` | datasheet, design review, design failures, plots |
+| `flow/` | the OpenROAD flow's configuration, constraints and timing script |
+| `runs/` | records of loop runs, model rows, crossings, the flow and the multi-finger check |
