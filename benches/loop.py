@@ -638,6 +638,27 @@ def settling_figures(data: dict, t_loop_start: float, t_stop: float, mode: str, 
     return figures
 
 
+def tank_figures(data: dict, t_loop_start: float, t_stop: float, mode: str, vdd: float) -> dict:
+    """The settling figures of a run with a real oscillator, fout counted on the tank itself."""
+    figures = {}
+    t = data["time"]
+    times, errors = pfd_errors(data, t_loop_start, t_stop, vdd)
+    figures["initial_error_ps"] = f"{errors[0] * 1e12:.1f}"
+    t_end = t_stop - T_REF
+    keep = times <= t_end
+    times, errors = times[keep], errors[keep]
+    lock = measure.lock_time(times, errors, LOCK_LIMIT[mode])
+    if lock is not None and lock <= t_end - WINDOW_FREQUENCY:
+        figures["lock_ns"] = f"{(lock - t_loop_start) * 1e9:.1f}"
+    figures["phase_error_ps"] = f"{measure.peak_abs(times, errors, t_end - WINDOW_PHASE) * 1e12:.1f}"
+    differential = data["v(xdut.vco_p)"] - data["v(xdut.vco_n)"]
+    frequency = measure.mean_frequency(t, differential, 0.0, t_end - WINDOW_FREQUENCY, t_end)
+    figures["fout_ppm"] = f"{(frequency / F_VCO - 1) * 1e6:.1f}"
+    window = (t >= t_end - WINDOW_FREQUENCY) & (t <= t_end)
+    figures["vctrl_final_v"] = f"{float(np.mean(data['v(vctrl)'][window])):.4f}"
+    return figures
+
+
 def transistor_figures(data: dict, t_loop_start: float, t_stop: float, vdd: float) -> dict:
     t = data["time"]
     times, errors = pfd_errors(data, t_loop_start, t_stop, vdd)

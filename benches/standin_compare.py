@@ -222,27 +222,6 @@ def top_ports() -> str:
 
 # FIGURES
 
-def old_figures(data: dict, t_loop_start: float, t_stop: float, mode: str, vdd: float) -> dict:
-    """The settling figures as the bench takes them, with fout counted on the oscillator's own output."""
-    figures = {}
-    t = data["time"]
-    times, errors = loop.pfd_errors(data, t_loop_start, t_stop, vdd)
-    figures["initial_error_ps"] = f"{errors[0] * 1e12:.1f}"
-    t_end = t_stop - loop.T_REF
-    keep = times <= t_end
-    times, errors = times[keep], errors[keep]
-    lock = measure.lock_time(times, errors, loop.LOCK_LIMIT[mode])
-    if lock is not None and lock <= t_end - loop.WINDOW_FREQUENCY:
-        figures["lock_ns"] = f"{(lock - t_loop_start) * 1e9:.1f}"
-    figures["phase_error_ps"] = f"{measure.peak_abs(times, errors, t_end - loop.WINDOW_PHASE) * 1e12:.1f}"
-    differential = data["v(xdut.vco_p)"] - data["v(xdut.vco_n)"]
-    frequency = measure.mean_frequency(t, differential, 0.0, t_end - loop.WINDOW_FREQUENCY, t_end)
-    figures["fout_ppm"] = f"{(frequency / loop.F_VCO - 1) * 1e6:.1f}"
-    window = (t >= t_end - loop.WINDOW_FREQUENCY) & (t <= t_end)
-    figures["vctrl_final_v"] = f"{float(np.mean(data['v(vctrl)'][window])):.4f}"
-    return figures
-
-
 def release_vctrl(data: dict, t_loop_start: float) -> str:
     return f"{float(np.interp(t_loop_start - loop.T_REF / 2, data['time'], data['v(vctrl)'])):.4f}"
 
@@ -258,7 +237,7 @@ def run_pair_member(kind: str, mode: str, header: Path, netlist: Path, mixed: Pa
     if kind == "old":
         data, t_start, t_stop, cpu, start = run_old("standin_3ghz", header, mixed, vvp, vdd, figures, folder,
                                                     loop.INITIAL_ERROR, length, delay)
-        result = old_figures(data, t_start, t_stop, mode, vdd)
+        result = loop.tank_figures(data, t_start, t_stop, mode, vdd)
         result["fvco_start_mhz"] = f"{start['f_vco_start'] / 1e6:.2f}"
         result["probe_edge_shift_ps"] = f"{start['probe_edge_shift_ps']:.2f}"
     else:

@@ -8,15 +8,11 @@ import traceback
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "python"))
 
 import loop  # noqa: E402
 from loop import SimulationError  # noqa: E402
-from orange_sweep import measure  # noqa: E402
 
 DEFAULT_SIM = ROOT / "build" / "signoff" / "orange_sweep.sim.loop_fallback" / "spec" / "loop_fallback" / "tt"
 REPORT = ROOT / "runs" / "whole_transistor_settling.md"
@@ -31,29 +27,6 @@ LOCK_ALLOWANCE = {"fallback": 300e-9, "pi": 1100e-9}
 
 def run_length(mode: str) -> float:
     return LOCK_ALLOWANCE[mode] + loop.WINDOW_FREQUENCY + 2 * loop.T_REF
-
-
-def whole_figures(data: dict, t_loop_start: float, t_stop: float, mode: str, vdd: float) -> dict:
-    """The settling run's lock, phase and frequency figures, with fout read off the tank itself."""
-    figures = {}
-    t = data["time"]
-    times, errors = loop.pfd_errors(data, t_loop_start, t_stop, vdd)
-    figures["initial_error_ps"] = f"{errors[0] * 1e12:.1f}"
-
-    t_end = t_stop - loop.T_REF
-    keep = times <= t_end
-    times, errors = times[keep], errors[keep]
-    lock = measure.lock_time(times, errors, loop.LOCK_LIMIT[mode])
-    if lock is not None and lock <= t_end - loop.WINDOW_FREQUENCY:
-        figures["lock_ns"] = f"{(lock - t_loop_start) * 1e9:.1f}"
-    figures["phase_error_ps"] = f"{measure.peak_abs(times, errors, t_end - loop.WINDOW_PHASE) * 1e12:.1f}"
-
-    tank = data["v(xdut.vco_p)"] - data["v(xdut.vco_n)"]
-    frequency = measure.mean_frequency(t, tank, 0.0, t_end - loop.WINDOW_FREQUENCY, t_end)
-    figures["fout_ppm"] = f"{(frequency / loop.F_VCO - 1) * 1e6:.1f}"
-    window = (t >= t_end - loop.WINDOW_FREQUENCY) & (t <= t_end)
-    figures["vctrl_final_v"] = f"{float(np.mean(data['v(vctrl)'][window])):.4f}"
-    return figures
 
 
 def report(path: Path, command: str, sim: Path, mode: str, length: float, block: dict, results: dict,
@@ -141,7 +114,7 @@ def main() -> int:
                 try:
                     data, t_start, t_stop, cpu = job.result()[:4]
                     if name == "whole":
-                        results[name] = whole_figures(data, t_start, t_stop, args.mode, vdd)
+                        results[name] = loop.tank_figures(data, t_start, t_stop, args.mode, vdd)
                     else:
                         results[name] = loop.settling_figures(data, t_start, t_stop, args.mode, vdd)
                     results[name]["cpu_s"] = f"{cpu:.0f}"

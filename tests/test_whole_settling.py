@@ -47,7 +47,7 @@ def test_known_lock_phase_and_frequency(whole):
     count = 200
     f_tank = whole.loop.F_VCO * (1 - 4883e-6)
     data, t_start, t_stop = run(whole, f_tank, settle(count, 1e-9, 20, 30e-12))
-    figures = whole.whole_figures(data, t_start, t_stop, "fallback", 1.8)
+    figures = whole.loop.tank_figures(data, t_start, t_stop, "fallback", 1.8)
     assert abs(float(figures["initial_error_ps"]) - 1000) < 5
     assert abs(float(figures["lock_ns"]) - 20 * 8) < 1
     assert abs(float(figures["phase_error_ps"]) - 30) < 5
@@ -58,25 +58,25 @@ def test_known_lock_phase_and_frequency(whole):
 def test_late_lock_is_not_given(whole):
     count = 200
     data, t_start, t_stop = run(whole, whole.loop.F_VCO, settle(count, 1e-9, 100, 30e-12))
-    figures = whole.whole_figures(data, t_start, t_stop, "fallback", 1.8)
+    figures = whole.loop.tank_figures(data, t_start, t_stop, "fallback", 1.8)
     assert "lock_ns" not in figures
 
 
 def test_pi_limit_is_tighter(whole):
     count = 200
     data, t_start, t_stop = run(whole, whole.loop.F_VCO, settle(count, 1e-9, 20, 200e-12))
-    assert "lock_ns" in whole.whole_figures(data, t_start, t_stop, "fallback", 1.8)
-    assert "lock_ns" not in whole.whole_figures(data, t_start, t_stop, "pi", 1.8)
+    assert "lock_ns" in whole.loop.tank_figures(data, t_start, t_stop, "fallback", 1.8)
+    assert "lock_ns" not in whole.loop.tank_figures(data, t_start, t_stop, "pi", 1.8)
 
 
 def test_missing_tank_fails(whole):
     data, t_start, t_stop = run(whole, whole.loop.F_VCO, settle(200, 1e-9, 20, 30e-12))
     del data["v(xdut.vco_p)"]
     with pytest.raises(KeyError):
-        whole.whole_figures(data, t_start, t_stop, "fallback", 1.8)
+        whole.loop.tank_figures(data, t_start, t_stop, "fallback", 1.8)
 
 
 def test_short_run_fails(whole):
     data, t_start, t_stop = run(whole, whole.loop.F_VCO, settle(60, 1e-9, 20, 30e-12))
     with pytest.raises(ValueError):
-        whole.whole_figures(data, t_start, t_stop, "fallback", 1.8)
+        whole.loop.tank_figures(data, t_start, t_stop, "fallback", 1.8)
