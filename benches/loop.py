@@ -4,6 +4,7 @@ import argparse
 import importlib
 import math
 import os
+import re
 import subprocess
 import sys
 import time
@@ -164,6 +165,19 @@ class Session:
         if reap(self.process, self.deck) != 0:
             raise SimulationError(f"ngspice exited {self.process.returncode} on {self.deck.name}, see {self.log}")
         check_log(self.log, self.deck)
+
+
+def sim_folder(sim: Path):
+    """Header, cells and supply of a loop bench's signoff folder at one corner."""
+    header = sim / "header.spice"
+    netlist = sim / "cells.spice"
+    for path in (header, netlist):
+        if not path.exists():
+            raise SimulationError(f"{path} is missing; run the loop bench at tt through signoff first")
+    match = re.search(r"^\.param vdd=(\S+)", header.read_text(), re.M)
+    if not match:
+        raise SimulationError(f"no vdd in {header}")
+    return header, netlist, float(match.group(1))
 
 
 # BLOCK FIGURES
@@ -605,9 +619,9 @@ def code_steps(t: np.ndarray, codes: np.ndarray, fb_edges: np.ndarray) -> np.nda
     return np.diff(np.round(np.interp(measure.code_read_times(fb_edges, T_REF), t, codes)))
 
 
-def settling_figures(data: dict, t_loop_start: float, t_stop: float, mode: str, vdd: float) -> dict:
+def error_figures(data: dict, t_loop_start: float, t_stop: float, mode: str, vdd: float):
+    """Initial error, lock time and the tail's peak error, with the end of the windows."""
     figures = {}
-    t = data["time"]
     times, errors = pfd_errors(data, t_loop_start, t_stop, vdd)
     figures["initial_error_ps"] = f"{errors[0] * 1e12:.1f}"
 
@@ -619,6 +633,12 @@ def settling_figures(data: dict, t_loop_start: float, t_stop: float, mode: str, 
     if lock is not None and lock <= t_end - WINDOW_FREQUENCY:
         figures["lock_ns"] = f"{(lock - t_loop_start) * 1e9:.1f}"
     figures["phase_error_ps"] = f"{measure.peak_abs(times, errors, t_end - WINDOW_PHASE) * 1e12:.1f}"
+    return figures, t_end
+
+
+def settling_figures(data: dict, t_loop_start: float, t_stop: float, mode: str, vdd: float) -> dict:
+    t = data["time"]
+    figures, t_end = error_figures(data, t_loop_start, t_stop, mode, vdd)
 
     # The VCO's phase is 3 GHz times time plus 24 times the stand-in's phase in fb cycles.
     phase = np.interp([t_end - WINDOW_FREQUENCY, t_end], t, data["v(phase)"])
@@ -640,17 +660,8 @@ def settling_figures(data: dict, t_loop_start: float, t_stop: float, mode: str, 
 
 def tank_figures(data: dict, t_loop_start: float, t_stop: float, mode: str, vdd: float) -> dict:
     """The settling figures of a run with a real oscillator, fout counted on the tank itself."""
-    figures = {}
     t = data["time"]
-    times, errors = pfd_errors(data, t_loop_start, t_stop, vdd)
-    figures["initial_error_ps"] = f"{errors[0] * 1e12:.1f}"
-    t_end = t_stop - T_REF
-    keep = times <= t_end
-    times, errors = times[keep], errors[keep]
-    lock = measure.lock_time(times, errors, LOCK_LIMIT[mode])
-    if lock is not None and lock <= t_end - WINDOW_FREQUENCY:
-        figures["lock_ns"] = f"{(lock - t_loop_start) * 1e9:.1f}"
-    figures["phase_error_ps"] = f"{measure.peak_abs(times, errors, t_end - WINDOW_PHASE) * 1e12:.1f}"
+    figures, t_end = error_figures(data, t_loop_start, t_stop, mode, vdd)
     differential = data["v(xdut.vco_p)"] - data["v(xdut.vco_n)"]
     frequency = measure.mean_frequency(t, differential, 0.0, t_end - WINDOW_FREQUENCY, t_end)
     figures["fout_ppm"] = f"{(frequency / F_VCO - 1) * 1e6:.1f}"

@@ -364,15 +364,7 @@ def main() -> int:
     results, errors = {}, {}
     figures, fit = {}, {}
     try:
-        header = args.sim / "header.spice"
-        netlist = args.sim / "cells.spice"
-        for path in (header, netlist):
-            if not path.exists():
-                raise SimulationError(f"{path} is missing; run the loop bench at tt through signoff first")
-        match = re.search(r"^\.param vdd=(\S+)", header.read_text(), re.M)
-        if not match:
-            raise SimulationError(f"no vdd in {header}")
-        vdd = float(match.group(1))
+        header, netlist, vdd = loop.sim_folder(args.sim)
         args.work.mkdir(parents=True, exist_ok=True)
 
         # BLOCK FIGURES AND OSCILLATOR FIT

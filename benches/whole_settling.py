@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 
 import argparse
-import re
 import sys
 import time
 import traceback
@@ -78,15 +77,7 @@ def main() -> int:
 
     block, results, errors = {}, {}, {}
     try:
-        header = args.sim / "header.spice"
-        netlist = args.sim / "cells.spice"
-        for path in (header, netlist):
-            if not path.exists():
-                raise SimulationError(f"{path} is missing; run the loop bench at tt through signoff first")
-        match = re.search(r"^\.param vdd=(\S+)", header.read_text(), re.M)
-        if not match:
-            raise SimulationError(f"no vdd in {header}")
-        vdd = float(match.group(1))
+        header, netlist, vdd = loop.sim_folder(args.sim)
 
         # BLOCK FIGURES
         with ThreadPoolExecutor(max_workers=2) as pool:
