@@ -94,7 +94,9 @@ FAILURES = ("Error:", "error:", "Timestep too small", "simulation(s) aborted", "
 def spiceinit(folder: Path) -> dict:
     environment = dict(os.environ)
     if "SPICE_USERINIT_DIR" not in environment:
-        (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+        # as signoff's own, since wrdata's default six digits move the edges by picoseconds
+        (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+                                           "set numdgt=10\nset norefvalue\n")
         environment["SPICE_USERINIT_DIR"] = str(folder)
     return environment
 
@@ -275,6 +277,37 @@ def ref_pwl(edges: list, vdd: float, highs: list = None) -> str:
         points += [f"{edge:.6e} 0", f"{edge + EDGE:.6e} {vdd}", f"{edge + high:.6e} {vdd}",
                    f"{edge + high + EDGE:.6e} 0"]
     return " ".join(points)
+
+
+# ngspice's alter takes fewer than 1000 numbers, four points of two numbers an edge, so a long
+# run moves its reference in chunks. It refuses a longer list with only a message in the log.
+ALTER_EDGES = 100
+
+
+def reference_chunks(edges: list, highs: list, vdd: float, t_stop: float, size: int = ALTER_EDGES) -> list:
+    """PWL texts of at most size pulses, each with the time to run it to, in the low gap before
+    the next chunk's first edge."""
+    chunks = []
+    for start in range(0, len(edges), size):
+        end = start + size
+        if end < len(edges):
+            low = edges[end - 1] + highs[end - 1] + EDGE
+            until = (low + edges[end]) / 2
+        else:
+            until = t_stop
+        chunks.append((ref_pwl(edges[start:end], vdd, highs[start:end]), until))
+        if until >= t_stop:
+            break
+    return chunks
+
+
+def run_chunks(session, chunks: list, source: str = "vref") -> None:
+    """Each alter is checked before the run goes on, so a refused one stops it at once."""
+    for text, until in chunks:
+        session.send(f"alter @{source}[pwl] = [ {text} ]")
+        session.wait()
+        session.send(f"stop when time > {until:.6e}", "resume", "delete all")
+        session.wait()
 
 
 def setup_edges(edges: list, t_loop_start: float) -> int:
@@ -575,13 +608,22 @@ def run_whole(name: str, header: Path, netlist: Path, vvp: Path, vdd: float, fig
         raise SimulationError(f"no loop start after {t_first * 1e9:.2f} ns leaves the logic set up")
     t_release = t_loop_start - T_REF / 2
     t_stop = t_loop_start + length
-    session.send(f"alter @vref[pwl] = [ {ref_pwl(moved, vdd, highs)} ]",
-                 f"alter @v_rst_pfd[pwl] = [ {step_pwl(vdd, 0, t_release)} ]",
-                 f"alter @v_hold[pwl] = [ {step_pwl(vdd, 0, t_release)} ]",
-                 f"alter @v_run[pwl] = [ {step_pwl(0, vdd, t_release)} ]",
-                 f"stop when time > {t_stop:.6e}", "resume",
-                 f"wrdata {save} " + " ".join(TRANSISTOR_SAVED))
-    session.wait()
+    chunks = reference_chunks(moved, highs, vdd, t_stop)
+    if len(chunks) == 1:
+        session.send(f"alter @vref[pwl] = [ {ref_pwl(moved, vdd, highs)} ]",
+                     f"alter @v_rst_pfd[pwl] = [ {step_pwl(vdd, 0, t_release)} ]",
+                     f"alter @v_hold[pwl] = [ {step_pwl(vdd, 0, t_release)} ]",
+                     f"alter @v_run[pwl] = [ {step_pwl(0, vdd, t_release)} ]",
+                     f"stop when time > {t_stop:.6e}", "resume",
+                     f"wrdata {save} " + " ".join(TRANSISTOR_SAVED))
+        session.wait()
+    else:
+        session.send(f"alter @v_rst_pfd[pwl] = [ {step_pwl(vdd, 0, t_release)} ]",
+                     f"alter @v_hold[pwl] = [ {step_pwl(vdd, 0, t_release)} ]",
+                     f"alter @v_run[pwl] = [ {step_pwl(0, vdd, t_release)} ]")
+        run_chunks(session, chunks)
+        session.send(f"wrdata {save} " + " ".join(TRANSISTOR_SAVED))
+        session.wait()
     session.close()
     data = read_run(save, TRANSISTOR_SAVED)
 

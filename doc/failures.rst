@@ -819,3 +819,17 @@ Jitter window cut inside a fallback carry
   starts one dwell in, so both ends are at m = 0 after the loop has settled. The ends now
   differ by 16 ps and fallback reads 50 ps rms. The spread figures and the density still
   take the first two periods.
+
+Whole-transistor run on a refused reference
+-------------------------------------------
+
+- Seen: the first `make whole-settling` run in fallback mode ran 2.5 hours and ended with
+  "alter: too many args" in its log and no figures (`runs/whole_transistor_settling.md`).
+- Cause: the reference is moved to the loop start by one `alter` of its PWL source. A 1.34 µs
+  run needs about 1600 numbers, and ngspice takes fewer than 1000. It refused the list with only
+  a log message, so the run went on with the pre-run's 500 MHz reference, and the log was read
+  only at the end.
+- Fix: the reference moves in chunks of 100 pulses, each altered in the low gap before its first
+  edge, and the log is checked after every alter. A unit test runs a chunked reference and a
+  refused alter through ngspice. The loop benches' runs fit in one chunk and are unchanged.
+

@@ -80,3 +80,64 @@ def test_short_run_fails(whole):
     data, t_start, t_stop = run(whole, whole.loop.F_VCO, settle(60, 1e-9, 20, 30e-12))
     with pytest.raises(ValueError):
         whole.loop.tank_figures(data, t_start, t_stop, "fallback", 1.8)
+
+
+# REFERENCE MOVED IN CHUNKS
+
+def pulses(count, start=20e-9, period=8e-9):
+    edges = [start + index * period for index in range(count)]
+    return edges, [period / 2] * count
+
+
+def test_chunks_cover_every_edge_in_low_gaps(whole):
+    loop = whole.loop
+    edges, highs = pulses(230)
+    t_stop = edges[-1] + 6e-9
+    chunks = loop.reference_chunks(edges, highs, 1.8, t_stop)
+    assert len(chunks) == 3
+    assert chunks[-1][1] == t_stop
+    rises = []
+    for text, until in chunks:
+        numbers = text.split()
+        assert len(numbers) < 1000
+        times = [float(value) for value in numbers[::2]]
+        rises += times[1::4]
+        assert all(abs(until - edge) > 1e-9 for edge in edges if edge != until)
+    assert rises == pytest.approx(edges, abs=1e-15)
+    # each boundary falls midway between a pulse's fall and the next rise
+    assert chunks[0][1] == pytest.approx(edges[100] - 2e-9 + loop.EDGE / 2)
+
+
+def test_short_reference_is_one_chunk(whole):
+    edges, highs = pulses(33)
+    assert len(whole.loop.reference_chunks(edges, highs, 1.8, edges[-1] + 6e-9)) == 1
+
+
+def session_run(whole, folder, edges, highs, size):
+    loop = whole.loop
+    deck = folder / "chunks.sp"
+    deck.write_text("* reference moved in chunks\nvref ref 0 pwl(0 0 1e-9 0)\nrref ref 0 1k\n.end\n")
+    session = loop.Session(deck)
+    try:
+        session.send("save v(ref)", "stop when time > 1e-9", "tran 1e-11 1.0 0 1e-11", "delete all")
+        session.wait()
+        t_stop = edges[-1] + 6e-9
+        loop.run_chunks(session, loop.reference_chunks(edges, highs, 1.8, t_stop, size))
+        session.send(f"wrdata {folder / 'chunks.txt'} v(ref)")
+        session.wait()
+    finally:
+        session.close()
+    return loop.read_run(folder / "chunks.txt", ["v(ref)"])
+
+
+def test_chunked_reference_in_ngspice(whole, tmp_path):
+    edges, highs = pulses(23)
+    data = session_run(whole, tmp_path, edges, highs, 5)
+    rises = whole.loop.measure.crossings(data["time"], data["v(ref)"], 0.9, "rise")
+    assert rises == pytest.approx([edge + whole.loop.EDGE / 2 for edge in edges], abs=1e-12)
+
+
+def test_refused_alter_stops_the_run(whole, tmp_path):
+    edges, highs = pulses(300, period=2e-9)
+    with pytest.raises(whole.loop.SimulationError):
+        session_run(whole, tmp_path, edges, highs, 300)
