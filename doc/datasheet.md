@@ -229,6 +229,23 @@ the corner, and the whole-transistor run of twelve fb periods started 0.3 ns lat
 ![lock transient, PI mode](plots/lock_transient_pi.png)
 ![lock transient, fallback mode](plots/lock_transient_fallback.png)
 
+## Crossings of the ranges
+
+The block benches also ran once at four crossings of the ranges, outside CI (`make crossings`,
+block benches on 139323b, schematic, interpolator extracted, `runs/crossings.md`): ss at 1.71 V
+and −40 °C, ff at 1.71 V and 125 °C, and tt with resistors and capacitors both high and both
+low. The `vco` and `pi` benches meet every row there. The misses are listed at the end of this
+page. The `div12` bench itself stopped at ff, 1.71 V and 125 °C, where its landing delay found a
+false operating point, and with that stage started discharged it meets both rows there
+(`runs/crossing_attempts.md`).
+
+## Whole-transistor settling
+
+`make whole-settling` settles the loop at tt with every analog block on transistors beside the
+settling run from the same start. Its first run, in fallback mode, gave no whole-transistor
+figures, because ngspice refused the long reference it was given (`runs/whole_transistor_settling.md`).
+The settling run beside it read lock at 144 ns, a 180.7 ps tail and −4895.7 ppm.
+
 ## Layout
 
 Only the interpolator is drawn (`layout/pi.tcl`). In the CI run of 5021c31 the cell covers
