@@ -33,7 +33,8 @@ The clean-clone CI run of 06014eb (`.ci/run` with an empty HOME, 5695 s) ended S
 `orange_sweep.toml`, with 47 of 50 rows met and only rows of `signoff/pending` failing, and
 SIGNOFF PASS for `pi.toml`. Its logic rows read 20 cases and 0 failures, 0.444 ns of setup
 slack, 0.151 ns of hold slack and no router violation, and its model_agreement read 10.0, 5.6
-and 18.3 % at tt, ss_hot and ff_cold. Its loop and block figures match the table below.
+and 18.3 % at tt, ss_hot and ff_cold. Its lock, landing, charge-tracking, relock and random-jitter figures are those of the table
+below, and its other figures were not compared with it.
 
 Every figure below comes from one `.ci/run` in a clean clone of commit 5021c31, with an empty
 HOME, except the model's rows, which come from `signoff sim` of the `model` bench at each
