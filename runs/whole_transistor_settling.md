@@ -29,7 +29,9 @@ source, and for a 1.34 µs run that list held about 1600 numbers. ngspice took f
 (480 points passed and 500 were refused in a separate check) and refused it with only
 "alter: too many args" in the log, so the run went on for 1.39 µs with the 500 MHz reference
 of the pre-run, and the log check found the message only at the end (`doc/failures.rst`).
-The script now moves the reference in chunks of 100 pulses and checks the log after each
+Its waveforms show it: ref kept the pre-run's 2 ns period until that list ran out near
+380 ns and stayed low after, vctrl was pumped to about 1.7 V and then fell to 0 V, and fb ran
+on at about 8 ns to the end. The script now moves the reference in chunks of 100 pulses and checks the log after each
 alter, and a unit test runs a chunked reference and a refused alter through ngspice
 (`tests/test_whole_settling.py`). The run was not repeated in this session, because it takes
 about 2.5 hours of one core and the CI run had to follow alone on the machine.
