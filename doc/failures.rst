@@ -765,8 +765,8 @@ Landing delay of the div12 bench stuck at fast_hot_low
   them there. With the retime flops never clocked, sign_i and sign_q, held low by charge
   alone, leaked past 0.3 V after 82 to 87 ns and past mid-rail after 147 to 150 ns.
 - Fix: an initial condition of 0 V on land_x, land_rc and the four landing capacitors. With
-  it the bench at fast_hot_low lost no edge and read 0.66 codes, in a copy of the tree
-  (`runs/crossing_attempts.md`). The bench itself is not changed yet.
+  it the bench at fast_hot_low lost no edge and read 0.66 codes, and at tt it read as in CI
+  (0 edges, 0.62 codes). The condition is in `benches/div12.py` (`runs/crossing_attempts.md`).
 
 PFD reset pulse too long at slow_cold
 -------------------------------------
