@@ -261,11 +261,11 @@ is not refreshed in standby, and a wake that times out ends in FAIL instead of a
 | 12 | REFRESH | VCO start time, then the three refinement races on the kept band; back to STANDBY with the new level, or to WAKE with the previous level when standby is cleared |
 
 An fb-clocked watchdog (`ref_watchdog`) counts fb rises that see no new ref count through a
-two-flop synchroniser. Four in a row, 48 to 56 ns after the last ref fall, set a flag that clears
+two-flop synchroniser. Four in a row, 48 to 56 ns after the last ref fall (`logic` bench on the model, clean-clone CI run of 06014eb), set a flag that clears
 lock at once and that the sequencer takes as a loss of lock. The flag holds until the sequencer
 leaves ACQUIRE, LOCKED or PARK, so lock stays low after ref returns until a new search has
 locked. With m_hold set, the held m is limited by a ceiling from the sequencer that is 0 until
-lock and rises by one every 64 updates, so m reaches 15 16.0 µs after lock.
+lock and rises by one every 64 updates, so m reaches 15 16.0 µs after lock (`logic` bench on the model, same run).
 
 The `logic` bench closes the logic's loops around the model in Icarus. Its twenty cases are cold
 starts on the tt, ss_hot and ff_cold VCO tables (measured from the schematic by the `model`
