@@ -3,11 +3,16 @@
 Figures of the real-number model, with parameters measured from the schematic at each corner
 by `python/orange_sweep/model_params.py`.
 
-| Corner | cold_lock_us | relock_us | spread_ppm pi / fallback | profile_khz | bw_mhz | pm_deg | peaking_db | rj_ps (estimate) | psd_advantage_db | Run |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 11.34 | 1.856 | 4899 / 4912 | 32.552 | 1.950 | 65.8 | 1.39 | 0.368 | 7.39 | `signoff sim ... model --corner tt`, 974 CPU-s |
-| ss_hot | 11.41 | 2.40 | 4901 / 4915 | 32.552 | 1.552 | 67.8 | 1.27 | 0.395 | 6.59 | `signoff sim ... model --corner ss_hot`, 924 CPU-s |
-| ff_cold | 11.36 | 1.40 | 4898 / 4911 | 32.552 | 2.320 | 62.1 | 1.94 | 0.333 | 7.06 | model runner and noise budget on a parameter folder measured by hand with signoff's ff_cold header |
+| Corner | cold_lock_us | relock_us | spread_ppm pi / fallback | profile_khz pi / fallback | bw_mhz | pm_deg | peaking_db | rj_ps (estimate) | psd_advantage_db | model_agreement_% | CPU-s |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 11.271 | 1.433 | 4900.7 / 4914.1 | 32.552 / 32.552 | 1.775 | 65.4 | 1.49 | 0.474 | 7.09 | 10.0 | 1030 |
+| ss_hot | 11.271 | 1.737 | 4902.4 / 4915.6 | 32.561 / 32.552 | 1.727 | 67.5 | 1.18 | 0.466 | 6.53 | 5.6 | 897 |
+| ff_cold | 11.271 | 1.225 | 4899.2 / 4913.0 | 32.552 / 32.552 | 2.478 | 61.5 | 2.00 | 0.464 | 7.31 | 18.3 | 994 |
+
+The figures are the `model` bench of the clean-clone CI run of 06014eb (values.csv of that
+run), with parameters measured from the schematic, and the interpolator extracted, at each
+corner. The loop gain of the noise budget comes from the pump's delivered charge within 50 ps
+of zero. Random jitter is an estimate from simulated sensitivities and device noise.
 
 ## Relock attempts
 
