@@ -889,8 +889,12 @@ def model_comparison(data: dict, t_loop_start: float, t_stop: float, vdd: float,
                                              vdd, work / "model", usage=usage,
                                              measurements=model_params.STEP_RESPONSE, given=given)
     times, errors = pfd_errors(data, t_loop_start, t_stop, vdd)
+    # The settling run starts at F_TARGET on the vco bench's curve. The model's staircase table
+    # reads 1 to 4 MHz lower, so the model starts where its own table gives F_TARGET, because
+    # at the settling run's vctrl it would see a frequency step on top of the phase step.
+    vctrl_start = model_run.lock_vctrl(model_run.check_folder(params)["vco"], figures["band"], F_TARGET)
     model_times, model_errors = model_run.step_response(params, work / "model", mode, float(errors[0]),
-                                                         figures["vctrl_lock"], figures["band"],
+                                                         vctrl_start, figures["band"],
                                                          float(times[-1] - times[0]))
     model_times = np.asarray(model_times)
     model_errors = np.asarray(model_errors)
@@ -899,6 +903,7 @@ def model_comparison(data: dict, t_loop_start: float, t_stop: float, vdd: float,
     expected = np.interp(offset[inside], model_times - model_times[0], model_errors)
     gap = np.max(np.abs(errors[inside] - expected))
     figures = {"model_error_pct": f"{100 * gap / abs(errors[0]):.1f}",
+               "model_vctrl_start_v": f"{vctrl_start:.4f}",
                "model_params_cpu_s": f"{sum(usage.values()):.0f}"}
     figures.update({f"model_params_cpu_s_{name}": f"{seconds:.0f}" for name, seconds in usage.items()})
     return figures

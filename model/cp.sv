@@ -1,4 +1,4 @@
-// Charge pump: up and down currents from the measured sweep, leakage, window comparators.
+// Charge pump: measured currents and delivered charge law, leakage, window comparators.
 `timescale 1s/1fs
 
 module cp_model (
@@ -20,11 +20,17 @@ module cp_model (
   localparam real V_STEP  = 0.05;
   localparam real V_LOW   = 0.5;    // window comparator thresholds
   localparam real V_HIGH  = 1.2;
+  localparam int  CHARGE_POINTS = 64;
 
   real  up_table [0:POINTS-1];
   real  down_table [0:POINTS-1];
   real  leak_a;
   real  vdd_v;
+  real  reset_s;
+  real  v_curve;                    // vctrl at which the charge curve was taken
+  real  error_table [0:CHARGE_POINTS-1];
+  real  charge_table [0:CHARGE_POINTS-1];
+  int   charge_points;
   logic ready = 1'b0;
 
   // TABLE
@@ -57,8 +63,36 @@ module cp_model (
     for (int k = 0; k < POINTS; k++)
       if (seen[k] != 1)
         $fatal(1, "cp_model: %s: %.2f V given %0d times", file, V_FIRST + k * V_STEP, seen[k]);
+    read_charge_curve();
     ready = 1'b1;
   end
+
+  // Charge per event against phase error at trim 01, fb later than ref positive.
+  task automatic read_charge_curve();
+    string file, line, extra;
+    int    fd, fields;
+    real   error, charge;
+
+    reset_s       = parameters.value("pfd_reset_s");
+    v_curve       = parameters.value("vctrl_lock_v");
+    file          = parameters.table_file("charge_curve");
+    fd            = parameters.open(file);
+    charge_points = 0;
+    while ($fgets(line, fd)) begin
+      line   = parameters.strip(line);
+      fields = $sscanf(line, "%f %f %s", error, charge, extra);
+      if (fields <= 0) continue;
+      if (fields != 2 || charge_points >= CHARGE_POINTS
+          || (charge_points > 0 && error <= error_table[charge_points-1]))
+        $fatal(1, "cp_model: %s: bad line '%s'", file, line);
+      error_table[charge_points]  = error;
+      charge_table[charge_points] = charge;
+      charge_points++;
+    end
+    $fclose(fd);
+    if (charge_points < 5 || error_table[0] >= 0.0 || error_table[charge_points-1] <= 0.0)
+      $fatal(1, "cp_model: %s: %0d points do not span zero", file, charge_points);
+  endtask
 
   // CURRENT LAWS
   // Above the sweep the up current falls linearly to zero at VDD, and below it the
@@ -108,8 +142,47 @@ module cp_model (
     endcase
   endfunction
 
+  function automatic real curve(input real error);
+    int k;
+    k = 0;
+    while (k < charge_points - 2 && error > error_table[k+1]) k++;
+    return charge_table[k] + (error - error_table[k]) * (charge_table[k+1] - charge_table[k])
+                             / (error_table[k+1] - error_table[k]);
+  endfunction
+
+  // CHARGE LAW
+  // An event with error e, taken at vctrl v with I the DC current of the side that leads, delivers
+  //   q(e, v) = (curve(e) - curve(0)) * I(v) / I(v_curve)
+  // The flops alone give I(v) e, so the rest is added over the reset overlap, once the second
+  // flop has set and e is known. Past the ends of the curve the rest is held at its end value.
+  // The curve's charge at zero error is left out. It sets a static phase offset, which pfd_cp
+  // reports, and not the settling of the loop.
+  real  t_up, t_dn, correction_a;
+  logic both;
+
+  assign both = up && dn;
+
+  initial correction_a = 0.0;
+  always @(posedge up) t_up = $realtime;
+  always @(posedge dn) t_dn = $realtime;
+
+  always @(posedge both) begin
+    real error, at_v, at_curve, law;
+    wait (ready);
+    error = t_dn - t_up;
+    if (error < error_table[0]) error = error_table[0];
+    if (error > error_table[charge_points-1]) error = error_table[charge_points-1];
+    at_v     = (error > 0.0) ? i_up(vctrl) : i_dn(vctrl);
+    at_curve = (error > 0.0) ? i_up(v_curve) : i_dn(v_curve);
+    law      = (curve(error) - curve(0.0)) / at_curve;   // seconds of DC current
+    correction_a = (en_bias && !hold && at_curve > 0.0)
+                   ? trim(icp_trim) * at_v * (law - error) / reset_s : 0.0;
+  end
+
+  always @(negedge both) correction_a = 0.0;
+
   // PUMP
-  always @(up, dn, hold, en_bias, icp_trim, vctrl) begin
+  always @(up, dn, hold, en_bias, icp_trim, vctrl, correction_a) begin
     real source, sink;
     wait (ready);
     source = 0.0;
@@ -120,7 +193,7 @@ module cp_model (
     end
     assert (source >= 0.0 && sink >= 0.0)
       else $error("cp_model: negative pump current (up %g A, down %g A) at %g V", source, sink, vctrl);
-    i_pump = leakage(vctrl) + source - sink;
+    i_pump = leakage(vctrl) + source - sink + correction_a;
   end
 
   // WINDOW COMPARATORS

@@ -234,9 +234,18 @@ def test_step_response_follows_the_linear_loop(tmp_path):
     assert errors.min() == pytest.approx(expected.min(), abs=25e-12)
 
 
-def test_step_response_sees_half_the_pump(tmp_path):
-    half = copy_case(tmp_path, "half_pump")
-    (half / "pump_table.txt").write_text((IDEAL / "pump_table.txt").read_text().replace("100e-6", "50e-6"))
+def halved_curve(folder):
+    lines = []
+    for line in (IDEAL / "charge_curve.txt").read_text().splitlines():
+        fields = line.split()
+        lines.append(line if line.startswith("#") else f"{fields[0]} {0.5 * float(fields[1]):.5e}")
+    (folder / "charge_curve.txt").write_text("\n".join(lines) + "\n")
+
+
+def test_step_response_sees_half_the_delivered_charge(tmp_path):
+    # The DC table stays at 100 uA, so only the charge law can slow the loop.
+    half = copy_case(tmp_path, "half_charge")
+    halved_curve(half)
     band, vctrl = lock_point()
     runs = {}
     for name, folder in (("full", IDEAL), ("half", half)):
@@ -246,7 +255,7 @@ def test_step_response_sees_half_the_pump(tmp_path):
     _, half_errors = runs["half"]
     assert full[0] == pytest.approx(1e-9, abs=5e-12)
 
-    # fb late: the pump must pull fb earlier, and half the current does it half as fast.
+    # fb late: the pump must pull fb earlier, and half the charge does it half as fast.
     # The first period is left out, because its codes have not moved yet.
     first_full = full[2] - full[8]
     first_half = half_errors[2] - half_errors[8]
@@ -257,6 +266,36 @@ def test_step_response_sees_half_the_pump(tmp_path):
     count = min(full.size, half_errors.size)
     assert times[count - 1] > 1.5e-6
     assert np.max(np.abs(full[:count] - half_errors[:count])) > 0.2 * 1e-9
+
+
+def test_step_response_takes_only_the_shape_of_the_pump_table(tmp_path):
+    # The charge comes from the curve, and the DC table only scales it with vctrl, so a table
+    # halved at every level leaves the response as it was, but for the few ps by which the
+    # halved table moves its charge into the reset overlap.
+    half = copy_case(tmp_path, "half_pump")
+    (half / "pump_table.txt").write_text((IDEAL / "pump_table.txt").read_text().replace("100e-6", "50e-6"))
+    band, vctrl = lock_point()
+    runs = [model_run.step_response(folder, tmp_path / name, "pi", 1e-9, vctrl, band, 0.5e-6)
+            for name, folder in (("full", IDEAL), ("half", half))]
+    (times, full), (half_times, half_errors) = runs
+    assert times.size == half_times.size > 60
+    assert full[2] - full[8] > 100e-12
+    assert np.max(np.abs(full - half_errors)) < 5e-12
+
+
+@pytest.mark.parametrize("old, new", [("2.0000e-11 2.00000e-15", "2.0000e-11 2.00000e-15 7"),
+                                      ("2.0000e-11 2.00000e-15", "2.0000e-11 x"),
+                                      ("5.0000e-11 5.00000e-15", "1.0000e-11 5.00000e-15")])
+def test_simulator_rejects_a_garbled_charge_curve(tmp_path, old, new):
+    folder = copy_case(tmp_path)
+    text = (folder / "charge_curve.txt").read_text()
+    assert old in text
+    (folder / "charge_curve.txt").write_text(text.replace(old, new, 1))
+    band, vctrl = lock_point()
+    vvp = model_run.compile_bench("loop_bench", tmp_path)
+    with pytest.raises(model_run.ModelError):
+        model_run.run_bench(vvp, model_run._loop_arguments(folder.resolve(), "pi", "held", band, vctrl,
+                                                            1e-9, 100e-9), tmp_path, "garbled")
 
 
 def test_step_response_does_not_depend_on_the_start_time(tmp_path):
