@@ -641,6 +641,21 @@ Model pump on the measured charge curve
   replaced by the DC current, 22.6 % with the curve). The model's pump on the delivered law
   stays open (`model_charge_law` in `signoff/pending`).
 
+Model step response started off its own lock frequency
+------------------------------------------------------
+
+- Seen: with the model's pump on the measured charge curve, the model read 13.0 %, 9.5 % and
+  22.6 % against the `loop_pi` settling runs at tt, ss_hot and ff_cold. The settling run led the
+  model from the first reference period, by 184 ps at 184 ns at ff_cold.
+- Cause: the model started at the settling run's vctrl_lock, where the stand-in's tuning curve
+  gives F_TARGET. The model's VCO table is a staircase that reads low, by 2.8, 1.2 and 4.2 MHz
+  in the lock band at tt, ss_hot and ff_cold, so the model also saw a frequency step. The curve
+  itself is the loop's law. Its deck, driven through the settling run's own first 30 errors,
+  followed the settling run's vctrl within 1.5 mV (`runs/model_charge_law.md`).
+- Fix: the loop bench starts the model where its own table gives F_TARGET in the same band.
+  Rerun on the saved settling runs of the clean-clone CI run of 06014eb, the model with its
+  pump on the curve reads 3.0 %, 4.8 % and 9.3 %.
+
 Lock held through a lost reference
 ----------------------------------
 
