@@ -157,34 +157,43 @@ module cp_model (
   // flop has set and e is known. Past the ends of the curve the rest is held at its end value.
   // The curve's charge at zero error is left out. It sets a static phase offset, which pfd_cp
   // reports, and not the settling of the loop.
-  real  t_up, t_dn, correction_a;
-  logic both;
-
-  assign both = up && dn;
-
-  initial correction_a = 0.0;
-  always @(posedge up) t_up = $realtime;
-  always @(posedge dn) t_dn = $realtime;
-
-  always @(posedge both) begin
-    real error, at_v, at_curve, law;
-    wait (ready);
-    error = t_dn - t_up;
+  function automatic real rest_of_charge(input real error, input real v);
+    real at_v, at_curve, law;
     if (error < error_table[0]) error = error_table[0];
     if (error > error_table[charge_points-1]) error = error_table[charge_points-1];
-    at_v     = (error > 0.0) ? i_up(vctrl) : i_dn(vctrl);
+    at_v     = (error > 0.0) ? i_up(v) : i_dn(v);
     at_curve = (error > 0.0) ? i_up(v_curve) : i_dn(v_curve);
-    law      = (curve(error) - curve(0.0)) / at_curve;   // seconds of DC current
-    correction_a = (en_bias && !hold && at_curve > 0.0)
-                   ? trim(icp_trim) * at_v * (law - error) / reset_s : 0.0;
-  end
-
-  always @(negedge both) correction_a = 0.0;
+    if (at_curve <= 0.0) return 0.0;
+    law = (curve(error) - curve(0.0)) / at_curve;   // seconds of DC current
+    return at_v * (law - error);
+  endfunction
 
   // PUMP
-  always @(up, dn, hold, en_bias, icp_trim, vctrl, correction_a) begin
+  // Edges and the overlap are tracked here rather than in blocks of their own, so that the
+  // rest of the charge changes i_pump in the same update as the flops and the filter sees no
+  // extra events.
+  real  t_up, t_dn, correction_a;
+  logic up_seen, dn_seen, both_seen;
+
+  initial begin
+    correction_a = 0.0;
+    up_seen      = 1'b0;
+    dn_seen      = 1'b0;
+    both_seen    = 1'b0;
+  end
+
+  always @(up, dn, hold, en_bias, icp_trim, vctrl) begin
     real source, sink;
     wait (ready);
+    if (up && !up_seen) t_up = $realtime;
+    if (dn && !dn_seen) t_dn = $realtime;
+    if (up && dn && !both_seen)
+      correction_a = trim(icp_trim) * rest_of_charge(t_dn - t_up, vctrl) / reset_s;
+    if (!(up && dn)) correction_a = 0.0;
+    up_seen   = up;
+    dn_seen   = dn;
+    both_seen = up && dn;
+
     source = 0.0;
     sink   = 0.0;
     if (en_bias && !hold) begin
@@ -193,7 +202,7 @@ module cp_model (
     end
     assert (source >= 0.0 && sink >= 0.0)
       else $error("cp_model: negative pump current (up %g A, down %g A) at %g V", source, sink, vctrl);
-    i_pump = leakage(vctrl) + source - sink + correction_a;
+    i_pump = leakage(vctrl) + source - sink + ((en_bias && !hold) ? correction_a : 0.0);
   end
 
   // WINDOW COMPARATORS
