@@ -651,7 +651,8 @@ Model step response started off its own lock frequency
   gives F_TARGET. The model's VCO table is a staircase that reads low, by 2.8, 1.2 and 4.2 MHz
   in the lock band at tt, ss_hot and ff_cold, so the model also saw a frequency step. The curve
   itself is the loop's law. Its deck, driven through the settling run's own first 30 errors,
-  followed the settling run's vctrl within 1.5 mV (`runs/model_charge_law.md`).
+  followed the settling run's vctrl within 1.5 mV from the eighth event on
+  (`runs/model_charge_law.md`).
 - Fix: the loop bench starts the model where its own table gives F_TARGET in the same band.
   Rerun on the saved settling runs of the clean-clone CI run of 06014eb, the model with its
   pump on the curve reads 3.0 %, 4.8 % and 9.3 %.

@@ -242,23 +242,26 @@ def halved_curve(folder):
     (folder / "charge_curve.txt").write_text("\n".join(lines) + "\n")
 
 
-def test_step_response_sees_half_the_delivered_charge(tmp_path):
-    # The DC table stays at 100 uA, so only the charge law can slow the loop.
+@pytest.mark.parametrize("initial", [1e-9, -1e-9])
+def test_step_response_sees_half_the_delivered_charge(tmp_path, initial):
+    # The DC table stays at 100 uA, so only the charge law can slow the loop, with fb late
+    # (up leads) or early (down leads).
     half = copy_case(tmp_path, "half_charge")
     halved_curve(half)
     band, vctrl = lock_point()
     runs = {}
     for name, folder in (("full", IDEAL), ("half", half)):
-        runs[name] = model_run.step_response(folder, tmp_path / name, "pi", 1e-9, vctrl, band, 1.6e-6)
+        runs[name] = model_run.step_response(folder, tmp_path / name, "pi", initial, vctrl, band, 1.6e-6)
 
     times, full = runs["full"]
     _, half_errors = runs["half"]
-    assert full[0] == pytest.approx(1e-9, abs=5e-12)
+    assert full[0] == pytest.approx(initial, abs=5e-12)
 
-    # fb late: the pump must pull fb earlier, and half the charge does it half as fast.
+    # The pump pulls the error towards zero, and half the charge does it half as fast.
     # The first period is left out, because its codes have not moved yet.
-    first_full = full[2] - full[8]
-    first_half = half_errors[2] - half_errors[8]
+    sign = np.sign(initial)
+    first_full = sign * (full[2] - full[8])
+    first_half = sign * (half_errors[2] - half_errors[8])
     assert first_full > 0 and first_half > 0
     assert first_full / first_half == pytest.approx(2.0, rel=0.15)
 
