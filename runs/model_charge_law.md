@@ -24,6 +24,11 @@ on the curve) while vctrl rises from 1.01 to 1.28 V.
 | 22 | -17.6 | 1.1459 | 1.1455 | 3.70 |
 | 29 | -134.1 | 1.0830 | 1.0829 | -11.91 |
 
+The same replay at tt starts 2.8 mV high and stays within 3.0 mV of the settling run's vctrl,
+and there its charge matches the charge read from the settling run's filter voltages with the
+drawn C1 and C2 within 1 %. At ff_cold, with the corner's lower capacitors, the drawn values
+read 7 to 14 % more than the deck.
+
 The curve therefore does not under-state the first cycles. The `pump_charge_ratio` that the loop
 bench prints (1.341 at ff_cold) reads the charge from the drawn C1 and C2 and sets it against the
 nominal 100 µA, so it is not the pump's delivered charge over its DC current.
@@ -69,3 +74,32 @@ attempts 2 and 3, so the start is what moved the figures. At ff_cold the settlin
 leads the model by up to 90 ps between 100 and 300 ns, and its tail sits about 30 ps below the
 model's. The tail offset is the curve's charge at zero error (about 4 fC at ff_cold), which the
 model leaves out.
+
+## Model bench on the charge law
+
+`signoff sim signoff/orange_sweep.toml model -j 1` at each corner, with the pump on the charge
+law (model on parameters measured from the schematic). The loop equations of the noise budget
+already took their gain from the curve, so loop_bw, phase_margin and peaking are unchanged.
+
+| Row | tt | ss_hot | ff_cold | CI run of 06014eb, tt / ss_hot / ff_cold |
+|---|---|---|---|---|
+| cold_start (µs) | 11.271 | 11.271 | 11.271 | 11.271 at each |
+| relock (µs) | 1.393 | 1.681 | 1.201 | 1.433 / 1.737 / 1.225 |
+| spread_pi (ppm) | 4899.5 | 4901.3 | 4897.8 | 4900.7 / 4902.4 / 4899.2 |
+| spread_fallback (ppm) | 4914.1 | 4915.4 | 4912.8 | 4914.1 / 4915.6 / 4913.0 |
+| profile_pi, profile_fallback (kHz) | 32.552 | 32.552 | 32.552 | 32.552 to 32.561 |
+| loop_bw (MHz) | 1.7747 | 1.7265 | 2.4775 | the same |
+| phase_margin (°) | 65.443 | 67.505 | 61.543 | the same |
+| peaking (dB, stretch) | 1.488 | 1.183 | 1.999 | the same, unmet |
+| random_jitter (ps) | 0.474 | 0.466 | 0.464 | the same |
+| psd_advantage (dB) | 7.21 | 6.61 | 7.59 | 7.09 / 6.53 / 7.31 |
+| dj_pi, dj_fallback (ps) | 20.3, 50.5 | 26.9, 53.1 | 16.0, 50.1 | 22.2, 50.1 / 29.6, 52.5 / 18.0, 49.7 |
+| cpu_s | 910 | 816 | 1206 | 1030 / 897 / 994 |
+
+The ff_cold bench read 1206 CPU-s against 994 in the CI run. CPU-seconds move with the load of
+the shared machine, and every ngspice part of that bench but the 7 CPU-s divider latency read 13 to
+50 % above the CI run (interpolator table 288 against 252, VCO start 164 against 128, charge curve 247 against 218),
+though none of its decks changed. The model runs alone, timed back to back on the ff_cold
+parameters, took 73.7 CPU-s with the DC pump and 77.4 with the charge law. A first version of
+the law, which gave its rest of charge as a separate update of the pump current, took 83.7 and
+gave the same figures. The ff_cold CPU figure against 994 is not met as measured here.
