@@ -645,8 +645,9 @@ Model step response started off its own lock frequency
 ------------------------------------------------------
 
 - Seen: with the model's pump on the measured charge curve, the model read 13.0 %, 9.5 % and
-  22.6 % against the `loop_pi` settling runs at tt, ss_hot and ff_cold. The settling run led the
-  model from the first reference period, by 184 ps at 184 ns at ff_cold.
+  22.6 % against the saved `loop_pi` settling runs of the clean-clone CI run of 06014eb at tt,
+  ss_hot and ff_cold. The settling run led the model from the first reference period, by 228 ps
+  at 184 ns at ff_cold (184 ps with the DC sweep in the pump).
 - Cause: the model started at the settling run's vctrl_lock, where the stand-in's tuning curve
   gives F_TARGET. The model's VCO table is a staircase that reads low, by 2.8, 1.2 and 4.2 MHz
   in the lock band at tt, ss_hot and ff_cold, so the model also saw a frequency step. The curve
@@ -654,8 +655,8 @@ Model step response started off its own lock frequency
   followed the settling run's vctrl within 1.5 mV from the eighth event on
   (`runs/model_charge_law.md`).
 - Fix: the loop bench starts the model where its own table gives F_TARGET in the same band.
-  Rerun on the saved settling runs of the clean-clone CI run of 06014eb, the model with its
-  pump on the curve reads 3.0 %, 4.8 % and 9.3 %.
+  Rerun on the same settling runs, the model with its pump on the curve reads 3.0 %, 4.8 % and
+  9.3 %. The loop bench's own `loop_pi` runs have not been repeated with it.
 
 Lock held through a lost reference
 ----------------------------------
