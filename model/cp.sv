@@ -1,4 +1,4 @@
-// Charge pump: up and down currents from the measured sweep, leakage, window comparators.
+// Charge pump: measured currents and delivered charge law, leakage, window comparators.
 `timescale 1s/1fs
 
 module cp_model (
@@ -20,11 +20,17 @@ module cp_model (
   localparam real V_STEP  = 0.05;
   localparam real V_LOW   = 0.5;    // window comparator thresholds
   localparam real V_HIGH  = 1.2;
+  localparam int  CHARGE_POINTS = 64;
 
   real  up_table [0:POINTS-1];
   real  down_table [0:POINTS-1];
   real  leak_a;
   real  vdd_v;
+  real  reset_s;
+  real  v_curve;                    // vctrl at which the charge curve was taken
+  real  error_table [0:CHARGE_POINTS-1];
+  real  charge_table [0:CHARGE_POINTS-1];
+  int   charge_points;
   logic ready = 1'b0;
 
   // TABLE
@@ -57,8 +63,36 @@ module cp_model (
     for (int k = 0; k < POINTS; k++)
       if (seen[k] != 1)
         $fatal(1, "cp_model: %s: %.2f V given %0d times", file, V_FIRST + k * V_STEP, seen[k]);
+    read_charge_curve();
     ready = 1'b1;
   end
+
+  // Charge per event against phase error at trim 01, fb later than ref positive.
+  task automatic read_charge_curve();
+    string file, line, extra;
+    int    fd, fields;
+    real   error, charge;
+
+    reset_s       = parameters.value("pfd_reset_s");
+    v_curve       = parameters.value("vctrl_lock_v");
+    file          = parameters.table_file("charge_curve");
+    fd            = parameters.open(file);
+    charge_points = 0;
+    while ($fgets(line, fd)) begin
+      line   = parameters.strip(line);
+      fields = $sscanf(line, "%f %f %s", error, charge, extra);
+      if (fields <= 0) continue;
+      if (fields != 2 || charge_points >= CHARGE_POINTS
+          || (charge_points > 0 && error <= error_table[charge_points-1]))
+        $fatal(1, "cp_model: %s: bad line '%s'", file, line);
+      error_table[charge_points]  = error;
+      charge_table[charge_points] = charge;
+      charge_points++;
+    end
+    $fclose(fd);
+    if (charge_points < 5 || error_table[0] >= 0.0 || error_table[charge_points-1] <= 0.0)
+      $fatal(1, "cp_model: %s: %0d points do not span zero", file, charge_points);
+  endtask
 
   // CURRENT LAWS
   // Above the sweep the up current falls linearly to zero at VDD, and below it the
@@ -108,10 +142,58 @@ module cp_model (
     endcase
   endfunction
 
+  function automatic real curve(input real error);
+    int k;
+    k = 0;
+    while (k < charge_points - 2 && error > error_table[k+1]) k++;
+    return charge_table[k] + (error - error_table[k]) * (charge_table[k+1] - charge_table[k])
+                             / (error_table[k+1] - error_table[k]);
+  endfunction
+
+  // CHARGE LAW
+  // An event with error e, taken at vctrl v with I the DC current of the side that leads, delivers
+  //   q(e, v) = (curve(e) - curve(0)) * I(v) / I(v_curve)
+  // The flops alone give I(v) e, so the rest is added over the reset overlap, once the second
+  // flop has set and e is known. Past the ends of the curve the rest is held at its end value.
+  // The curve's charge at zero error is left out. It sets a static phase offset, which pfd_cp
+  // reports, and not the settling of the loop.
+  function automatic real rest_of_charge(input real error, input real v);
+    real at_v, at_curve, law;
+    if (error < error_table[0]) error = error_table[0];
+    if (error > error_table[charge_points-1]) error = error_table[charge_points-1];
+    at_v     = (error > 0.0) ? i_up(v) : i_dn(v);
+    at_curve = (error > 0.0) ? i_up(v_curve) : i_dn(v_curve);
+    if (at_curve <= 0.0) return 0.0;
+    law = (curve(error) - curve(0.0)) / at_curve;   // seconds of DC current
+    return at_v * (law - error);
+  endfunction
+
   // PUMP
+  // Edges and the overlap are tracked here rather than in blocks of their own, so that the
+  // rest of the charge changes i_pump in the same update as the flops and the filter sees no
+  // extra events.
+  real  t_up, t_dn, correction_a;
+  logic up_seen, dn_seen, both_seen;
+
+  initial begin
+    correction_a = 0.0;
+    up_seen      = 1'b0;
+    dn_seen      = 1'b0;
+    both_seen    = 1'b0;
+  end
+
   always @(up, dn, hold, en_bias, icp_trim, vctrl) begin
     real source, sink;
     wait (ready);
+    if (up && !up_seen) t_up = $realtime;
+    if (dn && !dn_seen) t_dn = $realtime;
+    if (up && dn && !both_seen)
+      correction_a = trim(icp_trim) * rest_of_charge(t_dn - t_up, vctrl) / reset_s;
+    if (!(up && dn)) correction_a = 0.0;
+    up_seen   = up;
+    dn_seen   = dn;
+    both_seen = up && dn;
+
     source = 0.0;
     sink   = 0.0;
     if (en_bias && !hold) begin
@@ -120,7 +202,7 @@ module cp_model (
     end
     assert (source >= 0.0 && sink >= 0.0)
       else $error("cp_model: negative pump current (up %g A, down %g A) at %g V", source, sink, vctrl);
-    i_pump = leakage(vctrl) + source - sink;
+    i_pump = leakage(vctrl) + source - sink + ((en_bias && !hold) ? correction_a : 0.0);
   end
 
   // WINDOW COMPARATORS
