@@ -14,6 +14,20 @@ run), with parameters measured from the schematic, and the interpolator extracte
 corner. The loop gain of the noise budget comes from the pump's delivered charge within 50 ps
 of zero. Random jitter is an estimate from simulated sensitivities and device noise.
 
+Since then the model's pump delivers the measured charge curve, and the loop bench's comparison
+starts the model where its own VCO table gives 3 GHz (`runs/model_charge_law.md`). The
+`model` bench on 665d536 (`signoff sim`, one corner at a time, on a loaded machine) read:
+
+| Corner | relock_us | spread_ppm pi / fallback | psd_advantage_db | dj_pi_ps / dj_fallback_ps | model_agreement_% | CPU-s |
+|---|---|---|---|---|---|---|
+| tt | 1.393 | 4899.5 / 4914.1 | 7.21 | 20.3 / 50.5 | 3.0 | 910 |
+| ss_hot | 1.681 | 4901.3 / 4915.4 | 6.61 | 26.9 / 53.1 | 4.8 | 816 |
+| ff_cold | 1.201 | 4897.8 / 4912.8 | 7.59 | 16.0 / 50.1 | 9.3 | 1206 |
+
+Cold start, profile rate, bandwidth, phase margin, peaking and random jitter did not move. The
+agreement figures come from the model run again on the saved settling runs of the CI run of
+06014eb, because the loop benches were not run on 665d536.
+
 ## Relock attempts
 
 Limit 2 µs, the worst of eight VCO restart phases with the lock point just above a ladder tap
