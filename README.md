@@ -79,7 +79,7 @@ settling run costs about two CPU-hours per microsecond:
 | loop_correction_pi, loop_correction_fallback | 1, 1 | 1, 1 | 1, 1 | 1 | transistor runs, schematic, interpolator extracted (C1 rises 10.9 to 29.4 mV, error 318 to 330 ps down to 59 to 233 ps) |
 | power (mW) | 25.4 | 23.4 | 28.8 | ≤ 50 at tt | `loop_pi` transistor run, schematic, interpolator extracted |
 | standin_pi (ps) | 29.5 | 9.2 | 43.6 | ≤ 100 | `loop_pi`, stand-in against the transistor run, schematic, interpolator extracted |
-| model_agreement (%) | 10.1 | 5.7 | 18.3 | ≤ 20 | `loop_pi` settling run against the model, both (the model run again on the CI run's saved settling runs after its start was put on an update edge) |
+| model_agreement (%) | 3.0 | 4.8 | 9.3 | ≤ 20 | `loop_pi` settling run against the model, both (the model with its pump on the charge curve, started at its own 3 GHz point, run again on the saved settling runs of the CI run of 06014eb; `runs/model_charge_law.md`) |
 | cold_start (µs) | 11.27 | 11.27 | 11.27 | ≤ 20 | `model`, model |
 | relock (µs) | 1.43 | 1.74 | 1.22 | ≤ 2 | `model`, model, worst of eight restart phases |
 | spread_pi, spread_fallback (ppm) | 4901, 4914 | 4902, 4916 | 4899, 4913 | 4700 to 5000 | `model`, model |
