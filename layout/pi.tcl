@@ -386,11 +386,11 @@ set width [expr {$xr + 3.8}]
 
 # PASSIVES
 # Beside the array, on both sides of the spine: the resistors lie along it, turned, with both
-# ends dropping into its tracks, and the capacitors stand beyond them.
+# ends dropping into its tracks, and the capacitors stand beyond them. The loads come first,
+# then the coupling capacitors two deep, then the vbias filter.
 set xp [expr {$xr + 5.0}]
 proc spineedge {dir} {expr {$dir > 0 ? $::spine1 : $::spine0}}
 proc res {name device l x dir a b} {
-    global devs
     set pads [dict create res_xhigh_po_0p35 3.0 res_high_po_0p35 4.0 res_high_po_2p85 2.07]
     set p [dict get $pads $device]
     set y [expr {[spineedge $dir] + $dir * 1.9}]
@@ -399,48 +399,51 @@ proc res {name device l x dir a b} {
     pin G $b [expr {$x + $p}] metal1 "" $y
 }
 
-# A capacitor's top plate comes down on metal4 to a via3 between it and the resistors, and
-# on metal3 into the spine. A VSS bottom plate drops on metal3 from its far edge; an input
-# plate carries its port label there.
+# A capacitor's top plate comes down on metal4 from its near left corner to a via3 between it
+# and the resistors, and on metal3 into the spine. A capacitor of the second tier is set 2 um
+# further left than the one in front of it, so that its metal4 passes outside that one. A VSS
+# bottom plate drops on metal3 from its right edge; an input plate carries its port label there.
 set ports {}
-proc cap {name side x dir top bottom} {
+proc cap {name side x dir gap top bottom} {
     global ports
     set via [expr {[spineedge $dir] + $dir * 4.3}]
+    set near [expr {$via + $dir * $gap}]
     set xc [expr {$x + $side / 2.0 + 0.93}]
-    set yc [expr {$via + $dir * (1.6 + $side / 2.0 + 0.2)}]
-    set xt [expr {$xc - 0.73}]
+    set yc [expr {$near + $dir * ($side / 2.0 + 0.2)}]
+    set xt [expr {$x + 0.8}]
     place $name sky130_fd_pr__cap_mim_m3_1 "w $side l $side" $xc $yc
-    paintrect metal4 [expr {$xt - 0.3}] [expr {$via - $dir * 0.3}] [expr {$xt + 0.3}] [expr {$yc - $dir * ($side / 2.0 - 0.6)}]
+    paintrect metal4 [expr {$xt - 0.3}] [expr {$via - $dir * 0.3}] [expr {$xt + 0.3}] [expr {$near + $dir * 0.8}]
     via3 $xt $via
     paintrect metal3 [expr {$xt - 0.2}] [expr {$via - 0.2}] [expr {$xt + 0.2}] [expr {$via + 0.2}]
     pin G $top $xt metal3 "" $via
     set xb [expr {$xc + $side / 2.0 + 0.4}]
-    set plate [expr {$yc - $dir * ($side / 2.0 + 0.1)}]
     if {$bottom eq "VSS"} {
-        pin G VSS $xb metal3 "" $plate
+        pin G VSS $xb metal3 "" [expr {$near + $dir * 0.1}]
     } else {
-        lappend ports [list $bottom $xb [expr {$yc - $dir * ($side / 2.0 - 0.6)}]]
+        lappend ports [list $bottom $xb [expr {$near + $dir * 0.8}]]
     }
-    return [expr {$x + $side + 1.86 + 1.5}]
 }
 
-# The lower side sits 1 um right of the upper one, so that stubs that cross the spine
-# from opposite sides never share an x.
-res RBIP res_xhigh_po_0p35 4 [expr {$xp + 4.3}] 1 gate_ip vbias
-res RBIN res_xhigh_po_0p35 4 [expr {$xp + 13.5}] 1 gate_in vbias
-res RLP res_high_po_2p85 2.14 [expr {$xp + 22.5}] 1 outp VDD
-res RVB res_high_po_0p35 6 [expr {$xp + 31.5}] 1 vbias VDD
-res RBQP res_xhigh_po_0p35 4 [expr {$xp + 5.3}] -1 gate_qp vbias
-res RBQN res_xhigh_po_0p35 4 [expr {$xp + 14.5}] -1 gate_qn vbias
-res RLN res_high_po_2p85 2.14 [expr {$xp + 23.5}] -1 outn VDD
+# The lower side sits right of the upper one, so that stubs that cross the spine from
+# opposite sides never share an x.
+res RLP res_high_po_2p85 2.14 [expr {$xp + 3.4}] 1 outp VDD
+res RLN res_high_po_2p85 2.14 [expr {$xp + 4.4}] -1 outn VDD
+cap CLP 5.45 $xp 1 1.6 outp VSS
+cap CLN 5.45 [expr {$xp + 1.0}] -1 1.6 outn VSS
 
-set x [cap CCIP 15 $xp 1 gate_ip ip]
-set x [cap CCIN 15 $x 1 gate_in in]
-set x [cap CLP 5.65 $x 1 outp VSS]
-set x [cap CCQP 15 [expr {$xp + 1.0}] -1 gate_qp qp]
-set x [cap CCQN 15 $x -1 gate_qn qn]
-set x [cap CLN 5.4 $x -1 outn VSS]
-set x [cap CVB 10 $x -1 vbias VSS]
+set xcaps [expr {$xp + 11.6}]
+res RBIP res_xhigh_po_0p35 4 [expr {$xcaps + 4.3}] 1 gate_ip vbias
+res RBQP res_xhigh_po_0p35 4 [expr {$xcaps + 13.5}] 1 gate_qp vbias
+res RBIN res_xhigh_po_0p35 4 [expr {$xcaps + 5.3}] -1 gate_in vbias
+res RBQN res_xhigh_po_0p35 4 [expr {$xcaps + 14.5}] -1 gate_qn vbias
+cap CCIP 15 $xcaps 1 1.6 gate_ip ip
+cap CCQP 15 [expr {$xcaps - 2.0}] 1 18.5 gate_qp qp
+cap CCIN 15 [expr {$xcaps + 1.0}] -1 1.6 gate_in in
+cap CCQN 15 [expr {$xcaps - 1.0}] -1 18.5 gate_qn qn
+
+set xv [expr {$xcaps + 19.4}]
+res RVB res_high_po_0p35 6 [expr {$xv + 5.3}] 1 vbias VDD
+cap CVB 10 [expr {$xv + 1.0}] -1 1.6 vbias VSS
 
 # TRACKS
 # Each net gets one metal2 segment a row, from its leftmost to its rightmost pin or vertical.
