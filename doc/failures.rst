@@ -833,3 +833,36 @@ Whole-transistor run on a refused reference
   edge, and the log is checked after every alter. A unit test runs a chunked reference and a
   refused alter through ngspice. The loop benches' runs fit in one chunk and are unchanged.
 
+
+Gate stubs of the two halves met in the spine
+---------------------------------------------
+
+- Seen: the first two-row drawing of `pi` failed LVS with gate_ip joined to gate_qp and gate_in
+  joined to gate_qn, each net with 32 gates and the two bias resistors merged into one
+  (`signoff run signoff/pi.toml --only drc,lvs`).
+- Cause: both halves had their slices at the same x. Gate stubs rise into the spine from below
+  and fall into it from above, so a bottom stub to a Q gate track and a top stub to an I gate
+  track at the same x overlapped on metal1 over the rows between their tracks. The drain drops
+  on metal3 had the same hazard between the output tracks.
+- Fix: the top half sits 0.8 µm right of the bottom half, which keeps gate stubs 0.8 µm apart
+  and drain drops at least 0.76 µm apart. The spine's shields are tied to VSS at its two ends
+  only, because a VSS vertical at a slice boundary would now cross a drop.
+
+NOR inner node on the output row
+--------------------------------
+
+- Seen: the same LVS run found each NOR's output joined to its series pfet node.
+- Cause: the track table put the series node and the output on one row of the PD channel, and
+  the two spans touch at the middle column.
+- Fix: the series nodes have a row of their own.
+
+Output drops coupled to each other
+----------------------------------
+
+- Seen: `signoff extract signoff/pi.toml` of the two-row cell reads 16.7 fF between outp and
+  outn, against 7.1 fF for the single row.
+- Cause: every pair drain reaches the spine on a metal3 drop, and the drops of outp and outn
+  run side by side 1.56 and 2.44 µm apart over 5 to 8 µm. Each branch's two drains belong to
+  opposite outputs, so half the neighbouring drops are of the other net.
+- Fix: none in the drawing yet. The loads count the coupling twice, as a differential swing
+  sees it, so both are 5.45 µm and each output keeps the differential load of the single row.

@@ -43,7 +43,7 @@ proc via {kind x y net} {
 }
 
 # GENERATED DEVICES
-# One generator call per size; later copies of the same size are placed from its cell.
+# One generator call per size; later copies of that size are placed from its cell.
 set cells [dict create]
 proc place {name device params ox oy {turn 0}} {
     global cells
@@ -243,7 +243,7 @@ proc nor {prefix x a b out} {
     mos MN${prefix}B nfet 0.5 0.15 [c NROW] $xb $out $b VSS
 }
 
-# Substrate and well ties: one stub a slice from each tap strip to its rail.
+# TIES
 proc tap {x} {
     pin [c A] VSS $x metal1 [c PAIR] 0.65
     pin [c A] VSS $x metal1 [c SW] -0.65
@@ -252,7 +252,6 @@ proc tap {x} {
 }
 
 # DELAY CAPACITORS
-# Top plate (the slow node) and bottom plate (VSS) drop into the PD channel on metal3.
 set caps {}
 proc mim {name side x net} {
     global caps
@@ -363,7 +362,7 @@ foreach half {b t} {
         pin [c B] VSS $x metal1 [c TAIL] -0.65
     }
 
-    # VSS at every slice boundary ties the rails of the half.
+    # SLICE BOUNDARY RAILS
     for {set i 0} {$i <= 4} {incr i} {
         vertical VSS [expr {$x0 + $slice * $i}] [list [c PD] [c T] [c B] [c A]]
     }
@@ -445,8 +444,7 @@ set xv [expr {$xcaps + 19.4}]
 res RVB res_high_po_0p35 6 [expr {$xv + 5.3}] 1 vbias VDD
 cap CVB 10 [expr {$xv + 1.0}] -1 1.6 vbias VSS
 
-# TRACKS
-# Each net gets one metal2 segment a row, from its leftmost to its rightmost pin or vertical.
+# TRACK SPANS
 proc rowat {channel net y} {
     foreach row [rowsof $channel $net] {
         if {abs([trackrow $channel $row] - $y) < 1e-6} {return $row}
@@ -608,7 +606,6 @@ foreach {name channel} {
 # The startup cell is dropped first, because writeall cannot save a cell with no name.
 select top cell
 lassign [box values] left bottom right top
-puts "rows: $ref"
 puts "pi: [format %.2f [expr {($right - $left) / 200.0}]] x [format %.2f [expr {($top - $bottom) / 200.0}]] um"
 catch {cellname delete (UNNAMED)}
 writeall force
