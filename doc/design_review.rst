@@ -272,40 +272,43 @@ VCO and its noise budget, the logic around the model, and CI's own schedule. Cha
        ref.
      - serious
      - An fb-clocked watchdog that clears lock.
-     - Not built yet (``lost_reference`` in ``signoff/pending``).
+     - The ``lost_reference`` case of the ``logic`` bench.
    * - 28
      - With m_hold set m is already 15 at lock, so the whole spread starts at once.
      - moderate
      - m ramps to M_HOLD at the profile's rate from lock.
-     - Not built yet (``m_ramp_at_lock`` in ``signoff/pending``).
+     - The ``m_ramp``, ``mode_spread``, ``standby_return`` and ``m_hold_write`` cases of
+       the ``logic`` bench.
    * - 29
      - lock, en, hold and rst_pfd pulse for less than a ref period on the standby path.
      - moderate
      - No state change pulses those lines for less than a ref period.
-     - Not built yet (``standby_glitches`` in ``signoff/pending``).
+     - The ``standby_early`` and ``standby_override`` cases of the ``logic`` bench.
    * - 30
      - A race after a band that does not oscillate reads slow, and REFINE ending at
        level 0 fails only on band 31.
      - moderate
      - A silent race waits the VCO start time and runs once more.
-     - Not built yet (``silent_band`` in ``signoff/pending``).
+     - The ``silent_band`` and ``dead_vco`` cases of the ``logic`` bench.
    * - 31
      - A lock point near the window's bottom leaves no room for the spread's 0.19 V
        swing.
      - moderate
      - The search keeps the lock point that swing above the window's bottom.
-     - Not built yet (``spread_headroom`` in ``signoff/pending``).
+     - The ``wide_step`` case of the ``logic`` bench.
    * - 32
      - The interpolator's single 148 µm row puts 92 and 97 fF on outp and outn and 40 to
        52 fF on each gate and late sign line.
      - moderate
      - Two rows of slices around a central output and gate spine.
-     - Not built yet (``pi_spine`` in ``signoff/pending``).
+     - ``signoff extract`` reads 86 and 88 fF on outp and outn, 43 to 48 fF on the gate
+       lines and 49 to 63 fF on the late sign lines (README), and ``pi_inl_drawn`` in
+       ``signoff/pi.toml``.
    * - 33
      - About 240 lines of the layout script are a track packer and a spacing checker.
      - moderate
      - Tracks from a table for this cell, no spacing checker.
-     - Not built yet (``pi_spine`` in ``signoff/pending``).
+     - DRC and LVS of ``signoff/pi.toml``.
    * - 34
      - Extraction counts each MIM capacitor's plate-to-plate capacitance as wiring
        beside the kit's device.
@@ -317,12 +320,13 @@ VCO and its noise budget, the logic around the model, and CI's own schedule. Cha
        1 MHz.
      - minor
      - The datasheet gives both.
-     - Not built yet (``datasheet`` in ``signoff/pending``).
+     - The datasheet's spectrum table, from the model bench.
    * - 36
      - No jitter figure is given with spreading on.
      - moderate
      - The model reports deterministic jitter over the profile in each mode.
-     - Not built yet (``deterministic_jitter`` in ``signoff/pending``).
+     - ``dj_pi_ps``, ``dj_fallback_ps`` and their high-passed figures, printed by the
+       ``model`` bench at every corner.
    * - 37
      - ``pi_cell.sp`` drove the drawn cell from sources with no impedance.
      - minor
@@ -343,15 +347,15 @@ VCO and its noise budget, the logic around the model, and CI's own schedule. Cha
      - The words leave on the update edge, are caught on the fb fall and applied on the
        next fb rise.
      - The landing rows, and ``retime_setup_ps`` on ``div12`` for the flow's output-
-       delay constraint (the flow is not built yet, ``flow`` in ``signoff/pending``).
+       delay constraint in ``flow/orange_sweep_logic.sdc``.
    * - 40
      - An m ramp inside ``spread_path`` would leave m at 0 for the first microsecond of
        the loop runs.
      - serious
      - The sequencer drives an m ceiling into ``spread_path`` and the loop benches tie
        it at 15.
-     - Not built yet, with finding 28 (``m_ramp_at_lock`` in ``signoff/pending``). The
-       loop benches start at m = 15 as before.
+     - The ``m_ramp`` case of the ``logic`` bench, and the loop benches, which start at
+       m = 15 as before.
    * - 41
      - With 0.55 of the nominal charge at ss_hot the loop equations give 1.08 to 1.25
        MHz against the 1.4 MHz floor, and the PFD's reset pulse is 289 ps.
@@ -366,10 +370,11 @@ VCO and its noise budget, the logic around the model, and CI's own schedule. Cha
        1 to 3 ref periods.
      - moderate
      - The watchdog's flag is sticky until the sequencer leaves LOCKED.
-     - Not built yet, with finding 27 (``lost_reference`` in ``signoff/pending``).
+     - The ``lost_reference`` case of the ``logic`` bench, which counts lock's high time
+       after the reference returns.
    * - 43
      - A VCO that never starts makes every race silent, so a rule that reruns silent
        races never ends.
      - moderate
      - One re-race only, and a second silent race raises cal_fail.
-     - Not built yet, with finding 30 (``silent_band`` in ``signoff/pending``).
+     - The ``dead_vco`` case of the ``logic`` bench.

@@ -197,27 +197,43 @@ built (`pi_sign_bypass`).
 ## Interpolator layout
 
 The interpolator is drawn by `layout/pi.tcl`, a Magic script that places the kit's generated
-devices in rows and wires them in channels between the rows. Metal1 stubs leave each terminal
-on one side of its row, metal2 tracks run along the channels, and metal3 verticals join the
-channels. From the bottom:
+devices in two halves facing a central spine. The spine carries outp, outn and the four gate
+lines (ip, in, qp, qn), each between VSS shields, and the bottom half is the top half
+mirrored. Each channel's tracks come from a table in the script, and DRC and LVS report any
+short or spacing error. From the spine outward, each half holds:
 
-- The passives. The bias resistors sit under the sign chains on the left, followed by the vbias
-  capacitor and the four 15 µm coupling capacitors, with the loads (387 Ω, and capacitors of
-  5.65 and 5.4 µm that make up the output wiring to the same load) in the middle under the
-  output verticals.
-- The 64 input-pair devices and, above them, the 32 switches. Each weight has a 16 µm slice with
-  its branches in the order ip, qp, in, qn, so that I and Q alternate.
-- The tail row of 48 unit current sources, the bias diode and the vbias mirror, all the same
-  W 5 L 0.5 device at a 1.4 µm pitch. The weights are placed round-robin and mirror-symmetric
-  about the centre, so every weight, and the I and Q branches that share its tail, see the same
-  gradients. Two dummies stand at each end.
-- The decode, as a row of nfets and a row of pfets in one well with a column of gates per slice,
-  the two sign chains on the left, and the delay capacitors above.
+- The 64 input-pair devices and the switches of its four weights, in slices with their branches
+  in the order ip, qp, in, qn. Alternate slices are mirrored, so outp and outn see the same
+  neighbours. Every pair drain drops straight into the spine on metal3.
+- The tail row of the half's 24 unit current sources (W 5 L 0.5 at a 1.4 µm pitch), placed
+  mirror-symmetric about the centre of the slices with two dummies at each end. The bottom half
+  holds weights 0, 3, 4 and 7 with the bias diode, and the top half weights 1, 2, 5 and 6 with
+  the vbias mirror.
+- The decode, with a column of gates per slice, and the sign chain of its own axis (I below,
+  Q above), whose late lines cross the spine on metal3 left of the first slice.
 
-Every tail unit's drain stub runs to the same depth, so all tail wires have the same length and
-the same neighbours, and every pair drain is stretched to the outn track for the same reason.
-The outputs and the four gate lines each run between two VSS shields. A p-tap strip runs along
-every nfet row and an n-tap strip along the pfet row, each tied to its rail once a slice.
+The passives stand beside the array on both sides of the spine: the two loads first (387 Ω and
+5.45 µm capacitors each), then the four 15 µm coupling capacitors two deep with their bias
+resistors, then the vbias filter. The top half sits 0.8 µm right of the bottom half, so stubs
+that enter the spine from opposite sides never share an x, and the shields are therefore tied
+to VSS only at the two ends of the spine.
+
+`signoff extract` of the cell (capacitance only, on the spine branch's last commit) reads:
+
+| Figure | Two rows around the spine | Earlier single row |
+|---|---|---|
+| Area (µm²) | 12547 (125.5 × 100.0 µm) | 11097 |
+| outp, outn (fF) | 85.8, 88.4 | 92, 97 |
+| Gate lines, without the 20.6 fF MIM plate-to-plate each (fF) | 43.0 to 48.4 | 47 to 52 |
+| Late sign lines (fF) | 48.8 to 63.0 | 40 to 52 |
+| outp to outn (fF) | 16.7 | 7.1 |
+| All wiring (fF) | 1359, of which 82.6 between coupling capacitor plates | 1430 |
+
+The outputs couple more than in the single row, through the parallel metal3 drops of opposite
+outputs, and the late sign lines are heavier because they cross the spine on 65 µm verticals.
+Both loads are sized so the differential load of the single row is kept with the coupling
+counted twice. `signoff run signoff/pi.toml` (one corner at a time) read pi_inl_drawn 0.35, 0.20
+and 0.60 codes at tt, ss_hot and ff_cold, with DRC, LVS and pex clean.
 
 ![interpolator layout](doc/plots/pi_layout.png)
 

@@ -248,12 +248,15 @@ The settling run beside it read lock at 144 ns, a 180.7 ps tail and −4895.7 pp
 
 ## Layout
 
-Only the interpolator is drawn (`layout/pi.tcl`). In the CI run of 5021c31 the cell covers
-11097 µm² and its extraction holds 1430 fF of wiring, or 1314 fF without the 116.5 fF of
-plate-to-plate capacitance that extraction adds beside its 17 MIM devices. Its INL there
-(extracted) is 0.39, 0.28 and 0.64 codes at tt, ss_hot and ff_cold, and 0.44 to 0.64 codes over
-ten mismatch samples at tt, against 1 code. No code step is smaller than 0.61 codes, so the
-cell is monotonic. Every other block is simulated from its schematic with estimated wire loads.
+Only the interpolator is drawn (`layout/pi.tcl`), as two rows of slices facing a central spine
+that carries the outputs and the gate lines. The cell covers 12547 µm² (125.5 × 100.0 µm), and
+its extraction holds 1359 fF of wiring, 85.8 and 88.4 fF of it on outp and outn, with 16.7 fF
+between them (`signoff extract`, capacitance only). `signoff run signoff/pi.toml`, one corner
+at a time on the spine layout, read an INL of 0.35, 0.20 and 0.60 codes at tt, ss_hot and
+ff_cold (extracted), against 1 code, and no code step smaller than 0.65 codes, so the cell is
+monotonic. Four mismatch samples at tt read 0.45 to 0.53 codes, and the ten samples of the
+sign-off were not run on this layout by then. Every other block is simulated from its
+schematic with estimated wire loads.
 
 ![interpolator layout](plots/pi_layout.png)
 
