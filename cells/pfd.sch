@@ -43,7 +43,7 @@ C {lab_pin.sym} 1860 100 0 0 {name=l18 lab=rsti}
 C {lab_pin.sym} 1900 130 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 1900 100 0 0 {name=l20 lab=VSS}
 T {reset discharges x, wide for a fast nmos edge in the reset loop} 1920 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2300 100 0 0 {name=Mu4 L=0.15 W=3.4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2300 100 0 0 {name=Mu4 L=0.15 W=2.8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 70 0 0 {name=l21 lab=VDD}
 C {lab_pin.sym} 2280 100 0 0 {name=l22 lab=xu}
 C {lab_pin.sym} 2320 130 0 0 {name=l23 lab=qbu}
@@ -109,13 +109,13 @@ C {lab_pin.sym} 1440 540 0 0 {name=l62 lab=qu}
 C {lab_pin.sym} 1480 570 0 0 {name=l63 lab=VSS}
 C {lab_pin.sym} 1480 540 0 0 {name=l64 lab=VSS}
 T {nmos of the same inverter} 1500 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 540 0 0 {name=Muap L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 540 0 0 {name=Muap L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1900 510 0 0 {name=l65 lab=VDD}
 C {lab_pin.sym} 1860 540 0 0 {name=l66 lab=qu}
 C {lab_pin.sym} 1900 570 0 0 {name=l67 lab=upa}
 C {lab_pin.sym} 1900 540 0 0 {name=l68 lab=VDD}
 T {true path, first of two stages. Wide, so upa settles well inside the reset pulse and the up pulse ends at the same time however long it was high} 1920 480 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2300 540 0 0 {name=Muan L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 540 0 0 {name=Muan L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2320 510 0 0 {name=l69 lab=upa}
 C {lab_pin.sym} 2280 540 0 0 {name=l70 lab=qu}
 C {lab_pin.sym} 2320 570 0 0 {name=l71 lab=VSS}
@@ -133,13 +133,13 @@ C {lab_pin.sym} 600 760 0 0 {name=l78 lab=upa}
 C {lab_pin.sym} 640 790 0 0 {name=l79 lab=VSS}
 C {lab_pin.sym} 640 760 0 0 {name=l80 lab=VSS}
 T {nmos of the same inverter} 660 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1040 760 0 0 {name=Mutn L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 760 0 0 {name=Mutn L=0.15 W=0.7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 730 0 0 {name=l81 lab=qu}
 C {lab_pin.sym} 1020 760 0 0 {name=l82 lab=VDD}
 C {lab_pin.sym} 1060 790 0 0 {name=l83 lab=upt}
 C {lab_pin.sym} 1060 760 0 0 {name=l84 lab=VSS}
 T {always on, stands in for the first inverter of the true path and scaled with it} 1080 700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 760 0 0 {name=Mutp L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 760 0 0 {name=Mutp L=0.15 W=1.4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 730 0 0 {name=l85 lab=upt}
 C {lab_pin.sym} 1440 760 0 0 {name=l86 lab=VSS}
 C {lab_pin.sym} 1480 790 0 0 {name=l87 lab=qu}
@@ -202,7 +202,7 @@ C {lab_pin.sym} 1440 1200 0 0 {name=l124 lab=rsti}
 C {lab_pin.sym} 1480 1230 0 0 {name=l125 lab=VSS}
 C {lab_pin.sym} 1480 1200 0 0 {name=l126 lab=VSS}
 T {reset discharges x, wide for a fast nmos edge in the reset loop} 1500 1140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1880 1200 0 0 {name=Md4 L=0.15 W=3.4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1880 1200 0 0 {name=Md4 L=0.15 W=2.8 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1900 1170 0 0 {name=l127 lab=VDD}
 C {lab_pin.sym} 1860 1200 0 0 {name=l128 lab=xd}
 C {lab_pin.sym} 1900 1230 0 0 {name=l129 lab=qbd}
@@ -268,13 +268,13 @@ C {lab_pin.sym} 1020 1640 0 0 {name=l168 lab=qd}
 C {lab_pin.sym} 1060 1670 0 0 {name=l169 lab=VSS}
 C {lab_pin.sym} 1060 1640 0 0 {name=l170 lab=VSS}
 T {nmos of the same inverter} 1080 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1460 1640 0 0 {name=Mdap L=0.15 W=3 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1460 1640 0 0 {name=Mdap L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1480 1610 0 0 {name=l171 lab=VDD}
 C {lab_pin.sym} 1440 1640 0 0 {name=l172 lab=qd}
 C {lab_pin.sym} 1480 1670 0 0 {name=l173 lab=dna}
 C {lab_pin.sym} 1480 1640 0 0 {name=l174 lab=VDD}
 T {true path, first of two stages, wide as Muap} 1500 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1880 1640 0 0 {name=Mdan L=0.15 W=1.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1880 1640 0 0 {name=Mdan L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1900 1610 0 0 {name=l175 lab=dna}
 C {lab_pin.sym} 1860 1640 0 0 {name=l176 lab=qd}
 C {lab_pin.sym} 1900 1670 0 0 {name=l177 lab=VSS}
@@ -292,13 +292,13 @@ C {lab_pin.sym} 180 1860 0 0 {name=l184 lab=dna}
 C {lab_pin.sym} 220 1890 0 0 {name=l185 lab=VSS}
 C {lab_pin.sym} 220 1860 0 0 {name=l186 lab=VSS}
 T {nmos of the same inverter} 240 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 1860 0 0 {name=Mdtn L=0.15 W=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 620 1860 0 0 {name=Mdtn L=0.15 W=0.7 nf=1 mult=1 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 640 1830 0 0 {name=l187 lab=qd}
 C {lab_pin.sym} 600 1860 0 0 {name=l188 lab=VDD}
 C {lab_pin.sym} 640 1890 0 0 {name=l189 lab=dnt}
 C {lab_pin.sym} 640 1860 0 0 {name=l190 lab=VSS}
 T {always on, stands in for the first inverter of the true path and scaled with it} 660 1800 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 1860 0 0 {name=Mdtp L=0.15 W=2 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1860 0 0 {name=Mdtp L=0.15 W=1.4 nf=1 mult=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 1830 0 0 {name=l191 lab=dnt}
 C {lab_pin.sym} 1020 1860 0 0 {name=l192 lab=VSS}
 C {lab_pin.sym} 1060 1890 0 0 {name=l193 lab=qd}

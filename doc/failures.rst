@@ -571,12 +571,9 @@ Pump charge lost on long pulses
   the dummy capacitor is 1.84 pF. The vctrl and dummy switches get drivers two to three
   times wider, and the PFD's output stages twice the width to drive them. At ss_hot the pump
   now delivers 0.87 and 0.83 of its DC current for fb 1 ns late and 1 ns early (`pfd_cp`).
-- Open: within 50 ps of zero the pump delivers 1.10 to 1.13 of its DC current (`pfd_cp`,
-  schematic, all corners), mostly on the fb-late side. The up switch turns on later than the
-  down switch inside the reset pulse, and upc rises while both up switches are off at the end
-  of it, so each event carries switching charge that moves with the error. Make-before-break
-  steering and matched turn-on of the two switches are the next step
-  (`runs/pump_charge_tracking.md`).
+- Open: within 50 ps of zero the pump delivered 1.10 to 1.13 of its DC current (`pfd_cp`,
+  schematic, all corners), mostly on the fb-late side. Most of that came from the PFD and not
+  from the switches (see "PFD pulse longer the earlier it started" below).
 
 PFD reset pulse too long at ss_hot
 ----------------------------------
@@ -589,6 +586,22 @@ PFD reset pulse too long at ss_hot
 - Fix: the nmos of those stages are twice as wide and the pmos that clears each flop (Mu4,
   Md4) is narrower, so the pmos edge sets the width. `pfd_cp` reads 240, 204 and 173 ps at ss_hot,
   tt and ff_cold.
+
+PFD pulse longer the earlier it started
+---------------------------------------
+
+- Seen: near zero error the up pulse less the down pulse at the PFD outputs grew by 1.25 to
+  1.30 ps per ps of error at ss_hot, on both sides of zero (`pfd_cp` charge run, schematic).
+  At 50 ps the earlier output fell about 11 ps after the later one. Steering the pump's
+  switches make-before-break did not help, and the charge near zero stayed at 1.13 to 1.14 of
+  the DC current (`runs/pump_charge_tracking.md`, attempts 5 and 6).
+- Cause: the first inverter of each output path (Muap, Muan and Mdap, Mdan at 1.1 and 0.55 µm)
+  drove the 7.5 µm output stage, so upa and dna took some 150 ps to settle. An output that had
+  been high for longer started its fall from a settled node and ended later.
+- Fix: the first inverters are 3 and 1.5 µm and the transmission gates beside them 1 and 2 µm.
+  The heavier q nodes stretched the reset pulse to 278 ps at ss_hot, so Mu4 and Md4 went from
+  2.2 to 3.4 µm. The width difference now grows by 1.12 to 1.17 ps per ps at ss_hot, and the
+  charge near zero is 1.004 of the DC current.
 
 Steps landing in the next fb period
 -----------------------------------

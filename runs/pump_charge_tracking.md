@@ -22,6 +22,14 @@ which lay within 0.6 % at every corner.
 | 3 | cascodes at half their units, switch drivers two to three times wider, PFD output stages doubled | 1.17 | | | 0.89, 0.84 | 224 / 164 | 1.81 |
 | 4 | 3 with Mu4 and Md4 at 2.2 µm | 1.13 | | | 0.88, 0.84 | 237 / 174 | 1.81 |
 | 4, bench | the same cells, `signoff sim` pfd_cp at the three corners | 1.11 | 1.10 | 1.13 | 0.87, 0.83 | 240 / 173 (204 at tt) | 1.81 |
+| 5 | the up vctrl switch's pull-up (Mguvpa) at 10 µm, the up dummy switch's pull-down (Mgudna) at 8 µm and the down dummy switch's pull-up (Mgddpa) at 8 µm | 1.14 | | | 0.84, 0.87 | 231 / | 1.81 |
+| 6 | make-before-break by drive: turn-on edges strong and turn-off edges weak on the four switch gates (Mguvna, Mguvnb 10 µm, Mgudna 8, Mgudpa, Mgudpb 6, Mgdvna 1, Mgddpa 8, Mgddna, Mgddnb 2) | 1.13 | | | 0.84, 0.82 | 231 / | 1.81 |
+| 7 | pump as in 4, every PFD output stage and first inverter doubled, transmission gates doubled | 1.08 | | | 0.90, 0.81 | 253 / | 1.81 |
+| 8 | 7 with Mu4 and Md4 at 2.5 µm | 1.11 | | | 0.90, 0.81 | 241 / | 1.81 |
+| 9 | 8 with the up vctrl switch's nand nmos at 16 µm and the down vctrl switch's nor pmos at 24 µm | 1.12 | | | 0.91, 0.80 | 233 / | 1.81 |
+| 10 | pump as in 4, PFD first inverters at 3 / 1.5 µm (Muap, Muan, Mdap, Mdan), transmission gates at 1 / 2 µm, output stages as in 4 | 0.98 | | | 0.86, 0.81 | 278 / | 1.81 |
+| 11 | 10 with Mu4 and Md4 at 3.4 µm | 1.004 | | | 0.86, 0.81 | 246 / | 1.81 |
+| 11, bench | the same cells, `signoff sim` pfd_cp at the three corners | 1.004 | 1.037 | 1.081 | 0.86, 0.81 | 246 / 148 (195 at tt) | 1.81 |
 
 The bench run of attempt 4 is the design as committed. It meets pfd_reset_width, pump_mismatch
 (1.23, 1.81 and 1.18 % at tt, ss_hot and ff_cold) and reference_spur (-79.1, -78.3 and
