@@ -598,10 +598,12 @@ PFD pulse longer the earlier it started
 - Cause: the first inverter of each output path (Muap, Muan and Mdap, Mdan at 1.1 and 0.55 µm)
   drove the 7.5 µm output stage, so upa and dna took some 150 ps to settle. An output that had
   been high for longer started its fall from a settled node and ended later.
-- Fix: the first inverters are 3 and 1.5 µm and the transmission gates beside them 1 and 2 µm.
-  The heavier q nodes stretched the reset pulse to 278 ps at ss_hot, so Mu4 and Md4 went from
-  2.2 to 3.4 µm. The width difference now grows by 1.12 to 1.17 ps per ps at ss_hot, and the
-  charge near zero is 1.004 of the DC current.
+- Fix: the first inverters are 2 and 1 µm and the transmission gates beside them 0.7 and
+  1.4 µm. The heavier q nodes stretch the reset pulse, so Mu4 and Md4 went from 2.2 to 2.8 µm.
+  At 3 and 1.5 µm the gain near zero was 1.004 of the DC current at ss_hot, but the reset pulse
+  then needed Mu4 and Md4 at 3.4 µm and fell to 148 ps at ff_cold. The width difference now
+  grows by 1.14 to 1.20 ps per ps at ss_hot, and `pfd_cp` reads 1.050, 1.019 and 1.094 of
+  the DC current at tt, ss_hot and ff_cold, with reset pulses of 198, 245 and 161 ps.
 
 Steps landing in the next fb period
 -----------------------------------

@@ -30,10 +30,12 @@ which lay within 0.6 % at every corner.
 | 10 | pump as in 4, PFD first inverters at 3 / 1.5 µm (Muap, Muan, Mdap, Mdan), transmission gates at 1 / 2 µm, output stages as in 4 | 0.98 | | | 0.86, 0.81 | 278 / | 1.81 |
 | 11 | 10 with Mu4 and Md4 at 3.4 µm | 1.004 | | | 0.86, 0.81 | 246 / | 1.81 |
 | 11, bench | the same cells, `signoff sim` pfd_cp at the three corners | 1.004 | 1.037 | 1.081 | 0.86, 0.81 | 246 / 148 (195 at tt) | 1.81 |
+| 12 | pump as in 4, PFD first inverters at 2 / 1 µm, transmission gates at 0.7 / 1.4 µm, Mu4 and Md4 at 2.8 µm (reset width alone) | | | | | 244.5 / 160.7 | |
+| 12, bench | the same cells, `signoff sim` pfd_cp at the three corners | 1.019 | 1.050 | 1.094 | 0.86, 0.81 | 244.5 / 160.7 (198.2 at tt) | 1.81 |
 
-The bench run of attempt 4 is the design as committed. It meets pfd_reset_width, pump_mismatch
+The bench run of attempt 4 was the design as committed before attempt 5. It met pfd_reset_width, pump_mismatch
 (1.23, 1.81 and 1.18 % at tt, ss_hot and ff_cold) and reference_spur (-79.1, -78.3 and
--72.4 dBc), and misses pump_charge_tracking at ss_hot (11.3 %) and ff_cold (13.4 %), with tt at
+-72.4 dBc), and missed pump_charge_tracking at ss_hot (11.3 %) and ff_cold (13.4 %), with tt at
 the limit (10.0 %). The excess sits on the fb-late side, where the points within 50 ps read
 1.14 to 1.27 of the DC current at every corner, against 0.96 to 1.08 on the fb-early side.
 
@@ -45,3 +47,50 @@ a few fC and move with the error, which adds to the slope within 50 ps of zero. 
 drivers of attempt 3 took the excess from 1.25 to 1.17. The next step is make-before-break
 steering, so the dummy switch is on before the vctrl switch turns off, and matched turn-on
 of the up and down switches.
+
+## Attempts 5 to 12
+
+Attempts 5 to 11 ran the curve's deck by hand with the `signoff sim` header of ss_hot, the VCO
+load the bench measured there (412.6 fF) and the errors within 50 ps of zero followed by
+±1 ns. On the committed cells this shorter deck read the bench's figures exactly (1.1118 of
+the DC current, 239.6 ps), because the points near zero come first in both. Its ±1 ns
+points follow ±50 ps instead of ±500 ps, so they read up to 0.01 off the bench's. The
+pump's DC sweep does not see the PFD or the switch drivers, so mismatch did not move.
+Attempt 12 was screened for its reset width alone at ss_hot and ff_cold (244.5 and 160.7 ps)
+before its bench runs.
+
+In the ss_hot waveforms of the committed cells the two vctrl switches turn on within about
+15 ps of each other at zero error (g_upv through 0.6 V at 396 ps, g_dnv through 0.8 V at
+412 ps after ref). The down dummy switch turns off before its vctrl switch turns on, so dnc
+sags from 0.80 to 0.62 V and draws on vctrl as it recovers. At the end of the pulse the up
+vctrl switch turns off 26 ps before the down one, and upc rises to 1.09 V while both up
+switches are off. The 200 µA spike into vctrl comes after g_upv has passed its threshold, so
+we take it to be the up switch's channel charge.
+
+Make-before-break by drive strength (attempts 5 and 6) cut the dnc sag to 0.68 V and the upc
+bump to under 1.04 V but did not lower the gain near zero. It also shortened the reset pulse by 9 ps through the PFD's
+heavier outputs. We then read the PFD outputs themselves. Up less down at half supply grew
+by 1.30 ps per ps of error on the fb-late side and 1.25 on the fb-early side, because the
+earlier output ended up to 11 ps after the later one. The first inverter of each output path
+(1.1 / 0.55 µm into the 7.5 µm output stage) took some 150 ps to settle, so an output that had
+been high for longer ended later. Wider first inverters (attempt 10) took the gain to 0.98
+but loaded q, and the reset pulse grew to 278 ps. Attempt 11 brought it back with Mu4 and
+Md4 at 3.4 µm but read 148 ps at ff_cold, which we take to mean that the pmos edge no longer set the width. Attempt
+12 is the compromise that is committed.
+
+The bench run of attempt 12 is the design as committed. It meets every `pfd_cp` row at the
+three corners:
+
+| Row | tt | ss_hot | ff_cold | Limit |
+|---|---|---|---|---|
+| pump_charge_tracking (%) | 4.95 | 1.86 | 9.35 | ≤ 10 |
+| pfd_reset_width (ps) | 198.2 | 244.5 | 160.7 | 150 to 250 |
+| pump_mismatch (%) | 1.23 | 1.81 | 1.18 | ≤ 2 |
+| reference_spur (dBc) | -85.3 | -78.1 | -74.3 | ≤ -42 |
+
+The runs took 475, 408 and 539 CPU-s at tt, ss_hot and ff_cold. The margin at ff_cold is
+thin, and the width difference at the PFD outputs still grows by 1.14 to 1.20 ps per ps of
+error at ss_hot, so the pump's own conversion below 1 (0.81 to 0.92 of the DC current on long
+pulses) now carries part of the match. The up switch's turn-off spike and the dnc sag are
+still there. The switch drivers are as in attempt 4, because make-before-break by drive
+strength alone gave nothing near zero.
