@@ -17,12 +17,15 @@ width.
 |---|---|---|---|---|
 | 0 | as committed (`make crossings`, CI run of 5021c31 for tt and ff_cold) | 273.0 / 204.2 / 173.1 | 7.00 / 9.94 / 13.36 | 339 at slow_cold |
 | 1 | Mu4 and Md4 at 2.8 µm in place of 2.2 µm | 244.9 / 185.0 / 155.2 | 14.95 / 16.20 / 18.74 | 521, 493, 608 |
+| 2 | PFD first output inverters at 2 / 1 µm, their transmission gates at 0.7 / 1.4 µm, Mu4 and Md4 at 2.8 µm (committed, `runs/pump_charge_tracking.md` attempt 12) | 253.2 / 198.2 / 160.7 | 4.56 / 4.95 / 9.35 | 436, 475, 539 |
 
 Attempt 1 meets the reset row at the three corners, but `pump_charge_tracking` moves from met
 to missed at slow_cold and tt. The shorter pulse raises the charge delivered near zero error,
 as in `runs/pump_charge_tracking.md`, so it was not taken. Mismatch did not move (1.39, 1.23
 and 1.18 %), and the spur moved by less than 0.7 dB. The reset width has to be set
-together with the pump's make-before-break steering.
+together with the pump's make-before-break steering. Attempt 2 is the PFD change that
+brought the charge tracking within its limit. It takes slow_cold from 273 to 253 ps, which is
+still 3 ps over, and leaves tt and ff_cold with 48 and 11 ps of margin.
 
 ## div12 at fast_hot_low
 

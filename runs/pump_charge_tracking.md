@@ -94,3 +94,17 @@ error at ss_hot, so the pump's own conversion below 1 (0.81 to 0.92 of the DC cu
 pulses) now carries part of the match. The up switch's turn-off spike and the dnc sag are
 still there. The switch drivers are as in attempt 4, because make-before-break by drive
 strength alone gave nothing near zero.
+
+At two of the crossings (`signoff sim signoff/crossings/crossings.toml pfd_cp --samples 0`)
+the same cells read:
+
+| Row | slow_cold | fast_hot_low | Limit |
+|---|---|---|---|
+| pump_charge_tracking (%) | 4.56 (7.00 before) | 6.93 (13.28 before) | ≤ 10 |
+| pfd_reset_width (ps) | 253.2 (273.0 before) | 197.2 | 150 to 250 |
+| pump_mismatch (%) | 1.39 | 2.22 | ≤ 2 |
+| reference_spur (dBc) | -65.9 | -62.8 | ≤ -42 |
+
+They took 436 and 355 CPU-s. rc_high and rc_low were not run again, and the `model` bench
+was not run on these cells, so loop_bw, phase_margin and model_agreement are not known for
+them.
