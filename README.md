@@ -92,10 +92,10 @@ settling run costs about two CPU-hours per microsecond:
 | pi_inl, pi_monotonic (codes, 10 samples at tt) | 0.44 to 0.64, ≥ 0.66 | | | ≤ 1, ≥ 0.1 | `pi`, interpolator extracted, divider and converter schematic |
 | pi_inl_corners, pi_monotonic_corners (codes) | 0.39, 0.77 | 0.28, 0.82 | 0.64, 0.61 | ≤ 1, ≥ 0.1 | `pi`, interpolator extracted, divider and converter schematic |
 | pi_inl_drawn (codes) | 0.30 | 0.16 | 0.54 | ≤ 1 | `pi` in `signoff/pi.toml`, the extracted cell alone, driven through the divider's load |
-| reference_spur (dBc) | −79.5 | −78.3 | −73.1 | ≤ −42 | `pfd_cp`, schematic |
+| reference_spur (dBc) | −85.3 | −78.1 | −74.3 | ≤ −42 | `pfd_cp`, schematic (signoff sim on a712570) |
 | pump_mismatch (%) | 1.23 | 1.81 | 1.18 | ≤ 2 | `pfd_cp`, schematic, worst of the four trim codes |
-| pump_charge_tracking (%) | 9.9 | 11.2 | 13.4 | ≤ 10 | `pfd_cp`, schematic, charge within 50 ps of zero against the DC current (unmet at ss_hot and ff_cold) |
-| pfd_reset_width (ps) | 204 | 240 | 173 | 150 to 250 | `pfd_cp`, schematic |
+| pump_charge_tracking (%) | 4.95 | 1.86 | 9.35 | ≤ 10 | `pfd_cp`, schematic, charge within 50 ps of zero against the DC current (signoff sim on a712570) |
+| pfd_reset_width (ps) | 198.2 | 244.5 | 160.7 | 150 to 250 | `pfd_cp`, schematic (signoff sim on a712570) |
 | div12_landing (lost or extra edges) | 0 | 0 | 0 | 0 | `div12`, schematic, interpolator extracted |
 | div12_landing_codes (codes) | 0.62 | 0.54 | 1.02 | ≤ 1 | `div12`, schematic, interpolator extracted (unmet at ff_cold) |
 | logic_cases, logic_failures | 20, 0 | | | ≥ 4, 0 | `logic`, logic around the model in Icarus |
