@@ -1,15 +1,19 @@
 # KLU in the interpolator decks
 
-`.option klu` was compared with ngspice's default solver on both interpolator decks. Each pair
-of runs used the same deck, the same signoff header (models, corner, temperature, supply and
-seed) and the same extracted netlists of commit e8fe060 (interpolator drawn with the two-column
-sign drivers, divider and converter schematic). The only difference was one `.option klu` line
-after `.option method=trap`. Every printed figure and every per-code line (phase, error, step,
-I/Q lag, swing) was compared. The runs were made by hand from the decks that `signoff sim`
-writes, one ngspice process per core, on the shared 8-core machine while other benches ran
-beside them, so the CPU seconds are higher than on an idle machine.
+`.option klu` was compared with ngspice's default solver on both interpolator decks. On the
+`pi` bench (`benches/pi.sp`) the two solvers give the same figures to every printed digit at
+the three corners and on the ten mismatch samples, in about a fifth less CPU, so that deck now
+uses KLU. The cell-alone deck (`benches/pi_cell.sp`) keeps the default solver, because it has been compared at tt only.
 
-## Results
+## Corners
+
+Each pair of runs used the same deck, the same signoff header (models, corner, temperature,
+supply and seed) and the same extracted netlists of commit e8fe060 (interpolator drawn with the
+two-column sign drivers, divider and converter schematic). The only difference was one
+`.option klu` line after `.option method=trap`. Every printed figure and every per-code line
+(phase, error, step, I/Q lag, swing) was compared. The runs were made by hand from the decks
+that `signoff sim` writes, one ngspice process per core, on the shared 8-core machine while
+other benches ran beside them, so the CPU seconds are higher than on an idle machine.
 
 | Run | Figure | Default solver | KLU | Difference |
 |---|---|---|---|---|
@@ -56,12 +60,65 @@ of `signoff run signoff/pi.toml` on the same commit, which records wall time onl
 | pi, ff_cold | 737 | 545 |
 | pi_cell, tt | not recorded (705 s of wall time) | 636 |
 
-## Not compared yet
+## Mismatch samples
 
-- The ten mismatch samples of the `pi` bench (seeds 1 to 10 at tt). No sample was run with
-  either solver in this comparison.
-- The cell-alone deck `benches/pi_cell.sp` at ss_hot and ff_cold. The KLU run at ss_hot was
-  stopped unfinished when the session's time ran out.
+The samples are those of the `pi_inl` and `pi_monotonic` rows, seeds 1 to 10 at tt. The decks
+were written by `signoff sim signoff/orange_sweep.toml pi --corner tt --samples 10 -j 1` on
+5032f96 (schematic, interpolator extracted), and differ from one sample to the next only in
+the seed. Each KLU run took that deck with one `.option klu` line after `.option method=trap`
+and a `wrdata` line after the measurements, and ran by hand with signoff's `.spiceinit`, one
+ngspice process at a time on the shared machine (a load of 7 to 8 on 8 cores).
 
-`benches/pi.sp` and `benches/pi_cell.sp` therefore keep the default solver. The switch needs
-the ten samples of `pi` on both solvers, and `pi_cell` at every corner.
+The default-solver figures are the sample runs of the clean-clone CI run of 06014eb. Its decks
+and cells equal the ones above byte for byte, and no deck, cell or layout file has changed
+since that commit. To check that these logs stand for the default solver on this branch,
+sample 1 was run again here without KLU (601 CPU-s), and every printed figure and per-code line
+came out identical to the CI log.
+
+| Sample | inl_codes, default | inl_codes, KLU | step_min_codes, default | step_min_codes, KLU | iq_error_deg, default | iq_error_deg, KLU | swing_min_mvppd, default | swing_min_mvppd, KLU | KLU CPU-s |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 | 0.587873 | 0.587873 | 0.663424 | 0.663424 | -1.1531475 | -1.1531475 | 747.0266 | 747.0266 | 493 |
+| 2 | 0.6222035 | 0.6222035 | 0.68 | 0.68 | -1.9612575 | -1.9612575 | 662.26 | 662.26 | 524 |
+| 3 | 0.6353945 | 0.6353945 | 0.74384 | 0.74384 | 1.1493225 | 1.1493225 | 695.1258 | 695.1258 | 524 |
+| 4 | 0.435107 | 0.435107 | 0.72032 | 0.72032 | 0.3178125 | 0.3178125 | 715.7207 | 715.7207 | 452 |
+| 5 | 0.521763 | 0.521763 | 0.70784 | 0.70784 | -0.61664625 | -0.61664625 | 800.22 | 800.22 | 492 |
+| 6 | 0.5809355 | 0.5809355 | 0.7168 | 0.7168 | 2.773074375 | 2.773074375 | 737.4462 | 737.4462 | 473 |
+| 7 | 0.4506275 | 0.4506275 | 0.6804 | 0.6804 | -1.3257 | -1.3257 | 676.2471 | 676.2471 | 517 |
+| 8 | 0.578627 | 0.578627 | 0.75616 | 0.75616 | -0.850314375 | -0.850314375 | 753.9146 | 753.9146 | 513 |
+| 9 | 0.6052365 | 0.6052365 | 0.71536 | 0.71536 | -2.190920625 | -2.190920625 | 693.2371 | 693.2371 | 505 |
+| 10 | 0.485224 | 0.485224 | 0.76608 | 0.76608 | 2.87582625 | 2.87582625 | 728.3951 | 728.3951 | 482 |
+
+| Sample | pi_power_mw, default | pi_power_mw, KLU | div2_power_mw, default | div2_power_mw, KLU | largest per-code difference |
+|---|---|---|---|---|---|
+| 1 | 4.2778656 | 4.2778656 | 3.3969204 | 3.3969204 | 0 |
+| 2 | 3.9680514 | 3.9680514 | 3.13137 | 3.13137 | 0 |
+| 3 | 4.1428494 | 4.1428494 | 3.2459112 | 3.2459112 | 0 |
+| 4 | 4.1305536 | 4.1305536 | 3.3375078 | 3.3375078 | 0 |
+| 5 | 4.4165538 | 4.4165538 | 3.5855568 | 3.5855568 | 0 |
+| 6 | 4.1031018 | 4.1031018 | 3.421737 | 3.421737 | 0 |
+| 7 | 4.0594878 | 4.0594878 | 3.1669146 | 3.1669146 | 0 |
+| 8 | 4.216167 | 4.216167 | 3.4493634 | 3.4493634 | 0 |
+| 9 | 4.0857912 | 4.0857912 | 3.2331582 | 3.2331582 | 0 |
+| 10 | 4.0530006 | 4.0530006 | 3.4199658 | 3.4199658 | 0 |
+
+Every figure and every per-code line agrees to the digits that the deck prints, on every sample.
+The worst sample reads 0.635 codes of INL against the limit of 1 and a smallest step of
+0.663 codes against 0.1. For sample 1 the waveforms of both solvers (v(ip) − v(in),
+v(qp) − v(qn), v(outp) − v(outn) and the converter output) fall on the same 27,774 time
+points and differ by at most 42 nV, over the start-up and over the last codes alike.
+
+The KLU runs took 452 to 524 (4971 for the ten) CPU-s a sample. The one default-solver sample run here took
+601 CPU-s, against 493 CPU-s with KLU on the same sample. The CI log records wall time only,
+598 to 643 s a sample beside the other benches.
+
+## Model interpolator table
+
+`python/orange_sweep/model_params.py` builds the interpolator table of the `model` bench and of
+both loop benches from `benches/pi.sp`, with 3.5 ns codes, two cycles a code and a 13 ps step,
+so that run takes the deck's solver too. That run has not been compared on the two solvers.
+
+## Not compared
+
+- The cell-alone deck `benches/pi_cell.sp` at ss_hot and ff_cold. It also serves the `pi`
+  configuration's unit fault, which reruns it at the three corners.
+- The model's interpolator table at any corner.
