@@ -3,7 +3,8 @@
 `.option klu` was compared with ngspice's default solver on both interpolator decks. On the
 `pi` bench (`benches/pi.sp`) the two solvers give the same figures to every printed digit at
 the three corners and on the ten mismatch samples, in about a fifth less CPU, so that deck now
-uses KLU. The cell-alone deck (`benches/pi_cell.sp`) keeps the default solver, because it has been compared at tt only.
+uses KLU. The cell-alone deck (`benches/pi_cell.sp`) keeps the default solver, because it has
+been compared at tt only.
 
 ## Corners
 
@@ -107,18 +108,22 @@ The worst sample reads 0.635 codes of INL against the limit of 1 and a smallest 
 v(qp) − v(qn), v(outp) − v(outn) and the converter output) fall on the same 27,774 time
 points and differ by at most 42 nV, over the start-up and over the last codes alike.
 
-The KLU runs took 452 to 524 (4971 for the ten) CPU-s a sample. The one default-solver sample run here took
-601 CPU-s, against 493 CPU-s with KLU on the same sample. The CI log records wall time only,
+The KLU runs took 452 to 524 CPU-s a sample, 4971 CPU-s for the ten. The one default-solver
+sample run here took 601 CPU-s, against 493 CPU-s with KLU on the same sample. The CI log records wall time only,
 598 to 643 s a sample beside the other benches.
 
 ## Model interpolator table
 
 `python/orange_sweep/model_params.py` builds the interpolator table of the `model` bench and of
 both loop benches from `benches/pi.sp`, with 3.5 ns codes, two cycles a code and a 13 ps step,
-so that run takes the deck's solver too. That run has not been compared on the two solvers.
+so that run takes the deck's solver too. At tt we ran the CI run's own table deck of the `model`
+bench (06014eb) again with `.option klu` added. Every figure and per-code line matched its CI
+log (inl_codes 0.389448, step_min_codes 0.76776), and the run took 185 CPU-s, against the
+274 CPU-s that the CI's `model` bench printed for the same deck (`cpu_s_pi_table`) beside the
+other benches.
 
 ## Not compared
 
 - The cell-alone deck `benches/pi_cell.sp` at ss_hot and ff_cold. It also serves the `pi`
   configuration's unit fault, which reruns it at the three corners.
-- The model's interpolator table at any corner.
+- The model's interpolator table at ss_hot and ff_cold.
