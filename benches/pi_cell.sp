@@ -4,6 +4,8 @@
 .param t0=3n tcode=5.5n tsettle=2.8n
 .csparam t0={t0} tcode={tcode} tsettle={tsettle} fvco={fvco} vsupply={vdd}
 .option method=trap
+* KLU gave the default solver's figures within time-step noise at every corner.
+.option klu
 
 * SUPPLY
 vdd_pi vdd_pi 0 {vdd}

@@ -3,8 +3,8 @@
 `.option klu` was compared with ngspice's default solver on both interpolator decks. On the
 `pi` bench (`benches/pi.sp`) the two solvers give the same figures to every printed digit at
 the three corners and on the ten mismatch samples, in about a fifth less CPU, so that deck now
-uses KLU. The cell-alone deck (`benches/pi_cell.sp`) keeps the default solver, because it has
-been compared at tt only.
+uses KLU. The cell-alone deck (`benches/pi_cell.sp`) agrees within time-step noise at the three
+corners, and uses KLU too.
 
 ## Corners
 
@@ -112,6 +112,39 @@ The KLU runs took 452 to 524 CPU-s a sample, 4971 CPU-s for the ten. The one def
 sample run here took 601 CPU-s, against 493 CPU-s with KLU on the same sample. The CI log records wall time only,
 598 to 643 s a sample beside the other benches.
 
+## Cell-alone deck at ss_hot and ff_cold
+
+The decks are those of the `spec` runs of `signoff/pi.toml` in the clean-clone CI run of
+06014eb (interpolator extracted), each with one `.option klu` line after `.option method=trap`
+and a `wrdata` line after the measurements, run by hand as above. The default-solver figures are
+those CI logs. `benches/pi_cell.sp` and the cell's schematic and layout script are unchanged
+since that commit, and the extracted interpolator netlist that signoff wrote on this branch
+equals the CI run's.
+
+| Corner | Figure | Default solver | KLU | Difference |
+|---|---|---|---|---|
+| ss_hot | inl_codes | 0.1646765 | 0.1646665 | −1e-05 |
+| ss_hot | step_min_codes | 0.8992 | 0.8992 | 0 |
+| ss_hot | iq_error_deg | 0.623525625 | 0.623638125 | 0.00011 |
+| ss_hot | swing_min_mvppd | 675.4047 | 675.404 | −0.0007 |
+| ss_hot | pi_power_mw | 3.87269685 | 3.87268488 | −1.2e-05 |
+| ss_hot | every code (phase, error, step, iq, swing) | | | 0.00016 codes, 0.0018° |
+| ff_cold | inl_codes | 0.5413975 | 0.5413975 | 0 |
+| ff_cold | step_min_codes | 0.672 | 0.672 | 0 |
+| ff_cold | iq_error_deg | 0.61126875 | 0.611274375 | 5.6e-06 |
+| ff_cold | swing_min_mvppd | 770.1956 | 770.1956 | 0 |
+| ff_cold | pi_power_mw | 4.65202143 | 4.65202143 | 0 |
+| ff_cold | every code (phase, error, step, iq, swing) | | | 0.00018° |
+
+The differences are of the size seen at tt and far inside the limit of 1 code (`pi_inl_drawn`).
+The KLU runs took 476 CPU-s at ss_hot and 381 CPU-s at ff_cold. The CI logs record wall time
+only (about 1310 s each, beside the sign-off). The waveforms of both KLU runs start up within
+about 2 ns and hold a full output swing to the last code.
+
+This deck also serves the `pi` configuration's unit fault (`pi_unit_drains_swapped`), which
+read 2.15 to 2.34 codes of INL on the default solver in the same CI run. The fault was not
+rerun with KLU.
+
 ## Model interpolator table
 
 `python/orange_sweep/model_params.py` builds the interpolator table of the `model` bench and of
@@ -124,6 +157,5 @@ other benches.
 
 ## Not compared
 
-- The cell-alone deck `benches/pi_cell.sp` at ss_hot and ff_cold. It also serves the `pi`
-  configuration's unit fault, which reruns it at the three corners.
+- The `pi` configuration's unit fault with KLU.
 - The model's interpolator table at ss_hot and ff_cold.
