@@ -149,13 +149,19 @@ rerun with KLU.
 
 `python/orange_sweep/model_params.py` builds the interpolator table of the `model` bench and of
 both loop benches from `benches/pi.sp`, with 3.5 ns codes, two cycles a code and a 13 ps step,
-so that run takes the deck's solver too. At tt we ran the CI run's own table deck of the `model`
-bench (06014eb) again with `.option klu` added. Every figure and per-code line matched its CI
-log (inl_codes 0.389448, step_min_codes 0.76776), and the run took 185 CPU-s, against the
-274 CPU-s that the CI's `model` bench printed for the same deck (`cpu_s_pi_table`) beside the
-other benches.
+so that run takes the deck's solver too. At each corner we ran the CI run's own table deck of
+the `model` bench (06014eb) again with `.option klu` added. Every figure and per-code line
+matched its CI log.
+
+| Corner | inl_codes | step_min_codes | KLU (CPU-s) | Default solver in CI (CPU-s, `cpu_s_pi_table`) |
+|---|---|---|---|---|
+| tt | 0.389448 | 0.76776 | 185 | 274 |
+| ss_hot | 0.520439 | 0.30672 | 144 | 230 |
+| ff_cold | 0.63483525 | 0.610344 | 160 | 252 |
+
+The CI figures were taken beside the other benches of the sign-off, so part of the difference
+is load.
 
 ## Not compared
 
 - The `pi` configuration's unit fault with KLU.
-- The model's interpolator table at ss_hot and ff_cold.
