@@ -46,6 +46,25 @@ clean:
 flow:
 	flow/run.sh
 
+# IP TOP LEVEL
+# make ip-top writes the logic's gate-level SPICE from the routed netlist and runs the whole IP from reset at tt.
+SC_HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+FLOW_NETLIST := build/flow/results/sky130hd/orange_sweep_logic/base/6_final.v
+IP_TOP_LOGIC := build/ip_top/orange_sweep_logic.spice
+
+.PHONY: ip-top ip-top-netlist
+ip-top-netlist: $(IP_TOP_LOGIC)
+
+$(FLOW_NETLIST): $(RTL) flow/config.mk flow/orange_sweep_logic.sdc
+	flow/run.sh
+
+$(IP_TOP_LOGIC): $(FLOW_NETLIST) python/orange_sweep/gate_spice.py
+	PYTHONPATH=python python3 -m orange_sweep.gate_spice $< $(SC_HD)/spice/sky130_fd_sc_hd.spice \
+	  $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib $@
+
+ip-top: all $(IP_TOP_LOGIC)
+	signoff sim signoff/ip_top/ip_top.toml ip_top --corner tt -j 1
+
 # TESTS AND SIGN-OFF
 # Every configuration in signoff/ runs whole, and the worst exit status wins.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
