@@ -833,3 +833,19 @@ Whole-transistor run on a refused reference
   edge, and the log is checked after every alter. A unit test runs a chunked reference and a
   refused alter through ngspice. The loop benches' runs fit in one chunk and are unchanged.
 
+
+IP top level with the logic on transistors
+------------------------------------------
+
+- Seen: the first run of the IP top level with the routed logic on std-cell transistors grew
+  to 10 GB while ngspice read it. After 8 CPU-minutes its operating point had gone to gmin
+  stepping, where a varactor source of the VCO stopped on "out of range for cosh".
+- Cause: with the kit's combined models every transistor instance carries its own model, about
+  0.5 MB and 11 ms of set-up each (a chain of 200 dfrtp_1 cells took 3.1 GB and 65 CPU-s before
+  its operating point), and the logic holds 14925 of them against about 1040 in the analog part.
+  The operating point also has to settle every latch that no reset reaches.
+- Fix: the bench starts from every node at 0 V with `uic` and ramps the supply, so no operating
+  point is solved, and the run with the logic on transistors stops once the register port has
+  been read back. The sequencer's first step and the VCO start run with the same routed netlist
+  in Icarus behind the logic's pins of the same top level. The gate run with `uic` has not been
+  run yet (`runs/ip_top.md`).

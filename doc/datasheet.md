@@ -26,13 +26,14 @@ budget, because ngspice has no periodic noise analysis.
 
 ## Pins
 
-No top level joins the analog part and the logic yet. The analog top level
-(`spice/orange_sweep_analog.spice`) has the supply, reference and output pins, and the logic
-(`orange_sweep_logic` in `rtl/orange_sweep_logic.sv`) has the reset, the register port and the
-status outputs. The loop benches join only the logic's `spread_path` to the analog top level,
-through d_cosim.
+The IP's top level is the subcircuit `orange_sweep` in `spice/orange_sweep.spice`. It joins the
+analog top level (`orange_sweep_analog`) and the routed logic (`orange_sweep_logic`), whose
+gate-level SPICE on sky130_fd_sc_hd cells is written from the flow's final netlist by
+`make ip-top-netlist`. A bus has one pin a bit, most significant first (reg_addr3 to
+reg_addr0), and the pins follow the order of the table. The loop benches still join only the
+logic's `spread_path` to the analog top level, through d_cosim.
 
-| Pin | Direction | Function | Built in |
+| Pin | Direction | Function | Block |
 |---|---|---|---|
 | VDD | supply | 1.8 V, 1.71 to 1.89 V | analog top level |
 | VSS | supply | ground | analog top level |
