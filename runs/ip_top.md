@@ -32,7 +32,7 @@ no on-chip decoupling of the logic. The generated SPICE holds 14925 transistors.
 |---|---|---|---|---|
 | 1 | 110b1f5 and the first bench | gate run from an operating point, 40 ns | grew to 10 GB while read; after 8 CPU-minutes the operating point went to gmin stepping and stopped a varactor source on "out of range for cosh"; stopped by hand | 8 min |
 | 2 | same | 200 dfrtp_1 cells alone, operating point | 3.1 GB, 65 CPU-s, about 0.5 MB and 11 ms a transistor with the combined models | 65 s |
-| 3 | 5cdb340 | co-simulated run from 0 V with `uic` and `xtrtol` 7, 1210 ns | no figures; a SIGINT at 57 CPU-minutes did not stop the analysis, and the run was ended at 4078 CPU-s (4251 s of wall time) because the session ended; ngspice writes its data only at the end | 68 min |
+| 3 | the tree just before 5cdb340, whose figure window would have failed on the last VCO cycle (mended in 5cdb340) | co-simulated run from 0 V with `uic` and `xtrtol` 7, 1210 ns | no figures; a SIGINT at 57 CPU-minutes did not stop the analysis, and the run was ended at 4078 CPU-s (4251 s of wall time) because the session ended; ngspice writes its data only at the end | 68 min |
 
 The gate run from 0 V has not been run. The co-simulated run's 1210 ns cost more than
 68 CPU-minutes, against about 7 ns a CPU-minute for the whole loop once the VCO runs
