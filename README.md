@@ -396,6 +396,7 @@ Longer runs stay out of CI and record their results under `runs/`, failures too:
 |---|---|---|
 | `make crossings` | the `vco`, `pi`, `pfd_cp` and `div12` benches at the four crossings of the ranges in `signoff/crossings/crossings.toml`, about 2 CPU-hours | `runs/crossings.md` |
 | `make whole-settling` | the loop settled on every analog block's transistors at tt, beside the settling run from the same start, about 2.5 CPU-hours in fallback mode (`WHOLE_MODE=pi` for the interpolator) | `runs/whole_transistor_settling.md` |
+| `make ip-top` | the logic's gate-level SPICE from the routed netlist, and the IP top level from reset at tt (an 80 ns gate run and a 1210 ns co-simulated run, over an hour of one core and about 10 GB) | `runs/ip_top.md` |
 | `make standin-compare` | the phase-domain stand-in against the 3 GHz stand-in at tt | `runs/standin_comparison.md` |
 | `make datasheet-plots` | the tuning curves, lock transients, phase noise and spectra of `doc/datasheet.md`, from a CI run's `build/signoff/` folder | `doc/plots/` |
 
@@ -404,7 +405,7 @@ Longer runs stay out of CI and record their results under `runs/`, failures too:
 | Folder | Contents |
 |---|---|
 | `cells/` | leaf cells as xschem schematics |
-| `spice/` | the coil model and the analog top level `orange_sweep_analog.spice` |
+| `spice/` | the coil model, the analog top level `orange_sweep_analog.spice` and the IP top level `orange_sweep.spice` |
 | `rtl/` | the logic in SystemVerilog |
 | `layout/` | the Magic script that draws the interpolator, and the script that plots it |
 | `model/` | the real-number block models, the model top levels and the noise budget |
