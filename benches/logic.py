@@ -82,6 +82,8 @@ CASES = [
     ("standby_refresh", "standby_refresh", "tt", LATE, {"moved_table": "tt_cool"}),
     ("lost_reference", "lost_reference", "tt", ALIGNED, {}),
     ("m_ramp", "m_ramp", "tt", ALIGNED, {}),
+    ("standby_return", "standby_return", "tt", ALIGNED, {}),
+    ("m_hold_write", "m_hold_write", "tt", ALIGNED, {}),
     ("standby_early", "standby_early", "tt", ALIGNED, {}),
     ("standby_override", "standby_override", "tt", ALIGNED, {}),
     ("silent_band", "silent_band", "tt", ALIGNED, {"silent_band": 16}),

@@ -219,6 +219,31 @@ module logic_tb;
 
   always @(posedge lock) if (m_at_lock < 0) m_at_lock = dut.logic_top.spread_path.m;
 
+  task automatic clear_m_steps();
+    m_jumps   = 0;
+    t_m_step  = -1.0;
+    m_gap_min = 1.0;
+  endtask
+
+  // Waits until m reaches wanted, at most limit seconds, and checks that it got
+  // there one step at a time at the profile's rate with lock held.
+  task automatic m_ramp_to(input int wanted, input real limit, input string what);
+    real t_start;
+    int  rises, lost;
+    t_start = $realtime;
+    rises   = lock_rises;
+    lost    = losses;
+    while (dut.logic_top.spread_path.m != wanted && $realtime < t_start + limit) @(posedge dut.ref_match);
+    $display("%s_us = %.2f", what, ($realtime - t_start) * 1e6);
+    check($sformatf("%s: m reaches %0d", what, wanted), dut.logic_top.spread_path.m == wanted,
+          $sformatf("m %0d after %.2f us", dut.logic_top.spread_path.m, ($realtime - t_start) * 1e6));
+    check($sformatf("%s: one step at a time, at most one each 64 updates", what),
+          m_jumps == 0 && m_gap_min > 64 * 2 * T_REF - T_REF,
+          $sformatf("%0d jumps, %.3f us between steps", m_jumps, m_gap_min * 1e6));
+    check($sformatf("%s: lock held", what), lock === 1'b1 && lock_rises == rises && losses == lost,
+          $sformatf("lock %b, %0d losses", lock, losses - lost));
+  endtask
+
   // TRACE
   // +trace=FILE writes vctrl, lock, en, m and the state every 4 ns, for plots.
   int trace = 0;
@@ -587,15 +612,14 @@ module logic_tb;
     check("m held at 15 once the ramp from lock ends", dut.logic_top.spread_path.m == 4'd15,
           $sformatf("m %0d", dut.logic_top.spread_path.m));
 
-    // PI to fallback with m held at 15: ramp to 0, switch, back to 15
+    // PI to fallback with m held at 15: ramp to 0, switch, ramp back to 15
     t_request = $realtime;
+    clear_m_steps();
     write_register(CTRL, 8'b0000_1011);
     while (!dut.logic_top.spread_path.fallback && $realtime < t_request + 22e-6) @(posedge dut.ref_match);
     check("fallback becomes active after the ramp to m = 0", dut.logic_top.spread_path.fallback === 1'b1,
           $sformatf("m %0d", dut.logic_top.spread_path.m));
-    run_for(1e-6);
-    check("m back at the held 15 in fallback", dut.logic_top.spread_path.m == 4'd15,
-          $sformatf("m %0d", dut.logic_top.spread_path.m));
+    m_ramp_to(15, 17.5e-6, "mode_return");
     read_register(STATUS, status);
     check("STATUS shows fallback active and lock", status[2] === 1'b1 && status[0] === 1'b1,
           $sformatf("STATUS %b", status));
@@ -611,6 +635,41 @@ module logic_tb;
     previous = moves;
     run_for(1e-6);
     check("codes still once spreading stops", moves == previous, $sformatf("%0d changes", moves - previous));
+  endtask
+
+  // A standby request cleared while PARK is still ramping m down
+  task automatic case_standby_return();
+    cold_start(8'b0000_1001, 4'd6);
+    m_ramp_to(6, 8e-6, "lock_ramp");
+    clear_m_steps();
+    write_register(CTRL, 8'b0000_1101);
+    wait_state(PARK, 1e-6);
+    while (dut.logic_top.spread_path.m > 4'd3 && $realtime < t_lock + 20e-6) @(posedge dut.ref_match);
+    check("PARK ramps m down", dut.logic_top.sequencer.state == PARK && dut.logic_top.spread_path.m == 4'd3,
+          $sformatf("state %0d, m %0d", dut.logic_top.sequencer.state, dut.logic_top.spread_path.m));
+    write_register(CTRL, 8'b0000_1001);
+    wait_state(LOCKED, 1e-6);
+    check("a standby clear during PARK returns to LOCKED", dut.logic_top.sequencer.state == LOCKED, "");
+    m_ramp_to(6, 5e-6, "park_return");
+    hold_lock(2e-6, 100.0);
+    check("no pulse of two ref periods or less on lock, en, hold, rst_pfd or rst_div", short_pulses == 0,
+          $sformatf("%0d:%s", short_pulses, short_lines));
+  endtask
+
+  // M_HOLD written while locked, down and then up
+  task automatic case_m_hold_write();
+    cold_start(8'b0000_1001, 4'd4);
+    m_ramp_to(4, 6e-6, "lock_ramp");
+    clear_m_steps();
+    write_register(M_HOLD, 8'd1);
+    m_ramp_to(1, 4.5e-6, "hold_down");
+    run_for(2e-6);
+    check("m stays at the new M_HOLD", dut.logic_top.spread_path.m == 4'd1,
+          $sformatf("m %0d", dut.logic_top.spread_path.m));
+    clear_m_steps();
+    write_register(M_HOLD, 8'd7);
+    m_ramp_to(7, 7.5e-6, "hold_up");
+    hold_lock(2e-6, 100.0);
   endtask
 
   task automatic case_start_error(input bit early);
@@ -837,6 +896,10 @@ module logic_tb;
       case_lost_reference();
     else if (case_name == "m_ramp")
       case_m_ramp();
+    else if (case_name == "standby_return")
+      case_standby_return();
+    else if (case_name == "m_hold_write")
+      case_m_hold_write();
     else if (case_name == "standby_early")
       case_standby_early();
     else if (case_name == "standby_override")
