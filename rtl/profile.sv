@@ -31,6 +31,9 @@ module profile (
 
   // A stop or a mode change ramps m down at the normal rate even from a hold,
   // so the loop never sees the whole spread removed in one frequency step.
+  // A hold moves m to its level at the same rate. The dwell waits at 0 only
+  // while m sits at the level, so two steps are never closer than 64 updates.
+  // Only with the codes still does m take the level at once.
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
       m      <= 4'd0;
@@ -38,10 +41,19 @@ module profile (
       rising <= 1'b1;
       mode   <= 1'b0;
     end else if (update) begin
-      if (holding) begin
+      if (holding && !run) begin
         m      <= hold_level;
         dwell  <= 6'd0;
         rising <= 1'b1;
+      end else if (holding) begin
+        rising <= 1'b1;
+        if (m == hold_level)
+          dwell <= 6'd0;
+        else begin
+          dwell <= dwell + 6'd1;
+          if (step_due)
+            m <= m < hold_level ? m + 4'd1 : m - 4'd1;
+        end
       end else if (!run) begin
         m      <= 4'd0;
         dwell  <= 6'd0;

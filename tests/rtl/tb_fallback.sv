@@ -142,10 +142,12 @@ module tb_fallback;
           $sformatf("%0d other values", value_errors));
 
     // ENTRY FROM PI MODE
-    // PI mode runs at m = 5 before the fallback request, and the hand-over at
-    // m = 0 must start from a code that PI mode left off a quadrature phase.
+    // PI mode climbs to m = 5 and runs there before the fallback request, and
+    // the hand-over at m = 0 must start from a code that PI mode left off a
+    // quadrature phase.
     write_register(4'd1, 8'd5);
     write_register(4'd0, 8'b0000_1001);
+    wait (dut.m === 4'd5);
     repeat (100) @(posedge sel);
     write_register(4'd0, 8'b0000_1011);
     wait (dut.fallback === 1'b1);
@@ -158,6 +160,7 @@ module tb_fallback;
 
     // HELD AT m = 15
     write_register(4'd1, 8'd15);
+    wait (dut.m === 4'd15);
     @(posedge sel);
     @(posedge sel);
     #2 counting = 1'b1;

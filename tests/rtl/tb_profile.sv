@@ -39,6 +39,26 @@ module tb_profile;
     #1;
   endtask
 
+  // Runs updates until m is wanted, at most 2000, and clears ok if m moves by
+  // more than one level or two moves come closer than 64 updates.
+  task automatic ramp_to(input int wanted, output int updates, output bit ok);
+    int previous;
+    int last_move;
+    previous  = m;
+    last_move = -64;
+    updates   = 0;
+    ok        = 1'b1;
+    while (m != wanted && updates < 2000) begin
+      next_update();
+      updates++;
+      if (m != previous) begin
+        if ((m != previous + 1 && m != previous - 1) || updates - last_move < 64) ok = 1'b0;
+        last_move = updates;
+      end
+      previous = m;
+    end
+  endtask
+
   function automatic int triangle(input int update_index);
     int level;
     level = (update_index / 64) % 30;
@@ -78,13 +98,16 @@ module tb_profile;
     check("m peaks at 15", peak == 15, $sformatf("peak %0d", peak));
 
     // HOLD
-    // Hold set on the way up at m = 5 must give M_HOLD on the next update.
+    // Hold set on the way up at m = 5 climbs to M_HOLD at the profile's rate.
     while (m != 4'd5) next_update();
     @(negedge ref_clk);
     m_hold       = 1'b1;
     m_hold_value = 4'd15;
-    next_update();
-    check("hold gives m = 15 at once", m == 4'd15, $sformatf("m = %0d", m));
+    ramp_to(15, count, ramp_ok);
+    check("hold climbs to 15 one level per 64 updates", ramp_ok && m == 4'd15,
+          $sformatf("m = %0d after %0d updates", m, count));
+    check("the climb from 5 takes 10 steps of 64 updates", count > 9 * 64 && count <= 10 * 64,
+          $sformatf("%0d updates", count));
     count = 0;
     repeat (500) begin
       next_update();
@@ -114,8 +137,33 @@ module tb_profile;
           $sformatf("mode %0d, m %0d, after %0d updates", mode, m, count));
     check("hand-over takes 15 x 64 + 1 updates", count == 15 * 64 + 1,
           $sformatf("%0d updates", count));
-    next_update();
-    check("hold returns m to 15 after the change", m == 4'd15, $sformatf("m = %0d", m));
+    ramp_to(15, count, ramp_ok);
+    check("hold climbs back to 15 after the change one level per 64 updates", ramp_ok && m == 4'd15,
+          $sformatf("m = %0d after %0d updates", m, count));
+    check("the climb back takes 15 steps of 64 updates", count == 15 * 64,
+          $sformatf("%0d updates", count));
+
+    // M_HOLD WRITES
+    // A new level is reached at the same rate, down and then up.
+    @(negedge ref_clk);
+    m_hold_value = 4'd9;
+    ramp_to(9, count, ramp_ok);
+    check("a lower M_HOLD is reached one level per 64 updates", ramp_ok && m == 4'd9 && count == 6 * 64,
+          $sformatf("m = %0d after %0d updates", m, count));
+    @(negedge ref_clk);
+    m_hold_value = 4'd12;
+    ramp_to(12, count, ramp_ok);
+    check("a higher M_HOLD is reached one level per 64 updates", ramp_ok && m == 4'd12 && count == 3 * 64,
+          $sformatf("m = %0d after %0d updates", m, count));
+    count = 0;
+    repeat (300) begin
+      next_update();
+      if (m != 4'd12) count++;
+    end
+    check("m stays at the new M_HOLD", count == 0, $sformatf("%0d updates off 12", count));
+    @(negedge ref_clk);
+    m_hold_value = 4'd15;
+    ramp_to(15, count, ramp_ok);
 
     // STOP
     // Clearing spread_en ramps m down and leaves it at 0, and hold is ignored.
@@ -177,6 +225,24 @@ module tb_profile;
     end
     check("spreading starts from m = 0 when run rises", mismatches == 0,
           $sformatf("%0d mismatches", mismatches));
+
+    // HOLD WITH CODES STILL
+    // The loop benches' start: with run low a hold takes M_HOLD at once, and
+    // m stays there when run rises.
+    @(negedge ref_clk);
+    run          = 1'b0;
+    m_hold       = 1'b1;
+    m_hold_value = 4'd15;
+    next_update();
+    check("hold with run low gives M_HOLD at once", m == 4'd15, $sformatf("m = %0d", m));
+    @(negedge ref_clk);
+    run   = 1'b1;
+    count = 0;
+    repeat (200) begin
+      next_update();
+      if (m != 4'd15) count++;
+    end
+    check("m stays at M_HOLD when run rises", count == 0, $sformatf("%0d updates off 15", count));
 
     summary();
     $finish;
