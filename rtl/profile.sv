@@ -32,7 +32,8 @@ module profile (
   // A stop or a mode change ramps m down at the normal rate even from a hold,
   // so the loop never sees the whole spread removed in one frequency step.
   // A hold moves m to its level at the same rate. The dwell waits at 0 only
-  // while m sits at the level, so two steps are never closer than 64 updates.
+  // while m sits at M_HOLD, so two steps are never closer than 64 updates, and
+  // m follows a rising ceiling without falling a further dwell behind it.
   // Only with the codes still does m take the level at once.
   always_ff @(posedge ref_clk or negedge rst_n)
     if (!rst_n) begin
@@ -47,13 +48,9 @@ module profile (
         rising <= 1'b1;
       end else if (holding) begin
         rising <= 1'b1;
-        if (m == hold_level)
-          dwell <= 6'd0;
-        else begin
-          dwell <= dwell + 6'd1;
-          if (step_due)
-            m <= m < hold_level ? m + 4'd1 : m - 4'd1;
-        end
+        dwell  <= m == m_hold_value ? 6'd0 : dwell + 6'd1;
+        if (step_due && m != hold_level)
+          m <= m < hold_level ? m + 4'd1 : m - 4'd1;
       end else if (!run) begin
         m      <= 4'd0;
         dwell  <= 6'd0;
