@@ -833,3 +833,19 @@ Whole-transistor run on a refused reference
   edge, and the log is checked after every alter. A unit test runs a chunked reference and a
   refused alter through ngspice. The loop benches' runs fit in one chunk and are unchanged.
 
+
+m jumping back to M_HOLD
+------------------------
+
+- Seen: with m_hold set and M_HOLD at 15, m went from 0 to 15 in one update after a mode
+  change, and a standby cleared during PARK or an M_HOLD write while locked moved m to the new
+  level at once. The logic bench's `mode_spread`, `standby_return` and `m_hold_write` cases
+  each counted one jump of m while locked on the RTL before the fix (3 to 15 steps of m in one
+  update, so up to 467 ps of PFD error at once).
+- Cause: the profile loaded the held level directly whenever the hold was in force. Only the
+  sequencer's ceiling after lock limited it, and the ceiling stays high through a mode change,
+  PARK and a register write.
+- Fix: a hold moves m one step towards its level at each end of a 64-update dwell, up or
+  down. The dwell waits at 0 only while m sits at M_HOLD, so steps are never closer than 64
+  updates. With the codes still (run low) m takes the level at once, which keeps the loop
+  benches' start at m = 15.
