@@ -840,8 +840,8 @@ m jumping back to M_HOLD
 - Seen: with m_hold set and M_HOLD at 15, m went from 0 to 15 in one update after a mode
   change, and a standby cleared during PARK or an M_HOLD write while locked moved m to the new
   level at once. The logic bench's `mode_spread`, `standby_return` and `m_hold_write` cases
-  each counted one jump of m while locked on the RTL before the fix (3 to 15 steps of m in one
-  update, so up to 467 ps of PFD error at once).
+  each counted one jump of m while locked on the RTL before the fix (15 levels after the mode
+  change, 3 after the standby clear, 3 down and then 6 up after the writes).
 - Cause: the profile loaded the held level directly whenever the hold was in force. Only the
   sequencer's ceiling after lock limited it, and the ceiling stays high through a mode change,
   PARK and a register write.
