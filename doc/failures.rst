@@ -849,3 +849,17 @@ m jumping back to M_HOLD
   down. The dwell waits at 0 only while m sits at M_HOLD, so steps are never closer than 64
   updates. With the codes still (run low) m takes the level at once, which keeps the loop
   benches' start at m = 15.
+
+Loop released too close to an early fb edge
+-------------------------------------------
+
+- Seen: with fb 0.37 ns ahead of the aligned ref edge, the first edge pair delivered the
+  right charge only when rst_pfd fell at least 0.80 ns before that ref edge at tt
+  (`benches/port_budgets.py`, schematic). The logic flow had rst_pfd, hold and preset_en due
+  0.5 ns before the edge, and the falling-edge release left about that much at the slow corner.
+- Cause: the PFD counts an edge only about 0.4 ns after its rst input falls, because the
+  release runs through its own reset delay, and the first fb edge after a release may come
+  0.37 ns before its ref edge.
+- Fix: rst_pfd, hold and the preset switch open on the last ref rise without an fb partner, a
+  whole period before the aligned edge. The flow now checks that they fall late enough after
+  that rise for the PFD not to count it.

@@ -3,14 +3,16 @@ create_clock -name ref_clk -period 8 [get_ports ref_clk]
 create_clock -name fb -period 8 -waveform {0 5.333} [get_ports fb]
 
 # ref_clk is ref_match, whose fall ref_align delays by up to 1.16 ns more than its rise
-# (2.36 against 1.20 ns at ss_hot). The fall is given that much late source latency, so
-# the negative-edge flops of the lock detector and the sequencer see their shortest half period.
+# (0.81, 1.16 and 0.57 ns at tt, ss_hot and ff_cold). The fall is given that much late source
+# latency, plus the 0.2 ns margin that every measured figure below gets, so the negative-edge
+# flops of the lock detector see their shortest half period.
 set_clock_latency -source -fall -early 0    [get_clocks ref_clk]
-set_clock_latency -source -fall -late  1.16 [get_clocks ref_clk]
+set_clock_latency -source -fall -late  1.36 [get_clocks ref_clk]
 
-# In lock fb rises within 1 ns of ref_clk (the loop starts from 1 ns of error), so fb is
-# timed as the same clock with 1 ns of early and late source latency. Its counts are
-# sampled on the ref_clk fall, half a period from the edge they lock to.
+# fb is timed as the same clock with 1 ns of early and late source latency. In lock fb rises
+# within 0.2 ns of ref_clk, the first fb edge after a release within 0.37 ns, and the logic
+# bench's starts with a replica 0.5 ns off within 0.73 ns. Its counts are sampled on the
+# ref_clk fall, half a period from the edge they lock to.
 set_clock_latency -source -early -1.0 [get_clocks fb]
 set_clock_latency -source -late   1.0 [get_clocks fb]
 
@@ -27,22 +29,35 @@ set pi_ports [get_ports {sel word_a[*] word_b[*]}]
 set_output_delay -clock ref_clk -max [expr {8 - $words_due}] $pi_ports
 set_output_delay -clock ref_clk -min 0 $pi_ports
 
-# OTHER PORTS
-# The raw reference, which clocks the host and ref_align's release flop, leads ref_clk by
-# up to 1.20 ns. The register port therefore changes from 1 ns before the ref_clk rise until
-# that rise, and rst_div and the host's outputs are due 1.5 ns before the next one. The
-# other analog controls act on edges of ref_clk itself and are due 0.5 ns before it.
+# REGISTER PORT AND DIVIDER RELEASE
+# The host and ref_align's release latch run on the raw reference, which leads ref_clk by up to
+# 1.20 ns (ss_hot). The port may change from that lead plus margin before the ref_clk rise, and
+# reg_rdata, lock and cal_fail are due as early before the next one, with the host's own delays
+# taken as zero. rst_div must also meet the latch's set-up of up to 0.27 ns (ss_hot).
 set register_inputs [get_ports {reg_addr[*] reg_wdata[*] reg_write}]
 set_input_delay -clock ref_clk -max 0    $register_inputs
-set_input_delay -clock ref_clk -min -1.0 $register_inputs
+set_input_delay -clock ref_clk -min -1.4 $register_inputs
 
-set raw_ref_outputs [get_ports {reg_rdata[*] rst_div lock cal_fail}]
-set_output_delay -clock ref_clk -max 1.5 $raw_ref_outputs
+set raw_ref_outputs [get_ports {reg_rdata[*] lock cal_fail}]
+set_output_delay -clock ref_clk -max 1.4 $raw_ref_outputs
 set_output_delay -clock ref_clk -min 0   $raw_ref_outputs
 
-set analog_outputs [get_ports {en_bias en rst_pfd hold preset_en preset[*] band[*] icp_trim[*]}]
-set_output_delay -clock ref_clk -max 0.5 $analog_outputs
-set_output_delay -clock ref_clk -min 0   $analog_outputs
+set_output_delay -clock ref_clk -max 1.67 [get_ports rst_div]
+set_output_delay -clock ref_clk -min 0    [get_ports rst_div]
+
+# LOOP RELEASE
+# rst_pfd, hold and preset_en fall on the ref_clk rise before the first aligned edge. The PFD
+# needs rst_pfd down 0.83 ns before that edge when fb comes 0.37 ns early (ss_hot). It must not
+# count the rise that launches the release, and it still ignores that rise with rst_pfd falling
+# 0.25 ns before it (0.27 ns at ff_cold), so with the margin they may fall from 0.05 ns before it.
+set loop_outputs [get_ports {rst_pfd hold preset_en}]
+set_output_delay -clock ref_clk -max 1.03 $loop_outputs
+set_output_delay -clock ref_clk -min 0.05 $loop_outputs
+
+# Nothing samples the other analog controls on an edge, and they keep an assumed 0.5 ns.
+set static_outputs [get_ports {en_bias en preset[*] band[*] icp_trim[*]}]
+set_output_delay -clock ref_clk -max 0.5 $static_outputs
+set_output_delay -clock ref_clk -min 0   $static_outputs
 
 set_input_transition 0.15 [all_inputs]
 set_load 0.02 [all_outputs]

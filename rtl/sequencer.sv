@@ -91,7 +91,6 @@ module sequencer #(
   logic        loop_open;
   logic        loop_open_next;
   logic        div_hold_fall;
-  logic        loop_closed_fall;
   logic [4:0]  trial_band;
   logic [2:0]  trial_level;
   logic [4:0]  trial_band_next;
@@ -228,7 +227,7 @@ module sequencer #(
 
       // The aligned edge comes CLOSE_EDGE cycles after entry. The divider is
       // released LEAD_CYCLES before it, and a falling-edge copy takes off an
-      // odd half period. The pump opens on the falling edge before it.
+      // odd half period. The pump opens on the rising edge before it.
       CLOSE: begin
         if (timer == count_t'(CLOSE_EDGE - LEAD_CYCLES))
           div_hold_next = 1'b0;
@@ -434,24 +433,20 @@ module sequencer #(
         m_ceiling <= m_ceiling + 4'd1;
     end
 
-  // HALF-PERIOD RELEASES
-  // rst_pfd, hold and the preset switch open half a period before the first
-  // aligned ref edge, after the last ref edge that has no fb partner.
-  // The loop state is kept inverted so that it maps to a falling-edge flop with
-  // a reset, about 0.5 ns faster at the slow corner than a set flop behind a
-  // clock inverter, which missed the half period.
+  // HALF-PERIOD RELEASE
   always_ff @(negedge ref_clk or negedge rst_n)
-    if (!rst_n) begin
-      div_hold_fall    <= 1'b1;
-      loop_closed_fall <= 1'b0;
-    end else begin
-      div_hold_fall    <= div_hold;
-      loop_closed_fall <= !loop_open;
-    end
+    if (!rst_n) div_hold_fall <= 1'b1;
+    else        div_hold_fall <= div_hold;
 
-  assign rst_div   = DIV12_LEAD_HALVES % 2 == 1 ? div_hold_fall : div_hold;
-  assign rst_pfd   = !loop_closed_fall;
-  assign hold      = !loop_closed_fall;
-  assign preset_en = !loop_closed_fall;
+  assign rst_div = DIV12_LEAD_HALVES % 2 == 1 ? div_hold_fall : div_hold;
+
+  // LOOP RELEASE
+  // rst_pfd, hold and the preset switch open on the last ref rise that has no
+  // fb partner, a whole period before the first aligned edge. The PFD needs
+  // about 0.8 ns between rst falling and an fb edge 0.37 ns early, which a
+  // release on the falling edge could not give at the slow corner.
+  assign rst_pfd   = loop_open;
+  assign hold      = loop_open;
+  assign preset_en = loop_open;
 
 endmodule

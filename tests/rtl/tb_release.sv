@@ -83,7 +83,7 @@ module tb_release;
     repeat (300) @(posedge ref_clk);
 
     // The divider leads the aligned edge by the lead, and the pump always
-    // opens on the falling edge before it.
+    // opens on the rising edge before it.
     wrong  = 0;
     detail = "";
     for (int lead = 0; lead < 4; lead++)
@@ -97,13 +97,13 @@ module tb_release;
 
     wrong = 0;
     for (int lead = 0; lead < 4; lead++)
-      if (aligned_edge[lead] - pump_release[lead] != 4.0) begin
+      if (aligned_edge[lead] - pump_release[lead] != 8.0) begin
         if (wrong == 0)
           detail = $sformatf("lead %0d: pump released %.1f ns before the aligned edge", lead,
                              aligned_edge[lead] - pump_release[lead]);
         wrong++;
       end
-    check("rst_pfd released half a period before the aligned edge", wrong == 0, detail);
+    check("rst_pfd released a whole period before the aligned edge", wrong == 0, detail);
 
     summary();
     $finish;

@@ -254,8 +254,8 @@ module tb_sequencer;
     check("CLOSE releases the divider on the aligned ref edge",
           rst_div === 1'b0 && $realtime - rst_div_fall > 0.05 && $realtime - rst_div_fall < 0.15,
           $sformatf("released %.2f ns before the edge", $realtime - rst_div_fall - 0.1));
-    check("rst_pfd and hold released half a period before the first pair",
-          rst_pfd === 1'b0 && hold === 1'b0 && preset_en === 1'b0 && rst_div_fall - rst_pfd_fall == 4.0,
+    check("rst_pfd and hold released a whole period before the first pair",
+          rst_pfd === 1'b0 && hold === 1'b0 && preset_en === 1'b0 && rst_div_fall - rst_pfd_fall == 8.0,
           $sformatf("rst_pfd %b hold %b preset_en %b, %.2f ns before the divider", rst_pfd, hold,
                     preset_en, rst_div_fall - rst_pfd_fall));
     check("band and level held through CLOSE", band === 5'(b) && preset === 3'(level),
