@@ -442,9 +442,9 @@ module sequencer #(
 
   // LOOP RELEASE
   // rst_pfd, hold and the preset switch open on the last ref rise that has no
-  // fb partner, a whole period before the first aligned edge. The PFD needs
-  // about 0.8 ns between rst falling and an fb edge 0.37 ns early, which a
-  // release on the falling edge could not give at the slow corner.
+  // fb partner, a whole period before the first aligned edge. The PFD counts an
+  // edge only about 0.4 ns after rst falls, and fb may come 0.37 ns ahead of the
+  // aligned edge, so the half period after a falling-edge release was too tight.
   assign rst_pfd   = loop_open;
   assign hold      = loop_open;
   assign preset_en = loop_open;

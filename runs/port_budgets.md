@@ -47,9 +47,10 @@ and ff_cold they were bisected over 2 to −1 ns in seven steps (23 ps).
 | earliest rst_pfd fall before the unpaired rise | not measured | 0.254 | 0.267 |
 | charge of the first pair, released early (fC) | −31.55 | −25.30 | −37.61 |
 
-The rst_div set-up at ss_hot is not monotonic in the lead. A first bisection at ss_hot on a
-coarser grid stalled at 0.212 ns, counted that as too late and read 0.271 ns, and the second
-passed at 0.125 and 0.149 ns but missed at 0.102 ns. We take the longer figure.
+The rst_div set-up at ss_hot is not monotonic in the lead. A first run at ss_hot, on the tt
+grid, stalled at 0.212 ns, counted that as too late and read 0.271 ns, and the second passed
+at 0.125 and 0.149 ns but missed at 0.102 ns. We take the longer figure. The first run stopped
+when preset_en still passed at −0.2 ns, which is why the later corners use the wider range.
 
 The PFD sets the loop's budget. It counts an edge only about 0.4 ns after rst falls, so with fb
 0.37 ns early rst_pfd must fall about 0.8 ns before the aligned rise at every corner. The pump's
