@@ -914,3 +914,33 @@ IP top level with the logic on transistors
   been read back. The sequencer's first step and the VCO start run with the same routed netlist
   in Icarus behind the logic's pins of the same top level. The gate run with `uic` has not been
   run yet (`runs/ip_top.md`).
+
+m jumping back to M_HOLD
+------------------------
+
+- Seen: with m_hold set and M_HOLD at 15, m went from 0 to 15 in one update after a mode
+  change, and a standby cleared during PARK or an M_HOLD write while locked moved m to the new
+  level at once. The logic bench's `mode_spread`, `standby_return` and `m_hold_write` cases
+  each counted one jump of m while locked on the RTL before the fix (15 levels after the mode
+  change, 3 after the standby clear, 3 down and then 6 up after the writes).
+- Cause: the profile loaded the held level directly whenever the hold was in force. Only the
+  sequencer's ceiling after lock limited it, and the ceiling stays high through a mode change,
+  PARK and a register write.
+- Fix: a hold moves m one step towards its level at each end of a 64-update dwell, up or
+  down. The dwell waits at 0 only while m sits at M_HOLD, so steps are never closer than 64
+  updates. With the codes still (run low) m takes the level at once, which keeps the loop
+  benches' start at m = 15.
+
+Loop released too close to an early fb edge
+-------------------------------------------
+
+- Seen: with fb 0.37 ns ahead of the aligned ref edge, the first edge pair delivered the
+  right charge only when rst_pfd fell at least 0.80 ns before that ref edge at tt
+  (`benches/port_budgets.py`, schematic). The logic flow had rst_pfd, hold and preset_en due
+  0.5 ns before the edge, and the falling-edge release left about that much at the slow corner.
+- Cause: the PFD counts an edge only about 0.4 ns after its rst input falls, because the
+  release runs through its own reset delay, and the first fb edge after a release may come
+  0.37 ns before its ref edge.
+- Fix: rst_pfd, hold and the preset switch open on the last ref rise without an fb partner, a
+  whole period before the aligned edge. The flow now checks that they fall late enough after
+  that rise for the PFD not to count it.
