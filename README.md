@@ -267,7 +267,7 @@ is not refreshed in standby, and a wake that times out ends in FAIL instead of a
 | 1, 2 | BIAS, START | 1 µs of bias, then 0.3 µs of VCO start |
 | 3 | SEARCH | five races of ÷12 against 128 ref cycles, MSB first; a race that counts no fb edge runs again once after the VCO start time, and a second silent race ends in FAIL |
 | 4 | REFINE | three races for the lowest preset level still fast; a band still fast at level 0 gives way to the next band, which is refined again (FAIL at band 31); the park races end in STANDBY, or in CLOSE when standby has been cleared |
-| 5 | CLOSE | ÷12 released on a ref edge, PFD and pump released before the first aligned pair |
+| 5 | CLOSE | ÷12 released on a ref edge, PFD, pump and preset switch released on the ref rise before the first aligned pair |
 | 6 | ACQUIRE | 128 equal counts with vctrl inside 0.5 to 1.2 V (to PARK with lock low when standby is already requested), a lost reference or a 10 µs timeout, either of which starts a full search |
 | 7 | LOCKED | a slip of one count, vctrl leaving its window, a lost reference, or a standby request |
 | 8 | PARK | m ramped to 0 and the three refinement races run again; with the override, the pump is held for one cycle, then STANDBY |
@@ -281,17 +281,22 @@ two-flop synchroniser. Four in a row, 48 to 56 ns after the last ref fall (`logi
 lock at once and that the sequencer takes as a loss of lock. The flag holds until the sequencer
 leaves ACQUIRE, LOCKED or PARK, so lock stays low after ref returns until a new search has
 locked. With m_hold set, the held m is limited by a ceiling from the sequencer that is 0 until
-lock and rises by one every 64 updates, so m reaches 15 16.0 µs after lock (`logic` bench on the model, same run).
+lock and rises by one every 64 updates, so m reaches 15 16.0 µs after lock (`logic` bench on the model, same run). The profile moves m
+towards M_HOLD one step each 64 updates, so m also ramps back after a mode change, after a
+standby request cleared while PARK ramps m down, and after an M_HOLD write while locked, up or
+down. Only while the codes are still does m take M_HOLD at once, which gives the loop benches
+their start at m = 15.
 
-The `logic` bench closes the logic's loops around the model in Icarus. Its twenty cases are cold
+The `logic` bench closes the logic's loops around the model in Icarus. Its twenty-two cases are cold
 starts on the tt, ss_hot and ff_cold VCO tables (measured from the schematic by the `model`
 bench's parameter step, `tests/cases/vco_table_*.txt`), a table that cannot reach 3 GHz, loss of
 lock with vctrl forced to a rail, standby and wake, a wake whose kept band no longer reaches
 3 GHz, a mode change and a spreading stop with m held, starts with fb early and late, bad
 register input, and a 1 ms standby in which the VCO table moves by one preset level, where the
 refresh must find the new level before the wake locks and a second refresh is cut short by the
-wake. Seven more cases stop the reference for 2 µs while locked, hold m at 15
-from reset, request standby before lock and clear it during the park races, request standby with
+wake. Nine more cases stop the reference for 2 µs while locked, hold m at 15
+from reset, clear a standby request while PARK ramps m down, write M_HOLD down and up while
+locked, request standby before lock and clear it during the park races, request standby with
 the band override, give a band that never oscillates and a VCO that never starts, and use a
 synthetic table whose band step is 0.6 V of vctrl.
 
