@@ -12,13 +12,13 @@ C {iopin.sym} -400 160 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -400 200 0 0 {name=p6 lab=VSS}
 T {LIMITING PREAMPLIFIER} -20 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1 L=0.15 W=8.0 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=pre_n}
+C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=mid_n}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=inp}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=tail}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
 T {switches fully on a 300 mV input, so a sine leaves as a square} 40 -50 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=MN2 L=0.15 W=8.0 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 20 170 0 0 {name=l5 lab=pre_p}
+C {lab_pin.sym} 20 170 0 0 {name=l5 lab=mid_p}
 C {lab_pin.sym} -20 200 0 0 {name=l6 lab=inn}
 C {lab_pin.sym} 20 230 0 0 {name=l7 lab=tail}
 C {lab_pin.sym} 20 200 0 0 {name=l8 lab=VSS}
@@ -29,14 +29,14 @@ C {lab_pin.sym} -20 400 0 0 {name=l10 lab=en}
 C {lab_pin.sym} 20 430 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 20 400 0 0 {name=l12 lab=VSS}
 T {gate on en, so the tail is off when en = 0, long for less spread} 40 350 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=R1 W=1.0 L=6.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 600 0 0 {name=R1 W=1.0 L=4.875 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 570 0 0 {name=l13 lab=VDD}
-C {lab_pin.sym} 0 630 0 0 {name=l14 lab=pre_p}
+C {lab_pin.sym} 0 630 0 0 {name=l14 lab=mid_p}
 C {lab_pin.sym} -20 600 0 0 {name=l15 lab=VSS}
-T {2 kohm load} 40 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=R2 W=1.0 L=6.5 model=res_high_po spiceprefix=X mult=1}
+T {1.5 kohm, so the common mode stays high enough for the second stage's tail} 40 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 800 0 0 {name=R2 W=1.0 L=4.875 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 0 770 0 0 {name=l16 lab=VDD}
-C {lab_pin.sym} 0 830 0 0 {name=l17 lab=pre_n}
+C {lab_pin.sym} 0 830 0 0 {name=l17 lab=mid_n}
 C {lab_pin.sym} -20 800 0 0 {name=l18 lab=VSS}
 T {matched to R1} 40 750 0 0 0.2 0.2 {}
 C {capa.sym} 0 1000 0 0 {name=Cwire_pre_p m=1 value=1f}
@@ -236,3 +236,38 @@ T {half of MP20 for equal edges} 2200 150 0 0 0.2 0.2 {}
 C {capa.sym} 2160 400 0 0 {name=Cwire_out m=1 value=5f}
 C {lab_pin.sym} 2160 370 0 0 {name=l145 lab=out}
 C {lab_pin.sym} 2160 430 0 0 {name=l146 lab=VSS}
+T {SECOND GAIN STAGE} 2580 -120 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 0 0 0 {name=MN10 L=0.15 W=8.0 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 -30 0 0 {name=l147 lab=pre_n}
+C {lab_pin.sym} 2580 0 0 0 {name=l148 lab=mid_p}
+C {lab_pin.sym} 2620 30 0 0 {name=l149 lab=tail2}
+C {lab_pin.sym} 2620 0 0 0 {name=l150 lab=VSS}
+T {second stage, because the first alone left a 90 mV half-cycle at a sign change too small to switch the inverters at slow_cold} 2640 -50 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 200 0 0 {name=MN11 L=0.15 W=8.0 nf=2 mult=1 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 170 0 0 {name=l151 lab=pre_p}
+C {lab_pin.sym} 2580 200 0 0 {name=l152 lab=mid_n}
+C {lab_pin.sym} 2620 230 0 0 {name=l153 lab=tail2}
+C {lab_pin.sym} 2620 200 0 0 {name=l154 lab=VSS}
+T {matched to MN10} 2640 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 400 0 0 {name=MN13 L=0.5 W=3.0 nf=2 mult=2 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 2620 370 0 0 {name=l155 lab=tail2}
+C {lab_pin.sym} 2580 400 0 0 {name=l156 lab=en}
+C {lab_pin.sym} 2620 430 0 0 {name=l157 lab=VSS}
+C {lab_pin.sym} 2620 400 0 0 {name=l158 lab=VSS}
+T {twice MN3, because its drain falls to about 0.2 V while the first stage crosses over and the current would sag} 2640 350 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2600 600 0 0 {name=R5 W=1.0 L=6.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2600 570 0 0 {name=l159 lab=VDD}
+C {lab_pin.sym} 2600 630 0 0 {name=l160 lab=pre_p}
+C {lab_pin.sym} 2580 600 0 0 {name=l161 lab=VSS}
+T {2 kohm load} 2640 550 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 2600 800 0 0 {name=R6 W=1.0 L=6.5 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 2600 770 0 0 {name=l162 lab=VDD}
+C {lab_pin.sym} 2600 830 0 0 {name=l163 lab=pre_n}
+C {lab_pin.sym} 2580 800 0 0 {name=l164 lab=VSS}
+T {matched to R5} 2640 750 0 0 0.2 0.2 {}
+C {capa.sym} 2600 1000 0 0 {name=Cwire_mid_p m=1 value=1f}
+C {lab_pin.sym} 2600 970 0 0 {name=l165 lab=mid_p}
+C {lab_pin.sym} 2600 1030 0 0 {name=l166 lab=VSS}
+C {capa.sym} 2600 1200 0 0 {name=Cwire_mid_n m=1 value=1f}
+C {lab_pin.sym} 2600 1170 0 0 {name=l167 lab=mid_n}
+C {lab_pin.sym} 2600 1230 0 0 {name=l168 lab=VSS}
