@@ -735,10 +735,13 @@ Lost edges on whole-cycle half-steps at slow_cold
   half-cycle peaks at 132 mV at rc_high and 159 mV at ss_hot, where the converter passes it.
   At slow_cold the interpolator's swing and supply current are also at their lowest (`pi`
   bench, 458 mVppd and 3.11 mW against 526 mVppd and 3.80 mW at ss_hot).
-- Fix: not made. The dip sits in the drawn interpolator's transient and the converter's
-  sensitivity, and a change to either moves the loop rows, which this run did not repeat.
-  The sign bypass (`pi_sign_bypass`) or a tail current that holds its swing in the cold are
-  the candidates.
+- Fix: `cml2cmos` has a second CML gain stage ahead of its AC-coupled inverters. The first
+  stage alone gave the runt 0.37 V differential, which did not reach the inverters' trip
+  point. The first stage's loads are 1.5 kΩ and the second stage's tail is twice as wide,
+  because with equal stages the second tail fell to about 0.2 V at the crossover and only
+  runts of one polarity passed. The bench now reads 0 edges and 0.72 codes at slow_cold
+  (`runs/crossing_attempts.md`). A PI tail that holds its swing in the cold would not have
+  been enough, since 1.4 times the recorded swing recovered one edge of four.
 
 Up pump current short at the top of the range, fast and hot at low supply
 --------------------------------------------------------------------------

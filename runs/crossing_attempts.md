@@ -49,3 +49,35 @@ signoff/crossings/crossings.toml div12 --corner fast_hot_low --samples 0 -j 1` r
 and 0.66 codes (517 CPU-s), and `signoff sim signoff/orange_sweep.toml div12 --corner tt -j 1`
 read 0 edges and 0.62 codes, with every printed figure as in the clean-clone CI run of
 5021c31 (534 CPU-s). `runs/crossings.md` still shows the first run, before the change.
+
+## div12 at slow_cold
+
+At slow_cold the interpolator leaves one half-cycle of 220 to 240 ps at a fallback half-step
+that flips a sign line, with a differential peak of only 88 to 103 mV. We first drove copies
+of `cml2cmos` with the interpolator outputs recorded in the failing bench run (an ngspice
+deck of the converter and its ÷2 load, run by hand with the corner's header, not committed).
+That replay lost exactly the edges that the bench lost, so it served to sort the candidates:
+
+- The first stage passed the runt at 0.37 V differential, and the AC-coupled inverters behind
+  it never crossed their trip point on it.
+- A 3 kΩ first-stage load or a weaker cross-coupled pair recovered no edge.
+- Scaling the recorded differential signal by 1.4, which stands for a PI tail current that
+  holds its swing in the cold, recovered one edge of four. So the bias route would need far
+  more than the 13 % by which the swing falls from ss_hot, and we left `cells/bias.sch` alone.
+- A second CML stage, a copy of the first, recovered the positive runts only. Its tail
+  dropped to about 0.2 V while the first stage crossed over, so the output that had to fall
+  swung half as far as the one that rose.
+
+The bench runs below are `signoff sim signoff/crossings/crossings.toml div12 --corner
+slow_cold --samples 0 -j 1` on the schematic with the interpolator extracted.
+
+| Attempt | Change to `cml2cmos` | Edges | Landing (codes) | 8-code steps | CPU (s) |
+|---|---|---|---|---|---|
+| 0 | as on 5032f96, one stage | 7 | 32.13 | 14 | 489 |
+| 1 | a second stage, a copy of the first | 3 | 32.02 | 16 | 514 |
+| 2 | attempt 1, first-stage loads 1.5 kΩ, second tail twice as wide | 0 | 0.72 | 16 | 510 |
+
+In attempts 0 and 1 the periods after the first lost edge drift against the bench's word
+timeline, so the later steps land at other phases than planned (landing_margin_ns 0.009 and
+0.006). With attempt 2 every half-step lands in its own period (landing_margin_ns 1.136,
+stimulus_margin_ns 3.845, count_error_max_cycles 0.045). Attempt 2 is committed.
