@@ -81,3 +81,19 @@ In attempts 0 and 1 the periods after the first lost edge drift against the benc
 timeline, so the later steps land at other phases than planned (landing_margin_ns 0.009 and
 0.006). With attempt 2 every half-step lands in its own period (landing_margin_ns 1.136,
 stimulus_margin_ns 3.845, count_error_max_cycles 0.045). Attempt 2 is committed.
+
+The same cell at the three corners of `signoff/orange_sweep.toml` (`signoff sim
+signoff/orange_sweep.toml div12 --corner CORNER -j 1`, schematic, interpolator extracted),
+against the clean-clone CI run of 5021c31 with the one-stage cell:
+
+| Corner | Edges | Landing (codes) | Before (codes) | landing_gap_cycles | landing_margin_ns | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 0 | 0.72 | 0.62 | 0.161 | 0.988 | 501 |
+| ss_hot | 0 | 0.48 | 0.54 | 0.169 | 1.146 | 516 |
+| ff_cold | 0 | 0.90 | 1.02 | 0.142 | 0.838 | 635 |
+
+At tt and ff_cold the worst periods are still the 4-code steps from code 8 to 12 and 12 to 16.
+Retime set-up and clock-to-q read as before (16 and 213 ps at tt, 43 and 281 ps at ss_hot, 5
+and 167 ps at ff_cold). A hand-run deck of the converter alone, driven at 1.5 GHz with
+125 mV per side through 387 Ω and loaded by its ÷2, draws 2.52 mW at tt against 1.37 mW for
+the one-stage cell.

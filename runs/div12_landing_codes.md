@@ -8,12 +8,18 @@ change the same bench read 0.505 cycles at ss_hot, which is 8.08 codes.
 |---|---|---|---|---|---|
 | 1 | retime words caught on the fb fall and applied on the next fb rise | 0.62 | 0.54 | 1.02 | `signoff sim` of div12, fb44e65 at ss_hot, c156b32 at tt and ff_cold |
 | 2 | keepers on catch_y, caught and q (33 devices), not taken | not run | 0.53, bench stopped | 1.02 | `signoff sim` of div12 with the keeper cell |
+| 3 | `cml2cmos` with a second gain stage (`runs/crossing_attempts.md`), retime as in attempt 1 | 0.72 | 0.48 | 0.90 | `signoff sim` of div12, abd02a9 at every corner |
 
 At ff_cold the worst periods are the two 4-code PI-mode steps from code 8 to 12 and from 12 to
 16, at +0.064 and -0.059 cycles. The 8-code fallback steps read at most 0.015 cycles there, and
 every 8-code step at ss_hot, where the interpolator is slowest, read at most 0.009. We take the
 ff_cold pair to be the interpolator's own phase error between those codes rather than a late
 landing, but this was not checked against the `pi` bench at ff_cold. The row counts both.
+
+With the two-stage converter of attempt 3 the same two steps read +0.056 and -0.053 cycles
+at ff_cold. The interpolator's swing there moves between about 440 and 620 mV from code to
+code. We take the smaller error to come from the second stage, which limits that swing before
+the inverters, but this was not checked on its own.
 
 | Corner | retime_setup_ps | retime_clock_to_q_ps | fb_fall_ps | edge_errors | cpu_s |
 |---|---|---|---|---|---|
