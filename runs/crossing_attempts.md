@@ -97,3 +97,18 @@ Retime set-up and clock-to-q read as before (16 and 213 ps at tt, 43 and 281 ps 
 and 167 ps at ff_cold). A hand-run deck of the converter alone, driven at 1.5 GHz with
 125 mV per side through 387 Ω and loaded by its ÷2, draws 2.52 mW at tt against 1.37 mW for
 the one-stage cell.
+
+`signoff sim signoff/orange_sweep.toml loop_pi --corner ss_hot -j 1` with the two-stage cell
+met every row it holds (2317 CPU-s):
+
+| Figure | Value |
+|---|---|
+| lock_ns, phase_error_ps, fout_ppm | 856, 31, -4902.1 |
+| transistor_count_error, transistor_correction | 0, 1 |
+| transistor_landing_codes | 0.41 |
+| power_mw | 24.229 |
+| model_error_pct, standin_error_ps | 5.6, 10.2 |
+| pi_law_worst_codes | 0.781 |
+
+Its own run of the interpolator deck at ss_hot, with the converter as load, read an INL of
+0.520 codes, a smallest step of 0.307 codes and 3.81 mW in the interpolator.
