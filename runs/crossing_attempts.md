@@ -112,3 +112,8 @@ met every row it holds (2317 CPU-s):
 
 Its own run of the interpolator deck at ss_hot, with the converter as load, read an INL of
 0.520 codes, a smallest step of 0.307 codes and 3.81 mW in the interpolator.
+
+`signoff sim signoff/orange_sweep.toml pi --corner tt --samples 0 -j 1` read an INL of 0.392
+codes, a smallest step of 0.763 codes, 725 mVppd of least swing and 4.15 mW in the
+interpolator, so both corner rows stay met. The `pi` bench was not rerun at ss_hot, at ff_cold
+or over its mismatch samples.
