@@ -52,3 +52,71 @@ signoff/crossings/crossings.toml div12 --corner fast_hot_low --samples 0 -j 1` r
 and 0.66 codes (517 CPU-s), and `signoff sim signoff/orange_sweep.toml div12 --corner tt -j 1`
 read 0 edges and 0.62 codes, with every printed figure as in the clean-clone CI run of
 5021c31 (534 CPU-s). `runs/crossings.md` still shows the first run, before the change.
+
+## div12 at slow_cold
+
+At slow_cold the interpolator leaves one half-cycle of 220 to 240 ps at a fallback half-step
+that flips a sign line, with a differential peak of only 88 to 103 mV. We first drove copies
+of `cml2cmos` with the interpolator outputs recorded in the failing bench run (an ngspice
+deck of the converter and its ÷2 load, run by hand with the corner's header, not committed).
+That replay lost exactly the edges that the bench lost, so it served to sort the candidates:
+
+- The first stage passed the runt at 0.37 V differential, and the AC-coupled inverters behind
+  it never crossed their trip point on it.
+- A 3 kΩ first-stage load or a weaker cross-coupled pair recovered no edge.
+- Scaling the recorded differential signal by 1.4, which stands for a PI tail current that
+  holds its swing in the cold, recovered one edge of four. So the bias route would need far
+  more than the 13 % by which the swing falls from ss_hot, and we left `cells/bias.sch` alone.
+- A second CML stage, a copy of the first, recovered the positive runts only. Its tail
+  dropped to about 0.2 V while the first stage crossed over, so the output that had to fall
+  swung half as far as the one that rose.
+
+The bench runs below are `signoff sim signoff/crossings/crossings.toml div12 --corner
+slow_cold --samples 0 -j 1` on the schematic with the interpolator extracted.
+
+| Attempt | Change to `cml2cmos` | Edges | Landing (codes) | 8-code steps | CPU (s) |
+|---|---|---|---|---|---|
+| 0 | as on 5032f96, one stage | 7 | 32.13 | 14 | 489 |
+| 1 | a second stage, a copy of the first | 3 | 32.02 | 16 | 514 |
+| 2 | attempt 1, first-stage loads 1.5 kΩ, second tail twice as wide | 0 | 0.72 | 16 | 510 |
+
+In attempts 0 and 1 the periods after the first lost edge drift against the bench's word
+timeline, so the later steps land at other phases than planned (landing_margin_ns 0.009 and
+0.006). With attempt 2 every half-step lands in its own period (landing_margin_ns 1.136,
+stimulus_margin_ns 3.845, count_error_max_cycles 0.045). Attempt 2 is committed.
+
+The same cell at the three corners of `signoff/orange_sweep.toml` (`signoff sim
+signoff/orange_sweep.toml div12 --corner CORNER -j 1`, schematic, interpolator extracted),
+against the clean-clone CI run of 5021c31 with the one-stage cell:
+
+| Corner | Edges | Landing (codes) | Before (codes) | landing_gap_cycles | landing_margin_ns | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | 0 | 0.72 | 0.62 | 0.161 | 0.988 | 501 |
+| ss_hot | 0 | 0.48 | 0.54 | 0.169 | 1.146 | 516 |
+| ff_cold | 0 | 0.90 | 1.02 | 0.142 | 0.838 | 635 |
+
+At tt and ff_cold the worst periods are still the 4-code steps from code 8 to 12 and 12 to 16.
+Retime set-up and clock-to-q read as before (16 and 213 ps at tt, 43 and 281 ps at ss_hot, 5
+and 167 ps at ff_cold). A hand-run deck of the converter alone, driven at 1.5 GHz with
+125 mV per side through 387 Ω and loaded by its ÷2, draws 2.52 mW at tt against 1.37 mW for
+the one-stage cell.
+
+`signoff sim signoff/orange_sweep.toml loop_pi --corner ss_hot -j 1` with the two-stage cell
+met every row it holds (2317 CPU-s):
+
+| Figure | Value |
+|---|---|
+| lock_ns, phase_error_ps, fout_ppm | 856, 31, -4902.1 |
+| transistor_count_error, transistor_correction | 0, 1 |
+| transistor_landing_codes | 0.41 |
+| power_mw | 24.229 |
+| model_error_pct, standin_error_ps | 5.6, 10.2 |
+| pi_law_worst_codes | 0.781 |
+
+Its own run of the interpolator deck at ss_hot, with the converter as load, read an INL of
+0.520 codes, a smallest step of 0.307 codes and 3.81 mW in the interpolator.
+
+`signoff sim signoff/orange_sweep.toml pi --corner tt --samples 0 -j 1` read an INL of 0.392
+codes, a smallest step of 0.763 codes, 725 mVppd of least swing and 4.15 mW in the
+interpolator, so both corner rows stay met. The `pi` bench was not rerun at ss_hot, at ff_cold
+or over its mismatch samples.
