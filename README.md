@@ -168,7 +168,7 @@ bands) are below them.
 | CML output buffer, 1.41 Vppd into 150 fF per side | `outbuf` | 6.51 mW | not drawn | `vco`, CI run of 5021c31, schematic (swing from the CI run of eff7293) |
 | CML ÷2, quadrature | `div2` | 3.35 mW | not drawn | `pi`, CI run of eff7293, schematic |
 | CML interpolator, 32 codes, staggered weight and sign switching | `pi` | 4.15 mW | 11097 µm², 1430 fF of extracted wiring, of which 116.5 fF is the plate-to-plate capacitance that extraction adds beside the 17 MIM devices, so 1314 fF without it (`signoff/pi.toml` pex, extracted, capacitance only) | `pi`, CI run of eff7293 (before the wider sign drivers), extracted; wiring from the pex of the current cell |
-| CML to CMOS converter | `cml2cmos` | 1.28 mW | not drawn | `cml2cmos` bench run while the cell was designed, schematic |
+| CML to CMOS converter, two CML gain stages ahead of AC-coupled self-biased inverters | `cml2cmos` | 2.52 mW | not drawn | converter deck at 1.5 GHz, 125 mV per side through 387 Ω, ÷2 load, run by hand at tt, schematic (1.37 mW for the one-stage cell on the same deck) |
 | TSPC ÷2, ÷2, ÷3 (high 2 of 3) | `tspc_div2`, `tspc_div3` | 0.22 mW | not drawn | `div12` bench run while the cells were designed, schematic |
 | Retime stage with A/B select, one per PI control line: TSPC flop on the fb fall, latch applying on the fb rise | `retime` | | not drawn | `div12`, schematic |
 | Release flop and reference replica of the divider (`ref_match`) | `ref_align` | 0.13 mW with the PFD's ref side | not drawn | `reference_alignment` step of the `model` bench, schematic |
