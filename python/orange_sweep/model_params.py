@@ -697,6 +697,22 @@ def div12_latency(header, netlist, vdd, work):
 
 # REFERENCE ALIGNMENT
 
+def alignment_lines(vdd: float) -> list:
+    """ref_align and its replica divider, loaded as in the analog top level, with fb held low."""
+    return ["xalign ref rst_div rep_a ref_match rst_release ref_start replica_rst VDD 0 ref_align",
+            "xrepa ref_start replica_rst rep_a rep_a_b VDD 0 tspc_div2",
+            "xrepb rep_a replica_rst rep_b rep_b_b VDD 0 tspc_div2",
+            "xrepc rep_b replica_rst ref_match ref_match_b VDD 0 tspc_div3",
+            "* loads of the analog top level: the pfd, the logic's clock input, wires",
+            f"vhold rst_pfd 0 {vdd:g}", "vfb fb 0 0",
+            "xpfd ref_match fb rst_pfd up up_b dn dn_b VDD 0 pfd",
+            "cmatch ref_match 0 30f", "cstart ref_start 0 5f",
+            "xdiva clk_off rst_release div_a div_a_b VDD 0 tspc_div2",
+            "xdivb div_a rst_release div_b div_b_b VDD 0 tspc_div2",
+            "xdivc div_b rst_release fb_off fb_off_b VDD 0 tspc_div3",
+            "vclk clk_off 0 0"]
+
+
 def reference_alignment(header, netlist, vdd, work):
     """ref_align with its replica stages and top-level loads: ref rise to the divider release,
     and ref rise and fall to ref_match, as model parameter lines."""
@@ -711,18 +727,7 @@ def reference_alignment(header, netlist, vdd, work):
              f"vref ref_source 0 {source}", "rref ref_source ref 100",
              f"vrst rst_source 0 pwl(0 {vdd:g} {release:.5e} {vdd:g} {release + 50e-12:.5e} 0)",
              "rrst rst_source rst_div 1k",
-             "xalign ref rst_div rep_a ref_match rst_release ref_start replica_rst VDD 0 ref_align",
-             "xrepa ref_start replica_rst rep_a rep_a_b VDD 0 tspc_div2",
-             "xrepb rep_a replica_rst rep_b rep_b_b VDD 0 tspc_div2",
-             "xrepc rep_b replica_rst ref_match ref_match_b VDD 0 tspc_div3",
-             "* loads of the analog top level: the pfd, the logic's clock input, wires",
-             f"vhold rst_pfd 0 {vdd:g}", "vfb fb 0 0",
-             "xpfd ref_match fb rst_pfd up up_b dn dn_b VDD 0 pfd",
-             "cmatch ref_match 0 30f", "cstart ref_start 0 5f",
-             "xdiva clk_off rst_release div_a div_a_b VDD 0 tspc_div2",
-             "xdivb div_a rst_release div_b div_b_b VDD 0 tspc_div2",
-             "xdivc div_b rst_release fb_off fb_off_b VDD 0 tspc_div3",
-             "vclk clk_off 0 0",
+             *alignment_lines(vdd),
              *_control("v(ref) v(ref_match) v(rst_release)"),
              f"tran 5p {cycles * period:.5e} 0 10p", f"wrdata {path.name} v(ref) v(ref_match) v(rst_release)",
              "quit", ".endc", ".end"]
