@@ -947,3 +947,17 @@ Loop released too close to an early fb edge
 - Fix: rst_pfd, hold and the preset switch open on the last ref rise without an fb partner, a
   whole period before the aligned edge. The flow now checks that they fall late enough after
   that rise for the PFD not to count it.
+
+Whole-transistor loop settling slower than the settling run
+------------------------------------------------------------
+
+- Seen: `make whole-settling` in fallback mode at tt (runs/whole_transistor_settling.md,
+  attempt 2) locked 472 ns after the loop start against 144 ns for the settling run from the
+  same start and the 300 ns allowance, with a tail of −246 to +126 ps, vctrl settling at
+  1.011 V against 1.030 V, and C1 still falling at the end. vctrl carries about 100 mV peak to
+  peak at 6 GHz, the tank's second harmonic.
+- Cause: we take the ripple to come from the varactors, whose control node sees only the
+  filter's 0.43 pF C2. The tank then runs at a lock point 19 mV below the VCO bench's curve
+  that the stand-in is fitted to, so the loop walks C1 down after the step, slowly.
+- Fix: not made. A local RC at the varactors' control node, or a larger C2 with the loop's zero
+  kept, are the candidates; either moves the loop rows, which would have to be run again.
