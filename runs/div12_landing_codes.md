@@ -43,3 +43,8 @@ ss_hot. The stimulus was not changed.
 
 At ff_cold the same run read 0 lost edges, 1.02 codes, retime_setup_ps 5 and
 retime_clock_to_q_ps 282 (166 before the keepers), in 570 CPU-s.
+
+On b88e24c, which joins the two-stage converter with the two-row interpolator, `signoff sim`
+of `div12` read 0.68 codes at tt and 0.87 codes at ff_cold with no lost edge (schematic,
+interpolator extracted). ss_hot was not run on that tree; the converter alone read 0.48 and the
+two-row interpolator alone 0.50 there.
