@@ -243,9 +243,14 @@ false operating point, and with that stage started discharged it meets both rows
 ## Whole-transistor settling
 
 `make whole-settling` settles the loop at tt with every analog block on transistors beside the
-settling run from the same start. Its first run, in fallback mode, gave no whole-transistor
-figures, because ngspice refused the long reference it was given (`runs/whole_transistor_settling.md`).
-The settling run beside it read lock at 144 ns, a 180.7 ps tail and −4895.7 ppm.
+settling run from the same start. In fallback mode (runs/whole_transistor_settling.md,
+attempt 2, schematic with the interpolator extracted) the whole run counted 24 or 23 VCO cycles
+in every fb period with no lost edge, and followed the settling run for its first 300 ns.
+It then settled more slowly. Its error stayed under 400 ps from 472 ns after the loop start,
+against 144 ns for the settling run, and its last 500 ns peaked at 246.4 ps against 180.7 ps.
+Its tank read −5015.4 ppm over the last 1024 ns while C1 was still falling, against −4895.7 ppm
+for the settling run. vctrl carries about 100 mV of ripple at 6 GHz from the varactors, which
+the stand-in does not model. The run cost 8292 CPU-s, and the PI-mode run was not made.
 
 ## Layout
 
