@@ -961,3 +961,14 @@ Whole-transistor loop settling slower than the settling run
   that the stand-in is fitted to, so the loop walks C1 down after the step, slowly.
 - Fix: not made. A local RC at the varactors' control node, or a larger C2 with the loop's zero
   kept, are the candidates; either moves the loop rows, which would have to be run again.
+
+Unit fault patch left on the single-row layout script
+------------------------------------------------------
+
+- Seen: in the clean-clone CI run of bbf0fa2 the `pi` configuration's fault
+  `pi_unit_drains_swapped` did not apply ("1 out of 1 hunk FAILED" on `layout/pi.tcl`), so its
+  faults check failed and the configuration read SIGNOFF FAIL.
+- Cause: the two-row layout script replaced the single-row one, and only the layout fault's
+  patch was carried over. The unit fault patches the schematic and the layout script together.
+- Fix: the patch swaps the two drains of unit 7's +Q pair at the same place in the new
+  script's branch loop.
