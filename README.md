@@ -29,12 +29,17 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), compares both modes at ever
 
 ## Results
 
-The clean-clone CI run of 06014eb (`.ci/run` with an empty HOME, 5695 s) ended SIGNOFF OPEN for
-`orange_sweep.toml`, with 47 of 50 rows met and only rows of `signoff/pending` failing, and
-SIGNOFF PASS for `pi.toml`. Its logic rows read 20 cases and 0 failures, 0.444 ns of setup
-slack, 0.151 ns of hold slack and no router violation, and its model_agreement read 10.0, 5.6
-and 18.3 % at tt, ss_hot and ff_cold. Its lock, landing, charge-tracking, relock and random-jitter figures are those of the table
-below, and its other figures were not compared with it.
+The clean-clone CI run of bbf0fa2 (`.ci/run` with an empty HOME, 4840 s) ended SIGNOFF OPEN for
+`orange_sweep.toml`, with 49 of 50 rows met and only loop_landing_pi at ff_cold (1.13 codes, a
+row of `signoff/pending`) failing. Its figures at tt, ss_hot and ff_cold include
+pump_charge_tracking 4.95, 1.86 and 9.35 %, div12_landing_codes 0.68, 0.45 and 0.87 codes,
+loop_landing_pi 0.64, 0.44 and 1.13 codes, model_agreement 3.0, 4.5 and 8.3 %, loop_bw 1.70,
+1.58 and 2.38 MHz, and power 26.6 mW at tt. Its logic rows read 22 cases and 0 failures, 0.396 ns
+of setup slack, 0.131 ns of hold slack and no router violation. In the same run `pi.toml` passed
+DRC, LVS, pex and its rows, but its unit fault's patch no longer applied to the two-row layout
+script, so that configuration read SIGNOFF FAIL. The patch was mended in f5fdeb3, and
+`signoff run signoff/pi.toml --only faults` on that commit caught both faults (824 s). The
+tables below were not all brought up to this run.
 
 Every figure below comes from one `.ci/run` in a clean clone of commit 5021c31, with an empty
 HOME, except the model's rows, which come from `signoff sim` of the `model` bench at each
