@@ -38,13 +38,10 @@ loop_landing_pi 0.64, 0.44 and 1.13 codes, model_agreement 3.0, 4.5 and 8.3 %, l
 of setup slack, 0.131 ns of hold slack and no router violation. In the same run `pi.toml` passed
 DRC, LVS, pex and its rows, but its unit fault's patch no longer applied to the two-row layout
 script, so that configuration read SIGNOFF FAIL. The patch was mended in f5fdeb3, and
-`signoff run signoff/pi.toml --only faults` on that commit caught both faults (824 s). The
-tables below were not all brought up to this run.
+`signoff run signoff/pi.toml --only faults` on that commit caught both faults (824 s).
 
-Every figure below comes from one `.ci/run` in a clean clone of commit 5021c31, with an empty
-HOME, except the model's rows, which come from `signoff sim` of the `model` bench at each
-corner on 2a3526f, where the model's loop start and pump were mended after that run, and
-model_agreement, which is that model run again on the CI run's saved settling runs. Each figure is from the schematic, with the interpolator simulated from its extracted
+Every figure of the table below comes from the clean-clone CI run of bbf0fa2 (values.csv of
+that run). Each figure is from the schematic, with the interpolator simulated from its extracted
 layout (capacitance only) wherever it takes part, or from the real-number model, whose
 parameters the `model` bench measures from the same netlists at the same corner. The corners
 are tt (1.8 V, 25 °C), ss_hot (1.71 V, 125 °C, high R and C) and ff_cold (1.89 V, −40 °C, low R
@@ -73,40 +70,40 @@ settling run costs about two CPU-hours per microsecond:
 | band_low (GHz) | 2.777 | 2.687 | 2.844 | ≤ 2.96 | `vco`, schematic |
 | band_high (GHz) | 3.193 | 3.122 | 3.231 | ≥ 3.04 | `vco`, schematic |
 | band_overlap (MHz) | 42.9 | 37.2 | 46.3 | ≥ 1 | `vco`, schematic |
-| lock_pi, lock_pi_tt (ns) | 840 | 856 | 792 | ≤ 1500 | `loop_pi` settling run, schematic, interpolator extracted |
-| phase_error_pi, phase_error_pi_tt (ps) | 33.8 | 32.0 | 54.3 | ≤ 100 | `loop_pi` settling run, schematic, interpolator extracted |
-| frequency_pi, frequency_pi_tt (ppm) | −4890.4 | −4900.6 | −4884.8 | −4983 to −4783 | `loop_pi` settling run, schematic, interpolator extracted |
-| lock_fallback, lock_fallback_tt (ns) | 144 | 152 | 496 | ≤ 1500 | `loop_fallback` settling run, schematic, interpolator extracted |
-| phase_error_fallback, phase_error_fallback_tt (ps) | 177.4 | 182.9 | 195.0 | ≤ 400 | `loop_fallback` settling run, schematic, interpolator extracted |
-| frequency_fallback, frequency_fallback_tt (ppm) | −4896.7 | −4909.0 | −4886.2 | −4983 to −4783 | `loop_fallback` settling run, schematic, interpolator extracted |
-| loop_count_pi, loop_count_fallback (VCO cycles) | 0, 0 | 0, 0 | 0, 0 | 0 | transistor runs, schematic, interpolator extracted (worst residual 0.068 cycles, PI mode at ff_cold) |
-| loop_landing_pi, loop_landing_fallback (codes) | 0.61, 0.04 | 0.48, 0.05 | 1.09, 0.08 | ≤ 1 | transistor runs, schematic, interpolator extracted (PI mode at ff_cold unmet) |
-| loop_correction_pi, loop_correction_fallback | 1, 1 | 1, 1 | 1, 1 | 1 | transistor runs, schematic, interpolator extracted (C1 rises 10.9 to 29.4 mV, error 318 to 330 ps down to 59 to 233 ps) |
-| power (mW) | 25.4 | 23.4 | 28.8 | ≤ 50 at tt | `loop_pi` transistor run, schematic, interpolator extracted |
-| standin_pi (ps) | 29.5 | 9.2 | 43.6 | ≤ 100 | `loop_pi`, stand-in against the transistor run, schematic, interpolator extracted |
-| model_agreement (%) | 3.0 | 4.8 | 9.3 | ≤ 20 | `loop_pi` settling run against the model, both (the model with its pump on the charge curve, started at its own 3 GHz point, run again on the saved settling runs of the CI run of 06014eb; `runs/model_charge_law.md`) |
+| lock_pi, lock_pi_tt (ns) | 832 | 968 | 768 | ≤ 1500 | `loop_pi` settling run, schematic, interpolator extracted |
+| phase_error_pi, phase_error_pi_tt (ps) | 30.9 | 33.1 | 47.9 | ≤ 100 | `loop_pi` settling run, schematic, interpolator extracted |
+| frequency_pi, frequency_pi_tt (ppm) | −4891.1 | −4906.1 | −4883.5 | −4983 to −4783 | `loop_pi` settling run, schematic, interpolator extracted |
+| lock_fallback, lock_fallback_tt (ns) | 144 | 152 | 432 | ≤ 1500 | `loop_fallback` settling run, schematic, interpolator extracted |
+| phase_error_fallback, phase_error_fallback_tt (ps) | 175.5 | 186.5 | 185.1 | ≤ 400 | `loop_fallback` settling run, schematic, interpolator extracted |
+| frequency_fallback, frequency_fallback_tt (ppm) | −4897.4 | −4911.3 | −4886.8 | −4983 to −4783 | `loop_fallback` settling run, schematic, interpolator extracted |
+| loop_count_pi, loop_count_fallback (VCO cycles) | 0, 0 | 0, 0 | 0, 0 | 0 | transistor runs, schematic, interpolator extracted |
+| loop_landing_pi, loop_landing_fallback (codes) | 0.64, 0.05 | 0.44, 0.06 | 1.13, 0.04 | ≤ 1 | transistor runs, schematic, interpolator extracted (PI mode at ff_cold unmet) |
+| loop_correction_pi, loop_correction_fallback | 1, 1 | 1, 1 | 1, 1 | 1 | transistor runs, schematic, interpolator extracted |
+| power (mW) | 26.6 |  |  | ≤ 50 at tt | `loop_pi` transistor run, schematic, interpolator extracted (bound at tt only) |
+| standin_pi (ps) | 33.6 | 11.0 | 37.6 | ≤ 100 | `loop_pi`, stand-in against the transistor run, schematic, interpolator extracted |
+| model_agreement (%) | 3.0 | 4.5 | 8.3 | ≤ 20 | `loop_pi` settling run against the model (pump on the charge curve, started at its own 3 GHz point), both |
 | cold_start (µs) | 11.27 | 11.27 | 11.27 | ≤ 20 | `model`, model |
-| relock (µs) | 1.43 | 1.74 | 1.22 | ≤ 2 | `model`, model, worst of eight restart phases |
-| spread_pi, spread_fallback (ppm) | 4901, 4914 | 4902, 4916 | 4899, 4913 | 4700 to 5000 | `model`, model |
-| profile_pi, profile_fallback (kHz) | 32.55 | 32.56 | 32.55 | 30 to 33 | `model`, model |
-| loop_bw (MHz) | 1.77 | 1.73 | 2.48 | 1.4 to 2.6 | `model`, noise budget on measured parameters, pump gain from the delivered charge |
-| phase_margin (°) | 65.4 | 67.5 | 61.5 | ≥ 55 | `model`, noise budget |
-| peaking (dB, stretch) | 1.49 | 1.18 | 2.00 | ≤ 1 | `model`, noise budget, unmet stretch row |
-| random_jitter (ps rms, estimate) | 0.47 | 0.47 | 0.46 | ≤ 2.0 | `model`, noise budget with the pushing term |
-| psd_advantage (dB, stretch) | 7.09 | 6.53 | 7.31 | ≥ 2 | `model`, model and noise budget |
-| pi_inl, pi_monotonic (codes, 10 samples at tt) | 0.44 to 0.64, ≥ 0.66 | | | ≤ 1, ≥ 0.1 | `pi`, interpolator extracted, divider and converter schematic |
-| pi_inl_corners, pi_monotonic_corners (codes) | 0.39, 0.77 | 0.28, 0.82 | 0.64, 0.61 | ≤ 1, ≥ 0.1 | `pi`, interpolator extracted, divider and converter schematic |
-| pi_inl_drawn (codes) | 0.30 | 0.16 | 0.54 | ≤ 1 | `pi` in `signoff/pi.toml`, the extracted cell alone, driven through the divider's load |
-| reference_spur (dBc) | −85.3 | −78.1 | −74.3 | ≤ −42 | `pfd_cp`, schematic (signoff sim on a712570) |
+| relock (µs) | 1.43 | 1.76 | 1.22 | ≤ 2 | `model`, model, worst of eight restart phases |
+| spread_pi, spread_fallback (ppm) | 4900, 4914 | 4902, 4916 | 4898, 4913 | 4700 to 5000 | `model`, model |
+| profile_pi, profile_fallback (kHz) | 32.55, 32.55 | 32.56, 32.55 | 32.55, 32.55 | 30 to 33 | `model`, model |
+| loop_bw (MHz) | 1.70 | 1.58 | 2.38 | 1.4 to 2.6 | `model`, noise budget on measured parameters, pump gain from the delivered charge |
+| phase_margin (°) | 65.3 | 67.6 | 61.2 | ≥ 55 | `model`, noise budget |
+| peaking (dB, stretch) | 1.54 | 1.26 | 2.05 | ≤ 1 | `model`, noise budget, unmet stretch row |
+| random_jitter (ps rms, estimate) | 0.48 | 0.49 | 0.47 | ≤ 2.0 | `model`, noise budget with the pushing term |
+| psd_advantage (dB, stretch) | 7.00 | 6.34 | 7.35 | ≥ 2 | `model`, model and noise budget |
+| pi_inl, pi_monotonic (codes, 10 samples at tt) | 0.43 to 0.56, ≥ 0.62 |  |  | ≤ 1, ≥ 0.1 | `pi`, interpolator extracted, divider and converter schematic |
+| pi_inl_corners, pi_monotonic_corners (codes) | 0.38, 0.76 | 0.26, 0.82 | 0.66, 0.59 | ≤ 1, ≥ 0.1 | `pi`, interpolator extracted, divider and converter schematic |
+| pi_inl_drawn (codes) | 0.35 | 0.20 | 0.60 | ≤ 1 | `pi` in `signoff/pi.toml`, the extracted cell alone, driven through the divider's load |
+| reference_spur (dBc) | −85.3 | −78.1 | −74.3 | ≤ −42 | `pfd_cp`, schematic |
 | pump_mismatch (%) | 1.23 | 1.81 | 1.18 | ≤ 2 | `pfd_cp`, schematic, worst of the four trim codes |
-| pump_charge_tracking (%) | 4.95 | 1.86 | 9.35 | ≤ 10 | `pfd_cp`, schematic, charge within 50 ps of zero against the DC current (signoff sim on a712570) |
-| pfd_reset_width (ps) | 198.2 | 244.5 | 160.7 | 150 to 250 | `pfd_cp`, schematic (signoff sim on a712570) |
+| pump_charge_tracking (%) | 4.95 | 1.86 | 9.35 | ≤ 10 | `pfd_cp`, schematic, charge within 50 ps of zero against the DC current |
+| pfd_reset_width (ps) | 198.2 | 244.5 | 160.7 | 150 to 250 | `pfd_cp`, schematic |
 | div12_landing (lost or extra edges) | 0 | 0 | 0 | 0 | `div12`, schematic, interpolator extracted |
-| div12_landing_codes (codes) | 0.62 | 0.54 | 1.02 | ≤ 1 | `div12`, schematic, interpolator extracted (unmet at ff_cold) |
-| logic_cases, logic_failures | 20, 0 | | | ≥ 4, 0 | `logic`, logic around the model in Icarus |
-| logic_reset (unknown outputs) | 0 | | | 0 | `reset`, Icarus |
-| logic_setup_slack, logic_hold_slack, logic_route (ns, ns, violations) | 0.444, 0.151, 0 | | | ≥ 0, ≥ 0, 0 | `flow`, stock OpenROAD flow on sky130hd, worst of the slow and fast corners each timed alone with a 5 % derate |
-| logic_gate_reset (unknown outputs) | 0 | | | 0 | `flow`, reset test on the routed netlist in Icarus |
+| div12_landing_codes (codes) | 0.68 | 0.45 | 0.87 | ≤ 1 | `div12`, schematic, interpolator extracted |
+| logic_cases, logic_failures | 22, 0 |  |  | ≥ 4, 0 | `logic`, logic around the model in Icarus |
+| logic_reset (unknown outputs) | 0 |  |  | 0 | `reset`, Icarus |
+| logic_setup_slack, logic_hold_slack, logic_route (ns, ns, violations) | 0.396, 0.131, 0 |  |  | ≥ 0, ≥ 0, 0 | `flow`, stock OpenROAD flow on sky130hd, worst of the slow and fast corners each timed alone with a 5 % derate |
+| logic_gate_reset (unknown outputs) | 0 |  |  | 0 | `flow`, reset test on the routed netlist in Icarus |
 
 The stand-in's limit of 100 ps is a third of the transistor run's 0.3 ns start error. Most of
 the 9 to 44 ps read comes from the VCO running about 0.08 % faster in the transistor run than on
