@@ -11,6 +11,10 @@ cycles of 16 codes, as a swallowing divider would. The mode is chosen by a regis
 
 Every figure below names its run and its source:
 
+- **CI run of bbf0fa2** is one `.ci/run` in a clean clone of commit bbf0fa2, with the PFD's
+  matched output paths, the two-stage converter, the two-row interpolator and the model's pump
+  on the delivered charge curve. Its model bench figures are named "model bench in the CI run of
+  bbf0fa2". Its interpolator configuration could not run one fault (see the README).
 - **CI run of 5021c31** is one `.ci/run` in a clean clone of commit 5021c31, read from its
   `build/signoff/` folder. Its loop figures come from the schematic with the interpolator
   simulated from its extracted layout (capacitance only).
@@ -100,18 +104,18 @@ within about one code. In fallback mode a modulator of modulus 128 advances it b
 
 | Figure | Corner | PI mode | Fallback mode | Limit | Run, source |
 |---|---|---|---|---|---|
-| Down-spread (ppm) | tt, ss_hot, ff_cold | 4901, 4902, 4899 | 4914, 4916, 4913 | 4700 to 5000 | model bench on 2a3526f, model |
-| Profile rate (kHz) | tt, ss_hot, ff_cold | 32.55, 32.56, 32.55 | 32.55, 32.56, 32.55 | 30 to 33 | model bench on 2a3526f, model |
+| Down-spread (ppm) | tt, ss_hot, ff_cold | 4900, 4902, 4898 | 4914, 4916, 4913 | 4700 to 5000 | model bench in the CI run of bbf0fa2, model |
+| Profile rate (kHz) | tt, ss_hot, ff_cold | 32.55, 32.56, 32.55 | 32.55, 32.55, 32.55 | 30 to 33 | model bench in the CI run of bbf0fa2, model |
 | Peak power in 100 kHz (dB of the carrier) | tt | −18.7 | −11.6 | | model runner on 139323b, model |
-| Peak density, fallback less PI (dB) | tt, ss_hot, ff_cold | 7.09, 6.53, 7.31 | | ≥ 2 (stretch) | model bench on 2a3526f, model |
-| Lock on the settling run (ns) | tt, ss_hot, ff_cold | 840, 856, 792 | 144, 152, 496 | ≤ 1500 | CI run of 5021c31, schematic, interpolator extracted |
-| Peak PFD error over the last 500 ns (ps) | tt, ss_hot, ff_cold | 33.8, 32.0, 54.3 | 177.4, 182.9, 195.0 | ≤ 100 PI, ≤ 400 fallback | CI run of 5021c31, schematic, interpolator extracted |
-| Mean output frequency (ppm) | tt, ss_hot, ff_cold | −4890.4, −4900.6, −4884.8 | −4896.7, −4909.0, −4886.2 | −4983 to −4783 | CI run of 5021c31, schematic, interpolator extracted |
-| Worst step landing (codes) | tt, ss_hot, ff_cold | 0.61, 0.48, 1.09 | 0.04, 0.05, 0.08 | ≤ 1 | CI run of 5021c31, transistor run, schematic, interpolator extracted |
-| Supply power, locked (mW) | tt, ss_hot, ff_cold | 25.35, 23.36, 28.83 | 25.42, 23.41, 28.88 | ≤ 50 at tt | CI run of 5021c31, transistor run, schematic, interpolator extracted |
-| Deterministic jitter over the profile, 10 kHz to 62.5 MHz (ps rms) | tt, ss_hot, ff_cold | 22.2, 29.6, 18.0 | 50.1, 52.5, 49.7 | | model bench on 0da2dd4, model |
-| The same through a 3.6 MHz first-order high-pass (ps rms) | tt, ss_hot, ff_cold | 3.32, 3.35, 3.45 | 15.3, 13.6, 16.7 | | model bench on 0da2dd4, model |
-| Peak power in 1 MHz (dB of the carrier) | tt, ss_hot, ff_cold | −11.2, −11.3, −11.2 | −8.7, −9.2, −8.5 | | model bench on 0da2dd4, model |
+| Peak density, fallback less PI (dB) | tt, ss_hot, ff_cold | 7.00, 6.34, 7.35 | | ≥ 2 (stretch) | model bench in the CI run of bbf0fa2, model |
+| Lock on the settling run (ns) | tt, ss_hot, ff_cold | 832, 968, 768 | 144, 152, 432 | ≤ 1500 | CI run of bbf0fa2, schematic, interpolator extracted |
+| Peak PFD error over the last 500 ns (ps) | tt, ss_hot, ff_cold | 30.9, 33.1, 47.9 | 175.5, 186.5, 185.1 | ≤ 100 PI, ≤ 400 fallback | CI run of bbf0fa2, schematic, interpolator extracted |
+| Mean output frequency (ppm) | tt, ss_hot, ff_cold | −4891.1, −4906.1, −4883.5 | −4897.4, −4911.3, −4886.8 | −4983 to −4783 | CI run of bbf0fa2, schematic, interpolator extracted |
+| Worst step landing (codes) | tt, ss_hot, ff_cold | 0.64, 0.44, 1.13 | 0.05, 0.06, 0.04 | ≤ 1 | CI run of bbf0fa2, transistor run, schematic, interpolator extracted |
+| Supply power, locked (mW) | tt, ss_hot, ff_cold | 26.55, 24.24, 30.43 | 26.62, 24.28, 30.50 | ≤ 50 at tt | CI run of bbf0fa2, transistor run, schematic, interpolator extracted |
+| Deterministic jitter over the profile, 10 kHz to 62.5 MHz (ps rms) | tt, ss_hot, ff_cold | 21.2, 29.2, 16.6 | 50.5, 53.6, 49.9 | | model bench in the CI run of bbf0fa2, model |
+| The same through a 3.6 MHz first-order high-pass (ps rms) | tt, ss_hot, ff_cold | 3.26, 3.34, 3.36 | 14.9, 12.9, 16.4 | | model bench in the CI run of bbf0fa2, model |
+| Peak power in 1 MHz (dB of the carrier) | tt, ss_hot, ff_cold | −11.2, −11.3, −11.2 | −8.8, −9.4, −8.5 | | model bench in the CI run of bbf0fa2, model |
 
 Note that the settling run declares lock when the PFD error stays within 100 ps in PI mode and
 within 400 ps in fallback mode, so the two lock times are not taken against the same window.
@@ -142,20 +146,20 @@ the spreading and the patterns of the modulators. We see the following:
   mode is below −55 dB and fallback reaches −39 dB, and at 10 MHz the figures are −70 and
   −45 dB.
 
-The same run reproduces the model bench on 2a3526f at tt (down-spread 4901 and 4914 ppm,
-relock 1.43 µs, cold start 11.27 µs and a peak density advantage of 7.09 dB).
+The spectra were not made again on bbf0fa2. Its model bench reads a peak density advantage of
+7.00 dB at tt in 100 kHz.
 
 ## Figures common to both modes
 
 | Figure | tt | ss_hot | ff_cold | Limit | Run, source |
 |---|---|---|---|---|---|
-| Cold start to lock, band search included (µs) | 11.27 | 11.27 | 11.27 | ≤ 20 | model bench on 2a3526f, model |
-| Relock from standby to under 20 ps, spreading off (µs) | 1.43 | 1.74 | 1.22 | ≤ 2 | model bench on 2a3526f, model, worst of eight restart phases |
-| Loop bandwidth (MHz) | 1.77 | 1.73 | 2.48 | 1.4 to 2.6 | model bench on 2a3526f, noise budget |
-| Phase margin (°) | 65.4 | 67.5 | 61.5 | ≥ 55 | model bench on 2a3526f, noise budget |
-| Closed-loop peaking (dB) | 1.49 | 1.18 | 2.00 | ≤ 1 (stretch, not met) | model bench on 2a3526f, noise budget |
-| Random jitter, 10 kHz to 62.5 MHz, spreading off (ps rms, estimate) | 0.47 | 0.47 | 0.46 | ≤ 2.0 | model bench on 2a3526f, noise budget |
-| Reference spur (dBc) | −79.5 | −78.3 | −73.1 | ≤ −42 | CI run of 5021c31, `pfd_cp`, schematic |
+| Cold start to lock, band search included (µs) | 11.27 | 11.27 | 11.27 | ≤ 20 | model bench in the CI run of bbf0fa2, model |
+| Relock from standby to under 20 ps, spreading off (µs) | 1.43 | 1.76 | 1.22 | ≤ 2 | model bench in the CI run of bbf0fa2, model, worst of eight restart phases |
+| Loop bandwidth (MHz) | 1.70 | 1.58 | 2.38 | 1.4 to 2.6 | model bench in the CI run of bbf0fa2, noise budget |
+| Phase margin (°) | 65.3 | 67.6 | 61.2 | ≥ 55 | model bench in the CI run of bbf0fa2, noise budget |
+| Closed-loop peaking (dB) | 1.54 | 1.26 | 2.05 | ≤ 1 (stretch, not met) | model bench in the CI run of bbf0fa2, noise budget |
+| Random jitter, 10 kHz to 62.5 MHz, spreading off (ps rms, estimate) | 0.48 | 0.49 | 0.47 | ≤ 2.0 | model bench in the CI run of bbf0fa2, noise budget |
+| Reference spur (dBc) | −85.3 | −78.1 | −74.3 | ≤ −42 | CI run of bbf0fa2, `pfd_cp`, schematic |
 | Lowest band, lowest frequency (GHz) | 2.777 | 2.687 | 2.844 | ≤ 2.96 | CI run of 5021c31, `vco`, schematic |
 | Highest band, highest frequency (GHz) | 3.193 | 3.122 | 3.231 | ≥ 3.04 | CI run of 5021c31, `vco`, schematic |
 | Smallest overlap of neighbouring bands (MHz) | 42.9 | 37.2 | 46.3 | ≥ 1 | CI run of 5021c31, `vco`, schematic |
@@ -172,8 +176,9 @@ The budget integrates each source's phase noise at the output from 10 kHz to 62.
 spreading off. The reference is an assumed −135 dBc/Hz at 10 kHz with a −150 dBc/Hz floor, and
 the divider chain is a stated 0.2 ps rms a stage. Every other source comes from the schematic's
 `.noise` and the VCO's impulse sensitivity at the corner. The figures are from the CI run of
-5021c31. The budget and its inputs have not changed since, and the model bench on 2a3526f
-printed the same totals.
+5021c31. The pump's charge law has changed since, and the model bench in the CI run of bbf0fa2
+printed totals of 0.48, 0.49 and 0.47 ps, against 0.47, 0.47 and 0.46 ps; the table by source
+was not made again.
 
 | Source (ps rms, estimate) | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -268,22 +273,14 @@ schematic with estimated wire loads.
 
 ## Not met, not measured or not built
 
-- The PI-mode step landing reads 1.09 codes at ff_cold against 1 code, and the `div12` bench
-  reads 1.02 codes there.
-- The pump's delivered charge per unit of phase error is 11.2 and 13.4 % off its DC current at
-  ss_hot and ff_cold, against 10 %.
-- Closed-loop peaking (a stretch row) is 1.18 to 2.00 dB against 1 dB.
-- The model agreed with the settling runs within 24.4 % at ff_cold in the CI run of 5021c31,
-  against 20 %. The model bench on 2a3526f, run again on that run's saved settling runs, reads
-  10.1, 5.7 and 18.3 % at tt, ss_hot and ff_cold.
-- No top level joins the logic to the analog part.
+- The PI-mode step landing reads 1.13 codes at ff_cold against 1 code (CI run of bbf0fa2).
+- Closed-loop peaking (a stretch row) is 1.26 to 2.05 dB against 1 dB.
+- The IP top level (`spice/orange_sweep.spice`) is built, but its bench has given no figures.
 - In standby and during the band races the retime cells hold their code word only by charge.
-- With m_hold set, m ramps from 0 at lock, but returns to M_HOLD in one step after a mode
-  change, after a standby request cleared during the park ramp, and on an M_HOLD write while
-  locked.
-- At the crossings of the ranges (`runs/crossings.md`, block benches on 139323b, schematic)
-  `div12` loses 1.5 GHz edges on whole-cycle half-steps at ss, 1.71 V and −40 °C, where the
-  interpolator's half-cycle at a sign change peaks at only 88 to 96 mV. The pump's mismatch
-  reads 2.22 % at ff, 1.71 V and 125 °C against 2 %, and the PFD reset pulse 273 ps at ss,
-  1.71 V and −40 °C against 250 ps.
+- At the crossings of the ranges (block benches, schematic) the pump's mismatch reads 2.22 % at
+  ff, 1.71 V and 125 °C against 2 %, and the PFD reset pulse 253.2 ps at ss, 1.71 V and
+  −40 °C against 250 ps. The crossings with res and cap high and low were not run again after
+  the PFD and converter changes.
+- The whole-transistor settling run locks in fallback mode 472 ns after the loop start, against
+  the 300 ns allowance.
 - No block but the interpolator is drawn, and the coil is a pi model of Q 10.
