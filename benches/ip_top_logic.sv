@@ -20,30 +20,6 @@ module ip_top_logic (
   assign dout = {reg_rdata, en_bias, en, rst_div, rst_pfd, hold, preset_en, preset, band, icp_trim, sel,
                  word_a, word_b, lock, cal_fail};
 
-  orange_sweep_logic logic_top (
-    .ref_clk   (ref_clk),
-    .rst_n     (rst_n),
-    .reg_addr  (reg_addr),
-    .reg_wdata (reg_wdata),
-    .reg_write (reg_write),
-    .reg_rdata (reg_rdata),
-    .fb        (fb),
-    .vlow      (vlow),
-    .vhigh     (vhigh),
-    .en_bias   (en_bias),
-    .en        (en),
-    .rst_div   (rst_div),
-    .rst_pfd   (rst_pfd),
-    .hold      (hold),
-    .preset_en (preset_en),
-    .preset    (preset),
-    .band      (band),
-    .icp_trim  (icp_trim),
-    .sel       (sel),
-    .word_a    (word_a),
-    .word_b    (word_b),
-    .lock      (lock),
-    .cal_fail  (cal_fail)
-  );
+  orange_sweep_logic logic_top (.*);
 
 endmodule
