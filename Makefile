@@ -58,9 +58,11 @@ ip-top-netlist: $(IP_TOP_LOGIC)
 $(FLOW_NETLIST): $(RTL) flow/config.mk flow/orange_sweep_logic.sdc
 	flow/run.sh
 
-$(IP_TOP_LOGIC): $(FLOW_NETLIST) python/orange_sweep/gate_spice.py
+# The flow writes the scalar ports before the buses, so the pins are put back in the RTL's order,
+# which the xlogic line of spice/orange_sweep.spice follows.
+$(IP_TOP_LOGIC): $(FLOW_NETLIST) rtl/orange_sweep_logic.sv python/orange_sweep/gate_spice.py
 	PYTHONPATH=python python3 -m orange_sweep.gate_spice $< $(SC_HD)/spice/sky130_fd_sc_hd.spice \
-	  $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib $@
+	  $(SC_HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib $@ --rtl rtl/orange_sweep_logic.sv
 
 ip-top: all $(IP_TOP_LOGIC)
 	signoff sim signoff/ip_top/ip_top.toml ip_top --corner tt -j 1

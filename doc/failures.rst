@@ -972,3 +972,18 @@ Unit fault patch left on the single-row layout script
   patch was carried over. The unit fault patches the schematic and the layout script together.
 - Fix: the patch swaps the two drains of unit 7's +Q pair at the same place in the new
   script's branch loop.
+
+Logic joined to the IP top level in the flow's port order
+---------------------------------------------------------
+
+- Seen: the logic's gate-level subcircuit from `make ip-top-netlist` listed its pins in the
+  header order of the flow's final netlist, the scalar ports by name and then the buses, while
+  the xlogic line of `spice/orange_sweep.spice` follows the RTL's declaration order. Joined by
+  position, 65 of the 67 pins landed on another port (ref_match on cal_fail, rst_n on en), so
+  the delivered top level could not reset, start or lock.
+- Cause: `gate_spice.py` kept the netlist's header order, and the join test compared xlogic
+  with the RTL header only. The co-simulated `ip_top` run defines its own subcircuit in RTL
+  order, and the gate run has not run.
+- Fix: `gate_spice.py` takes the RTL (`--rtl`) and writes the pins in its header order, and
+  stops when the two pin sets differ. A unit test runs the make rule on a netlist in the flow's
+  port order and compares the generated pin list with xlogic position by position.

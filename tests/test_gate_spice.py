@@ -48,10 +48,10 @@ endmodule
 """
 
 
-def convert(netlist=NETLIST, library=LIBRARY, liberty=LIBERTY):
+def convert(netlist=NETLIST, library=LIBRARY, liberty=LIBERTY, order=None):
     module = gate_spice.read_verilog(netlist)
     return gate_spice.write_spice(module, gate_spice.read_cell_pins(library),
-                                  gate_spice.read_pin_directions(liberty), "test.v")
+                                  gate_spice.read_pin_directions(liberty), "test.v", order)
 
 
 def instance(text, name):
@@ -104,6 +104,51 @@ def test_sanitised_names_stay_distinct():
     first, second = instance(text, "_8_")[0], instance(text, "_8_")[-2]
     assert first != second
     assert instance(text, "_9_")[0] == second and instance(text, "_9_")[-2] == first
+
+
+RTL = """
+// A block
+module other (input logic x);
+endmodule
+
+module top #(
+  parameter int DEPTH = (4 + 2)   // a parenthesised default
+) (
+  input  logic       clk,
+  input  logic [1:0] addr,        // address, most significant first
+  output logic       flag,
+  output logic [1:0] data
+);
+endmodule
+"""
+
+
+def test_rtl_header_gives_the_pin_order():
+    assert gate_spice.rtl_port_pins(RTL, "top") == ["clk", "addr1", "addr0", "flag", "data1", "data0"]
+
+
+def test_pins_follow_the_rtl_order():
+    order = gate_spice.rtl_port_pins(RTL, "top")
+    text = convert(order=order)
+    header = text[text.index(".subckt"):text.index("\nx")].replace("\n+", " ").split()
+    assert header == [".subckt", "top", "clk", "addr1", "addr0", "flag", "data1", "data0", "VDD", "VSS"]
+    assert instance(text, "_7_") == ["addr0", "VSS", "VSS", "VDD", "VDD", "data1", "sky130_fd_sc_hd__inv_1"]
+
+
+@pytest.mark.parametrize("order", [
+    ["clk", "addr1", "addr0", "flag", "data1"],
+    ["clk", "addr1", "addr0", "flag", "data1", "data0", "extra"],
+    ["clk", "addr1", "addr0", "flag", "data1", "data1"],
+])
+def test_rtl_order_of_other_pins_fails(order):
+    with pytest.raises(NetlistError):
+        convert(order=order)
+
+
+@pytest.mark.parametrize("text", [RTL.replace("module top", "module topper"), RTL.replace("output logic       flag", "flag")])
+def test_unreadable_rtl_header_fails(text):
+    with pytest.raises(NetlistError):
+        gate_spice.rtl_port_pins(text, "top")
 
 
 # GARBLED OR INCOMPLETE INPUT

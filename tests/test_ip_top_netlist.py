@@ -1,4 +1,5 @@
 import re
+import subprocess
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -27,14 +28,37 @@ def instance_nodes(path, instance, cell):
     return found[0][1:-1]
 
 
-def logic_pins():
-    """The logic's ports in declaration order, buses split most significant first."""
+def logic_ports():
+    """(direction, msb, lsb, name) of the logic's ports in declaration order."""
     text = (ROOT / "rtl" / "orange_sweep_logic.sv").read_text()
     header = text[text.index(") (") + 3:text.index(");")]
+    return re.findall(r"(input|output)\s+logic\s*(?:\[(\d+):(\d+)\])?\s*(\w+)", header)
+
+
+def logic_pins():
+    """The logic's ports in declaration order, buses split most significant first."""
     pins = []
-    for _, msb, lsb, name in re.findall(r"(input|output)\s+logic\s*(?:\[(\d+):(\d+)\])?\s*(\w+)", header):
+    for _, msb, lsb, name in logic_ports():
         pins += [name] if not msb else [f"{name}{bit}" for bit in range(int(msb), int(lsb) - 1, -1)]
     return pins
+
+
+def routed_netlist():
+    """A netlist of the logic's ports in the header order of the flow's final netlist, the scalar
+    ports by name and then the buses by name, with every output bit tied low."""
+    ports = logic_ports()
+    order = sorted(name for _, msb, _, name in ports if not msb) + sorted(name for _, msb, _, name in ports if msb)
+    lines = [f"module orange_sweep_logic ({', '.join(order)});"]
+    for direction, msb, lsb, name in ports:
+        lines.append(f" {direction} {f'[{msb}:{lsb}] ' if msb else ''}{name};")
+    ties = 0
+    for direction, msb, lsb, name in ports:
+        if direction != "output":
+            continue
+        for bit in ([name] if not msb else [f"{name}[{index}]" for index in range(int(msb), int(lsb) - 1, -1)]):
+            lines.append(f" sky130_fd_sc_hd__conb_1 tie_{ties} (.LO({bit}));")
+            ties += 1
+    return "\n".join(lines + ["endmodule", ""])
 
 
 def test_top_has_the_ip_ports():
@@ -47,6 +71,23 @@ def test_logic_is_joined_pin_for_pin():
     nodes = instance_nodes(ROOT / "spice" / "orange_sweep.spice", "xlogic", "orange_sweep_logic")
     expected = ["ref_match" if pin == "ref_clk" else pin for pin in pins] + ["VDD", "VSS"]
     assert nodes == expected
+
+
+def test_generated_logic_subcircuit_meets_xlogic_pin_for_pin(tmp_path):
+    netlist = tmp_path / "6_final.v"
+    netlist.write_text(routed_netlist())
+    generated = tmp_path / "orange_sweep_logic.spice"
+
+    # -o keeps make from running the flow for the stand-in netlist
+    subprocess.run(["make", "-s", "-C", str(ROOT), "-o", str(netlist), f"FLOW_NETLIST={netlist}",
+                    f"IP_TOP_LOGIC={generated}", str(generated)], check=True)
+
+    pins = subckt_ports(generated, "orange_sweep_logic")
+    nodes = instance_nodes(ROOT / "spice" / "orange_sweep.spice", "xlogic", "orange_sweep_logic")
+    assert len(pins) == len(nodes) == 67
+    joined = ["ref_match" if pin == "ref_clk" else pin for pin in pins]
+    wrong = [(position, pin, node) for position, (pin, node) in enumerate(zip(pins, nodes)) if joined[position] != node]
+    assert wrong == []
 
 
 def test_analog_pins_meet_the_logic_bits_of_the_same_name():

@@ -277,6 +277,46 @@ def port_pins(module: Module) -> list:
     return pins
 
 
+def rtl_port_pins(text: str, name: str) -> list:
+    """Pins of an ANSI module header in declaration order, buses split most significant first."""
+    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
+    text = re.sub(r"//[^\n]*", " ", text)
+    match = re.search(rf"\bmodule\s+{re.escape(name)}\b", text)
+    if not match:
+        raise NetlistError(f"no module {name} in the RTL")
+    position = match.end()
+    header = None
+    while header is None:
+        opening = re.compile(r"\s*(#\s*)?\(").match(text, position)
+        if not opening:
+            raise NetlistError(f"module {name} has no port list")
+        depth, end = 0, opening.end() - 1
+        while True:
+            if end >= len(text):
+                raise NetlistError(f"unclosed list in the header of {name}")
+            depth += {"(": 1, ")": -1}.get(text[end], 0)
+            if depth == 0:
+                break
+            end += 1
+        if not opening.group(1):
+            header = text[opening.end():end]
+        position = end + 1
+
+    pins = []
+    for declaration in header.split(","):
+        found = re.fullmatch(r"\s*(?:input|output|inout)\s+(?:logic|wire|reg)?\s*(?:\[(\d+):(\d+)\])?\s*(\w+)\s*",
+                             declaration)
+        if not found:
+            raise NetlistError(f"cannot read the port {declaration.strip()[:40]!r} of {name}")
+        msb, lsb, port = found.groups()
+        if msb is None:
+            pins.append(port)
+        else:
+            step = -1 if int(msb) >= int(lsb) else 1
+            pins += [f"{port}{bit}" for bit in range(int(msb), int(lsb) + step, step)]
+    return pins
+
+
 def _node_names(module: Module) -> dict:
     """Joins the bits that assigns tie together and gives every group one SPICE node name."""
     parent = {}
@@ -326,9 +366,14 @@ def _node_names(module: Module) -> dict:
     return names
 
 
-def write_spice(module: Module, cells: dict, directions: dict, source: str = "") -> str:
+def write_spice(module: Module, cells: dict, directions: dict, source: str = "", order: list = None) -> str:
     names = _node_names(module)
     pins = port_pins(module)
+    if order is not None:
+        missing, extra = sorted(set(order) - set(pins)), sorted(set(pins) - set(order))
+        if missing or extra or len(order) != len(pins):
+            raise NetlistError(f"the netlist's pins differ from the RTL's: {missing} missing, {extra} extra")
+        pins = list(order)
     if set(pins) & set(RAILS):
         raise NetlistError("a logic port is named VDD or VSS")
     lines = [f"* {module.name}: gate-level netlist generated from {source or 'the routed netlist'}",
@@ -389,11 +434,13 @@ def main(argv=None) -> int:
     parser.add_argument("library", type=Path, help="SPICE library of the std cells")
     parser.add_argument("liberty", type=Path, help="Liberty file of the same cells, for pin directions")
     parser.add_argument("output", type=Path)
+    parser.add_argument("--rtl", type=Path, help="RTL of the same module, whose header fixes the pin order")
     args = parser.parse_args(argv)
     try:
         module = read_verilog(args.verilog.read_text())
+        order = rtl_port_pins(args.rtl.read_text(), module.name) if args.rtl else None
         text = write_spice(module, read_cell_pins(args.library.read_text()),
-                           read_pin_directions(args.liberty.read_text()), args.verilog.name)
+                           read_pin_directions(args.liberty.read_text()), args.verilog.name, order)
     except (OSError, NetlistError) as error:
         print(f"gate_spice: {error}", file=sys.stderr)
         return 1

@@ -47,8 +47,9 @@ en_bias, the VCO start, clk_out_p/n, div2, fb, vctrl, lock and cal_fail. What is
 top level's structure, by unit tests:
 
 - every pin of `orange_sweep_analog` meets the logic bit of the same name (wa9..wa0 and wb9..wb0
-  on word_a and word_b, ref on ref_clk, ref_match on the logic's clock), and the logic's
-  instance follows the RTL's port order (`tests/test_ip_top_netlist.py`);
+  on word_a and word_b, ref on ref_clk, ref_match on the logic's clock), the logic's
+  instance follows the RTL's port order, and the subcircuit that the make rule writes from a
+  netlist in the flow's port order meets that instance pin for pin (`tests/test_ip_top_netlist.py`);
 - the generator keeps the library's pin order, ties every supply and bulk pin to VDD or VSS,
   and fails on garbled or incomplete netlists (`tests/test_gate_spice.py`);
 - the bench's figures have known answers and fail on a wrong byte, bit order, divider ratio or
