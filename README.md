@@ -94,7 +94,7 @@ settling run costs about two CPU-hours per microsecond:
 | pi_inl, pi_monotonic (codes, 10 samples at tt) | 0.43 to 0.56, ≥ 0.62 |  |  | ≤ 1, ≥ 0.1 | `pi`, interpolator extracted, divider and converter schematic |
 | pi_inl_corners, pi_monotonic_corners (codes) | 0.38, 0.76 | 0.26, 0.82 | 0.66, 0.59 | ≤ 1, ≥ 0.1 | `pi`, interpolator extracted, divider and converter schematic |
 | pi_inl_drawn (codes) | 0.35 | 0.20 | 0.60 | ≤ 1 | `pi` in `signoff/pi.toml`, the extracted cell alone, driven through the divider's load |
-| reference_spur (dBc) | −85.3 | −78.1 | −74.3 | ≤ −42 | `pfd_cp`, schematic |
+| reference_spur (dBc) | −85.3 | −78.1 | −74.3 | ≤ −42 | `pfd_cp`, schematic, with vctrl held at 0.9 V and fb aligned with ref, not at the corner's lock point |
 | pump_mismatch (%) | 1.23 | 1.81 | 1.18 | ≤ 2 | `pfd_cp`, schematic, worst of the four trim codes |
 | pump_charge_tracking (%) | 4.95 | 1.86 | 9.35 | ≤ 10 | `pfd_cp`, schematic, charge within 50 ps of zero against the DC current |
 | pfd_reset_width (ps) | 198.2 | 244.5 | 160.7 | 150 to 250 | `pfd_cp`, schematic |

@@ -159,15 +159,16 @@ The spectra were not made again on bbf0fa2. Its model bench reads a peak density
 | Phase margin (°) | 65.3 | 67.6 | 61.2 | ≥ 55 | model bench in the CI run of bbf0fa2, noise budget |
 | Closed-loop peaking (dB) | 1.54 | 1.26 | 2.05 | ≤ 1 (stretch, not met) | model bench in the CI run of bbf0fa2, noise budget |
 | Random jitter, 10 kHz to 62.5 MHz, spreading off (ps rms, estimate) | 0.48 | 0.49 | 0.47 | ≤ 2.0 | model bench in the CI run of bbf0fa2, noise budget |
-| Reference spur (dBc) | −85.3 | −78.1 | −74.3 | ≤ −42 | CI run of bbf0fa2, `pfd_cp`, schematic |
+| Reference spur (dBc) | −85.3 | −78.1 | −74.3 | ≤ −42 | CI run of bbf0fa2, `pfd_cp`, schematic, with vctrl held at 0.9 V and fb aligned with ref, not at the corner's lock point |
 | Lowest band, lowest frequency (GHz) | 2.777 | 2.687 | 2.844 | ≤ 2.96 | CI run of 5021c31, `vco`, schematic |
 | Highest band, highest frequency (GHz) | 3.193 | 3.122 | 3.231 | ≥ 3.04 | CI run of 5021c31, `vco`, schematic |
 | Smallest overlap of neighbouring bands (MHz) | 42.9 | 37.2 | 46.3 | ≥ 1 | CI run of 5021c31, `vco`, schematic |
 | Kvco in the bands that can lock (MHz/V) | 75.6 to 81.4 | 71.2 to 75.6 | 71.2 to 87.6 | | CI run of 5021c31, `vco`, schematic |
 
 The tuning range is taken over vctrl from 0.45 to 1.25 V, the pump's control range. The
-reference spur is taken from the ripple of vctrl in lock on the `pfd_cp` bench and the VCO gain
-at the corner. The relock case starts with the lock point just above a ladder tap,
+reference spur is taken from the ripple of vctrl on the `pfd_cp` bench, with vctrl held at
+0.9 V and fb aligned with ref, not at the corner's lock point, and from the VCO gain at the
+corner. The relock case starts with the lock point just above a ladder tap,
 so the preset is a whole step off.
 
 ### Random jitter by source
