@@ -91,9 +91,9 @@ settling run costs about two CPU-hours per microsecond:
 | peaking (dB, stretch) | 1.54 | 1.26 | 2.05 | ≤ 1 | `model`, noise budget, unmet stretch row |
 | random_jitter (ps rms, estimate) | 0.48 | 0.49 | 0.47 | ≤ 2.0 | `model`, noise budget with the pushing term |
 | psd_advantage (dB, stretch) | 7.00 | 6.34 | 7.35 | ≥ 2 | `model`, model and noise budget |
-| pi_inl, pi_monotonic (codes, 10 samples at tt) | 0.43 to 0.56, ≥ 0.62 |  |  | ≤ 1, ≥ 0.1 | `pi`, interpolator extracted, divider and converter schematic |
-| pi_inl_corners, pi_monotonic_corners (codes) | 0.38, 0.76 | 0.26, 0.82 | 0.66, 0.59 | ≤ 1, ≥ 0.1 | `pi`, interpolator extracted, divider and converter schematic |
-| pi_inl_drawn (codes) | 0.35 | 0.20 | 0.60 | ≤ 1 | `pi` in `signoff/pi.toml`, the extracted cell alone, driven through the divider's load |
+| pi_inl, pi_monotonic (codes, 10 samples at tt) | 0.43 to 0.56, ≥ 0.62 |  |  | ≤ 1, ≥ 0.1 | `pi`, interpolator extracted, divider and converter schematic, VCO replaced by a 3 GHz sine, 0.3 V a side through 100 Ω |
+| pi_inl_corners, pi_monotonic_corners (codes) | 0.38, 0.76 | 0.26, 0.82 | 0.66, 0.59 | ≤ 1, ≥ 0.1 | `pi`, interpolator extracted, divider and converter schematic, VCO replaced by a 3 GHz sine, 0.3 V a side through 100 Ω |
+| pi_inl_drawn (codes) | 0.35 | 0.20 | 0.60 | ≤ 1 | `pi` in `signoff/pi.toml`, the extracted cell alone, driven through the divider's load at the swing of that stand-in |
 | reference_spur (dBc) | −85.3 | −78.1 | −74.3 | ≤ −42 | `pfd_cp`, schematic, with vctrl held at 0.9 V and fb aligned with ref, not at the corner's lock point |
 | pump_mismatch (%) | 1.23 | 1.81 | 1.18 | ≤ 2 | `pfd_cp`, schematic, worst of the four trim codes |
 | pump_charge_tracking (%) | 4.95 | 1.86 | 9.35 | ≤ 10 | `pfd_cp`, schematic, charge within 50 ps of zero against the DC current |

@@ -263,12 +263,13 @@ the stand-in does not model. The run cost 8292 CPU-s, and the PI-mode run was no
 Only the interpolator is drawn (`layout/pi.tcl`), as two rows of slices facing a central spine
 that carries the outputs and the gate lines. The cell covers 12547 µm² (125.5 × 100.0 µm), and
 its extraction holds 1359 fF of wiring, 85.8 and 88.4 fF of it on outp and outn, with 16.7 fF
-between them (`signoff extract`, capacitance only). `signoff run signoff/pi.toml`, one corner
-at a time on the spine layout, read an INL of 0.35, 0.20 and 0.60 codes at tt, ss_hot and
-ff_cold (extracted), against 1 code, and no code step smaller than 0.65 codes, so the cell is
-monotonic. Four mismatch samples at tt read 0.45 to 0.53 codes, and the ten samples of the
-sign-off were not run on this layout by then. Every other block is simulated from its
-schematic with estimated wire loads.
+between them (`signoff extract`, capacitance only). `signoff run signoff/pi.toml`, one corner at
+a time on the spine layout, read an INL of 0.35, 0.20 and 0.60 codes at tt, ss_hot and ff_cold
+(extracted), against 1 code, and no code step smaller than 0.65 codes, so the cell is monotonic.
+There the cell is driven at the swing that the `pi` bench gives with the VCO replaced by a 3 GHz
+sine, 0.3 V a side through 100 Ω. Four mismatch samples at tt read 0.45 to 0.53 codes, and the
+ten samples of the sign-off were not run on this layout by then. Every other block is simulated
+from its schematic with estimated wire loads.
 
 ![interpolator layout](plots/pi_layout.png)
 
