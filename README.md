@@ -86,9 +86,9 @@ settling run costs about two CPU-hours per microsecond:
 | relock (µs) | 1.43 | 1.76 | 1.22 | ≤ 2 | `model`, model, worst of eight restart phases |
 | spread_pi, spread_fallback (ppm) | 4900, 4914 | 4902, 4916 | 4898, 4913 | 4700 to 5000 | `model`, model |
 | profile_pi, profile_fallback (kHz) | 32.55, 32.55 | 32.56, 32.55 | 32.55, 32.55 | 30 to 33 | `model`, model |
-| loop_bw (MHz) | 1.70 | 1.58 | 2.38 | 1.4 to 2.6 | `model`, noise budget on measured parameters, pump gain from the delivered charge |
-| phase_margin (°) | 65.3 | 67.6 | 61.2 | ≥ 55 | `model`, noise budget |
-| peaking (dB, stretch) | 1.54 | 1.26 | 2.05 | ≤ 1 | `model`, noise budget, unmet stretch row |
+| loop_bw (MHz) | 1.70 | 1.58 | 2.38 | 1.4 to 2.6 | `model`, noise budget on measured parameters, pump gain from the delivered charge, at the end of vctrl 0.62 or 1.10 V nearer a limit, with the VCO gain of the 1 ns staircase table |
+| phase_margin (°) | 65.3 | 67.6 | 61.2 | ≥ 55 | `model`, noise budget, at the end of vctrl 0.62 or 1.10 V nearer a limit, with the VCO gain of the 1 ns staircase table |
+| peaking (dB, stretch) | 1.54 | 1.26 | 2.05 | ≤ 1 | `model`, noise budget, at the end of vctrl 0.62 or 1.10 V nearer a limit, with the VCO gain of the 1 ns staircase table, unmet stretch row |
 | random_jitter (ps rms, estimate) | 0.48 | 0.49 | 0.47 | ≤ 2.0 | `model`, noise budget with the pushing term |
 | psd_advantage (dB, stretch) | 7.00 | 6.34 | 7.35 | ≥ 2 | `model`, model and noise budget |
 | pi_inl, pi_monotonic (codes, 10 samples at tt) | 0.43 to 0.56, ≥ 0.62 |  |  | ≤ 1, ≥ 0.1 | `pi`, interpolator extracted, divider and converter schematic, VCO replaced by a 3 GHz sine, 0.3 V a side through 100 Ω |

@@ -155,9 +155,9 @@ The spectra were not made again on bbf0fa2. Its model bench reads a peak density
 |---|---|---|---|---|---|
 | Cold start to lock, band search included (µs) | 11.27 | 11.27 | 11.27 | ≤ 20 | model bench in the CI run of bbf0fa2, model |
 | Relock from standby to under 20 ps, spreading off (µs) | 1.43 | 1.76 | 1.22 | ≤ 2 | model bench in the CI run of bbf0fa2, model, worst of eight restart phases |
-| Loop bandwidth (MHz) | 1.70 | 1.58 | 2.38 | 1.4 to 2.6 | model bench in the CI run of bbf0fa2, noise budget |
-| Phase margin (°) | 65.3 | 67.6 | 61.2 | ≥ 55 | model bench in the CI run of bbf0fa2, noise budget |
-| Closed-loop peaking (dB) | 1.54 | 1.26 | 2.05 | ≤ 1 (stretch, not met) | model bench in the CI run of bbf0fa2, noise budget |
+| Loop bandwidth (MHz) | 1.70 | 1.58 | 2.38 | 1.4 to 2.6 | model bench in the CI run of bbf0fa2, noise budget, at the end of vctrl 0.62 or 1.10 V nearer a limit, with the VCO gain of the 1 ns staircase table |
+| Phase margin (°) | 65.3 | 67.6 | 61.2 | ≥ 55 | model bench in the CI run of bbf0fa2, noise budget, at the end of vctrl 0.62 or 1.10 V nearer a limit, with the VCO gain of the 1 ns staircase table |
+| Closed-loop peaking (dB) | 1.54 | 1.26 | 2.05 | ≤ 1 (stretch, not met) | model bench in the CI run of bbf0fa2, noise budget, at the end of vctrl 0.62 or 1.10 V nearer a limit, with the VCO gain of the 1 ns staircase table |
 | Random jitter, 10 kHz to 62.5 MHz, spreading off (ps rms, estimate) | 0.48 | 0.49 | 0.47 | ≤ 2.0 | model bench in the CI run of bbf0fa2, noise budget |
 | Reference spur (dBc) | −85.3 | −78.1 | −74.3 | ≤ −42 | CI run of bbf0fa2, `pfd_cp`, schematic, with vctrl held at 0.9 V and fb aligned with ref, not at the corner's lock point |
 | Lowest band, lowest frequency (GHz) | 2.777 | 2.687 | 2.844 | ≤ 2.96 | CI run of 5021c31, `vco`, schematic |
