@@ -139,10 +139,11 @@ Both loop runs use the KLU solver. ngspice lowers trtol to 1 in any circuit with
 device, so the transistor run sets it back to 7 and steps at exactly 50 a VCO cycle, as the
 `vco` bench does, and the stand-in takes 2. The transistor run starts its loop after three slow
 reference edges for the `ref_align` replica, and the interpolator law of both loop benches comes
-from the model's own interpolator run. In the CI run above, with both configurations side by
-side on eight cores, a settling run cost 685 to 836 CPU-s and a transistor run 833 to 953 CPU-s
-(`transistor_run_budget` in `signoff/pending`), and the `model` bench 874 to 963 CPU-s a
-corner (`model_budget`).
+from the model's own interpolator run. In the clean-clone CI run of 89efa19, with both
+configurations side by side on eight cores, a settling run cost 234 to 279 CPU-s against its
+10 CPU-minute budget, a transistor run 384 to 477 CPU-s against 15, and the `model` bench 314 to
+350 CPU-s a corner against 12. The same code cost 685 to 836, 833 to 953 and 874 to 963 CPU-s in
+the CI run above, so these figures move with the machine.
 
 Lock transients at tt, schematic with the interpolator extracted, from the CI run above
 (`doc/plots/lock_transient_pi.png` and `doc/plots/lock_transient_fallback.png`, made by
