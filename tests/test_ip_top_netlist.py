@@ -85,9 +85,7 @@ def test_generated_logic_subcircuit_meets_xlogic_pin_for_pin(tmp_path):
     pins = subckt_ports(generated, "orange_sweep_logic")
     nodes = instance_nodes(ROOT / "spice" / "orange_sweep.spice", "xlogic", "orange_sweep_logic")
     assert len(pins) == len(nodes) == 67
-    joined = ["ref_match" if pin == "ref_clk" else pin for pin in pins]
-    wrong = [(position, pin, node) for position, (pin, node) in enumerate(zip(pins, nodes)) if joined[position] != node]
-    assert wrong == []
+    assert ["ref_match" if pin == "ref_clk" else pin for pin in pins] == nodes
 
 
 def test_analog_pins_meet_the_logic_bits_of_the_same_name():
